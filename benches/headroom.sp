@@ -1,0 +1,47 @@
+* patpoly operating point margins at vcm and 50 mV below it
+.include receiver.sp
+
+vsupply vdd 0 dc {vdd}
+
+.control
+set num_threads=1
+let headroom_min_mv = 1e3
+let vcm_error_mv = 0
+foreach offset 0 -0.05
+  alterparam cm_offset=$offset
+  reset
+  op
+
+* pairs and tails
+  foreach stage 1 2 3 4
+    foreach device xmi1 xmi2 xmq1 xmq2 xmti1 xmti2 xmtq1 xmtq2
+      let margin = 1e3 * @n.xdut.xgm{$stage}.{$device}.nsg13_lv_nmos[vsat]
+      if margin < headroom_min_mv
+        let headroom_min_mv = margin
+      end
+    end
+  end
+
+* followers and their sinks
+  foreach device xmsfip xmsfqp xmsfin xmsfqn xmskip xmskqp xmskin xmskqn
+    let margin = 1e3 * @n.xdut.xfollower.{$device}.nsg13_lv_nmos[vsat]
+    if margin < headroom_min_mv
+      let headroom_min_mv = margin
+    end
+  end
+
+* stage common modes against vcm
+  foreach stage 1 2 3 4
+    let error = 1e3 * (v(vcm) - (v(xdut.d{$stage}ip) + v(xdut.d{$stage}qp) + v(xdut.d{$stage}in) + v(xdut.d{$stage}qn)) / 4)
+    if abs(error) > abs(vcm_error_mv)
+      let vcm_error_mv = error
+    end
+  end
+end
+
+let vcm_v = v(vcm)
+print headroom_min_mv
+print vcm_error_mv
+print vcm_v
+.endc
+.end

@@ -1,0 +1,31 @@
+* RECEIVER AROUND THE MACRO
+.include ../cells/patpoly.spice
+.param cm_offset=0 code2=1 code1=0 code0=0
+
+xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm patpoly
+
+* mixer, 800 ohm a leg, common mode at vcm
+ecm mixer_cm 0 vcm 0 1
+voffset mixer mixer_cm dc {cm_offset}
+vacip srcip mixer dc 0 ac 0.5 0
+vacqp srcqp mixer dc 0 ac 0.5 -90
+vacin srcin mixer dc 0 ac 0.5 180
+vacqn srcqn mixer dc 0 ac 0.5 90
+rmixerip srcip inip 800
+rmixerqp srcqp inqp 800
+rmixerin srcin inin 800
+rmixerqn srcqn inqn 800
+
+* output loads
+cloadip outip 0 1p
+cloadqp outqp 0 1p
+cloadin outin 0 1p
+cloadqn outqn 0 1p
+
+* trim pins follow the supply through 1 kohm
+btrim2 pin2 0 v = {code2}*v(vdd)
+btrim1 pin1 0 v = {code1}*v(vdd)
+btrim0 pin0 0 v = {code0}*v(vdd)
+rtrim2 pin2 trim2 1k
+rtrim1 pin1 trim1 1k
+rtrim0 pin0 trim0 1k

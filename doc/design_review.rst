@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, with no simulation. A second
+reading later added one case (R2-1). Each row below gives the case that failed on the plan, how bad
+it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
+says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Rejection taken as the wanted component under wanted drive over the wanted component under
+       image drive. A symmetric macro maps each sequence onto itself, so the denominator is zero at
+       every code and a bcs die at code 7 (38.3 dB real rejection) would pass.
+     - serious
+     - Rejection is ``|W_w| / (|M_i| + |W_i|)`` and the trim ratio is ``rho = M_i / W_w``.
+     - ``tests/test_measure.py`` and ``tests/test_ideal.py`` (9.54 dB for one stage at x = 2, 62.4 dB
+       band minimum at nominal RC, 38.3 dB at 0.596); the trim bench prints the band rejection of
+       every code.
+   * - DR2
+     - IM3 budgeted on the fourth pair alone. The products of all four pairs are wanted-sequence and
+       add in phase, so an undegenerated design lands at -33 to -35 dBc at slow_cold.
+     - serious
+     - Every pair is degenerated between split tails and IM3 is budgeted as the in-phase sum.
+     - im3 bench at every corner, which also prints the IM3 at each stage's gates
+       (``im3_gate1_dbc`` to ``im3_drain4_dbc``).
+   * - DR3
+     - Gain chain ignored the next network's input impedance, so pairs 1 to 3 drove about 1.1 kohm
+       and the total gain moved 3.5 dB for 10 % of gm.
+     - serious
+     - Degenerated pairs, so each stage gain is a ratio of rppd resistors, and R raised to 6 kohm.
+     - stages bench (each pair's wanted gain at 30 MHz in the macro, loaded by the real next
+       network) and the gain row at every corner.
+   * - DR4
+     - Headroom rule below the tails' own Vdsat, and checked at the wrong corner. At ss, bcs, 85 C
+       and 1.08 V the tails ran into triode, and the vcm replica sat about 40 mV low.
+     - serious
+     - slow_hot added as a corner, tails and sinks from a separate low-Vov mirror, a full replica
+       half-circuit for vcm, L at least 0.5 um.
+     - headroom bench at every corner, inputs at vcm and at vcm - 50 mV (rows ``headroom`` and
+       ``vcm_tracking``).
+   * - DR5
+     - Matching effort aimed at the fourth stage, where the image is already 65 dB down. Network 1
+       and pair 1 set the mismatch figure.
+     - serious
+     - Stage 1 gets the matching effort first.
+     - irr bench prints ``image_leak_30m_db`` and ``image_converted_30m_db`` for each of the 30
+       mismatch samples. The model's per-stage share is not built yet (pending).
+   * - DR6
+     - Arm orientation undefined. With the customary labels the wanted sequence is notched.
+     - minor
+     - Pin-level wiring table, and both pairs of a stage invert alike.
+     - network bench (row ``network_ratio``: wanted over image of network 1 alone is 3 at twice its
+       notch) and ``network1_db`` in the stages bench.
+   * - DR7
+     - Power-up code claimed without a mechanism. The trim pins drive PMOS gates directly, so an open
+       pin floats.
+     - minor
+     - The claim is dropped. The pins must be driven and code 4 is the controlling register's reset
+       value.
+     - None in CI. The requirement is stated in the README and will be in the datasheet.
+   * - DR8
+     - CPU time of the function transient and start-up ramps never measured.
+     - minor
+     - Time one function transient and one mismatch sample.
+     - README, section CPU time, and CI's own duration.
+   * - R2-1
+     - irr_band is about the extracted array, but the only configuration is kind models on the
+       schematic. An array drawn with unequal I and Q wiring (35 dB) would still print about 62 dB
+       on the identical schematic arms, and no planned configuration asks for DRC or LVS.
+     - serious
+     - A configuration of kind analog for ppf_array that runs irr on its extracted netlist joined to
+       the schematic stages, and holds irr_band and its stretch row, comes with the layout.
+     - Not built yet. ``irr_band_extracted`` stands in ``signoff/pending`` until that configuration
+       runs.
