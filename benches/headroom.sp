@@ -23,8 +23,22 @@ foreach offset 0 -0.05
   end
 
 * followers and their sinks
-  foreach device xmsfip xmsfqp xmsfin xmsfqn xmskip xmskqp xmskin xmskqn
+  foreach device xmfip xmfqp xmfin xmfqn xmsip xmsqp xmsin xmsqn
     let margin = 1e3 * @n.xdut.xfollower.{$device}.nsg13_lv_nmos[vsat]
+    if margin < headroom_min_mv
+      let headroom_min_mv = margin
+    end
+  end
+
+* bias core, mirror and replica
+  foreach device xm1 xm2 xmr xmp1 xmp2 xmt1 xmt2
+    let margin = 1e3 * @n.xdut.xbias.{$device}.nsg13_lv_nmos[vsat]
+    if margin < headroom_min_mv
+      let headroom_min_mv = margin
+    end
+  end
+  foreach device xm3 xm4 xm5
+    let margin = 1e3 * @n.xdut.xbias.{$device}.nsg13_lv_pmos[vsat]
     if margin < headroom_min_mv
       let headroom_min_mv = margin
     end

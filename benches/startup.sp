@@ -15,7 +15,7 @@ tran 10n 61u
 let supply = -i(vsupply)
 meas tran fast_final find supply at=51e-6
 let away = (abs(supply - fast_final) gt 0.05 * fast_final) * (time ge 1e-6) * (time le 51e-6)
-let fast_settle = vecmax((time - 1e-6) * away)
+let fast_settle = abs(vecmax((time - 1e-6) * away))
 
 * 1 ms ramp
 alterparam ramp=1m
@@ -24,7 +24,7 @@ tran 100n 1.06m 0 1u
 let supply = -i(vsupply)
 meas tran slow_final find supply at=1.05e-3
 let away = (abs(supply - slow_final) gt 0.05 * slow_final) * (time ge 1e-3) * (time le 1.05e-3)
-let slow_settle = vecmax((time - 1e-3) * away)
+let slow_settle = abs(vecmax((time - 1e-3) * away))
 
 * worse ramp
 let fast_time = tran1.fast_settle

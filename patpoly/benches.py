@@ -1,0 +1,277 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, trim
+from .spice import Ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+LEGS = ("ip", "qp", "in", "qn")
+WANTED = {"ip": 0, "qp": -90, "in": 180, "qn": 90}  # Q lags I
+IMAGE = {"ip": 0, "qp": 90, "in": 180, "qn": -90}
+TRIM_VDD, TRIM_TEMP = 1.2, 27
+BAND = np.linspace(20e6, 40e6, 41)
+TRIM_FREQS = (22e6, 38e6)
+UNTRIMMED = 4
+
+OUTPUTS = [f"v(out{leg})" for leg in LEGS]
+PINS = [f"v(in{leg})" for leg in LEGS]
+
+
+# DECK
+
+def deck_text(header, netlist, tones):
+    """The macro as the tester and the receiver see it. tones gives each leg's transient source, silent in AC."""
+    legs = "".join(f"vac{leg} ac{leg} mixer dc 0 ac 0.5 {WANTED[leg]}\n"
+                   f"btone{leg} src{leg} ac{leg} v = {tones.get(leg, '0')}\n"
+                   f"rmixer{leg} src{leg} in{leg} 800\n" for leg in LEGS)
+    loads = "".join(f"cload{leg} out{leg} 0 1p\n" for leg in LEGS)
+    pins = "".join(f"vtrim{bit} pin{bit} 0 dc 0\nrtrim{bit} pin{bit} trim{bit} 1k\n" for bit in range(3))
+    return f"""* patpoly bench
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/cells/patpoly.spice"
+.param cm_offset=0 tone_a=0 tone_b=0
+
+xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm patpoly
+vsupply vdd 0 dc {{vdd}}
+
+* MIXER
+ecm mixer_cm 0 vcm 0 1
+voffset mixer mixer_cm dc {{cm_offset}}
+{legs}
+* LOADS
+{loads}
+* TRIM PINS
+{pins}
+.end
+"""
+
+
+class Macro:
+    """One ngspice process holding the whole macro, so every trial of a sample shares one mismatch draw."""
+
+    def __init__(self, tones=None):
+        self.folder = Path(os.environ["SIGNOFF_DIR"]) / "bench"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        path = self.folder / "bench.sp"
+        path.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], tones or {}))
+        self.spice = Ngspice(path, self.folder)
+        self.supply = self.vdd
+        self.code = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.spice.close()
+
+    def conditions(self, vdd, temp, **params):
+        """Reload the circuit at this supply and temperature. The mismatch draw survives reset."""
+        lines = [f"alterparam {name}={value:.9g}" for name, value in {"vdd": vdd, **params}.items()]
+        self.spice.command("\n".join([*lines, "reset", f"option temp={temp}"]))
+        self.supply, self.code = vdd, None
+
+    def at_trim(self):
+        self.conditions(TRIM_VDD, TRIM_TEMP)
+
+    def at_corner(self, **params):
+        self.conditions(self.vdd, self.temp, **params)
+
+    def set_code(self, code):
+        self.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
+        self.code = code
+
+    def ac(self, freqs, sequence):
+        phases = WANTED if sequence == "wanted" else IMAGE
+        self.spice.command("\n".join(f"alter @vac{leg}[acphase] = {phases[leg]}" for leg in LEGS))
+        freqs = np.atleast_1d(freqs)
+        # ngspice-45 returns one point for 'ac lin 2', so a pair is swept with its midpoint and the midpoint dropped.
+        points = len(freqs) + (len(freqs) == 2)
+        keep = [0, 2] if len(freqs) == 2 else slice(None)
+        self.spice.command(f"ac lin {points} {freqs[0]:.9g} {freqs[-1]:.9g}")
+        if not np.allclose(np.real(self.spice.scale())[keep], freqs, rtol=1e-9):
+            raise ValueError("the ac scale is not the frequencies asked for")
+        data = {name: values[keep] for name, values in self.spice.vectors(OUTPUTS + PINS).items()}
+        return measure.Drive(*(measure.differential(data[f"v({end}{phase}p)"], data[f"v({end}{phase}n)"])
+                               for end in ("out", "in") for phase in "iq"))
+
+    def both(self, freqs):
+        return self.ac(freqs, "wanted"), self.ac(freqs, "image")
+
+    def trial(self, code):
+        self.set_code(code)
+        wanted, image = self.both(TRIM_FREQS)
+        db = measure.rejection(wanted, image).db
+        return trim.Trial(code=code, rho22=complex(measure.rho(wanted, image)[0]), irr22_db=float(db[0]), irr38_db=float(db[1]))
+
+    def trim(self):
+        """The tester's search at the corner's process, 27 C and 1.2 V; the code is then held at the corner."""
+        self.at_trim()
+        result = trim.search(self.trial)
+        self.at_corner()
+        self.set_code(result.code)
+        return result
+
+    def pin_scale(self, frequency):
+        """Source amplitude that puts 1 V peak differential on the I pins."""
+        return 1.0 / abs(self.ac([frequency], "wanted").pin_i[0])
+
+    def transient(self, stop, nodes):
+        self.spice.command("save " + " ".join(nodes))
+        self.spice.command(f"tran 0.1n {stop:.9g} 0 0.1n")
+        data = self.spice.vectors(nodes)
+        return np.real(self.spice.scale()), {name: np.real(values) for name, values in data.items()}
+
+
+def say(name, value):
+    if value is None or not np.isfinite(value):
+        raise SystemExit(f"{name} has no finite value")
+    print(f"{name} = {value:.6g}")
+
+
+def cosine(amplitude, frequency, phase, gate="1"):
+    return f"{amplitude}*({gate})*cos(2*pi*{frequency:.9g}*time+{np.radians(phase):.9f})"
+
+
+# IMAGE REJECTION AND GAIN
+
+def band_figures(macro, code, suffix):
+    macro.set_code(code)
+    wanted, image = macro.both(BAND)
+    result = measure.rejection(wanted, image)
+    at30 = int(np.argmin(abs(BAND - 30e6)))
+    minimum, where = measure.band_minimum(BAND, result.db)
+    say(f"irr_min{suffix}_db", minimum)
+    say(f"irr_min_freq{suffix}_mhz", where / 1e6)
+    say(f"irr_30m{suffix}_db", result.db[at30])
+    say(f"gain_30m{suffix}_db", measure.gain_db(wanted)[at30])
+    say(f"image_leak_30m{suffix}_db", 20 * np.log10(result.image_leak[at30] / result.wanted_gain[at30]))
+    say(f"image_converted_30m{suffix}_db", 20 * np.log10(result.image_converted[at30] / result.wanted_gain[at30]))
+
+
+def irr():
+    with Macro() as macro:
+        code = macro.trim().code
+        say("code", code)
+        band_figures(macro, code, "")
+        band_figures(macro, UNTRIMMED, "_untrimmed")
+
+
+# NOISE
+
+def noise():
+    with Macro() as macro:
+        code = macro.trim().code
+        wanted = macro.ac([30e6], "wanted")
+        gain = wanted.out_i[0] / wanted.pin_i[0]
+        macro.spice.command("noise v(outip,outin) vacip lin 1 30e6 30e6")
+        density = macro.spice.vectors(["onoise_spectrum"])["onoise_spectrum"]
+    say("code", code)
+    say("vn_30m_nv", measure.input_noise_nv(abs(density[0]), gain))
+    say("onoise_30m_nv", abs(density[0]) * 1e9)
+    say("gain_i_30m_db", 20 * np.log10(abs(gain)))
+
+
+# TWO-TONE IM3
+
+IM3_TONE = 0.03  # peak differential at the pins, each tone
+IM3_START, IM3_STOP = 1.5e-6, 2.0e-6
+IM3_NODES = [f"v(xdut.g{stage}{leg})" for stage in range(1, 5) for leg in ("ip", "in")] + ["v(xdut.d4ip)", "v(xdut.d4in)"]
+
+
+def im3():
+    tones = {leg: cosine("{tone_a}", 28e6, WANTED[leg]) + " + " + cosine("{tone_b}", 32e6, WANTED[leg]) for leg in LEGS}
+    with Macro(tones) as macro:
+        code = macro.trim().code
+        amplitudes = {name: IM3_TONE / 2 * macro.pin_scale(frequency) for name, frequency in (("tone_a", 28e6), ("tone_b", 32e6))}
+        macro.at_corner(**amplitudes)
+        macro.set_code(code)
+        time, data = macro.transient(IM3_STOP, OUTPUTS + PINS + IM3_NODES)
+    result = measure.im3_dbc(time, data["v(outip)"] - data["v(outin)"], data["v(outqp)"] - data["v(outqn)"], IM3_START, IM3_STOP)
+    say("code", code)
+    say("im3_dbc", result.dbc)
+    say("im3_i_dbc", result.i_dbc)
+    say("im3_q_dbc", result.q_dbc)
+    pins = data["v(inip)"] - data["v(inin)"]
+    for frequency in (28e6, 32e6):
+        say(f"pin_{frequency / 1e6:.0f}m_mv", abs(measure.dft(time, pins, frequency, IM3_START, IM3_STOP)) * 1e3)
+    for label, node in [(f"gate{stage}", f"g{stage}") for stage in range(1, 5)] + [("drain4", "d4")]:
+        signal = data[f"v(xdut.{node}ip)"] - data[f"v(xdut.{node}in)"]
+        say(f"im3_{label}_dbc", measure.im3_dbc(time, signal, signal, IM3_START, IM3_STOP).dbc)
+
+
+# FUNCTION FROM POWER-UP
+
+RAMP = 1e-6
+FUNC_FREQ = 30e6
+FUNC_TONE = 0.03  # peak differential at the pins
+WINDOW = 15 / FUNC_FREQ
+SETTLE = 0.8e-6
+SWITCH = 5.0e-6  # the code drops to mid-scale here
+WINDOWS = (("wanted", "trimmed", 3.0e-6), ("image", "trimmed", 4.4e-6), ("wanted", "untrimmed", 5.8e-6), ("image", "untrimmed", 7.2e-6))
+
+
+def gate(start, stop):
+    return f"pwl(time, 0, 0, {start - 10e-9:.9g}, 0, {start:.9g}, 1, {stop:.9g}, 1, {stop + 10e-9:.9g}, 0, 1, 0)"
+
+
+def func():
+    terms = {sequence: [gate(begin - SETTLE, begin + WINDOW) for kind, _, begin in WINDOWS if kind == sequence] for sequence in ("wanted", "image")}
+    tones = {leg: " + ".join(cosine("{tone_a}", FUNC_FREQ, phases[leg], " + ".join(terms[sequence]))
+                             for sequence, phases in (("wanted", WANTED), ("image", IMAGE))) for leg in LEGS}
+    stop = WINDOWS[-1][2] + WINDOW
+    with Macro(tones) as macro:
+        code = macro.trim().code
+        macro.at_corner(tone_a=FUNC_TONE / 2 * macro.pin_scale(FUNC_FREQ))
+        macro.spice.command(f"alter vsupply dc = 0\nalter @vsupply[pwl] = [ 0 0 {RAMP:.9g} {macro.vdd} ]")
+        for bit in range(3):
+            before, after = macro.vdd * ((code >> bit) & 1), macro.vdd * ((UNTRIMMED >> bit) & 1)
+            macro.spice.command(f"alter vtrim{bit} dc = 0\nalter @vtrim{bit}[pwl] = [ 0 {before} {SWITCH:.9g} {before} {SWITCH + 1e-9:.9g} {after} ]")
+        time, data = macro.transient(stop, OUTPUTS + PINS)
+    drives = {}
+    for sequence, setting, begin in WINDOWS:
+        phasor = {name: measure.dft(time, values, FUNC_FREQ, begin, begin + WINDOW) for name, values in data.items()}
+        drives[sequence, setting] = measure.Drive(*(np.array([phasor[f"v({end}{phase}p)"] - phasor[f"v({end}{phase}n)"]])
+                                                    for end in ("out", "in") for phase in "iq"))
+    trimmed = measure.rejection(drives["wanted", "trimmed"], drives["image", "trimmed"])
+    untrimmed = measure.rejection(drives["wanted", "untrimmed"], drives["image", "untrimmed"])
+    say("code", code)
+    say("irr_db", trimmed.db[0])
+    say("gain_db", measure.gain_db(drives["wanted", "trimmed"])[0])
+    say("irr_untrimmed_db", untrimmed.db[0])
+    say("gain_untrimmed_db", measure.gain_db(drives["wanted", "untrimmed"])[0])
+
+
+# PRODUCTION TRIM
+
+def trim_bench():
+    with Macro() as macro:
+        result = macro.trim()
+        band = {}
+        for code in range(8):
+            macro.set_code(code)
+            band[code] = measure.band_minimum(BAND, measure.rejection(*macro.both(BAND)).db)[0]
+    say("trials", result.trials)
+    say("code", result.code)
+    say("loss_db", trim.loss_db(band, result.code))
+    for code in range(8):
+        say(f"irr_min_code{code}_db", band[code])
+
+
+BENCHES = {"irr": irr, "noise": noise, "im3": im3, "func": func, "trim": trim_bench}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m patpoly.benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    BENCHES[parser.parse_args(argv).bench]()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
