@@ -17,14 +17,14 @@ xm5 vbn vpb vdd vdd sg13_lv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=
 xmr vbn vbn vss vss sg13_lv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  ; one tail finger, the tails carry 4.6x its current at their higher Vds
 
 * VCM REPLICA
-xrl1a vdd rl1a vss rppd w=2u l=17.5u b=0  ; four load segments a side, quarter current
-xrl1b rl1a rl1b vss rppd w=2u l=17.5u b=0
-xrl1c rl1b rl1c vss rppd w=2u l=17.5u b=0
-xrl1d rl1c vcm vss rppd w=2u l=17.5u b=0
-xrl2a vdd rl2a vss rppd w=2u l=17.5u b=0
-xrl2b rl2a rl2b vss rppd w=2u l=17.5u b=0
-xrl2c rl2b rl2c vss rppd w=2u l=17.5u b=0
-xrl2d rl2c vcm vss rppd w=2u l=17.5u b=0
+xrl1a vdd rl1a vss rppd w=2u l=18.2u b=0  ; four load segments a side, quarter current
+xrl1b rl1a rl1b vss rppd w=2u l=18.2u b=0
+xrl1c rl1b rl1c vss rppd w=2u l=18.2u b=0
+xrl1d rl1c vcm vss rppd w=2u l=18.2u b=0
+xrl2a vdd rl2a vss rppd w=2u l=18.2u b=0
+xrl2b rl2a rl2b vss rppd w=2u l=18.2u b=0
+xrl2c rl2b rl2c vss rppd w=2u l=18.2u b=0
+xrl2d rl2c vcm vss rppd w=2u l=18.2u b=0
 xmp1 vcm vcm sr1 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; gate at its own drain, as in a stage fed by the one before
 xmp2 vcm vcm sr2 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrsa sr1 rsa vss rppd w=2u l=16.7u b=0  ; degeneration, four segments
