@@ -111,7 +111,7 @@ The project needs these tools on the machine:
   mismatch. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
   `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3.11 with numpy, scipy and pytest (`make` installs the Python packages).
+- Python 3.11 with numpy and pytest (`make` installs both). scipy is not imported yet, so it is not installed.
 
 ## CPU time
 
