@@ -6,7 +6,7 @@ xmi2 dip gin si2 vss sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd
 xrsi si1 si2 vss rppd w=2u l=16.7u b=0  ; 2.2 kohm, gm Rs/2 about 1.7
 xrli1 vdd din vss rppd w=2u l=18.2u b=0  ; 2.4 kohm load sets the next stage's bias
 xrli2 vdd dip vss rppd w=2u l=18.2u b=0
-xmti1 si1 vbn vss vss sg13_lv_nmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u  ; 90 uA split tail, Vdsat near 0.13 V
+xmti1 si1 vbn vss vss sg13_lv_nmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u  ; 90 uA split tail, Vdsat near 0.15 V at tt
 xmti2 si2 vbn vss vss sg13_lv_nmos w=36u l=1u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u
 
 * Q PAIR

@@ -13,8 +13,8 @@ LEGS = ("ip", "qp", "in", "qn")
 WANTED = {"ip": 0, "qp": -90, "in": 180, "qn": 90}  # Q lags I
 IMAGE = {"ip": 0, "qp": 90, "in": 180, "qn": -90}
 TRIM_VDD, TRIM_TEMP = 1.2, 27
-BAND = np.linspace(20e6, 40e6, 41)
-TRIM_FREQS = (22e6, 38e6)
+BAND = measure.BAND_HZ
+TRIM_FREQS = trim.TRIM_HZ
 UNTRIMMED = 4
 
 OUTPUTS = [f"v(out{leg})" for leg in LEGS]
@@ -63,7 +63,6 @@ class Macro:
         path.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], tones or {}))
         self.spice = Ngspice(path, self.folder)
         self.supply = self.vdd
-        self.code = None
 
     def __enter__(self):
         return self
@@ -75,7 +74,7 @@ class Macro:
         """Reload the circuit at this supply and temperature. The mismatch draw survives reset."""
         lines = [f"alterparam {name}={value:.9g}" for name, value in {"vdd": vdd, **params}.items()]
         self.spice.command("\n".join([*lines, "reset", f"option temp={temp}"]))
-        self.supply, self.code = vdd, None
+        self.supply = vdd
 
     def at_trim(self):
         self.conditions(TRIM_VDD, TRIM_TEMP)
@@ -85,7 +84,6 @@ class Macro:
 
     def set_code(self, code):
         self.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
-        self.code = code
 
     def ac(self, freqs, sequence):
         phases = WANTED if sequence == "wanted" else IMAGE
