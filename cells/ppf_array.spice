@@ -192,38 +192,4 @@ xarm4qp in4qp in4in out4qp trim2 trim1 trim0 vdd vss ppf_arm4
 xarm4in in4in in4qn out4in trim2 trim1 trim0 vdd vss ppf_arm4
 xarm4qn in4qn in4ip out4qn trim2 trim1 trim0 vdd vss ppf_arm4
 
-* WIRE LOAD ESTIMATE
-cwin1ip in1ip vss 20f  ; long stage-to-stage net, estimate until drawn
-cwin1qp in1qp vss 20f
-cwin1in in1in vss 20f
-cwin1qn in1qn vss 20f
-cwout1ip out1ip vss 20f
-cwout1qp out1qp vss 20f
-cwout1in out1in vss 20f
-cwout1qn out1qn vss 20f
-cwin2ip in2ip vss 20f
-cwin2qp in2qp vss 20f
-cwin2in in2in vss 20f
-cwin2qn in2qn vss 20f
-cwout2ip out2ip vss 20f
-cwout2qp out2qp vss 20f
-cwout2in out2in vss 20f
-cwout2qn out2qn vss 20f
-cwin3ip in3ip vss 20f
-cwin3qp in3qp vss 20f
-cwin3in in3in vss 20f
-cwin3qn in3qn vss 20f
-cwout3ip out3ip vss 20f
-cwout3qp out3qp vss 20f
-cwout3in out3in vss 20f
-cwout3qn out3qn vss 20f
-cwin4ip in4ip vss 20f
-cwin4qp in4qp vss 20f
-cwin4in in4in vss 20f
-cwin4qn in4qn vss 20f
-cwout4ip out4ip vss 20f
-cwout4qp out4qp vss 20f
-cwout4in out4in vss 20f
-cwout4qn out4qn vss 20f
-
 .ends ppf_array
