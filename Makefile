@@ -23,8 +23,24 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn RC array, whose PCells need a Python with the klayout module
+LAYOUT_PYTHON ?= $(firstword $(foreach python,$(PYTHON_EXE) $(PYTHON),$(shell $(python) -c 'import klayout.db' 2>/dev/null && echo $(python))))
+.PHONY: layout layout-png
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
+	$(LAYOUT_PYTHON) layout/ppf_array.py
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/array_picture.py
+
+signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# every block's shortest bench at each crossing, outside CI (CROSSINGS and BENCHES take names with commas)
+.PHONY: crossings
+crossings: deps
+	$(PYTHON) -m patpoly.crossings --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --name "$(NAME)" \
+	  --invocation "make crossings$(if $(CROSSINGS), CROSSINGS=$(CROSSINGS))$(if $(BENCHES), BENCHES=$(BENCHES))$(if $(NAME), NAME=$(NAME))"
 
 clean:
 	rm -rf build

@@ -30,12 +30,6 @@ xs2u2 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 xs2u3 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u4 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* WIRE LOAD ESTIMATE
-cwmiddle middle vss 5f  ; estimate until the array is drawn
-cwbit0 bit0 vss 5f
-cwbit1 bit1 vss 5f
-cwbit2 bit2 vss 5f
-
 .ends ppf_arm1
 
 
@@ -70,12 +64,6 @@ xs2u1 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 xs2u2 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u3 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u4 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* WIRE LOAD ESTIMATE
-cwmiddle middle vss 5f  ; estimate until the array is drawn
-cwbit0 bit0 vss 5f
-cwbit1 bit1 vss 5f
-cwbit2 bit2 vss 5f
 
 .ends ppf_arm2
 
@@ -112,12 +100,6 @@ xs2u2 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 xs2u3 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u4 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* WIRE LOAD ESTIMATE
-cwmiddle middle vss 5f  ; estimate until the array is drawn
-cwbit0 bit0 vss 5f
-cwbit1 bit1 vss 5f
-cwbit2 bit2 vss 5f
-
 .ends ppf_arm3
 
 
@@ -152,12 +134,6 @@ xs2u1 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 xs2u2 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u3 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u4 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-
-* WIRE LOAD ESTIMATE
-cwmiddle middle vss 5f  ; estimate until the array is drawn
-cwbit0 bit0 vss 5f
-cwbit1 bit1 vss 5f
-cwbit2 bit2 vss 5f
 
 .ends ppf_arm4
 

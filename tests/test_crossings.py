@@ -1,0 +1,52 @@
+import pytest
+
+from patpoly import crossings
+
+WHERE = "ff_bcs temp=-40.0 vdd=1.32"
+
+
+@pytest.fixture
+def run(cases):
+    folder = cases / "crossings"
+    return (folder / "sim.log").read_text(), (folder / "values.csv").read_text()
+
+
+def test_verdicts_and_values(run):
+    results = crossings.parse(*run, WHERE)
+    assert set(results) == {"irr_band", "gain", "irr_30m_untrimmed", "headroom", "im3"}
+    assert results["irr_band"].status == "met" and results["irr_band"].value == pytest.approx(62.458034)
+    assert results["gain"].status == "missed" and results["gain"].value == pytest.approx(7.3662881)
+    assert results["irr_30m_untrimmed"].status == "measured"
+    assert results["headroom"].netlist == "schematic"
+    assert results["im3"].status == "failed" and "python3 exited with 1" in results["im3"].reason
+
+
+def test_crossing_names_and_places():
+    known = crossings.all_crossings()
+    assert len(known) == 26
+    assert known["ff_bcs_m40_132"].at() == (["temp=-40", "vdd=1.32"], WHERE)
+    assert known["ss_wcs_85_108"].at()[1] == "ss_wcs temp=85.0 vdd=1.08"
+    assert known["tt_vcm_m50"].at() == (["cm_offset=-0.05"], "tt cm_offset=-0.05")
+
+
+@pytest.mark.parametrize("log_edit, values_edit", [
+    (("row gain, missed on", "row gain, failed on"), None),
+    (("7.366288 dB", "7.366288dB"), None),
+    (("row headroom, met", "row headroom met"), None),
+    (None, ("7.3662881", "7.5")),
+    (None, ("62.458034", "sixty")),
+    (None, ("row,where,value,unit,netlist", "row;where;value")),
+    (None, ("irr_band,ff_bcs temp=-40.0", "irr_band,ff_bcs temp=85.0")),
+    (None, ("headroom,", "headroom_min,")),
+    (("at ff_bcs temp=-40.0 vdd=1.32\nrow headroom", "at ff_bcs temp=85.0 vdd=1.32\nrow headroom"), None),
+])
+def test_garbled_output_fails(run, log_edit, values_edit):
+    log, values = run
+    if log_edit:
+        assert log_edit[0] in log
+        log = log.replace(*log_edit)
+    if values_edit:
+        assert values_edit[0] in values
+        values = values.replace(*values_edit)
+    with pytest.raises(ValueError):
+        crossings.parse(log, values, WHERE)
