@@ -23,7 +23,7 @@ PINS = [f"v(in{leg})" for leg in LEGS]
 
 # DECK
 
-def deck_text(header, netlist, tones):
+def deck_text(header, netlist, tones, cm_offset=0.0):
     """The macro as the tester and the receiver see it. tones gives each leg's transient source, silent in AC."""
     legs = "".join(f"vac{leg} ac{leg} mixer dc 0 ac 0.5 {WANTED[leg]}\n"
                    f"btone{leg} src{leg} ac{leg} v = {tones.get(leg, '0')}\n"
@@ -34,7 +34,7 @@ def deck_text(header, netlist, tones):
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/patpoly.spice"
-.param cm_offset=0 tone_a=0 tone_b=0
+.param cm_offset={cm_offset:.9g} tone_a=0 tone_b=0
 
 xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm patpoly
 vsupply vdd 0 dc {{vdd}}
@@ -60,7 +60,9 @@ class Macro:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         path = self.folder / "bench.sp"
-        path.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], tones or {}))
+        # The deck's own .param comes after the header's, so a swept cm_offset is passed on here.
+        self.cm_offset = float(os.environ.get("SIGNOFF_CM_OFFSET", 0))
+        path.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], tones or {}, self.cm_offset))
         self.spice = Ngspice(path, self.folder)
         self.supply = self.vdd
 
@@ -77,10 +79,10 @@ class Macro:
         self.supply = vdd
 
     def at_trim(self):
-        self.conditions(TRIM_VDD, TRIM_TEMP)
+        self.conditions(TRIM_VDD, TRIM_TEMP, cm_offset=0)
 
     def at_corner(self, **params):
-        self.conditions(self.vdd, self.temp, **params)
+        self.conditions(self.vdd, self.temp, cm_offset=self.cm_offset, **params)
 
     def set_code(self, code):
         self.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
@@ -109,7 +111,7 @@ class Macro:
         return trim.Trial(code=code, rho22=complex(measure.rho(wanted, image)[0]), irr22_db=float(db[0]), irr38_db=float(db[1]))
 
     def trim(self):
-        """The tester's search at the corner's process, 27 C and 1.2 V; the code is then held at the corner."""
+        """The tester's search at the corner's process, 27 C, 1.2 V and the nominal common mode. The code is then held at the corner."""
         self.at_trim()
         result = trim.search(self.trial)
         self.at_corner()
@@ -153,11 +155,34 @@ def band_figures(macro, code, suffix):
     say(f"image_converted_30m{suffix}_db", 20 * np.log10(result.image_converted[at30] / result.wanted_gain[at30]))
 
 
+STAGE_NODES = [f"{kind}{stage}" for stage in range(1, 5) for kind in ("g", "d")]  # network outputs and pair drains
+FLOOR = 1e-15  # keeps the exact zero of a symmetric netlist finite, -300 dB
+
+
+def conversion_by_stage(macro, frequency):
+    """Image converted into the wanted sequence at each network output and pair drain, relative to the wanted there.
+
+    The step from one node to the next shows which block's mismatch converts the image.
+    """
+    nodes = [f"v(xdut.{node}{leg})" for node in STAGE_NODES for leg in LEGS]
+    wanted = {}
+    for sequence in ("wanted", "image"):
+        macro.ac([frequency], sequence)
+        data = macro.spice.vectors(nodes)
+        wanted[sequence] = {node: measure.sequences(measure.differential(data[f"v(xdut.{node}ip)"], data[f"v(xdut.{node}in)"]),
+                                                    measure.differential(data[f"v(xdut.{node}qp)"], data[f"v(xdut.{node}qn)"]))[0][0]
+                            for node in STAGE_NODES}
+    for node in STAGE_NODES:
+        ratio = abs(wanted["image"][node]) / abs(wanted["wanted"][node])
+        say(f"converted_{node}_db", 20 * np.log10(max(ratio, FLOOR)))
+
+
 def irr():
     with Macro() as macro:
         code = macro.trim().code
         say("code", code)
         band_figures(macro, code, "")
+        conversion_by_stage(macro, 30e6)
         band_figures(macro, UNTRIMMED, "_untrimmed")
 
 
