@@ -37,10 +37,11 @@ signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # every block's shortest bench at each crossing, outside CI (CROSSINGS and BENCHES take names with commas)
+CORES ?= 2
 .PHONY: crossings
 crossings: deps
-	$(PYTHON) -m patpoly.crossings --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --name "$(NAME)" \
-	  --invocation "make crossings$(if $(CROSSINGS), CROSSINGS=$(CROSSINGS))$(if $(BENCHES), BENCHES=$(BENCHES))$(if $(NAME), NAME=$(NAME))"
+	$(PYTHON) -m patpoly.crossings --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --name "$(NAME)" --cores $(CORES) \
+	  --invocation "make crossings$(if $(filter-out 2,$(CORES)), CORES=$(CORES))$(if $(CROSSINGS), CROSSINGS=$(CROSSINGS))$(if $(BENCHES), BENCHES=$(BENCHES))$(if $(NAME), NAME=$(NAME))"
 
 clean:
 	rm -rf build

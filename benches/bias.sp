@@ -15,9 +15,15 @@ rgate vcm gatebias 100k
 vshift gate gatebias dc 0
 iload vcm 0 dc 0
 
+* LOOP KICKS
+* 1 uA steps into the core's diode node and out of the tail reference's summing node, for the step
+* responses of the two loops.
+ikickcore 0 xb.vn dc 0 pwl(0 0 26u 0 26.002u 1u)
+ikicktail xb.sref 0 dc 0 pwl(0 0 32u 0 32.002u 1u)
+
 * LOADS
-* Three more stages hang on vbn in the macro, so their tail gates are added here.
-cvbn vbn 0 3p
+* Three more stages hang on vbn in the macro, so their twelve tail gates (about 0.5 pF each) are added here.
+cvbn vbn 0 6p
 clip outip 0 1p
 clin outin 0 1p
 clqp outqp 0 1p
@@ -32,140 +38,51 @@ set num_threads=1
 op
 let tail_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
 let core_ua = 1e6*@n.xb.xm1.nsg13_lv_nmos[ids]
+let ref_ua = 1e6*@n.xb.xmr.nsg13_lv_nmos[ids]
 let sink_ua = 1e6*@n.xf.xmsip.nsg13_lv_nmos[ids]
 let vbn_v = v(vbn)
 let vcm_v = v(vcm)
 let stage_cm = (v(dip) + v(din) + v(dqp) + v(dqn))/4
 let vcm_error_mv = 1000*(v(vcm) - stage_cm)
 let vdd_drop_mv = 1000*(v(vdds) - stage_cm)
+let ref_drain_error_mv = 1000*(v(xb.sref) - v(xb.sr1))
 let startup_off_na = 1e9*@n.xb.xms3.nsg13_lv_nmos[ids]
-print tail_ua core_ua sink_ua vbn_v vcm_v vcm_error_mv vdd_drop_mv startup_off_na
-let headroom_pair_i1_mv = 1000*@n.xg.xmi1.nsg13_lv_nmos[vsat]
-let headroom_pair_i2_mv = 1000*@n.xg.xmi2.nsg13_lv_nmos[vsat]
-let headroom_pair_q1_mv = 1000*@n.xg.xmq1.nsg13_lv_nmos[vsat]
-let headroom_pair_q2_mv = 1000*@n.xg.xmq2.nsg13_lv_nmos[vsat]
-let headroom_tail_i1_mv = 1000*@n.xg.xmti1.nsg13_lv_nmos[vsat]
-let headroom_tail_i2_mv = 1000*@n.xg.xmti2.nsg13_lv_nmos[vsat]
-let headroom_tail_q1_mv = 1000*@n.xg.xmtq1.nsg13_lv_nmos[vsat]
-let headroom_tail_q2_mv = 1000*@n.xg.xmtq2.nsg13_lv_nmos[vsat]
-let headroom_follower_ip_mv = 1000*@n.xf.xmfip.nsg13_lv_nmos[vsat]
-let headroom_follower_in_mv = 1000*@n.xf.xmfin.nsg13_lv_nmos[vsat]
-let headroom_follower_qp_mv = 1000*@n.xf.xmfqp.nsg13_lv_nmos[vsat]
-let headroom_follower_qn_mv = 1000*@n.xf.xmfqn.nsg13_lv_nmos[vsat]
-let headroom_sink_ip_mv = 1000*@n.xf.xmsip.nsg13_lv_nmos[vsat]
-let headroom_sink_in_mv = 1000*@n.xf.xmsin.nsg13_lv_nmos[vsat]
-let headroom_sink_qp_mv = 1000*@n.xf.xmsqp.nsg13_lv_nmos[vsat]
-let headroom_sink_qn_mv = 1000*@n.xf.xmsqn.nsg13_lv_nmos[vsat]
-let headroom_core_m1_mv = 1000*@n.xb.xm1.nsg13_lv_nmos[vsat]
-let headroom_core_m2_mv = 1000*@n.xb.xm2.nsg13_lv_nmos[vsat]
-let headroom_mirror_ref_mv = 1000*@n.xb.xmr.nsg13_lv_nmos[vsat]
-let headroom_replica_pair1_mv = 1000*@n.xb.xmp1.nsg13_lv_nmos[vsat]
-let headroom_replica_pair2_mv = 1000*@n.xb.xmp2.nsg13_lv_nmos[vsat]
-let headroom_replica_tail1_mv = 1000*@n.xb.xmt1.nsg13_lv_nmos[vsat]
-let headroom_replica_tail2_mv = 1000*@n.xb.xmt2.nsg13_lv_nmos[vsat]
-let headroom_core_m3_mv = 1000*@n.xb.xm3.nsg13_lv_pmos[vsat]
-let headroom_core_m4_mv = 1000*@n.xb.xm4.nsg13_lv_pmos[vsat]
-let headroom_mirror_m5_mv = 1000*@n.xb.xm5.nsg13_lv_pmos[vsat]
-print headroom_pair_i1_mv headroom_pair_i2_mv headroom_pair_q1_mv headroom_pair_q2_mv headroom_tail_i1_mv headroom_tail_i2_mv
-print headroom_tail_q1_mv headroom_tail_q2_mv headroom_follower_ip_mv headroom_follower_in_mv headroom_follower_qp_mv headroom_follower_qn_mv
-print headroom_sink_ip_mv headroom_sink_in_mv headroom_sink_qp_mv headroom_sink_qn_mv headroom_core_m1_mv headroom_core_m2_mv
-print headroom_mirror_ref_mv headroom_replica_pair1_mv headroom_replica_pair2_mv headroom_replica_tail1_mv headroom_replica_tail2_mv headroom_core_m3_mv
-print headroom_core_m4_mv headroom_mirror_m5_mv
-* Diode-connected devices (core_m1, core_m4, mirror_ref) are saturated by construction and stay out of the minimum.
-let lowest = 1e6
-foreach name headroom_pair_i1_mv headroom_pair_i2_mv headroom_pair_q1_mv headroom_pair_q2_mv headroom_tail_i1_mv headroom_tail_i2_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-foreach name headroom_tail_q1_mv headroom_tail_q2_mv headroom_follower_ip_mv headroom_follower_in_mv headroom_follower_qp_mv headroom_follower_qn_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-foreach name headroom_sink_ip_mv headroom_sink_in_mv headroom_sink_qp_mv headroom_sink_qn_mv headroom_core_m2_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-foreach name headroom_replica_pair1_mv headroom_replica_pair2_mv headroom_replica_tail1_mv headroom_replica_tail2_mv headroom_core_m3_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-foreach name headroom_mirror_m5_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-let headroom_nominal_mv = lowest
-print headroom_nominal_mv
-set floor_nominal = $&lowest
+print tail_ua core_ua ref_ua sink_ua vbn_v vcm_v vcm_error_mv vdd_drop_mv ref_drain_error_mv startup_off_na
 
-* INPUT COMMON MODE 50 MV BELOW VCM
-alter vshift dc=-0.05
-op
-let headroom_pair_i1_mv = 1000*@n.xg.xmi1.nsg13_lv_nmos[vsat]
-let headroom_pair_i2_mv = 1000*@n.xg.xmi2.nsg13_lv_nmos[vsat]
-let headroom_pair_q1_mv = 1000*@n.xg.xmq1.nsg13_lv_nmos[vsat]
-let headroom_pair_q2_mv = 1000*@n.xg.xmq2.nsg13_lv_nmos[vsat]
-let headroom_tail_i1_mv = 1000*@n.xg.xmti1.nsg13_lv_nmos[vsat]
-let headroom_tail_i2_mv = 1000*@n.xg.xmti2.nsg13_lv_nmos[vsat]
-let headroom_tail_q1_mv = 1000*@n.xg.xmtq1.nsg13_lv_nmos[vsat]
-let headroom_tail_q2_mv = 1000*@n.xg.xmtq2.nsg13_lv_nmos[vsat]
-let headroom_follower_ip_mv = 1000*@n.xf.xmfip.nsg13_lv_nmos[vsat]
-let headroom_follower_in_mv = 1000*@n.xf.xmfin.nsg13_lv_nmos[vsat]
-let headroom_follower_qp_mv = 1000*@n.xf.xmfqp.nsg13_lv_nmos[vsat]
-let headroom_follower_qn_mv = 1000*@n.xf.xmfqn.nsg13_lv_nmos[vsat]
-let headroom_sink_ip_mv = 1000*@n.xf.xmsip.nsg13_lv_nmos[vsat]
-let headroom_sink_in_mv = 1000*@n.xf.xmsin.nsg13_lv_nmos[vsat]
-let headroom_sink_qp_mv = 1000*@n.xf.xmsqp.nsg13_lv_nmos[vsat]
-let headroom_sink_qn_mv = 1000*@n.xf.xmsqn.nsg13_lv_nmos[vsat]
-let headroom_core_m1_mv = 1000*@n.xb.xm1.nsg13_lv_nmos[vsat]
-let headroom_core_m2_mv = 1000*@n.xb.xm2.nsg13_lv_nmos[vsat]
-let headroom_mirror_ref_mv = 1000*@n.xb.xmr.nsg13_lv_nmos[vsat]
-let headroom_replica_pair1_mv = 1000*@n.xb.xmp1.nsg13_lv_nmos[vsat]
-let headroom_replica_pair2_mv = 1000*@n.xb.xmp2.nsg13_lv_nmos[vsat]
-let headroom_replica_tail1_mv = 1000*@n.xb.xmt1.nsg13_lv_nmos[vsat]
-let headroom_replica_tail2_mv = 1000*@n.xb.xmt2.nsg13_lv_nmos[vsat]
-let headroom_core_m3_mv = 1000*@n.xb.xm3.nsg13_lv_pmos[vsat]
-let headroom_core_m4_mv = 1000*@n.xb.xm4.nsg13_lv_pmos[vsat]
-let headroom_mirror_m5_mv = 1000*@n.xb.xm5.nsg13_lv_pmos[vsat]
-let lowest = 1e6
-foreach name headroom_pair_i1_mv headroom_pair_i2_mv headroom_pair_q1_mv headroom_pair_q2_mv headroom_tail_i1_mv headroom_tail_i2_mv
-  if $name lt lowest
-    let lowest = $name
+* HEADROOM, INPUTS AT VCM AND 50 MV BELOW
+* Diode-connected devices are saturated by construction and the start-up devices are switches, so
+* neither is listed.
+* Each op makes a new plot, so the running minimum is kept in a variable.
+set floor = 1000
+foreach shift 0 -0.05
+  alter vshift dc=$shift
+  op
+  let lowest = 1e3
+  foreach device xg.xmi1 xg.xmi2 xg.xmq1 xg.xmq2 xg.xmti1 xg.xmti2 xg.xmtq1 xg.xmtq2 xf.xmfip xf.xmfin xf.xmfqp xf.xmfqn
+    let margin = 1e3 * @n.{$device}.nsg13_lv_nmos[vsat]
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  foreach device xf.xmsip xf.xmsin xf.xmsqp xf.xmsqn xb.xm2 xb.xmc2 xb.xmr xb.xmlb xb.xmon xb.xmp1 xb.xmp2 xb.xmt1 xb.xmt2
+    let margin = 1e3 * @n.{$device}.nsg13_lv_nmos[vsat]
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  foreach device xb.xm3 xb.xm5 xb.xm6 xb.xmot xb.xmoa xb.xmob xb.xmpu
+    let margin = 1e3 * @n.{$device}.nsg13_lv_pmos[vsat]
+    if margin < lowest
+      let lowest = margin
+    end
+  end
+  if lowest < $floor
+    set floor = $&lowest
   end
 end
-foreach name headroom_tail_q1_mv headroom_tail_q2_mv headroom_follower_ip_mv headroom_follower_in_mv headroom_follower_qp_mv headroom_follower_qn_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-foreach name headroom_sink_ip_mv headroom_sink_in_mv headroom_sink_qp_mv headroom_sink_qn_mv headroom_core_m2_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-foreach name headroom_replica_pair1_mv headroom_replica_pair2_mv headroom_replica_tail1_mv headroom_replica_tail2_mv headroom_core_m3_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-foreach name headroom_mirror_m5_mv
-  if $name lt lowest
-    let lowest = $name
-  end
-end
-let headroom_low_cm_mv = lowest
+let headroom_min_mv = $floor
 let tail_low_cm_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
-let headroom_tail_low_cm_mv = headroom_tail_i1_mv
-let headroom_pair_low_cm_mv = headroom_pair_i1_mv
-let headroom_min_mv = lowest
-if $floor_nominal lt lowest
-  let headroom_min_mv = $floor_nominal
-end
-print headroom_low_cm_mv headroom_min_mv tail_low_cm_ua headroom_tail_low_cm_mv headroom_pair_low_cm_mv
+print headroom_min_mv tail_low_cm_ua
 alter vshift dc=0
 
 * VCM UNDER 1 UA LOAD
@@ -175,12 +92,40 @@ let vcm_error_1ua_mv = 1000*(v(vcm) - (v(dip) + v(din) + v(dqp) + v(dqn))/4)
 print vcm_error_1ua_mv
 alter iload dc=0
 
-* START-UP, 1 US RAMP, THEN A 50 MV SUPPLY STEP
-save @n.xb.xm1.nsg13_lv_nmos[ids] i(vbias) v(vbn) v(vcm)
-tran 5n 30u uic
+* SUPPLY DEPENDENCE
+let vdd_nominal_v = v(vddb)
+set vdd_nominal = $&vdd_nominal_v
+alter vbias dc=1.08
+alter vstage dc=1.08
+alter vfollower dc=1.08
+op
+let core_low_ua = 1e6*@n.xb.xm1.nsg13_lv_nmos[ids]
+let tail_low_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
+set core_low = $&core_low_ua
+set tail_low = $&tail_low_ua
+alter vbias dc=1.32
+alter vstage dc=1.32
+alter vfollower dc=1.32
+op
+let core_high_ua = 1e6*@n.xb.xm1.nsg13_lv_nmos[ids]
+let tail_high_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
+* A core that did not start reads near zero, and its percentage would mean nothing.
+if $core_low lt 1 or $tail_low lt 1
+  echo bias core or tail below 1 uA at 1.08 V
+  quit 1
+end
+let core_supply_pct = 100*abs(core_high_ua/$core_low - 1)
+let tail_supply_pct = 100*abs(tail_high_ua/$tail_low - 1)
+print core_supply_pct tail_supply_pct
+alter vbias dc=$vdd_nominal
+alter vstage dc=$vdd_nominal
+alter vfollower dc=$vdd_nominal
+
+* START-UP, 1 US RAMP, SUPPLY STEP AND LOOP KICKS
+save @n.xb.xm1.nsg13_lv_nmos[ids] @n.xb.xm2.nsg13_lv_nmos[ids] @n.xg.xmti1.nsg13_lv_nmos[ids] i(vbias) v(vbn) v(vcm)
+tran 5n 40u uic
 let core = @n.xb.xm1.nsg13_lv_nmos[ids]
 meas tran core_settled find core at=20u
-meas tran bias_idd find i(vbias) at=20u
 meas tran bias_idd_mean avg i(vbias) from=19u to=20u
 let target = 0.95*core_settled
 meas tran core_rise when core=target cross=last
@@ -191,11 +136,33 @@ if startup_1us_us lt 0
 end
 let core_1us_ua = 1e6*core_settled
 let bias_idd_ua = -1e6*bias_idd_mean
-* The 2 ns supply edge couples straight into the core, so the overshoot is taken from 10 ns after it.
-meas tran core_after max core from=21.012u to=30u
-meas tran core_final find core at=30u
-let core_step_overshoot_pct = 100*(core_after - core_final)/(core_final - core_settled)
-print core_1us_ua startup_1us_us bias_idd_ua core_step_overshoot_pct
+meas tran core_before_step find core at=21u
+meas tran core_after_step find core at=25.9u
+let core_step_pct = 100*(core_after_step - core_before_step)/core_before_step
+
+* Each overshoot is taken beyond the final value, in the direction of the step.
+let core_m2 = @n.xb.xm2.nsg13_lv_nmos[ids]
+meas tran m2_before find core_m2 at=25.9u
+meas tran m2_high max core_m2 from=26u to=31.9u
+meas tran m2_low min core_m2 from=26u to=31.9u
+meas tran m2_final find core_m2 at=31.9u
+let core_kick_overshoot_pct = 100*(m2_high - m2_final)/abs(m2_final - m2_before)
+if m2_final lt m2_before
+  let core_kick_overshoot_pct = 100*(m2_final - m2_low)/abs(m2_final - m2_before)
+end
+
+* The tail kick takes 1 uA from I_ref, so the loop lowers the tails by about 5 %.
+let tail = @n.xg.xmti1.nsg13_lv_nmos[ids]
+meas tran tail_before find tail at=31.9u
+meas tran tail_high max tail from=32u to=40u
+meas tran tail_low min tail from=32u to=40u
+meas tran tail_final find tail at=40u
+let tail_kick_overshoot_pct = 100*(tail_high - tail_final)/abs(tail_final - tail_before)
+if tail_final lt tail_before
+  let tail_kick_overshoot_pct = 100*(tail_final - tail_low)/abs(tail_final - tail_before)
+end
+let tail_kick_pct = 100*(tail_final - tail_before)/tail_before
+print core_1us_ua startup_1us_us bias_idd_ua core_step_pct core_kick_overshoot_pct tail_kick_pct tail_kick_overshoot_pct
 
 * START-UP, 1 MS RAMP
 alterparam tramp=1m

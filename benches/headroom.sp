@@ -1,4 +1,4 @@
-* patpoly operating point margins at vcm and 50 mV below it
+* patpoly operating point margins at vcm and 50 mV either side
 .include receiver.sp
 
 vsupply vdd 0 dc {vdd}
@@ -7,7 +7,7 @@ vsupply vdd 0 dc {vdd}
 set num_threads=1
 let headroom_min_mv = 1e3
 let vcm_error_mv = 0
-foreach offset 0 -0.05
+foreach offset 0 -0.05 0.05
   alterparam cm_offset=$offset
   reset
   op
@@ -30,14 +30,14 @@ foreach offset 0 -0.05
     end
   end
 
-* bias core, mirror and replica
-  foreach device xm1 xm2 xmr xmp1 xmp2 xmt1 xmt2
+* bias core, tail reference and replica
+  foreach device xm1 xm2 xmc2 xmr xmlb xmon xmp1 xmp2 xmt1 xmt2
     let margin = 1e3 * @n.xdut.xbias.{$device}.nsg13_lv_nmos[vsat]
     if margin < headroom_min_mv
       let headroom_min_mv = margin
     end
   end
-  foreach device xm3 xm4 xm5
+  foreach device xm3 xm4 xm5 xm6 xmot xmoa xmob xmpu
     let margin = 1e3 * @n.xdut.xbias.{$device}.nsg13_lv_pmos[vsat]
     if margin < headroom_min_mv
       let headroom_min_mv = margin

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/patpoly.toml"
 BUILD = Path("build/crossings")
 RECORD = Path("runs/crossings")
-CORES = 2  # simulations at once on the shared machine
+CORES = 2  # simulations at once, unless --cores says otherwise
 
 # BENCHES AND THEIR COLUMNS
 # Each column is a row of CONFIG, judged by signoff, and optionally a second row holding its design target.
@@ -185,15 +185,15 @@ def run(crossing, benches, cores):
     (ROOT / BUILD / f"{crossing.name}.log").write_text(done.stdout + done.stderr + f"exit status {done.returncode}\n")
 
 
-def run_all(crossings, benches):
-    """Two crossings at a time with one core each, or a lone crossing on both cores."""
+def run_all(crossings, benches, cores=CORES):
+    """Crossings side by side with one core each, or a lone crossing on all the cores."""
     jobs = [(crossing, crossing.benches(benches)) for crossing in crossings if crossing.benches(benches)]
     if not jobs:
         return
     (ROOT / BUILD).mkdir(parents=True, exist_ok=True)
-    workers = min(CORES, len(jobs))
+    workers = min(cores, len(jobs))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        for future in [pool.submit(run, crossing, chosen, CORES // workers) for crossing, chosen in jobs]:
+        for future in [pool.submit(run, crossing, chosen, cores // workers) for crossing, chosen in jobs]:
             future.result()
 
 
@@ -301,6 +301,7 @@ def main(argv=None):
     parser.add_argument("--crossings", default="", help="names with commas between them, default every crossing")
     parser.add_argument("--benches", default="", help="names with commas between them, default every bench")
     parser.add_argument("--name", default="", help="record name, default the commit")
+    parser.add_argument("--cores", type=int, default=CORES, help="simulations at once, each on one thread")
     parser.add_argument("--collect", action="store_true", help="tabulate the runs that the last run left in build/crossings")
     parser.add_argument("--invocation", default="", help="the command to write at the top of the record")
     args = parser.parse_args(argv)
@@ -314,7 +315,7 @@ def main(argv=None):
         raise SystemExit(f"{CONFIG} has no row {', '.join(missing)}")
 
     if not args.collect:
-        run_all(crossings, benches)
+        run_all(crossings, benches, args.cores)
     results = {}
     for crossing in crossings:
         ran = crossing.benches(benches)

@@ -32,6 +32,67 @@ bench and corner that showed them.
   needs a level-shift loop and is not in the first cut.
 - **Follower sinks short of 80 uA.** 32 um sinks gave 76 uA at tt, so they are 34 um.
 
+## Bias repair
+
+- **Core and tails followed the supply.** From 1.08 to 1.32 V the bias bench gave 15.7 % more core
+  current and 22.6 % more tail current at tt, and the gain left its row at a crossing (7.24 dB at ff,
+  bcs, -40 C, 1.32 V against 1.54 dB at ss, wcs, 85 C, 1.08 V). Supply alone moved the gain by 1.5
+  to 2.1 dB at those two points. M2 (L = 0.5 um) had its drain at vpb, which moves with vdd, and the
+  tails sat at other drain voltages than their reference diode.
+- **Longer tails were not enough.** A single tail device at 90 uA moved 10.4 % at L = 1 um, 8.5 % at
+  2 um and 6.9 % at 4 um for Vds going from 0.45 to 0.69 V.
+- **Cascoded tails did not fit at slow_hot.** With 72 um bottom and cascode devices the tail current
+  moved 1.7 to 2.3 %, but the model's saturation voltage of 0.15 to 0.20 V at 85 C needs 0.41 to
+  0.48 V for the stack, and slow_hot with the input 50 mV low gives 0.35 to 0.43 V.
+- **An NMOS-input amplifier could not sense near vdd - 0.22 V at 1.08 V.** Its input devices sat
+  100 to 170 mV short of saturation. The amplifier that went in has PMOS inputs and compares two
+  nodes near 0.4 V instead: the reference device's drain and the replica tail's drain.
+- **Tail reference latched with its amplifier starved.** In the first try of the loop the operating
+  point at tt settled with the replica off, sr1 near vdd - Vt and both amplifier inputs above their
+  range, so nothing drove gr (tails at 0.9 uA). A 0.1 uA pull-up on gr from the core's PMOS mirror
+  now lifts gr until the replica conducts.
+- **Amplifier tail out of saturation at cold.** On the core's PMOS gate the amplifier tail had
+  -41 mV of margin at ss, wcs, -40 C. It now has its own low-Vov gate (xmod) and 80 um inputs in weak
+  inversion, which gave at least 70 mV.
+- **M2 and its cascode shared too little room.** With the cascode gate from a plain diode, M2 had
+  34 mV at cold while the cascode had -13 mV at ss, bcs, 85 C. The cascode gate is now a copy of M1
+  plus a resistor drop, which tracks I R_B, and the wider PMOS mirror (96/4 um) raises vpb, which
+  gave 71 mV and 75 mV at those points.
+- **PMOS length against start-up.** PMOS devices of 192/8 um gave 2.3 % of core current over supply
+  but more than 100 pF on vpb, and the core took 8 us to settle after a 1 us ramp. 96/4 um devices
+  with M1 and M2 at L = 1 um give 1.6 to 2.3 % and start within 1 us at tt.
+- **Supply-step overshoot lost its meaning.** Once the core no longer follows the supply, a 50 mV
+  step moves it by about 0.4 %, and the overshoot ratio of that tiny step read 22 %. The stability
+  rows now kick each loop with 1 uA (into the core's diode node and out of the tail reference's
+  summing node) and take the overshoot against the kick's own step. Both loops settle without
+  overshoot at tt and slow_hot.
+- **Gain after the repair.** With the extracted array the trimmed gain is 2.8 to 4.1 dB at the four
+  corners, and 4.33 dB and 2.71 dB at the two crossings above. The degeneration went from 2.2 to
+  2.3 kohm to bring it under 4.5 dB at fast_hot.
+
+## Start-up
+
+- **The 1 ms ramp at slow_cold stopped with 'timestep too small' when the injector was removed.** We
+  ran the first cut's netlist again at slow_cold with the injector taken out and the waveforms kept.
+  It was not a hang. The core sat at 20 to 35 nA until the supply reached about 0.53 V at 0.49 ms,
+  where its loop gain in weak inversion passed one and it turned itself on (vn rising through
+  0.15 V, vpb falling). The solver failed on that regenerative edge at the stage 1 input node,
+  whose only load then was the mixer's 800 ohm and a few fF. With the 20 fF input wire loads moved
+  from the array to the top level (8 fF on the inputs), the same run goes through the edge at
+  0.492 ms and settles at 1.08 mA. The stop was therefore numerical, and it hid a core that starts
+  without its injector on a slow ramp.
+- **A core held at zero current also starts by itself at three corners.** Held with vn at 0 V and
+  vpb at vdd, supply up, and released, the first cut without its injector reached full current in
+  3.9 us at tt, 1.6 us at slow_hot and 0.14 us at fast_hot. Only at slow_cold did it stay at 6.5 nA
+  for 200 us. In weak inversion M2 carries four times the current of M1 at equal Vgs, so the
+  subthreshold current of the off devices is enough to restart the loop wherever it exceeds the
+  junction leakage.
+- **The start-up fault is not caught at fast_hot.** With the repaired core (cascoded M2) and the
+  injector removed, the held core stays dead at slow_cold (0.22 uA) and needs 39.7 us at tt and
+  15.2 us at slow_hot, so the start-up rows fail there. At fast_hot the subthreshold current of the
+  96 um PMOS mirror devices starts it in 2.1 us, within the 10 us row. That corner cannot show the
+  fault, and the design is not changed for it.
+
 ## Benches and tools
 
 - **`ac lin 2` returns one point in ngspice-45.** The trim trials at 22 and 38 MHz got one row and the
