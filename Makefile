@@ -10,7 +10,7 @@ all: tt
 deps: build/deps.stamp
 
 build/deps.stamp:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 	mkdir -p build && touch $@
 
 # the filter at the typical corner, with its results table

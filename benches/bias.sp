@@ -48,6 +48,7 @@ let vdd_drop_mv = 1000*(v(vdds) - stage_cm)
 let ref_drain_error_mv = 1000*(v(xb.sref) - v(xb.sr1))
 let startup_off_na = 1e9*@n.xb.xms3.nsg13_lv_nmos[ids]
 print tail_ua core_ua ref_ua sink_ua vbn_v vcm_v vcm_error_mv vdd_drop_mv ref_drain_error_mv startup_off_na
+set tail_op = $&tail_ua
 
 * HEADROOM, INPUTS AT VCM AND 50 MV BELOW
 * Diode-connected devices are saturated by construction and the start-up devices are switches, so
@@ -135,6 +136,15 @@ if startup_1us_us lt 0
   let startup_1us_us = 0
 end
 let core_1us_ua = 1e6*core_settled
+
+* The tail reference loop starts after the core, so its own start is timed to 95 % of its operating point.
+let tail = @n.xg.xmti1.nsg13_lv_nmos[ids]
+let tail_target = 0.95e-6*$tail_op
+meas tran tail_rise when tail=tail_target rise=1
+let tail_startup_us = 1e6*(tail_rise - 1e-6)
+if tail_startup_us lt 0
+  let tail_startup_us = 0
+end
 let bias_idd_ua = -1e6*bias_idd_mean
 meas tran core_before_step find core at=21u
 meas tran core_after_step find core at=25.9u
@@ -162,7 +172,7 @@ if tail_final lt tail_before
   let tail_kick_overshoot_pct = 100*(tail_final - tail_low)/abs(tail_final - tail_before)
 end
 let tail_kick_pct = 100*(tail_final - tail_before)/tail_before
-print core_1us_ua startup_1us_us bias_idd_ua core_step_pct core_kick_overshoot_pct tail_kick_pct tail_kick_overshoot_pct
+print core_1us_ua startup_1us_us tail_startup_us bias_idd_ua core_step_pct core_kick_overshoot_pct tail_kick_pct tail_kick_overshoot_pct
 
 * START-UP, 1 MS RAMP
 alterparam tramp=1m

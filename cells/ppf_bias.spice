@@ -24,14 +24,14 @@ xms3 vpb st vn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * so the tails copy I_ref whatever vdd does to their drains.
 xm5 sref vpb vdd vdd sg13_lv_pmos w=96u l=4u ng=16 as=32.6p ad=16.3p ps=200u pd=100u  ; I_ref, Vds near I R_L + Vgs at every supply
 xmr sref gr vss vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; a tail scaled to I_ref
-xmon vpo vn vss vss sg13_lv_nmos w=1.2u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xmon vpo vn vss vss sg13_lv_nmos w=2.25u l=1u ng=1 as=0.77p ad=0.77p ps=5.18u pd=5.18u  ; an eighth of M1, so the amplifier tracks the core
 xmod vpo vpo vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; low-Vov gate for the amplifier tail
 xmot ot vpo vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=18.2p ad=15.2p ps=107u pd=86u  ; about 5 uA
 xmoa oa sref ot vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  ; weak inversion, inputs sit near 0.4 V at 1.08 V
 xmob gr sr1 ot vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmla oa oa vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmlb gr oa vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpu gr vpb vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 0.1 uA, lifts gr when sr1 is above the amplifier's input range
+xmpu gr vpb vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u  ; 1 uA, lifts gr when sr1 is above the amplifier's input range
 xcc gr sref cap_cmim w=7u l=7u  ; Miller capacitor across xmr
 xrf gr vbn vss rppd w=1u l=40u b=0  ; keeps the tails' 8 pF out of the loop
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, with no simulation. A second
-reading later added one case (R2-1). Each row below gives the case that failed on the plan, how bad
+reading later added one case (R2-1). The first cut was then run at the crossings that CI leaves out,
+and its netlists were read again, which gave R3-1 to R3-5. Each row below gives the case that failed on the plan, how bad
 it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
 says so, and the part stands in ``signoff/pending``.
 
@@ -76,7 +77,49 @@ says so, and the part stands in ``signoff/pending``.
        schematic. An array drawn with unequal I and Q wiring (35 dB) would still print about 62 dB
        on the identical schematic arms, and no planned configuration asks for DRC or LVS.
      - serious
-     - A configuration of kind analog for ppf_array that runs irr on its extracted netlist joined to
-       the schematic stages, and holds irr_band and its stretch row, comes with the layout.
-     - Not built yet. ``irr_band_extracted`` stands in ``signoff/pending`` until that configuration
-       runs.
+     - The array is drawn (``layout/ppf_array.py``). ``signoff/patpoly.toml`` gives ppf_array its
+       layout key, so every row, irr_band included, is judged with the extracted array joined to the
+       schematic stages, and ``signoff/ppf_array.toml`` (kind analog) runs DRC, LVS and extraction.
+     - Every locked row in ``signoff/patpoly.toml`` on the extracted array; ``network_ratio`` and
+       the wrong-phase capacitor fault (caught by LVS) in ``signoff/ppf_array.toml``.
+   * - R3-1
+     - Gain left its row at a crossing. With the code chosen at 27 C and 1.2 V, ff, bcs, -40 C,
+       1.32 V gave 7.17 dB trimmed (8.09 untrimmed) and ss, wcs, 85 C, 1.08 V gave 1.46 dB. The
+       core held its own device's gm at a quarter of the pairs' density, and core and tails followed
+       vdd.
+     - serious
+     - M1 at the pairs' current per square, tails held to the core over supply (R3-2), degeneration
+       2.3 kohm. With the extracted array the crossings give 4.33 and 2.71 dB.
+     - Rows ``gain_fast_cold`` and ``gain_slow_hot_wcs`` (``at`` on fast_hot and slow_cold), the
+       gain row at every corner, and ``make crossings`` (``runs/crossings/``).
+   * - R3-2
+     - From 1.08 to 1.32 V the core current rose 16 % and the tail current 23 % at tt. M2's drain
+       moved with vdd, and the tails sat at other drain voltages than their reference diode.
+     - serious
+     - M2 cascoded with its gate from a copy of M1 plus a resistor drop, 96/4 um PMOS mirror, and a
+       tail reference device held at the replica tail's drain voltage by a PMOS-input amplifier
+       (Miller-compensated, its output filtered to the tails).
+     - Rows ``bias_core_supply`` and ``bias_tail_supply`` (at most 3 %), ``bias_settling`` and
+       ``tail_loop_settling`` (1 uA kicks into each loop), ``headroom`` at every corner.
+   * - R3-3
+     - The start-up bench could not fail. Without the injector it reported full current at three
+       corners, and it picked the worse ramp by settling time alone.
+     - serious
+     - Each ramp is judged on its own, a run below 0.5 mA is never settled, and a third run releases
+       the core from its zero-current state with the supply up. The stop of the 1 ms ramp at
+       slow_cold was the core starting by itself on a numerical edge (``doc/design_notes.md``).
+     - ``startup`` bench at every corner and the fault ``tests/faults/startup_injector_left_out.patch``,
+       which fails ``startup_time`` at tt, slow_cold and slow_hot. At fast_hot leakage starts the core
+       in 2.1 us, so that corner cannot show it.
+   * - R3-4
+     - The per-stage gain budget rested on sizes that were not built, and two errors cancelled.
+     - serious
+     - Per-stage gains are taken from the stages bench, never from hand figures.
+     - ``stages`` bench at every corner (``pair1_gain`` to ``pair4_gain``), quoted in the README.
+   * - R3-5
+     - The nets between the array and the gm stages, bias and followers had no wire load, and they
+       stay outside the array's extraction.
+     - minor
+     - Floorplan-sized loads in ``cells/patpoly.spice`` (8 to 20 fF a net, 80 fF on vbn), equal on
+       the four phases, each with its route length.
+     - irr and stages benches, which include them.

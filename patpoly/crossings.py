@@ -40,14 +40,18 @@ BENCHES = {
     "bias": (Column("core (uA)", "bias_core"),
              Column("tail (uA)", "bias_tail"),
              Column("bias vcm error (mV)", "bias_vcm_tracking"),
-             Column("core overshoot (%)", "bias_settling")),
+             Column("core overshoot (%)", "bias_settling"),
+             Column("core over supply (%)", "bias_core_supply"),
+             Column("tail over supply (%)", "bias_tail_supply"),
+             Column("tail overshoot (%)", "tail_loop_settling"),
+             Column("tail start-up (us)", "tail_loop_startup")),
     "startup": (Column("start-up time (us)", "startup_time"),
                 Column("start-up current (mA)", "startup_current")),
 }
 
 # Benches left out at the common-mode crossings, and why
 NO_OFFSET = {
-    "headroom": "the headroom deck sets cm_offset itself, to 0 and -50 mV, so a swept offset never reaches it",
+    "headroom": "the headroom deck sweeps cm_offset itself over 0 and +-50 mV, so a swept offset never reaches it",
     "bias": "the bias deck has no mixer, and signoff refuses an offset that a deck never uses",
 }
 
@@ -133,8 +137,12 @@ class Result:
     reason: str = ""
 
 
-def parse(log, values, where):
-    """Results by row from one signoff sim run: its printed verdicts and its spec/values.csv. Anything unread raises."""
+def parse(log, values, where, placed=()):
+    """Results by row from one signoff sim run: its printed verdicts and its spec/values.csv. Anything unread raises.
+
+    Rows in placed carry their own temperature or supply, so signoff also runs them there; those
+    extra points are passed over, and only the crossing's own point is read.
+    """
     results = {}
     for line in log.splitlines():
         if not line.startswith("row "):
@@ -146,6 +154,8 @@ def parse(log, values, where):
         if not match:
             raise ValueError(f"unread verdict line: {line!r}")
         if match["where"] != where:
+            if match["row"] in placed:
+                continue
             raise ValueError(f"row {match['row']} was run at {match['where']!r}, not at {where!r}")
         results[match["row"]] = Result(match["status"], float(match["value"]), match["netlist"])
 
@@ -153,11 +163,13 @@ def parse(log, values, where):
     if not table or set(table[0]) != {"row", "where", "value", "unit", "netlist"}:
         raise ValueError("values.csv has no row,where,value,unit,netlist table")
     for entry in table:
+        if entry["where"] != where:
+            if entry["row"] in placed:
+                continue
+            raise ValueError(f"values.csv holds {entry['row']} at {entry['where']!r}, not at {where!r}")
         result = results.get(entry["row"])
         if result is None or result.status == "failed":
             raise ValueError(f"values.csv holds {entry['row']}, which has no printed verdict")
-        if entry["where"] != where:
-            raise ValueError(f"values.csv holds {entry['row']} at {entry['where']!r}, not at {where!r}")
         value = float(entry["value"])
         if abs(value - result.value) > 1e-6 * max(abs(value), 1.0):
             raise ValueError(f"values.csv gives {entry['row']} = {value}, the verdict {result.value}")
@@ -209,7 +221,8 @@ def collect(crossing, rows):
         return {row: Result("failed", reason=f"signoff stopped, see {log_path.relative_to(ROOT)}") for row in rows}
     if not values_path.exists():
         return {row: Result("failed", reason=f"no values.csv, see {log_path.relative_to(ROOT)}") for row in rows}
-    results = parse(log, values_path.read_text(), crossing.at()[1])
+    placed = {name for name, row in config_rows(CONFIG).items() if "at" in row}
+    results = parse(log, values_path.read_text(), crossing.at()[1], placed)
     for row in rows:
         results.setdefault(row, Result("failed", reason=f"signoff printed no verdict, see {log_path.relative_to(ROOT)}"))
     return results

@@ -66,6 +66,17 @@ bench and corner that showed them.
   rows now kick each loop with 1 uA (into the core's diode node and out of the tail reference's
   summing node) and take the overshoot against the kick's own step. Both loops settle without
   overshoot at tt and slow_hot.
+- **Tail reference loop stayed off at a cold crossing.** The first crossings record (commit
+  5a0fc7e) showed a 25 % core overshoot at ss, bcs, -40 C, 1.08 V and 16 % at ss, wcs, -40 C,
+  1.08 V. The waveforms showed no ringing in the core. The tail loop had not started by 20 us (tails
+  at 0.06 uA) and came up only when the core kick disturbed vpb. With the replica off, sr1 sat above
+  the amplifier's input range, and the 0.1 uA pull-up needed tens of us to lift gr and the 9 pF on
+  vbn. A 1 uA pull-up alone then latched the loop high, because the amplifier tail, biased by a
+  1.2/0.5 um copy of M1, carried only 0.66 uA at that corner. The amplifier bias is now an eighth of
+  M1 at M1's length (2.25/1 um), and the pull-up is 1 uA, a fifth of the amplifier tail at every
+  corner. The loop starts within 1.5 us at tt and 3.6 us at slow_cold, and its start is a row
+  (``tail_loop_startup``, with the failing crossing kept as ``tail_loop_startup_cold``). The pull-up
+  costs an amplifier offset of about 18 mV, which moves the tail current by under 1 %.
 - **Gain after the repair.** With the extracted array the trimmed gain is 2.8 to 4.1 dB at the four
   corners, and 4.33 dB and 2.71 dB at the two crossings above. The degeneration went from 2.2 to
   2.3 kohm to bring it under 4.5 dB at fast_hot.
@@ -92,6 +103,24 @@ bench and corner that showed them.
   15.2 us at slow_hot, so the start-up rows fail there. At fast_hot the subthreshold current of the
   96 um PMOS mirror devices starts it in 2.1 us, within the 10 us row. That corner cannot show the
   fault, and the design is not changed for it.
+
+## Array layout
+
+- **Unequal coupling between channel lines.** The first drawn array passed DRC and LVS but gave only
+  49.8 dB band rejection joined to the stages at tt, with the converted image at -53 dB. Adjacent
+  lines coupled some phase pairs only (13.6 fF between ip and qp, 25 to 26 fF between three of the
+  four input pairs). A vss line now runs between every two channel lines, the lines stop at half the
+  tile, the input straps have equal length with vss between them, and facing arms are 8 um apart.
+  The converted image is now -78.9 dB at tt and the four arms of each stage agree within 0.5 % of
+  their wiring capacitance.
+- **A common-centroid second cut was worse.** Putting one fixed unit of every arm in each quadrant
+  (exact common centroid, the units over the channel under a Metal4 vss plane) made each unit face
+  the next arm's plate on one side only, so the converted image rose to -68.8 dB. The full-length
+  lines under the plane nearly tripled the output wiring (132 fF on stage 1), costing 1.7 dB of gain,
+  and the output spread grew to 2 to 4.5 %, for 17 % less area. We kept the first cut. A third cut
+  needs the same neighbour on every side of every unit (a dummy or shield between units) and a
+  lighter way to bring all eight nets to each quadrant. Bit units stay grouped per arm, because each
+  bit's units share one node and interleaving them would need eight more routed nets a tile.
 
 ## Benches and tools
 
