@@ -252,6 +252,7 @@ def record(crossings, benches, results, rows, invocation, commit):
     columns = [column for bench in benches for column in BENCHES[bench]]
     netlists = sorted({result.netlist for found in results.values() for result in found.values() if result.netlist})
     lines = ["# Crossings", "",
+             "Written by `patpoly/crossings.py`.", "",
              f"Command: `{invocation}`", "",
              f"Commit: {commit}", "",
              f"Date: {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC", "",

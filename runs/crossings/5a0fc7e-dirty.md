@@ -1,5 +1,7 @@
 # Crossings
 
+Written by `patpoly/crossings.py`. The runs are those of commit 5a0fc7e. The table was collected afterwards with `--collect` by the parser of the next commit, which passes over the extra points of rows that carry their own `at` (hence -dirty).
+
 Command: `make crossings CORES=6`
 
 Commit: 5a0fc7e-dirty
