@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-COMMAND_TIMEOUT = 600  # seconds, a guard against a hung process only
+COMMAND_TIMEOUT = 1800  # seconds, a guard against a hung process only, as long as a bench run may take
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 FAILURES = re.compile(
     r"^(error|fatal)|error:|timestep too small|simulation\(s\) aborted|no such vector"
