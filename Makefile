@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := irr noise im3 func trim idd startup trimbank headroom stages network
+TT_BENCHES := irr noise im3 func trim idd startup trimbank headroom stages network bias follower
 
 .PHONY: all deps tt test pytest signoff clean
 
@@ -14,7 +14,7 @@ build/deps.stamp:
 	mkdir -p build && touch $@
 
 # the filter at the typical corner, with its results table
-tt: deps
+tt: deps layout
 	signoff sim signoff/patpoly.toml $(TT_BENCHES) --corner tt --samples 0; status=$$?; \
 	cat build/signoff/patpoly.sim.$(subst $() ,+,$(TT_BENCHES))/spec/table.md; exit $$status
 
@@ -39,7 +39,7 @@ signoff: layout
 # every block's shortest bench at each crossing, outside CI (CROSSINGS and BENCHES take names with commas)
 CORES ?= 2
 .PHONY: crossings
-crossings: deps
+crossings: deps layout
 	$(PYTHON) -m patpoly.crossings --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --name "$(NAME)" --cores $(CORES) \
 	  --invocation "make crossings$(if $(filter-out 2,$(CORES)), CORES=$(CORES))$(if $(CROSSINGS), CROSSINGS=$(CROSSINGS))$(if $(BENCHES), BENCHES=$(BENCHES))$(if $(NAME), NAME=$(NAME))"
 

@@ -89,7 +89,7 @@ says so, and the part stands in ``signoff/pending``.
        vdd.
      - serious
      - M1 at the pairs' current per square, tails held to the core over supply (R3-2), degeneration
-       2.3 kohm. With the extracted array the crossings give 4.33 and 2.71 dB.
+       2.3 kohm. With the extracted array the crossings give 4.38 and 2.79 dB in R2.
      - Rows ``gain_fast_cold`` and ``gain_slow_hot_wcs`` (``at`` on fast_hot and slow_cold), the
        gain row at every corner, and ``make crossings`` (``runs/crossings/``).
    * - R3-2

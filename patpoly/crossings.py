@@ -159,9 +159,10 @@ def parse(log, values, where, placed=()):
             raise ValueError(f"row {match['row']} was run at {match['where']!r}, not at {where!r}")
         results[match["row"]] = Result(match["status"], float(match["value"]), match["netlist"])
 
-    table = list(csv.DictReader(values.splitlines()))
-    if not table or set(table[0]) != {"row", "where", "value", "unit", "netlist"}:
+    reader = csv.DictReader(values.splitlines())
+    if set(reader.fieldnames or ()) != {"row", "where", "value", "unit", "netlist"}:
         raise ValueError("values.csv has no row,where,value,unit,netlist table")
+    table = list(reader)
     for entry in table:
         if entry["where"] != where:
             if entry["row"] in placed:

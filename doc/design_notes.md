@@ -75,10 +75,10 @@ bench and corner that showed them.
   1.2/0.5 um copy of M1, carried only 0.66 uA at that corner. The amplifier bias is now an eighth of
   M1 at M1's length (2.25/1 um), and the pull-up is 1 uA, a fifth of the amplifier tail at every
   corner. The loop starts within 1.5 us at tt and 3.6 us at slow_cold, and its start is a row
-  (``tail_loop_startup``, with the failing crossing kept as ``tail_loop_startup_cold``). The pull-up
+  (`tail_loop_startup`, with the failing crossing kept as `tail_loop_startup_cold`). The pull-up
   costs an amplifier offset of about 18 mV, which moves the tail current by under 1 %.
-- **Gain after the repair.** With the extracted array the trimmed gain is 2.8 to 4.1 dB at the four
-  corners, and 4.33 dB and 2.71 dB at the two crossings above. The degeneration went from 2.2 to
+- **Gain after the repair.** With the extracted array the trimmed gain is 2.9 to 4.1 dB at the four
+  corners, and 4.38 dB and 2.79 dB at the two crossings above in R2. The degeneration went from 2.2 to
   2.3 kohm to bring it under 4.5 dB at fast_hot.
 
 ## Start-up
