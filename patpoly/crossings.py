@@ -112,6 +112,16 @@ def config_rows(path):
     return rows
 
 
+def drawn_cells(path):
+    """Cells that a configuration, or a file it includes, simulates from their layout's extraction."""
+    data = tomllib.loads((ROOT / path).read_text())
+    includes = data.get("include", [])
+    cells = set()
+    for included in [includes] if isinstance(includes, str) else includes:
+        cells |= drawn_cells(included)
+    return cells | {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+
+
 def limit_text(row):
     if "min" in row and "max" in row:
         return f"{row['min']:g} to {row['max']:g}"
@@ -257,7 +267,8 @@ def record(crossings, benches, results, rows, invocation, commit):
              f"Command: `{invocation}`", "",
              f"Commit: {commit}", "",
              f"Date: {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC", "",
-             f"Netlists: {', '.join(netlists) or 'none'}", "",
+             f"Netlists: {', '.join(netlists) or 'none'}, as signoff labels a run that holds any schematic cell. "
+             f"Simulated from their layout's extraction: {', '.join(sorted(drawn_cells(CONFIG))) or 'no cell'}.", "",
              f"Each crossing is one run of `signoff sim {CONFIG} {' '.join(benches)} --corner CORNER --at ... "
              "--samples 0`. The code is chosen at the crossing's process "
              "and passives, 27 C, 1.2 V and the nominal common mode, then held. Every figure is judged by signoff "

@@ -19,56 +19,136 @@ source followers drive the 1 pF outputs.
 
 | cell | file | contents |
 |---|---|---|
-| ppf_array | `cells/ppf_array.spice` | 4 networks x 4 arms, R = 6 kohm rppd, MIM capacitors with three binary bits and PMOS switches |
-| ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.4 kohm loads, 2.2 kohm degeneration, split 90 uA tails |
-| ppf_bias | `cells/ppf_bias.spice` | beta-multiplier core with start-up, low-Vov tail mirror (vbn), vcm replica half-circuit |
+| ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd, MIM capacitors with three binary bits and PMOS switches |
+| ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.4 kohm loads, 2.3 kohm degeneration, split 90 uA tails |
+| ppf_bias | `cells/ppf_bias.spice` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
 | ppf_follower | `cells/ppf_follower.spice` | four NMOS source followers with 80 uA sinks |
-| patpoly | `cells/patpoly.spice` | top level, wiring only |
+| patpoly | `cells/patpoly.spice` | top level, wiring and the estimated loads of the nets between the blocks |
+
+The bias core holds the pairs' gm: M1 runs at the pairs' current per square, and gm R_B is fixed by
+the beta multiplier, so each pair's loaded gain is a ratio of rppd resistors to first order. The
+tails copy a reference device whose drain a PMOS-input amplifier holds at the replica tail's drain,
+so the tail current does not follow the supply through the tails' own drains.
 
 ## Results
 
-All figures below come from one run, **R1**: `signoff run signoff/patpoly.toml` on commit 14c8350,
-2026-12-21, schematic netlists with estimated wire loads (no layout is drawn yet). Trimmed figures use
-the code that the trim procedure chose at the corner's process, 27 C and 1.2 V. Untrimmed means code
-4. The limits are the specification's.
+All figures below come from one run, **R2**: `make signoff` (layout, then `signoff run` on
+`signoff/patpoly.toml` and `signoff/ppf_array.toml`) on commit 172e779, 2026-12-22. In every bench
+of `signoff/patpoly.toml` the array is its capacitance-only extraction from the drawn layout
+(marked **extracted** below), joined to the schematic gm stages, bias and followers with the
+estimated top-level wire loads. Figures of benches that hold no array (bias) are **schematic**.
+Trimmed figures use the code that the trim procedure chose at the corner's process, 27 C and 1.2 V.
+Untrimmed means code 4. The limits are the specification's. `patpoly` ends SIGNOFF OPEN (25 of 26
+spec items, the model row pending) and `ppf_array` ends SIGNOFF PASS.
 
-| figure | limit | tt | slow_cold | fast_hot | slow_hot |
-|---|---|---|---|---|---|
-| trim code chosen | | 4 | 6 | 1 | 1 |
-| image rejection 20 to 40 MHz, trimmed (dB) | at least 40 | 62.4 | 62.4 | 62.5 | 62.5 |
-| image rejection 20 to 40 MHz, untrimmed (dB) | | 62.4 | 62.4 | 62.4 | 62.4 |
-| image rejection at 30 MHz, trimmed (dB) | | 63.2 | 63.5 | 63.6 | 63.6 |
-| image rejection at 30 MHz, untrimmed (dB) | | 63.2 | 81.2 | 67.8 | 67.8 |
-| function transient from power-up at 30 MHz, trimmed (dB) | at least 40 | 63.2 | 63.4 | 63.6 | 63.6 |
-| function transient from power-up at 30 MHz, untrimmed (dB) | | 63.2 | 81.1 | 67.7 | 67.7 |
-| wanted gain at 30 MHz, trimmed (dB) | 0 to 6 | 4.47 | 3.38 | 4.87 | 1.68 |
-| wanted gain at 30 MHz, untrimmed (dB) | | 4.47 | 2.60 | 5.79 | 2.61 |
-| two-tone IM3 (dBc) | at most -35 | -49.2 | -41.9 | -52.7 | -50.9 |
-| start-up time, worse ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
-| supply current after start-up (mA) | at least 0.5 | 1.86 | 1.08 | 2.81 | 1.98 |
-| trim trials | at most 4 | 3 | 3 | 4 | 4 |
-| trim loss against the best code (dB) | at most 1 | 0.008 | 0.009 | 0.013 | 0.013 |
-| trim span (%) | at least 25 | 26.2 | 26.2 | 26.2 | 26.2 |
-| largest trim step (%) | at most 8 | 7.50 | 7.50 | 7.50 | 7.50 |
-| smallest Vds - Vdsat, tails, sinks and pairs (mV) | at least 50 | 175 | 260 | 100 | 173 |
+| figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| trim code chosen | extracted | | 4 | 6 | 1 | 1 |
+| image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 | 61.6 | 61.6 | 61.7 | 61.7 |
+| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 61.6 | 61.7 | 61.5 | 61.5 |
+| image rejection at 30 MHz, trimmed (dB) | extracted | | 62.7 | 63.1 | 63.2 | 63.2 |
+| image rejection at 30 MHz, untrimmed (dB) | extracted | | 62.7 | 70.9 | 64.8 | 64.8 |
+| function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 62.7 | 63.0 | 63.2 | 63.2 |
+| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 62.7 | 70.9 | 64.8 | 64.8 |
+| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 | 3.60 | 2.89 | 4.14 | 3.79 |
+| wanted gain at 30 MHz, untrimmed (dB) | extracted | | 3.60 | 2.11 | 4.99 | 4.65 |
+| two-tone IM3 (dBc) | extracted | at most -35 | -51.4 | -44.6 | -54.6 | -54.7 |
+| start-up time, worst of three runs (us) | extracted | at most 10 | 1.38 | 1.62 | 0.97 | 1.78 |
+| supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.82 |
+| trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
+| trim loss against the best code (dB) | extracted | at most 1 | 0.099 | 0.123 | 0.032 | 0.032 |
+| trim span (%) | extracted | at least 25 | 25.4 | 25.5 | 25.4 | 25.4 |
+| largest trim step (%) | extracted | at most 8 | 7.48 | 7.48 | 7.48 | 7.48 |
+| smallest Vds - Vdsat, inputs at vcm and 50 mV either side (mV) | extracted | at least 50 | 101 | 71 | 71 | 75 |
+| vcm minus the worst stage common mode (mV) | extracted | -10 to 10 | -3.9 | -3.7 | -3.8 | -5.0 |
+| core current change, 1.08 to 1.32 V (%) | schematic | at most 3 | 1.85 | 2.30 | 1.56 | 1.94 |
+| tail current change, 1.08 to 1.32 V (%) | schematic | at most 3 | 1.19 | 1.40 | 1.04 | 1.30 |
+| tail reference start-up after a 1 us ramp (us) | schematic | at most 10 | 1.49 | 3.57 | 0.58 | 1.60 |
+| core and tail overshoot after a 1 uA kick (%) | schematic | at most 10 | 0 | 0 | 0 | 0 |
 
-| figure at tt | limit | R1 |
-|---|---|---|
-| image rejection at 30 MHz, worst of 30 mismatch samples, trimmed (dB) | at least 34 | 51.5 (sample 15) |
-| image rejection at 30 MHz, worst of 30 mismatch samples, untrimmed (dB) | | 51.5 (code 4 is also the trimmed code at tt) |
-| input-referred noise at 30 MHz (nV/rtHz) | at most 30 | 15.9 |
-| supply current (mA) | at most 2.4 | 1.86 |
-| model against transistors at 30 MHz (dB) | at most 3 | not built, listed in `signoff/pending` |
+| figure at tt or a crossing | netlist | limit | R2 |
+|---|---|---|---|
+| image rejection at 30 MHz, worst of 30 mismatch samples (dB) | extracted | at least 34 | 54.5 (sample 29, code 4, also the untrimmed figure) |
+| input-referred noise at 30 MHz (nV/rtHz) | extracted | at most 30 | 17.0 |
+| supply current (mA) | extracted | at most 2.4 | 1.96 |
+| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 | 4.38 |
+| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 | 2.79 |
+| tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | schematic | at most 10 | 2.98 |
+| model against transistors at 30 MHz (dB) | | at most 3 | not built, listed in `signoff/pending` |
 
 The band figure is the minimum over 41 points from 20 to 40 MHz. At every corner the untrimmed code
-already sits inside the ideal cascade's 62 dB plateau (RC between 0.76 and 1.19 of nominal), so the
-trim mainly recentres the 30 MHz figure and the gain. The image converted into the wanted sequence by
-mismatch, not the filter's own leakage, sets the mismatch figure (`image_converted_30m_db` up to
--54 dB against `image_leak_30m_db` near -63 dB in R1).
+already sits inside the ideal cascade's 62 dB plateau, so the trim mainly recentres the 30 MHz
+figure and the gain. The drawn array costs about 0.8 dB of band rejection and 0.7 dB of gain
+against the schematic array, mostly from the 24 to 28 fF that each output net has to ground and
+the 8 to 10 fF between each output and its lag input, which also narrows the trim span from 26.2 %
+to 25.4 %. That span meets its row with little margin.
 
-Not met or not built: the model row, the drawn array and its configuration of kind analog (the first
-row asks for the extracted array, so it is open until then), the planted faults, the datasheet and the
-crossings run outside CI. Each stands in `signoff/pending` with its reason.
+The worst mismatch sample (29) has an image leak of -64.2 dB and a converted image of -57.9 dB at
+30 MHz. Its converted image is -76.1 dB after network 1 and -58.4 dB at pair 1's drains, so pair 1's
+devices (input pair, loads and tails) set it, and the later stages add little. Over the 30 samples
+the largest step of the converted image is at network 1 in 19 and at pair 1 in 11. The irr bench
+prints these per-stage figures (`converted_g1_db` to `converted_d4_db`) for every sample.
+
+Per-stage gains at 30 MHz come from the stages bench in R2 (code 4, each pair loaded by the real next
+network):
+
+| stage | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| pair 1 (dB) | -2.29 | -2.64 | -1.90 | -1.98 |
+| pair 2 (dB) | -1.54 | -1.97 | -1.09 | -1.16 |
+| pair 3 (dB) | -1.01 | -1.45 | -0.57 | -0.64 |
+| pair 4 (dB) | 1.40 | 1.35 | 1.42 | 1.37 |
+| follower (dB) | -1.47 | -1.43 | -1.46 | -1.57 |
+
+Not met or not built: the model row and the parts that come with it (`make yield`, the planted
+fault that moves a model figure) and the datasheet. Each stands in `signoff/pending` with its reason.
+The start-up fault (`tests/faults/startup_injector_left_out.patch`) fails the start-up time row at
+tt, slow_cold and slow_hot. At fast_hot the core leaves its zero-current state through leakage in
+2.1 us without its injector, so that corner does not show the fault.
+
+### Crossings
+
+`make crossings` was run twice outside CI, and both records are in `runs/crossings/`.
+
+- After the bias repair, on the schematic array (commit 5a0fc7e, `5a0fc7e-dirty.md`): every row was
+  met at the 26 crossings except the core overshoot, 25 % at ss, bcs, -40 C, 1.08 V and 16 % at ss,
+  wcs, -40 C, 1.08 V. The tail reference loop had not started there, which was mended
+  (`doc/design_notes.md`) and is now the row `tail_loop_startup_cold`.
+- On the extracted array (commit 9b7eb8d, `9b7eb8d-dirty.md`): every row is met at every crossing,
+  with no figure off its design target. The trimmed gain runs from 2.79 dB (ss, wcs, 85 C, 1.08 V)
+  to 4.38 dB (ff, bcs, -40 C, 1.32 V), untrimmed from 2.02 to 5.23 dB. The band rejection is at
+  least 61.6 dB trimmed and 58.9 dB untrimmed, IM3 at most -44.6 dBc, headroom at least 60 mV (ff,
+  wcs, 85 C), and the core and tail currents move at most 2.4 % and 1.5 % from 1.08 to 1.32 V.
+
+At the two common-mode crossings (vcm +-50 mV at tt) the bias and headroom benches are not run,
+since the bias deck has no mixer and the headroom deck sweeps that offset itself at every corner.
+
+## Drawn array
+
+`layout/ppf_array.py` draws the four networks left to right in signal order, each as a cross-quad of
+four identical arm cells (I arms on one diagonal, Q arms on the other, mirrored about both axes),
+with the resistor segments of a tile in one ABCD DCBA row between shorted dummies, and every switch
+under its own bit unit with the same gate strap. Each arm's four fixed units sit together in its
+quadrant, and the bit units are grouped by bit. `make layout` writes `build/gds/ppf_array.gds`, and
+`layout/array_picture.py` made `doc/ppf_array.png`.
+
+![ppf_array](doc/ppf_array.png)
+
+The array is 611.6 x 129.3 um (0.079 mm2), of which the MIM is about 0.014 mm2. The extracted wiring
+capacitance (C only, device capacitors excluded) from `signoff extract signoff/ppf_array.toml
+ppf_array` and `python3 layout/arm_capacitance.py` on commit 172e779:
+
+| network | out net (fF) | lag net (fF) | out to lag (fF) | spread over the four arms, out / lag / out to lag (%) |
+|---|---|---|---|---|
+| 1 | 47.6 to 47.7 | 82.2 to 82.5 | 9.44 to 9.67 | 0.3 / 0.4 / 2.5 |
+| 2 | 43.2 to 43.3 | 77.0 to 77.3 | 9.35 to 9.58 | 0.4 / 0.5 / 2.4 |
+| 3 | 37.6 to 37.8 | 70.1 to 70.4 | 8.39 to 8.60 | 0.4 / 0.5 / 2.5 |
+| 4 | 34.3 to 34.5 | 66.5 to 66.8 | 7.87 to 8.07 | 0.5 / 0.5 / 2.6 |
+
+Each lag figure is the whole input net, which the arm shares with the arm that takes that input.
+The rppd bodies extract as floating nets of a few fF and are not counted. The layout fault
+(`tests/faults/qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input) is
+caught by LVS in `signoff/ppf_array.toml`.
 
 ## Ports
 
@@ -99,29 +179,38 @@ nominal RC (the kit's bcs corner is 0.81).
 
 Two commands do all the set-up and work on a fresh machine:
 
-- `make tt` runs the main job, the whole filter at the typical corner, and prints its results table.
-- `make test` runs the tests: pytest on the measurement, trim and runner code, then `signoff run` on
-  every configuration in `signoff/`.
+- `make tt` runs the main job, the whole filter at the typical corner with the drawn array, and
+  prints its results table.
+- `make test` runs the tests: pytest on the measurement, trim, runner and crossings code, then
+  `make layout` and `signoff run` on every configuration in `signoff/`.
 
-CI (`.ci/run`) prints `signoff/pending` and calls `make test`.
+CI (`.ci/run`) prints `signoff/pending` and calls `make test`. Longer records are make targets
+outside CI: `make crossings` runs the shortest bench of each block at the 24 crossings of process,
+passives, temperature and supply and at the input common mode 50 mV either side of vcm, and writes
+`runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It judges every row of the specification over corners and
-  mismatch. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off.
-  `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
-- ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`.
-- Python 3.11 with numpy and pytest (`make` installs both). scipy is not imported yet, so it is not installed.
+  mismatch, and runs DRC, LVS and extraction of the drawn array. Its last line is the verdict, and
+  only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+  stands in `signoff/pending`.
+- ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, whose KLayout PCells draw the array.
+- Python 3.11 with numpy, pytest and the klayout module (`make` installs what is missing). scipy is
+  not imported yet, so it is not installed.
 
 ## CPU time
 
-Measured in R1 from the run folders' file times, one thread a run: one function transient (7.7 us of
-the whole macro at a 0.1 ns step, with the trim search before it) took 153 s at tt and 147 to 153 s at
-the other corners, and one mismatch sample of the irr bench (trim search and two 41-point sweeps)
-took about 4 s. The whole `signoff run` took 3.0 min of wall time and 17.5 min of CPU time on 8 cores,
-so about 9 min is expected on 2 cores.
+Measured in R2 from the run folders' file times, one thread a run, with eight runs at once: one
+function transient (7.7 us of the whole macro at a 0.1 ns step, with the trim search before it)
+took about 700 s at each corner (512 s at tt alone on an idle machine), one two-tone transient about
+210 s, one start-up bench (three transients) about 100 s, and one mismatch sample of the irr bench 13
+to 19 s. The extracted array (about 880 capacitors) makes the function transient 3.4 times slower
+than on the schematic array. The whole R2 run took 15.5 min of wall time and 92 min of CPU time on 8
+cores, so about 46 min is expected on 2 cores. The array's own configuration (DRC, LVS, extraction,
+its row and its fault) takes about 25 s.
 
 ## Documents
 
-- `doc/design_review.rst`: the review table, one row for each fault found in the plan.
+- `doc/design_review.rst`: the review table, one row for each fault found in the plan or the first cut.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix.
