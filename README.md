@@ -89,16 +89,19 @@ devices (input pair, loads and tails) set it, and the later stages add little. O
 the largest step of the converted image is at network 1 in 19 and at pair 1 in 11. The irr bench
 prints these per-stage figures (`converted_g1_db` to `converted_d4_db`) for every sample.
 
-Per-stage gains at 30 MHz come from the stages bench in R2 (code 4, each pair loaded by the real next
-network):
+Per-stage gains at 30 MHz come from the stages bench (code 4, each pair loaded by the real next
+network, extracted array). The four corners are R2's. The two worst crossings come from
+`signoff sim signoff/patpoly.toml stages --corner fast_hot --at temp=-40 --at vdd=1.32` and
+`--corner slow_cold --at temp=85` on commit 100976c, whose circuit is R2's.
 
-| stage | tt | slow_cold | fast_hot | slow_hot |
-|---|---|---|---|---|
-| pair 1 (dB) | -2.29 | -2.64 | -1.90 | -1.98 |
-| pair 2 (dB) | -1.54 | -1.97 | -1.09 | -1.16 |
-| pair 3 (dB) | -1.01 | -1.45 | -0.57 | -0.64 |
-| pair 4 (dB) | 1.40 | 1.35 | 1.42 | 1.37 |
-| follower (dB) | -1.47 | -1.43 | -1.46 | -1.57 |
+| stage | tt | slow_cold | fast_hot | slow_hot | ff, bcs, -40 C, 1.32 V | ss, wcs, 85 C, 1.08 V |
+|---|---|---|---|---|---|---|
+| pair 1 (dB) | -2.29 | -2.64 | -1.90 | -1.98 | -1.92 | -2.56 |
+| pair 2 (dB) | -1.54 | -1.97 | -1.09 | -1.16 | -1.08 | -1.91 |
+| pair 3 (dB) | -1.01 | -1.45 | -0.57 | -0.64 | -0.56 | -1.41 |
+| pair 4 (dB) | 1.40 | 1.35 | 1.42 | 1.37 | 1.43 | 1.39 |
+| follower (dB) | -1.47 | -1.44 | -1.47 | -1.58 | -1.34 | -1.59 |
+| whole macro, untrimmed (dB) | 3.60 | 2.11 | 4.99 | 4.65 | 5.23 | 2.02 |
 
 Not met or not built: the model row and the parts that come with it (`make yield`, the planted
 fault that moves a model figure) and the datasheet. Each stands in `signoff/pending` with its reason.
@@ -207,8 +210,10 @@ took about 700 s at each corner (512 s at tt alone on an idle machine), one two-
 210 s, one start-up bench (three transients) about 100 s, and one mismatch sample of the irr bench 13
 to 19 s. The extracted array (about 880 capacitors) makes the function transient 3.4 times slower
 than on the schematic array. The whole R2 run took 15.5 min of wall time and 92 min of CPU time on 8
-cores, so about 46 min is expected on 2 cores. The array's own configuration (DRC, LVS, extraction,
-its row and its fault) takes about 25 s.
+cores, so about 46 min is expected on 2 cores, which is over our 30 min budget there. The array's
+own configuration (DRC, LVS, extraction, its row and its fault) takes about 25 s. `.ci/run` in a
+fresh clone with an empty HOME (commit 100976c) took 15.3 min of wall time and 88 min of CPU time
+on 8 cores, and its tables equal R2's.
 
 ## Documents
 
