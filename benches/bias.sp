@@ -162,7 +162,6 @@ if m2_final lt m2_before
 end
 
 * The tail kick takes 1 uA from I_ref, so the loop lowers the tails by about 5 %.
-let tail = @n.xg.xmti1.nsg13_lv_nmos[ids]
 meas tran tail_before find tail at=31.9u
 meas tran tail_high max tail from=32u to=40u
 meas tran tail_low min tail from=32u to=40u

@@ -101,25 +101,23 @@ def bench_rows(benches):
 
 # CONFIGURATION ROWS
 
-def config_rows(path):
-    """Every [[spec]] row of a configuration and the files it includes, by name."""
+def config_files(path):
+    """A configuration and every file it includes, each as parsed TOML, included files first."""
     data = tomllib.loads((ROOT / path).read_text())
-    rows = {}
     includes = data.get("include", [])
     for included in [includes] if isinstance(includes, str) else includes:
-        rows.update(config_rows(included))
-    rows.update({row["name"]: row for row in data.get("spec", [])})
-    return rows
+        yield from config_files(included)
+    yield data
+
+
+def config_rows(path):
+    """Every [[spec]] row of a configuration and the files it includes, by name."""
+    return {row["name"]: row for data in config_files(path) for row in data.get("spec", [])}
 
 
 def drawn_cells(path):
     """Cells that a configuration, or a file it includes, simulates from their layout's extraction."""
-    data = tomllib.loads((ROOT / path).read_text())
-    includes = data.get("include", [])
-    cells = set()
-    for included in [includes] if isinstance(includes, str) else includes:
-        cells |= drawn_cells(included)
-    return cells | {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    return {cell["name"] for data in config_files(path) for cell in data.get("cell", []) if cell.get("layout")}
 
 
 def limit_text(row):
