@@ -1,9 +1,9 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures name the
+Each entry is a failure met while building the design, with its cause and the fix. Figures name the
 bench and corner that showed them.
 
-## Circuit
+## First cut
 
 - **Wanted gain below the 0 dB row.** With the first-cut sizes (R_L 2 kohm, R_S 2.5 kohm) the stages
   bench gave -2.4 dB at tt and -4.2 dB at slow_cold and slow_hot. Each pair came out about 1.1 dB below
@@ -14,7 +14,7 @@ bench and corner that showed them.
 - **Gain spread over corners.** After trim the gain still spans about 3 dB (slow_hot lowest). The
   pairs sit in moderate inversion at 4.5 times the current density of the bias core, so gm does not
   follow 1/R_B exactly, and with gm R_S/2 near 1.7 about 37 % of any gm change reaches the gain. More
-  degeneration with more tail current would narrow it. This is left for the next pass.
+  degeneration with more tail current would narrow it. The bias repair below mended it.
 - **Trim switch sized from a hand estimate.** A 6 um switch from the Vds = 0 conductance at ss
   predicted 0.94 % of a radian, but the trimbank bench measured 1.21 % at slow_cold (about 1.35 % at a
   0.85 V common mode). The switch is now 8 um, which gives 0.97 % (1.08 % at 0.85 V).
@@ -29,7 +29,7 @@ bench and corner that showed them.
 - **Tails carry more current than the mirror diode.** At l = 1 um DIBL gives the tails 15 to 19 % more
   current at their Vds than the diode at vbn. R_B and the sink widths were set from simulation, and
   the remaining tracking error is about 4.5 % over corners. A reference at the tails' drain voltage
-  needs a level-shift loop and is not in the first cut.
+  needs a level-shift loop, which the bias repair below added.
 - **Follower sinks short of 80 uA.** 32 um sinks gave 76 uA at tt, so they are 34 um.
 
 ## Bias repair
@@ -49,8 +49,8 @@ bench and corner that showed them.
   nodes near 0.4 V instead: the reference device's drain and the replica tail's drain.
 - **Tail reference latched with its amplifier starved.** In the first try of the loop the operating
   point at tt settled with the replica off, sr1 near vdd - Vt and both amplifier inputs above their
-  range, so nothing drove gr (tails at 0.9 uA). A 0.1 uA pull-up on gr from the core's PMOS mirror
-  now lifts gr until the replica conducts.
+  range, so nothing drove gr (tails at 0.9 uA). A pull-up on gr from the core's PMOS mirror lifts gr
+  until the replica conducts (0.1 uA at first, 1 uA after the cold crossing below).
 - **Amplifier tail out of saturation at cold.** On the core's PMOS gate the amplifier tail had
   -41 mV of margin at ss, wcs, -40 C. It now has its own low-Vov gate (xmod) and 80 um inputs in weak
   inversion, which gave at least 70 mV.
