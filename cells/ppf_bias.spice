@@ -9,7 +9,8 @@ xm3 vn vpb vdd vdd sg13_lv_pmos w=96u l=4u ng=16 as=32.6p ad=16.3p ps=200u pd=10
 xm4 vpb vpb vdd vdd sg13_lv_pmos w=96u l=4u ng=16 as=32.6p ad=16.3p ps=200u pd=100u
 
 * CASCODE GATE
-* A copy of M1 plus an I R_B-like drop, so vm2 sits near 0.3 V at every corner with room on both sides.
+* A diode at M1's current per square plus an I R_B-like drop, so vm2 sits near 0.3 V at every corner
+* with room on both sides.
 xm6 vcc vpb vdd vdd sg13_lv_pmos w=96u l=4u ng=16 as=32.6p ad=16.3p ps=200u pd=100u
 xrc vcc vcd vss rppd w=1u l=36u b=0  ; about 9 kohm
 xmdc vcd vcd vss vss sg13_lv_nmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
