@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := irr noise im3 func trim idd startup trimbank headroom stages network bias follower
 
-.PHONY: all deps tt test pytest signoff clean
+.PHONY: all deps tt test pytest signoff plots clean
 
 all: tt
 
@@ -10,7 +10,7 @@ all: tt
 deps: build/deps.stamp
 
 build/deps.stamp:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout matplotlib
 	mkdir -p build && touch $@
 
 # the filter at the typical corner, with its results table
@@ -42,6 +42,12 @@ CORES ?= 2
 crossings: deps layout
 	$(PYTHON) -m patpoly.crossings --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --name "$(NAME)" --cores $(CORES) \
 	  --invocation "make crossings$(if $(filter-out 2,$(CORES)), CORES=$(CORES))$(if $(CROSSINGS), CROSSINGS=$(CROSSINGS))$(if $(BENCHES), BENCHES=$(BENCHES))$(if $(NAME), NAME=$(NAME))"
+
+# the datasheet's curves from a finished run (RUN, named by LABEL) and the model's dies
+RUN ?= build/signoff/patpoly
+plots: deps
+	@test -n "$(LABEL)" || { echo "plots: give LABEL, the name of the run in RUN"; exit 1; }
+	$(PYTHON) -m patpoly.plots --run $(RUN) --label "$(LABEL)" --yield runs/yield.json --out doc/plots
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
+from . import blocks, measure, model, trim
 from .spice import Ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,9 +106,7 @@ class Macro:
 
     def trial(self, code):
         self.set_code(code)
-        wanted, image = self.both(TRIM_FREQS)
-        db = measure.rejection(wanted, image).db
-        return trim.Trial(code=code, rho22=complex(measure.rho(wanted, image)[0]), irr22_db=float(db[0]), irr38_db=float(db[1]))
+        return trim.trial_from(code, *self.both(TRIM_FREQS))
 
     def trim(self):
         """The tester's search at the corner's process, 27 C, 1.2 V and the nominal common mode. The code is then held at the corner."""
@@ -153,6 +151,13 @@ def band_figures(macro, code, suffix):
     say(f"gain_30m{suffix}_db", measure.gain_db(wanted)[at30])
     say(f"image_leak_30m{suffix}_db", 20 * np.log10(result.image_leak[at30] / result.wanted_gain[at30]))
     say(f"image_converted_30m{suffix}_db", 20 * np.log10(result.image_converted[at30] / result.wanted_gain[at30]))
+
+    # curves for the datasheet, every 1 MHz
+    gain = measure.gain_db(wanted)
+    for index in np.flatnonzero(np.isclose(BAND % 1e6, 0) & ~np.isclose(BAND, 30e6)):
+        megahertz = round(BAND[index] / 1e6)
+        say(f"irr_{megahertz}m{suffix}_db", result.db[index])
+        say(f"gain_{megahertz}m{suffix}_db", gain[index])
 
 
 STAGE_NODES = [f"{kind}{stage}" for stage in range(1, 5) for kind in ("g", "d")]  # network outputs and pair drains
@@ -224,6 +229,10 @@ def im3():
     pins = data["v(inip)"] - data["v(inin)"]
     for frequency in (28e6, 32e6):
         say(f"pin_{frequency / 1e6:.0f}m_mv", abs(measure.dft(time, pins, frequency, IM3_START, IM3_STOP)) * 1e3)
+    output_i = data["v(outip)"] - data["v(outin)"]
+    for frequency in np.arange(4e6, 68e6, 4e6):
+        amplitude = abs(measure.dft(time, output_i, frequency, IM3_START, IM3_STOP))
+        say(f"spectrum_{frequency / 1e6:.0f}m_dbv", 20 * np.log10(max(amplitude, FLOOR)))
     for label, node in [(f"gate{stage}", f"g{stage}") for stage in range(1, 5)] + [("drain4", "d4")]:
         signal = data[f"v(xdut.{node}ip)"] - data[f"v(xdut.{node}in)"]
         say(f"im3_{label}_dbc", measure.im3_dbc(time, signal, signal, IM3_START, IM3_STOP).dbc)
@@ -287,7 +296,40 @@ def trim_bench():
         say(f"irr_min_code{code}_db", band[code])
 
 
-BENCHES = {"irr": irr, "noise": noise, "im3": im3, "func": func, "trim": trim_bench}
+# MODEL AGAINST TRANSISTORS
+
+def model_bench():
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    with blocks.Blocks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "blocks") as parts:
+        at_corner = blocks.characterise(parts, vdd, temp)
+        at_trim = at_corner if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else blocks.characterise(parts, TRIM_VDD, TRIM_TEMP)
+    die = model.Die(at_trim, at_corner)
+    model_code = die.trim().code
+
+    with Macro() as macro:
+        code = macro.trim().code
+        transistors = {}
+        for suffix, chosen in (("", code), ("_untrimmed", UNTRIMMED)):
+            macro.set_code(chosen)
+            wanted, image = macro.both(BAND)
+            transistors[suffix] = measure.rejection(wanted, image), measure.gain_db(wanted)
+
+    at30 = int(np.argmin(abs(BAND - 30e6)))
+    say("code", code)
+    say("code_model", model_code)
+    for suffix, chosen in (("", model_code), ("_untrimmed", UNTRIMMED)):
+        rejection, gain = transistors[suffix]
+        rejection_model, gain_model = die.figures(chosen)
+        say(f"irr_30m{suffix}_db", rejection.db[at30])
+        say(f"irr_30m{suffix}_model_db", rejection_model.db[at30])
+        say(f"error{suffix}_db", abs(rejection_model.db[at30] - rejection.db[at30]))
+        say(f"irr_min{suffix}_db", measure.band_minimum(BAND, rejection.db)[0])
+        say(f"irr_min{suffix}_model_db", measure.band_minimum(BAND, rejection_model.db)[0])
+        say(f"gain_30m{suffix}_db", gain[at30])
+        say(f"gain_30m{suffix}_model_db", gain_model[at30])
+
+
+BENCHES = {"irr": irr, "noise": noise, "im3": im3, "func": func, "trim": trim_bench, "model": model_bench}
 
 
 def main(argv=None):

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import ideal
+from . import ideal, measure
 
 TRIM_HZ = (22e6, 38e6)
 START_CODE = 4
@@ -26,6 +26,12 @@ class TrimResult:
     code: int
     trials: int
     history: list = field(default_factory=list)
+
+
+def trial_from(code, wanted, image):
+    """A trial from the wanted and image drives at the two trim frequencies."""
+    db = measure.rejection(wanted, image).db
+    return Trial(code=code, rho22=complex(measure.rho(wanted, image)[0]), irr22_db=float(db[0]), irr38_db=float(db[1]))
 
 
 def too_large_sign():

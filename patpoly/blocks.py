@@ -1,0 +1,290 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import model
+from .spice import Ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+LEGS = ("ip", "qp", "in", "qn")
+LAG = {"ip": "qp", "qp": "in", "in": "qn", "qn": "ip"}  # each output's capacitor comes from the input lagging it
+STAGES = (1, 2, 3, 4)
+CODES = range(8)
+PAIRS = {"i": ("ip", "in"), "q": ("qp", "qn")}  # positive and negative gate, the positive gate drives the negative drain
+FREQUENCY = model.REFERENCE_HZ
+UNTRIMMED = 4
+BLOCK = 1.0  # farad, passes AC to a held node and leaves its DC free
+
+ARRAY_PORTS = [f"{kind}{stage}{leg}" for stage in STAGES for kind in ("in", "out") for leg in LEGS]
+
+
+# DECKS
+
+def array_deck(header, netlist):
+    """The array alone, every port held at the stage common mode by its own AC source."""
+    sources = "".join(f"vport_{port} {port} common dc 0 ac 0\n" for port in ARRAY_PORTS)
+    trims = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(3))
+    return f"""* ppf_array at the stage common mode
+.include "{header}"
+.include "{netlist}"
+.param common=1
+
+vsupply vdd 0 dc {{vdd}}
+vcommon common 0 dc {{common}}
+{trims}{sources}xarray vdd 0 trim2 trim1 trim0 {" ".join(ARRAY_PORTS)} ppf_array
+.end
+"""
+
+
+def device_deck(header, netlist):
+    """The gm stages and followers on the bias, gates and inputs at vcm, drains held through large capacitors."""
+    gm = []
+    for stage in STAGES:
+        gates = " ".join(f"gate{stage}{leg}" for leg in LEGS)
+        drains = " ".join(f"drain{stage}{leg}" for leg in LEGS)
+        gm.append(f"xgm{stage} vdd 0 vbn {gates} {drains} ppf_gm\n")
+        for leg in LEGS:
+            gm.append(f"vgate_{stage}{leg} gate{stage}{leg} common dc 0 ac 0\n"
+                      f"vdrain_{stage}{leg} held{stage}{leg} 0 dc 0 ac 0\n"
+                      f"cblock_{stage}{leg} held{stage}{leg} drain{stage}{leg} {BLOCK}\n")
+    follower = "".join(f"vfollow_{leg} follow{leg} common dc 0 ac 0\ncfollow_{leg} out{leg} 0 1p\n" for leg in LEGS)
+    return f"""* ppf_gm and ppf_follower on ppf_bias
+.include "{header}"
+.include "{netlist}"
+
+vsupply vdd 0 dc {{vdd}}
+xbias vdd 0 vbn vcm ppf_bias
+ecommon common 0 vcm 0 1
+
+* GM STAGES
+{"".join(gm)}
+* FOLLOWERS
+{follower}xfollower vdd 0 vbn followip followqp followin followqn outip outqp outin outqn ppf_follower
+.end
+"""
+
+
+class Ports:
+    """One ngspice process whose ports are held by AC sources, driven a few at a time."""
+
+    def __init__(self, path, text, sources):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        self.sources = list(sources)
+        self.spice = Ngspice(path, path.parent)
+        self.amplitudes = {source: 0j for source in self.sources}
+
+    def reload(self, **params):
+        """Reload at these parameters, which returns every source to the deck's values."""
+        self.spice.command("\n".join([*(f"alterparam {name}={value:.9g}" for name, value in params.items()), "reset"]))
+        self.amplitudes = {source: 0j for source in self.sources}
+
+    def drive(self, amplitudes, nodes=()):
+        """One AC point with the named sources at the given complex amplitudes and every other source silent.
+
+        Returns the current that each source pushes into its block, and the asked node voltages.
+        """
+        lines = []
+        for source in self.sources:
+            value = complex(amplitudes.get(source, 0))
+            if self.amplitudes[source] != value:
+                lines.append(f"alter @{source}[acmag] = {abs(value):.12g}")
+                lines.append(f"alter @{source}[acphase] = {np.degrees(np.angle(value)):.12g}")
+                self.amplitudes[source] = value
+        if lines:
+            self.spice.command("\n".join(lines))
+        self.spice.command(f"ac lin 1 {FREQUENCY:.9g} {FREQUENCY:.9g}")
+        if not np.isclose(np.real(self.spice.scale())[0], FREQUENCY, rtol=1e-9):
+            raise ValueError("the ac scale is not the block frequency")
+        currents = self.spice.vectors([f"i({source})" for source in self.sources])
+        # A source's branch current flows in at its positive node, so the block gets its negative.
+        into = {source: -complex(currents[f"i({source})"][0]) for source in self.sources}
+        voltages = {node: complex(value[0]) for node, value in self.spice.vectors(list(nodes)).items()} if nodes else {}
+        return into, voltages
+
+    def close(self):
+        self.spice.close()
+
+
+class Blocks:
+    """The array in one ngspice process and the gm stages, followers and bias in another.
+
+    The array's operating point is trivial, so its own process makes its many AC runs about ten times
+    faster. Each process keeps its mismatch draw across reloads.
+    """
+
+    def __init__(self, header, netlist, folder):
+        folder = Path(folder)
+        self.array = Ports(folder / "array" / "array.sp", array_deck(header, netlist),
+                           [f"vport_{port}" for port in ARRAY_PORTS])
+        try:
+            self.devices = Ports(folder / "devices" / "devices.sp", device_deck(header, netlist),
+                                 [f"v{kind}_{stage}{leg}" for stage in STAGES for kind in ("gate", "drain") for leg in LEGS]
+                                 + [f"vfollow_{leg}" for leg in LEGS])
+        except Exception:
+            self.array.close()
+            raise
+        self.supply = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.array.close()
+        self.devices.close()
+
+    def conditions(self, vdd, temp):
+        """Both processes at this supply and temperature, the array's ports at the bias's vcm."""
+        self.devices.reload(vdd=vdd)
+        self.devices.spice.command(f"option temp={temp}\nop")
+        common = float(np.real(self.devices.spice.vectors(["v(vcm)"])["v(vcm)"][0]))
+        if not 0.5 * vdd < common < vdd:
+            raise ValueError(f"vcm {common:.4g} V is not a stage common mode at {vdd} V")
+        self.array.reload(vdd=vdd, common=common)
+        self.array.spice.command(f"option temp={temp}")
+        self.supply = vdd
+        self.common = common
+
+    def set_code(self, code):
+        self.array.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
+
+    # ARRAY
+
+    def array_response(self, code, kinds=("in",)):
+        """Every port's admittance to ground, and the column of each leg driven in all four networks at once.
+
+        Driving one leg in every network at once costs only the small coupling between networks, and it
+        takes five runs a code instead of 33.
+        """
+        self.set_code(code)
+        into, _ = self.array.drive({f"vport_{port}": 1 for port in ARRAY_PORTS})
+        ground = {port: into[f"vport_{port}"] for port in ARRAY_PORTS}
+        columns = {}
+        for kind in kinds:
+            for leg in LEGS:
+                into, _ = self.array.drive({f"vport_{kind}{stage}{leg}": 1 for stage in STAGES})
+                columns[kind, leg] = {port: into[f"vport_{port}"] for port in ARRAY_PORTS}
+        return ground, columns
+
+    # GM STAGES
+
+    def pair_response(self):
+        """Gate, forward, reverse and drain admittances of every pair under differential drives, the other port held."""
+        gate_drive = {f"vgate_{stage}{leg}": 0.5 * sign for stage in STAGES
+                      for positive, negative in PAIRS.values() for leg, sign in ((positive, 1), (negative, -1))}
+        gates, _ = self.devices.drive(gate_drive)
+        drains, _ = self.devices.drive({name.replace("vgate", "vdrain"): value for name, value in gate_drive.items()})
+        response = {}
+        for stage in STAGES:
+            for side, (positive, negative) in PAIRS.items():
+                response[stage, side] = (gates[f"vgate_{stage}{positive}"] / 0.5, gates[f"vdrain_{stage}{negative}"] / 0.5,
+                                         drains[f"vgate_{stage}{negative}"] / 0.5, drains[f"vdrain_{stage}{positive}"] / 0.5)
+        return response
+
+    # FOLLOWERS
+
+    def follower_response(self):
+        """Input admittance and gain into 1 pF of the I followers under a differential drive."""
+        into, voltages = self.devices.drive({"vfollow_ip": 0.5, "vfollow_in": -0.5}, ["v(outip)", "v(outin)"])
+        return into["vfollow_ip"] / 0.5, voltages["v(outip)"] - voltages["v(outin)"]
+
+
+# PARAMETERS
+
+def arm_parameters(column_own, column_lag, omega):
+    """R with its bridging capacitance from the own input's column, C and its series resistance from the lag input's."""
+    resistor = -column_own
+    branch = 1 / -column_lag
+    return 1 / resistor.real, resistor.imag / omega, -1 / (omega * branch.imag), branch.real
+
+
+def network_parameters(responses, coupled, stage):
+    """One network's arms, input shunts and the extracted coupling between its eight nets.
+
+    responses holds the ground admittances and input-leg columns at every code. coupled adds the
+    output-leg columns at one code, since the coupling between nets does not follow the code.
+    """
+    omega = 2 * np.pi * FREQUENCY
+    arms = {}
+    for leg in LEGS:
+        fits = [arm_parameters(columns["in", leg][f"out{stage}{leg}"], columns["in", LAG[leg]][f"out{stage}{leg}"], omega)
+                for _, columns in responses]
+        resistance, bridge, capacitance, series = (np.array(values) for values in zip(*fits))
+        arms[leg] = model.Arm(resistance=float(resistance[UNTRIMMED]), bridge=float(bridge[UNTRIMMED]), capacitance=capacitance,
+                              switch_resistance=series,
+                              output_shunt=np.array([ground[f"out{stage}{leg}"].imag / omega for ground, _ in responses]))
+    shunts = {leg: np.array([ground[f"in{stage}{leg}"].imag / omega for ground, _ in responses]) for leg in LEGS}
+
+    # coupling between nets that no arm element joins, averaged over both directions
+    _, columns = coupled
+    nets = [(kind, leg) for kind in ("in", "out") for leg in LEGS]
+    elements = {frozenset({("out", leg), ("in", leg)}) for leg in LEGS} | {frozenset({("out", leg), ("in", LAG[leg])}) for leg in LEGS}
+    coupling = {}
+    for index, first in enumerate(nets):
+        for second in nets[index + 1:]:
+            if frozenset({first, second}) in elements:
+                continue
+            forward = columns[first][f"{second[0]}{stage}{second[1]}"]
+            backward = columns[second][f"{first[0]}{stage}{first[1]}"]
+            coupling[first, second] = -(forward + backward).imag / (2 * omega)
+    return model.Network(arms=arms, input_shunt=shunts, coupling=coupling)
+
+
+def one_pole(value, label):
+    """The pole frequency that gives the measured phase lag at the reference frequency."""
+    if not (value.real > 0 and value.imag < 0):
+        raise ValueError(f"{label} {value:.4g} has no phase lag to fit a pole to")
+    return FREQUENCY * value.real / -value.imag
+
+
+def pair_parameters(gate, forward, reverse, drain):
+    omega = 2 * np.pi * FREQUENCY
+    miller = -reverse.imag / omega
+    transconductance = forward + 1j * omega * miller
+    pole = one_pole(transconductance, "pair transconductance")
+    return model.Pair(transconductance=abs(transconductance) * np.sqrt(1 + (FREQUENCY / pole) ** 2), pole=pole,
+                      load_conductance=drain.real, output_capacitance=drain.imag / omega - miller,
+                      input_conductance=gate.real, input_capacitance=gate.imag / omega - miller, miller_capacitance=miller)
+
+
+def follower_parameters(admittance, gain):
+    omega = 2 * np.pi * FREQUENCY
+    pole = one_pole(gain, "follower gain")
+    return model.Follower(gain=abs(gain) * np.sqrt(1 + (FREQUENCY / pole) ** 2), pole=pole,
+                          input_conductance=admittance.real, input_capacitance=admittance.imag / omega)
+
+
+def characterise(blocks, vdd, temp, codes=CODES):
+    """The model's parameters at one supply and temperature, from the blocks' own runs."""
+    blocks.conditions(vdd, temp)
+    responses = [blocks.array_response(code) for code in codes]
+    coupled = blocks.array_response(UNTRIMMED, ("in", "out"))
+    pairs = blocks.pair_response()
+    return model.Macro(networks={stage: network_parameters(responses, coupled, stage) for stage in STAGES},
+                       pairs={key: pair_parameters(*value) for key, value in pairs.items()},
+                       follower=follower_parameters(*blocks.follower_response()),
+                       wires=wire_loads())
+
+
+# WIRE LOADS
+
+WIRE = re.compile(r"^cw(\w+)\s+(\w+)\s+vss\s+([0-9.]+)([fp])\b", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12}
+
+
+def wire_loads(path=ROOT / "cells/patpoly.spice"):
+    """Estimated wire capacitance of the nets between the blocks, read from the top level."""
+    loads = {}
+    for line in Path(path).read_text().splitlines():
+        match = WIRE.match(line.strip())
+        if match:
+            name, net, value, unit = match.groups()
+            if name != net or net in loads:
+                raise ValueError(f"wire load line not understood: {line!r}")
+            loads[net] = float(value) * SCALE[unit.lower()]
+    wanted = [f"in{leg}" for leg in LEGS] + [f"{kind}{stage}{leg}" for stage in STAGES for kind in "gd" for leg in LEGS]
+    missing = [net for net in wanted if net not in loads]
+    if missing:
+        raise ValueError(f"no wire load for {', '.join(missing)} in {path}")
+    return {net: loads[net] for net in wanted}
