@@ -43,6 +43,11 @@ crossings: deps layout
 	$(PYTHON) -m patpoly.crossings --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --name "$(NAME)" --cores $(CORES) \
 	  --invocation "make crossings$(if $(filter-out 2,$(CORES)), CORES=$(CORES))$(if $(CROSSINGS), CROSSINGS=$(CROSSINGS))$(if $(BENCHES), BENCHES=$(BENCHES))$(if $(NAME), NAME=$(NAME))"
 
+# the model's trim yield, 1000 dies at each corner, recorded in runs/yield.md (outside CI)
+.PHONY: yield
+yield: deps layout
+	$(PYTHON) -m patpoly.dies yield
+
 # the datasheet's curves from a finished run (RUN, named by LABEL) and the model's dies
 RUN ?= build/signoff/patpoly
 plots: deps

@@ -203,23 +203,26 @@ def admittance_matrix(macro, freqs, code):
     return matrix
 
 
-def solve(macro, freqs, sequence, code):
-    """Pin and output phasors of one drive, as a bench would measure them."""
+def solve(macro, freqs, code, sequences=("wanted", "image")):
+    """Pin and output phasors of each drive, as a bench would measure them, from one matrix."""
     if code not in CODES:
         raise ValueError(f"code {code} outside 0 to 7")
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
-    phases = WANTED if sequence == "wanted" else IMAGE
-    currents = np.zeros((len(freqs), len(NODE)), dtype=complex)
-    for leg in LEGS:
-        currents[:, NODE["in", leg]] = SOURCE_VOLTS * np.exp(1j * np.radians(phases[leg])) / SOURCE_OHMS
-    voltages = np.linalg.solve(admittance_matrix(macro, freqs, code), currents[..., None])[..., 0]
-
-    def node(boundary, leg):
-        return voltages[:, NODE[boundary, leg]]
-
+    currents = np.zeros((len(freqs), len(NODE), len(sequences)), dtype=complex)
+    for column, sequence in enumerate(sequences):
+        phases = WANTED if sequence == "wanted" else IMAGE
+        for leg in LEGS:
+            currents[:, NODE["in", leg], column] = SOURCE_VOLTS * np.exp(1j * np.radians(phases[leg])) / SOURCE_OHMS
+    voltages = np.linalg.solve(admittance_matrix(macro, freqs, code), currents)
     gain = follower_gain(macro.follower, freqs)
-    return measure.Drive(gain * (node("d4", "ip") - node("d4", "in")), gain * (node("d4", "qp") - node("d4", "qn")),
-                         node("in", "ip") - node("in", "in"), node("in", "qp") - node("in", "qn"))
+
+    drives = []
+    for column in range(len(sequences)):
+        def node(boundary, leg):
+            return voltages[:, NODE[boundary, leg], column]
+        drives.append(measure.Drive(gain * (node("d4", "ip") - node("d4", "in")), gain * (node("d4", "qp") - node("d4", "qn")),
+                                    node("in", "ip") - node("in", "in"), node("in", "qp") - node("in", "qn")))
+    return drives
 
 
 # DIE
@@ -231,8 +234,7 @@ class Die:
     at_corner: Macro
 
     def both(self, freqs, code, macro=None):
-        macro = macro or self.at_corner
-        return solve(macro, freqs, "wanted", code), solve(macro, freqs, "image", code)
+        return tuple(solve(macro or self.at_corner, freqs, code))
 
     def trial(self, code):
         wanted, image = self.both(trim.TRIM_HZ, code, self.at_trim)

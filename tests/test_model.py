@@ -150,7 +150,7 @@ def test_short_code_table_fails():
 
 def test_code_outside_the_bank_fails():
     with pytest.raises(ValueError, match="code 8"):
-        model.solve(ideal_macro(), [30e6], "wanted", 8)
+        model.solve(ideal_macro(), [30e6], 8)
 
 
 # BLOCK FITS
