@@ -126,6 +126,19 @@ def die_figures(die):
             "irr_30m_trimmed_db": float(band[result.code][AT30]), "irr_30m_untrimmed_db": float(band[UNTRIMMED][AT30])}
 
 
+def stage_shares(mismatch, at_corner, code):
+    """Image converted into the wanted sequence at 30 MHz with the die's mismatch confined to one stage at a time."""
+    shares = {}
+    for stage in model.STAGES:
+        confined = model.Mismatch({key: value for key, value in mismatch.resistance.items() if key[0] == stage},
+                                  {key: value for key, value in mismatch.capacitance.items() if key[0] == stage},
+                                  {key: value for key, value in mismatch.pair.items() if key[0] == stage})
+        wanted, image = model.solve(confined.apply(at_corner), [30e6], code)
+        result = measure.rejection(wanted, image)
+        shares[f"converted_stage{stage}_db"] = float(20 * np.log10(result.image_converted[0] / result.wanted_gain[0]))
+    return shares
+
+
 def dies_bench():
     vdd, temp, header, netlist, folder = environment()
     sigmas = read_sigmas()
@@ -138,13 +151,17 @@ def dies_bench():
     for index in range(DIES):
         mismatch = model.Mismatch.draw(random, sigmas)
         die = model.Die(mismatch.apply(at_trim), mismatch.apply(at_corner))
-        records.append({"die": index, **die_figures(die), "mismatch": _mismatch_record(mismatch)})
+        figures = die_figures(die)
+        records.append({"die": index, **figures, **stage_shares(mismatch, at_corner, figures["code"]),
+                        "mismatch": _mismatch_record(mismatch)})
     (folder / "dies.json").write_text(json.dumps(records) + "\n")
 
     for kind in ("trimmed", "untrimmed"):
         values = np.array([record[f"irr_band_{kind}_db"] for record in records])
         say(f"yield_{kind}_pct", 100 * np.mean(values >= LIMIT_DB))
         say(f"irr_band_{kind}_worst_db", values.min())
+    for stage in model.STAGES:
+        say(f"converted_stage{stage}_median_db", np.median([record[f"converted_stage{stage}_db"] for record in records]))
     say("trials_max", max(record["trials"] for record in records))
     say("loss_max_db", max(record["loss_db"] for record in records))
 
@@ -259,6 +276,17 @@ def write_report(commands, sigmas, samples, records, failure):
             lines.append(f"| {corner} | {100 * np.mean(trimmed >= LIMIT_DB):.1f} % | {100 * np.mean(untrimmed >= LIMIT_DB):.1f} % | "
                          f"{trimmed.min():.1f} | {untrimmed.min():.1f} | {max(die['trials'] for die in dies)} | "
                          f"{max(die['loss_db'] for die in dies):.2f} | {' '.join(str(count) for count in codes)} |")
+        lines += ["", "## Where the image converts", "",
+                  "Image converted into the wanted sequence at 30 MHz after trim, relative to the wanted, with each die's "
+                  "mismatch confined to one stage (its network's arms and its two pairs). Median over the dies, and the "
+                  "share of dies in which that stage converts the most.", "",
+                  "| corner | " + " | ".join(f"stage {stage}" for stage in model.STAGES) + " |",
+                  "|---|" + "---|" * len(model.STAGES)]
+        for corner, dies in records.items():
+            shares = np.array([[die[f"converted_stage{stage}_db"] for stage in model.STAGES] for die in dies])
+            most = np.bincount(np.argmax(shares, axis=1), minlength=len(model.STAGES)) / len(dies)
+            lines.append(f"| {corner} | " + " | ".join(f"{median:.1f} dB, {100 * share:.0f} %"
+                                                      for median, share in zip(np.median(shares, axis=0), most)) + " |")
         lines += ["", "## Worst dies", ""]
         for corner, dies in records.items():
             worst = min(dies, key=lambda die: die["irr_band_trimmed_db"])
@@ -271,7 +299,8 @@ def write_report(commands, sigmas, samples, records, failure):
                          f"and {worst['irr_band_untrimmed_db']:.1f} dB untrimmed, 30 MHz {worst['irr_30m_trimmed_db']:.1f} dB. "
                          "Largest arm deviations " + ", ".join(f"{name} {100 * (value - 1):+.2f} %" for _, name, value in largest)
                          + f", largest pair deviation {pair[0]} {100 * (abs(complex(*pair[1])) - 1):+.2f} % and "
-                         f"{1e3 * np.angle(complex(*pair[1])):+.2f} mrad.")
+                         f"{1e3 * np.angle(complex(*pair[1])):+.2f} mrad. Converted image by stage "
+                         + ", ".join(f"{worst[f'converted_stage{stage}_db']:.1f}" for stage in model.STAGES) + " dB.")
 
     (ROOT / "runs").mkdir(exist_ok=True)
     (ROOT / "runs" / "yield.md").write_text("\n".join(lines) + "\n")

@@ -78,3 +78,11 @@ def test_ideal_die_figures(rc):
     assert result["irr_band_untrimmed_db"] == pytest.approx(band[4], abs=1e-6)
     assert result["loss_db"] == pytest.approx(max(band.values()) - band[result["code"]], abs=1e-6)
     assert result["trials"] <= 4
+
+
+def test_stage_shares_point_at_the_mismatched_stage():
+    macro = ideal_macro()
+    mismatch = model.Mismatch(resistance={(2, "qp"): 1.01})
+    shares = dies.stage_shares(mismatch, macro, 4)
+    assert shares["converted_stage2_db"] > -90
+    assert all(shares[f"converted_stage{stage}_db"] < -200 for stage in (1, 3, 4))
