@@ -122,6 +122,25 @@ bench and corner that showed them.
   lighter way to bring all eight nets to each quadrant. Bit units stay grouped per arm, because each
   bit's units share one node and interleaving them would need eight more routed nets a tile.
 
+## Model
+
+- **Arms alone left the model 0.9 dB high.** The first model held each arm as R, C(code) with its
+  switch resistance, and each net's capacitance to ground, all from the extracted array. At tt it
+  gave 63.65 dB at 30 MHz against the transistors' 62.73 dB. Node by node the image leak agreed to
+  0.02 dB, so the gap was the converted image, which the transistors put at -78.9 dB with no
+  mismatch. It comes from the extracted coupling between nets that no arm element joins (0.3 to
+  0.6 fF, unequal between arms). The model now takes that coupling for each network from one
+  more set of runs at code 4 with the outputs driven, and agrees to 0.001 dB at tt, slow_cold and
+  fast_hot (model bench through `signoff sim`, commit f47fdf7).
+- **Block runs were slow in one deck.** Every AC point redid the operating point of the bias loops,
+  gm stages and followers (0.7 s a point), so the 52 runs took 82 s. The array now runs in its own
+  ngspice process with its ports held at the bias's vcm, which brings one characterisation to about
+  20 s.
+- **The resistor's own capacitance reads as a negative bridge.** The column of an arm's own input
+  has a positive imaginary part of about 2 fF (times omega) where a capacitor across R would give a
+  negative one. It is the distributed capacitance of the rppd line to its body, which the model
+  keeps as a negative bridge capacitance rather than dropping.
+
 ## Benches and tools
 
 - **`ac lin 2` returns one point in ngspice-45.** The trim trials at 22 and 38 MHz got one row and the
