@@ -268,14 +268,19 @@ def write_report(commands, sigmas, samples, records, failure):
                   "Each die is trimmed by the tester procedure at the corner's process, 27 C and 1.2 V, and the code is held at "
                   "the corner's supply and temperature. Untrimmed means code 4.", "",
                   "| corner | yield trimmed | yield untrimmed | worst band, trimmed (dB) | worst band, untrimmed (dB) | "
-                  "most trials | largest trim loss (dB) | codes chosen (0 to 7) |", "|---|---|---|---|---|---|---|---|"]
+                  "most trials | largest trim loss (dB) | trim loss over 1 dB | codes chosen (0 to 7) |", "|---|---|---|---|---|---|---|---|---|"]
         for corner, dies in records.items():
             trimmed = np.array([die["irr_band_trimmed_db"] for die in dies])
             untrimmed = np.array([die["irr_band_untrimmed_db"] for die in dies])
             codes = np.bincount([die["code"] for die in dies], minlength=8)
             lines.append(f"| {corner} | {100 * np.mean(trimmed >= LIMIT_DB):.1f} % | {100 * np.mean(untrimmed >= LIMIT_DB):.1f} % | "
                          f"{trimmed.min():.1f} | {untrimmed.min():.1f} | {max(die['trials'] for die in dies)} | "
-                         f"{max(die['loss_db'] for die in dies):.2f} | {' '.join(str(count) for count in codes)} |")
+                         f"{max(die['loss_db'] for die in dies):.2f} | {100 * np.mean([die['loss_db'] > 1 for die in dies]):.1f} % | "
+                         f"{' '.join(str(count) for count in codes)} |")
+        lines += ["", "The trim loss is the best band minimum over the eight codes less the chosen code's. The tester measures "
+                  "at 22 and 38 MHz only, so on a mismatched die it does not see where the converted image sets the band "
+                  "minimum, and a neighbouring code can be a few dB better. The chosen code still meets the band row on "
+                  "every die above."]
         lines += ["", "## Where the image converts", "",
                   "Image converted into the wanted sequence at 30 MHz after trim, relative to the wanted, with each die's "
                   "mismatch confined to one stage (its network's arms and its two pairs). Median over the dies, and the "
@@ -287,20 +292,21 @@ def write_report(commands, sigmas, samples, records, failure):
             most = np.bincount(np.argmax(shares, axis=1), minlength=len(model.STAGES)) / len(dies)
             lines.append(f"| {corner} | " + " | ".join(f"{median:.1f} dB, {100 * share:.0f} %"
                                                       for median, share in zip(np.median(shares, axis=0), most)) + " |")
-        lines += ["", "## Worst dies", ""]
+        lines += ["", "## Worst dies", "",
+                  "Every corner draws the same 1000 dies from the same seed. For the worst die of each corner, the stage that "
+                  "converts the most is named with its own deviations (R and C of each arm, then each pair's gain).", ""]
         for corner, dies in records.items():
             worst = min(dies, key=lambda die: die["irr_band_trimmed_db"])
             mismatch = worst["mismatch"]
-            largest = sorted(((abs(value - 1), f"R {arm}", value) for arm, value in mismatch["resistance"].items())
-                             + [(abs(value - 1), f"C {arm}", value) for arm, value in mismatch["capacitance"].items()],
-                             reverse=True)[:3]
-            pair = max(mismatch["pair"].items(), key=lambda item: abs(complex(*item[1]) - 1))
+            stage = max(model.STAGES, key=lambda number: worst[f"converted_stage{number}_db"])
+            arms = ", ".join(f"{leg} R {100 * (mismatch['resistance'][f'{stage}{leg}'] - 1):+.2f} % C "
+                             f"{100 * (mismatch['capacitance'][f'{stage}{leg}'] - 1):+.3f} %" for leg in model.LEGS)
+            pairs = ", ".join(f"{side.upper()} {100 * (abs(complex(*mismatch['pair'][f'{stage}{side}'])) - 1):+.2f} % "
+                              f"{1e3 * np.angle(complex(*mismatch['pair'][f'{stage}{side}'])):+.2f} mrad" for side in model.PAIRS)
             lines.append(f"- {corner}: die {worst['die']}, code {worst['code']}, band {worst['irr_band_trimmed_db']:.1f} dB trimmed "
                          f"and {worst['irr_band_untrimmed_db']:.1f} dB untrimmed, 30 MHz {worst['irr_30m_trimmed_db']:.1f} dB. "
-                         "Largest arm deviations " + ", ".join(f"{name} {100 * (value - 1):+.2f} %" for _, name, value in largest)
-                         + f", largest pair deviation {pair[0]} {100 * (abs(complex(*pair[1])) - 1):+.2f} % and "
-                         f"{1e3 * np.angle(complex(*pair[1])):+.2f} mrad. Converted image by stage "
-                         + ", ".join(f"{worst[f'converted_stage{stage}_db']:.1f}" for stage in model.STAGES) + " dB.")
+                         "Converted image by stage " + ", ".join(f"{worst[f'converted_stage{number}_db']:.1f}" for number in model.STAGES)
+                         + f" dB. Stage {stage}: {arms}, pairs {pairs}.")
 
     (ROOT / "runs").mkdir(exist_ok=True)
     (ROOT / "runs" / "yield.md").write_text("\n".join(lines) + "\n")
