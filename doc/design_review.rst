@@ -52,8 +52,9 @@ says so, and the part stands in ``signoff/pending``.
        and pair 1 set the mismatch figure.
      - serious
      - Stage 1 gets the matching effort first.
-     - irr bench prints ``image_leak_30m_db`` and ``image_converted_30m_db`` for each of the 30
-       mismatch samples. The model's per-stage share is not built yet (pending).
+     - irr bench prints ``image_leak_30m_db``, ``image_converted_30m_db`` and the converted image at
+       every network output and pair drain for each of the 30 mismatch samples. ``make yield`` gives
+       each stage's share of the converted image on 1000 model dies a corner (``runs/yield.md``).
    * - DR6
      - Arm orientation undefined. With the customary labels the wanted sequence is notched.
      - minor
