@@ -1,0 +1,262 @@
+# patpoly datasheet
+
+patpoly is an active polyphase filter, delivered as a hard macro in IHP SG13G2, for the low-IF receiver
+of a Wi-Fi microcontroller. It takes the quadrature IF from the mixer, passes the wanted 20 to 40 MHz
+sequence (Q lagging I) and rejects its image. The macro runs from one 1.08 to 1.32 V supply over -40 to
+85 C.
+
+The filter has four stages with notches at 16, 22, 34 and 45 MHz. Each stage is a passive four-phase RC
+network that drives only the gates of two degenerated NMOS pairs (I and Q). The pairs' resistor loads
+feed the next network and also set its DC level, so there are no buffers between stages and every stage
+sits at the same common mode. Rejection is set by the symmetry of the four phases and by the RC product,
+which a 3-bit code restores after production trim. Four source followers drive the outputs, and a
+replica of the stage common mode is brought out on vcm for the mixer.
+
+Key figures (the specification's limits, all met in run R2):
+
+- Image rejection of at least 40 dB from 20 to 40 MHz after trim, at every corner, with the drawn array
+- Wanted gain of 0 to 6 dB at 30 MHz and two-tone IM3 of at most -35 dBc at every corner
+- Input-referred noise of at most 30 nV/rtHz at 30 MHz and supply current of at most 2.4 mA at tt
+- 3-bit RC trim shared by all 16 arms, code found by the tester in at most four trials
+- 800 ohm source per input leg, 1 pF load per output
+
+## Block diagram
+
+```
+ mixer 800R   +---------+   +------+   +---------+   +------+        +------+   +----------+
+ inip/inin -->|  RC 1   |-->| gm 1 |-->|  RC 2   |-->| gm 2 |-- .. -->| gm 4 |-->| follower |--> outip/outin
+ inqp/inqn -->| 16 MHz  |   | I, Q |   | 22 MHz  |   | I, Q |        | I, Q |   |  4 x SF  |--> outqp/outqn
+              +---------+   +------+   +---------+   +------+        +------+   +----------+
+                   ^ trim2..0 (all 16 arms)             ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
+```
+
+| cell | contents |
+|---|---|
+| ppf_array | four RC networks of four arms each, rppd resistors, MIM capacitors with three binary bits behind PMOS switches |
+| ppf_gm | one stage's I and Q pairs with rppd loads and degeneration, split tails |
+| ppf_bias | constant-gm core with start-up, tail reference loop (vbn), vcm replica half-circuit |
+| ppf_follower | four NMOS source followers |
+
+## Pin description
+
+| pin | direction | description | levels |
+|---|---|---|---|
+| vdd | supply | positive supply, one domain | 1.08 to 1.32 V |
+| vss | supply | ground | 0 V |
+| inip, inin | input | I input from the mixer, differential | common mode at vcm |
+| inqp, inqn | input | Q input from the mixer, differential, lagging I for the wanted sequence | common mode at vcm |
+| outip, outin | output | filtered I, source-follower outputs | drives 1 pF each |
+| outqp, outqn | output | filtered Q, source-follower outputs | drives 1 pF each |
+| trim2, trim1, trim0 | input | RC trim code (trim2 is the MSB). A high bit removes that bit's capacitors from all 16 arms | static CMOS, vss or vdd, must be driven |
+| vcm | output | replica of the stage output common mode, for the mixer's common-mode loop | high impedance, analog |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| supply voltage vdd | 1.08 | 1.2 | 1.32 | V | |
+| ambient temperature | -40 | 27 | 85 | C | |
+| input common mode | | vcm | | | every input leg, set by the mixer's common-mode loop |
+| source impedance | | 800 | | ohm | each input leg |
+| load capacitance | | 1 | | pF | each output, the only load simulated |
+| load current on vcm | | | 1 | uA | |
+| trim pins | | | | | static CMOS levels (vss or vdd), driven at all times |
+
+The sign-off corners are:
+
+| corner | MOS | vdd (V) | temperature (C) | rppd, MIM, HBT |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| slow_cold | ss | 1.08 | -40 | wcs |
+| fast_hot | ff | 1.32 | 85 | bcs |
+| slow_hot | ss | 1.08 | 85 | bcs |
+
+## Electrical characteristics
+
+We use these definitions throughout:
+
+- Image rejection at a frequency is |W_w| / (|M_i| + |W_i|) in dB, with W = (I + jQ)/2 the wanted-sequence
+  part and M = (I - jQ)/2 the image-sequence part of the outputs, under wanted (w) and image (i) drive
+  of equal amplitude at the pins. The band figure is the minimum over 41 points from 20 to 40 MHz.
+- Gain is the wanted-sequence output over the wanted-sequence input at the pins (behind the 800 ohm),
+  at 30 MHz.
+- Trimmed means the code that the trim procedure chose at the corner's process, 27 C and 1.2 V, held at
+  the corner's own supply and temperature. Untrimmed means code 4.
+- Source says which netlist made the figure. **Extracted** is the capacitance-only extraction of the
+  drawn array joined to the schematic gm stages, bias and followers with estimated top-level wire loads.
+  **Schematic** is a bench that holds no array. **Model** is the Python nodal model of the cascade.
+
+All figures in the table below come from run R2, `make signoff` on commit 172e779. Min and max are taken
+over the four corners and typ is tt, unless the conditions name one corner or crossing.
+
+| parameter | conditions | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 6 | | | extracted |
+| image rejection 20 to 40 MHz, trimmed | band minimum | 61.6 | 61.6 | 61.7 | at least 40 (stretch 45) | dB | extracted |
+| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 61.5 | 61.6 | 61.7 | | dB | extracted |
+| image rejection at 30 MHz, trimmed | | 62.7 | 62.7 | 63.2 | | dB | extracted |
+| image rejection at 30 MHz, untrimmed | code 4 | 62.7 | 62.7 | 70.9 | | dB | extracted |
+| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples | 54.5 | | | at least 34 | dB | extracted |
+| image rejection at 30 MHz with mismatch, untrimmed | tt, the worst sample chose code 4, so the figure is the same | 54.5 | | | | dB | extracted |
+| function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 62.7 | 62.7 | 63.2 | at least 40 | dB | extracted |
+| function transient from power-up, untrimmed | as above, code switched to 4 | 62.7 | 62.7 | 70.9 | | dB | extracted |
+| wanted gain, trimmed | 30 MHz | 2.89 | 3.60 | 4.14 | 0 to 6 | dB | extracted |
+| wanted gain, untrimmed | 30 MHz, code 4 | 2.11 | 3.60 | 4.99 | | dB | extracted |
+| wanted gain at the crossings, trimmed | min at ss, wcs, 85 C, 1.08 V and max at ff, bcs, -40 C, 1.32 V | 2.79 | | 4.38 | 0 to 6 | dB | extracted |
+| wanted gain at the crossings, untrimmed | as above, code 4 (see note) | 2.02 | | 5.23 | | dB | extracted |
+| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -54.7 | -51.4 | -44.6 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 30 MHz, .noise | | 17.0 | | at most 30 | nV/rtHz | extracted |
+| supply current | tt, mean over the last 1 us of a transient from power-up | | 1.96 | | at most 2.4 | mA | extracted |
+| supply current after start-up | least of three start-up runs | 1.18 | 1.96 | 2.99 | at least 0.5 | mA | extracted |
+| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.97 | 1.38 | 1.78 | at most 10 | us | extracted |
+| trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
+| trim loss | chosen code's band rejection below the best of all eight codes | 0.032 | 0.099 | 0.123 | at most 1 | dB | extracted |
+| trim span | each side of mid-code | 25.4 | 25.4 | 25.5 | at least 25 | % | extracted |
+| largest trim step | between adjacent codes | 7.48 | 7.48 | 7.48 | at most 8 | % | extracted |
+| headroom | smallest Vds - Vdsat of every tail, sink and pair device, inputs at vcm and 50 mV either side | 71 | 101 | 101 | at least 50 | mV | extracted |
+| vcm tracking | vcm minus the worst stage common mode | -5.0 | -3.9 | -3.7 | -10 to 10 | mV | extracted |
+| bias core current change | vdd from 1.08 to 1.32 V | 1.56 | 1.85 | 2.30 | at most 3 | % | schematic |
+| tail current change | vdd from 1.08 to 1.32 V | 1.04 | 1.19 | 1.40 | at most 3 | % | schematic |
+| tail reference start-up | after a 1 us supply ramp | 0.58 | 1.49 | 3.57 | at most 10 | us | schematic |
+| tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V | | | 2.98 | at most 10 | us | schematic |
+| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0 | at most 10 | % | schematic |
+| model against transistors | tt, rejection at 30 MHz | | | | at most 3 | dB | model |
+
+Notes:
+
+- The model row was not built in R2. Its figures come from a later commit in the next table.
+- The untrimmed gain at the two crossings comes from the stages bench at code 4 on commit 100976c,
+  whose circuit is the same as R2's.
+- The 2.4 mA supply current limit applies at tt only. The fast corners draw more, as the start-up
+  current row shows.
+- The untrimmed band rejection sits close to the trimmed figure at every sign-off corner, because code 4
+  already lies on the flat top of the cascade's band response there. The trim mainly recentres the
+  30 MHz rejection and the gain.
+
+### Model against transistors
+
+The model solves the four-phase cascade by nodal analysis, with its parameters taken from block
+simulations at the same corner. The tt figures come from the model bench at tt on commit f47fdf7. The
+slow_cold and fast_hot figures come from `signoff sim signoff/patpoly.toml model` at each corner on the
+same commit. The transistor column is the extracted netlist, as above. In every trimmed row the model's
+trim chose the same code as the transistors' trim.
+
+| parameter | corner, code | model | transistors | error | limit | unit |
+|---|---|---|---|---|---|---|
+| image rejection at 30 MHz, trimmed | tt, code 4 | 62.73 | 62.73 | 0.0004 | at most 3 | dB |
+| image rejection at 30 MHz, untrimmed | tt, code 4 | 62.73 | 62.73 | 0.0004 | at most 3 | dB |
+| image rejection 20 to 40 MHz, trimmed and untrimmed | tt, code 4 | 61.63 | 61.63 | | | dB |
+| wanted gain at 30 MHz, trimmed and untrimmed | tt, code 4 | 3.604 | 3.604 | | | dB |
+| image rejection at 30 MHz, trimmed | slow_cold, code 6 | 63.05 | 63.05 | 0.0005 | at most 3 | dB |
+| image rejection at 30 MHz, untrimmed | slow_cold, code 4 | 70.91 | 70.91 | | | dB |
+| image rejection at 30 MHz, trimmed | fast_hot, code 1 | 63.16 | 63.16 | 0.0005 | at most 3 | dB |
+| image rejection at 30 MHz, untrimmed | fast_hot, code 4 | 64.78 | 64.78 | | | dB |
+
+At tt the chosen code is 4, so the trimmed and untrimmed figures are the same. The untrimmed error, the
+band rejection and the gain at slow_cold and fast_hot, and every figure at slow_hot, are not in this
+draft. These runs were single-bench runs, not a sign-off run.
+
+## Production trim
+
+The code is found on the tester at 27 C and 1.2 V by the procedure in `patpoly/trim.py`. Each trial
+sets a code, applies the wanted and the image sequence at 22 and 38 MHz, and measures the rejection at
+both frequencies and rho(22 MHz) = M_i/W_w. The real part of rho(22 MHz), compared with the sign that the
+ideal cascade shows for a too-large RC, gives the direction. A too-large RC needs a higher code.
+
+1. Measure code 4 and step 2 codes in its direction.
+2. Measure there and step 1 code in its direction.
+3. Measure there. Its direction names one neighbour.
+4. Measure that neighbour in a fourth trial, unless it was measured already.
+5. Of the third code and its neighbour, keep the one whose worse rejection of 22 and 38 MHz is better.
+
+The code is then held over the whole supply and temperature range. The direction step steers the wrong
+way for a die whose RC is below 0.756 of nominal. The kit's bcs passive corner is at 0.81 of nominal,
+so it is still steered correctly.
+
+The relative RC below is the design value of RC against its value at the capacitance midway between
+codes 3 and 4, with a 7.5 % step. The measured span and step are in the electrical characteristics.
+
+| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R2 at |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | none | 1.2625 | |
+| 1 | 0 | 0 | 1 | bit 0 | 1.1875 | fast_hot, slow_hot |
+| 2 | 0 | 1 | 0 | bit 1 | 1.1125 | |
+| 3 | 0 | 1 | 1 | bits 1, 0 | 1.0375 | |
+| 4 | 1 | 0 | 0 | bit 2 | 0.9625 | tt |
+| 5 | 1 | 0 | 1 | bits 2, 0 | 0.8875 | |
+| 6 | 1 | 1 | 0 | bits 2, 1 | 0.8125 | slow_cold |
+| 7 | 1 | 1 | 1 | bits 2, 1, 0 | 0.7375 | |
+
+## Application information
+
+- **Trim pins.** trim2..0 drive the PMOS switch gates directly and have no pull devices. They must be
+  driven at all times, and the register that drives them should reset to code 4. An open pin floats,
+  and a half-on MSB switch alone costs about 5 dB of rejection.
+- **vcm.** This pin is a replica of the stage common mode, meant for the mixer's common-mode loop. It is
+  high impedance and must not be loaded with more than 1 uA.
+- **Input common mode.** The mixer must hold its output common mode at vcm, because the first stage's
+  pairs take their gate level from the input. The headroom row sweeps the inputs 50 mV either side of
+  vcm at every corner, and the crossings record on the extracted array (commit 9b7eb8d) met every row
+  that it ran with the inputs at vcm +-50 mV at tt.
+- **Outputs.** Each follower output was simulated into 1 pF and no other load.
+- **Gain.** The gain limit applies at 30 MHz. The gain across the band is shown in the curves below.
+
+## Typical performance curves
+
+The plots are made from the release run by `python3 -m patpoly.plots`, and each names its run in its
+upper right corner.
+
+Image rejection from 20 to 40 MHz at each corner, at the trimmed code (solid) and at code 4 (dashed),
+against the 40 dB limit.
+
+![image rejection](plots/rejection.png)
+
+Wanted gain from the input pins to the loaded outputs over the band after trim, at each corner.
+
+![wanted gain](plots/gain.png)
+
+Rejection at 30 MHz at tt for the 30 transistor mismatch samples and for the model's 1000 dies, against
+the 34 dB limit.
+
+![mismatch](plots/mismatch.png)
+
+Spectrum of the I output in the two-tone test at tt and slow_cold, with each corner's IM3 in the legend.
+
+![two-tone spectrum](plots/two_tone.png)
+
+Band rejection of every trim code at each corner, with the code chosen by the trim procedure circled.
+
+![trim codes](plots/codes.png)
+
+## Layout
+
+Only the RC array (ppf_array) is drawn. `layout/ppf_array.py` places the four networks left to right
+in signal order, each as a cross-quad of four identical arms mirrored about both axes, with I arms on one
+diagonal and Q arms on the other. The array measures 611.6 x 129.3 um (0.079 mm2), of which about
+0.014 mm2 is MIM. In R2 it passed DRC, LVS and its own row in `signoff/ppf_array.toml`.
+
+![ppf_array](ppf_array.png)
+
+The gm stages, bias and followers are schematic only. In every bench they are joined to the extracted
+array through estimated wire loads sized from the floorplan's route lengths and equal on the four phases.
+There is no drawn macro outline, pin placement or top-level routing yet, so no macro area is given.
+
+## Logic
+
+The macro has no logic, so there is no logic bench, flow or logic fault.
+
+## Status
+
+In R2 `signoff/patpoly.toml` ended SIGNOFF OPEN with the model row pending, and `signoff/ppf_array.toml`
+ended SIGNOFF PASS. Every other row of the specification was met at every corner where it applies.
+`signoff/pending` currently lists three items, which are not done:
+
+- `make yield`, the thousand-die trim-yield estimate, and its record in `runs/`
+- the second planted circuit fault, which must move a figure of the model
+- this datasheet with its curves
+
+The planted start-up fault fails the start-up rows at tt, slow_cold and slow_hot, but not at fast_hot,
+where leakage starts the core without its injector within the row's limit.
+
+A release is cut only when `signoff/pending` is empty, apart from a row that analysis and three recorded
+attempts show out of reach. Such a row stays listed here as unmet, with its best figure.
