@@ -79,9 +79,13 @@ def rejection(run, corners, label, path):
     handles = axes.get_legend_handles_labels()[0]
     handles += [Line2D([], [], color="0.5", linestyle="--", label=f"untrimmed, code {UNTRIMMED}"),
                 Line2D([], [], **LIMIT_STYLE, label=f"limit, {IRR_MIN_DB} dB")]
-    axes.legend(handles=handles, fontsize=7, loc="best", ncols=2)
+    finish_band(figure, axes, handles, "image rejection (dB)", path, loc="best", ncols=2)
+
+
+def finish_band(figure, axes, handles, ylabel, path, **legend):
+    axes.legend(handles=handles, fontsize=7, **legend)
     axes.set_xlabel("wanted frequency (MHz)")
-    axes.set_ylabel("image rejection (dB)")
+    axes.set_ylabel(ylabel)
     axes.set_xlim(BAND_MHZ[0], BAND_MHZ[-1])
     axes.set_xticks(BAND_MHZ[::2])
     save(figure, path)
@@ -97,18 +101,13 @@ def gain(run, corners, label, path):
         axes.axhline(limit, **LIMIT_STYLE)
     handles = axes.get_legend_handles_labels()[0]
     handles.append(Line2D([], [], **LIMIT_STYLE, label=f"limits at 30 MHz, {GAIN_MIN_DB} and {GAIN_MAX_DB} dB"))
-    axes.legend(handles=handles, fontsize=7, loc="upper right")
-    axes.set_xlabel("wanted frequency (MHz)")
-    axes.set_ylabel("gain, pins to outputs (dB)")
-    axes.set_xlim(BAND_MHZ[0], BAND_MHZ[-1])
-    axes.set_xticks(BAND_MHZ[::2])
-    save(figure, path)
+    finish_band(figure, axes, handles, "gain, pins to outputs (dB)", path, loc="upper right")
 
 
 def mismatch(run, dies_path, label, path):
     samples = np.array([run.figure("irr", folder, "irr_30m_db") for folder in run.samples("irr", "tt")])
     dies = read_dies(dies_path, "tt", "irr_30m_trimmed_db")
-    figure, axes = new_figure("Image rejection at 30 MHz with mismatch, tt", label)
+    figure, axes = new_figure("Rejection at 30 MHz with mismatch, tt", label)
     edges = np.histogram_bin_edges(np.concatenate([samples, dies, [MISMATCH_MIN_DB]]), bins=30)
     axes.hist(dies, bins=edges, weights=np.full(len(dies), 1 / len(dies)), color="tab:blue", alpha=0.45,
               label=f"model, {len(dies)} dies")

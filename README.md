@@ -32,14 +32,17 @@ so the tail current does not follow the supply through the tails' own drains.
 
 ## Results
 
-All figures below come from one run, **R2**: `make signoff` (layout, then `signoff run` on
-`signoff/patpoly.toml` and `signoff/ppf_array.toml`) on commit 172e779, 2026-12-22. In every bench
-of `signoff/patpoly.toml` the array is its capacitance-only extraction from the drawn layout
-(marked **extracted** below), joined to the schematic gm stages, bias and followers with the
-estimated top-level wire loads. Figures of benches that hold no array (bias) are **schematic**.
-Trimmed figures use the code that the trim procedure chose at the corner's process, 27 C and 1.2 V.
-Untrimmed means code 4. The limits are the specification's. `patpoly` ends SIGNOFF OPEN (25 of 26
-spec items, the model row pending) and `ppf_array` ends SIGNOFF PASS.
+All figures below come from one run, **R3**: the release run `signoff run --release` on
+`signoff/patpoly.toml` and on `signoff/ppf_array.toml`, after `make layout`, on commit 4ca7715,
+2026-12-22. In every bench of `signoff/patpoly.toml` the array is its capacitance-only extraction
+from the drawn layout (marked **extracted** below), joined to the schematic gm stages, bias and
+followers with the estimated top-level wire loads. Figures of benches that hold no array (bias) are
+**schematic**, and the model's are marked **model**. Trimmed figures use the code that the trim
+procedure chose at the corner's process, 27 C and 1.2 V. Untrimmed means code 4. The limits are the
+specification's. Both configurations end **SIGNOFF PASS** under `--release`: `patpoly` with 26 of 26
+spec items and both planted faults caught, `ppf_array` with DRC, LVS, extraction, its row and its
+fault. Every figure that R3 shares with the earlier run R2 (commit 172e779) is the same to the digits
+printed.
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
@@ -65,8 +68,10 @@ spec items, the model row pending) and `ppf_array` ends SIGNOFF PASS.
 | tail current change, 1.08 to 1.32 V (%) | schematic | at most 3 | 1.19 | 1.40 | 1.04 | 1.30 |
 | tail reference start-up after a 1 us ramp (us) | schematic | at most 10 | 1.49 | 3.57 | 0.58 | 1.60 |
 | core and tail overshoot after a 1 uA kick (%) | schematic | at most 10 | 0 | 0 | 0 | 0 |
+| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0004 | 0.0005 | 0.0005 | 0.0003 |
+| model against transistors at 30 MHz, untrimmed (dB) | model, extracted | | 0.0004 | 0.0005 | 0.0009 | 0.0008 |
 
-| figure at tt or a crossing | netlist | limit | R2 |
+| figure at tt or a crossing | netlist | limit | R3 |
 |---|---|---|---|
 | image rejection at 30 MHz, worst of 30 mismatch samples (dB) | extracted | at least 34 | 54.5 (sample 29, code 4, also the untrimmed figure) |
 | input-referred noise at 30 MHz (nV/rtHz) | extracted | at most 30 | 17.0 |
@@ -74,7 +79,7 @@ spec items, the model row pending) and `ppf_array` ends SIGNOFF PASS.
 | wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 | 4.38 |
 | wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 | 2.79 |
 | tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | schematic | at most 10 | 2.98 |
-| model against transistors at 30 MHz (dB) | | at most 3 | not built, listed in `signoff/pending` |
+| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 | 0.0004 (62.7251 against 62.7256, code 4 for both) |
 
 The band figure is the minimum over 41 points from 20 to 40 MHz. At every corner the untrimmed code
 already sits inside the ideal cascade's 62 dB plateau, so the trim mainly recentres the 30 MHz
@@ -90,9 +95,9 @@ the largest step of the converted image is at network 1 in 19 and at pair 1 in 1
 prints these per-stage figures (`converted_g1_db` to `converted_d4_db`) for every sample.
 
 Per-stage gains at 30 MHz come from the stages bench (code 4, each pair loaded by the real next
-network, extracted array). The four corners are R2's. The two worst crossings come from
+network, extracted array). The four corners are R3's. The two worst crossings come from
 `signoff sim signoff/patpoly.toml stages --corner fast_hot --at temp=-40 --at vdd=1.32` and
-`--corner slow_cold --at temp=85` on commit 100976c, whose circuit is R2's.
+`--corner slow_cold --at temp=85` on commit 100976c, whose circuit is R3's.
 
 | stage | tt | slow_cold | fast_hot | slow_hot | ff, bcs, -40 C, 1.32 V | ss, wcs, 85 C, 1.08 V |
 |---|---|---|---|---|---|---|
@@ -103,11 +108,25 @@ network, extracted array). The four corners are R2's. The two worst crossings co
 | follower (dB) | -1.47 | -1.44 | -1.47 | -1.58 | -1.34 | -1.59 |
 | whole macro, untrimmed (dB) | 3.60 | 2.11 | 4.99 | 4.65 | 5.23 | 2.02 |
 
-Not met or not built: the model row and the parts that come with it (`make yield`, the planted
-fault that moves a model figure) and the datasheet. Each stands in `signoff/pending` with its reason.
-The start-up fault (`tests/faults/startup_injector_left_out.patch`) fails the start-up time row at
-tt, slow_cold and slow_hot. At fast_hot the core leaves its zero-current state through leakage in
-2.1 us without its injector, so that corner does not show the fault.
+Nothing is unmet or left to build, and `signoff/pending` holds no row. The macro has no logic, so
+there is no logic bench, flow or logic fault.
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy, and each begins by saying that
+it is a deliberate test bug.
+
+| fault | caught by | R3 |
+|---|---|---|
+| `startup_injector_left_out.patch`, the bias core's start-up injector removed | start-up time row | fails at tt, slow_cold and slow_hot |
+| `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | band rejection row | 32.1, 30.3, 32.9 and 33.1 dB at tt, slow_cold, fast_hot and slow_hot |
+| `qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input (layout script) | LVS in `signoff/ppf_array.toml` | fails |
+
+At fast_hot the start-up fault does not show, because leakage of the PMOS mirror starts the core in
+2.1 us without its injector. The degeneration fault moves the model's figure with the transistors':
+at tt the model's rejection at 30 MHz falls from 62.73 to 33.13 dB and the transistors' from 62.73 to
+33.13 dB, 0.0003 dB apart (`signoff sim signoff/patpoly.toml model --corner tt` on a copy of commit
+d65f094 with the patch applied). Its converted image appears at pair 1's drains (-31.4 dB at tt).
 
 ### Crossings
 
@@ -178,6 +197,77 @@ is better is kept, then held across supply and temperature. The benches drive ng
 so every trial of a mismatch sample shares one draw. The search steers the wrong way below 0.756 of
 nominal RC (the kit's bcs corner is 0.81).
 
+## Model
+
+`patpoly/model.py` solves the four-phase cascade by nodal analysis at each frequency. Its 36 nodes
+are the four input pins and the four phases at every network output and pair drain. It holds:
+
+- the 800 ohm mixer legs and the estimated wire loads of `cells/patpoly.spice`;
+- every arm as its R (with the small bridging capacitance that the rppd line shows) and its capacitor
+  branch C(code) in series with the switch on-resistance, each net's capacitance to ground by code
+  (which carries the off bits' loading), and the extracted coupling between the nets of a network;
+- every pair as its degenerated transconductance with one pole, R_L with the device output
+  conductance, and input, Miller and output capacitance;
+- the followers as gain and pole into 1 pF, with their input admittance.
+
+Each arm's R and C and each pair's gain carry their own mismatch factor, and C follows the code.
+The parameters come from `patpoly/blocks.py`, which the model bench runs at the bench's own corner
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the array is its extraction. The array sits in
+its own ngspice process with its 32 ports held at the bias's vcm. At each code one run drives every
+port together (each net's admittance to ground) and four runs drive one input leg in all four
+networks at once (each arm's R and C). At code 4 four more runs drive the output legs (the coupling
+between nets). The gm stages and followers sit on ppf_bias in a second process, gates at vcm and
+drains held through 1 F, and two differential runs give every pair's admittances. Everything is
+measured at 30 MHz. A run at a corner other than tt characterises the blocks twice, at the tester's
+27 C and 1.2 V for the model's own trim and at the corner for its figures. Nothing is typed in from
+an earlier run and nothing is cached.
+
+The model bench trims the model and the transistors with the same procedure and prints both
+rejections at 30 MHz, trimmed and at code 4, their difference `error_db`, and the band minimum and
+gain from both. The row `model` holds the error at tt to 3 dB; `model_corners` and
+`model_untrimmed` print it at every corner as stretch rows.
+
+| figure in R3, transistors / model | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| trim code | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
+| image rejection at 30 MHz, trimmed (dB) | 62.73 / 62.73 | 63.05 / 63.05 | 63.16 / 63.16 | 63.16 / 63.16 |
+| image rejection at 30 MHz, untrimmed (dB) | 62.73 / 62.73 | 70.91 / 70.91 | 64.78 / 64.78 | 64.78 / 64.78 |
+| image rejection 20 to 40 MHz, trimmed (dB) | 61.63 / 61.63 | 61.58 / 61.58 | 61.69 / 61.69 | 61.69 / 61.69 |
+| wanted gain at 30 MHz, trimmed (dB) | 3.60 / 3.60 | 2.89 / 2.89 | 4.14 / 4.14 | 3.79 / 3.79 |
+| error at 30 MHz, trimmed and untrimmed (dB) | 0.0004, 0.0004 | 0.0005, 0.0005 | 0.0005, 0.0009 | 0.0003, 0.0008 |
+
+A first model without the coupling between nets was 0.9 dB high at tt (`doc/design_notes.md`).
+The model and the transistors pick the same code at every corner.
+
+## Trim yield
+
+`make yield` (outside CI) measures the mismatch sigmas of arm R, arm C and pair gain from 30
+mismatch samples of the block runs at tt, runs the transistors' 30 samples of the irr bench, and then
+puts 1000 model dies at each corner through the tester's trim, holding the code at the corner's
+supply and temperature. Its record is `runs/yield.md` (with `runs/yield.json`, which it also
+writes), made on commit 95557ad with seed 1. Every die meets the 40 dB band row at every corner,
+trimmed and untrimmed.
+
+| corner | yield trimmed | yield untrimmed | worst band, trimmed (dB) | worst band, untrimmed (dB) | most trials | codes chosen |
+|---|---|---|---|---|---|---|
+| tt | 100 % | 100 % | 47.9 | 47.9 | 3 | 4 on every die |
+| slow_cold | 100 % | 100 % | 47.8 | 46.6 | 3 | 5 on 41, 6 on 867, 7 on 92 |
+| fast_hot | 100 % | 100 % | 47.8 | 50.4 | 4 | 1 on every die |
+| slow_hot | 100 % | 100 % | 47.8 | 50.4 | 4 | 1 on every die |
+
+The model's spread is a little wider than the transistors': at tt the model's dies have a mean of
+58.7 dB and a sigma of 2.9 dB at 30 MHz, the 30 transistor samples 59.3 and 2.4 dB, and 9.1 % of the
+dies fall at or below the transistors' worst sample (54.5 dB). With the mismatch confined to one
+stage at a time, stage 1 converts the most image in 90 % of the dies (median -66 dB), and the worst
+die's converted image comes from a 1.5 % gain difference between pair 1's I and Q pairs, as in the
+transistors' worst sample.
+
+On a mismatched die the tester's choice is often not the best code: the trim loss exceeds 1 dB on
+37 to 44 % of the dies and reaches 4.5 dB, because the two trim frequencies do not see where the
+converted image sets the band minimum. The chosen code still gives at least 47.8 dB. The
+specification's trim-loss row is judged on the corner's own die without mismatch, where it is 0.03
+to 0.12 dB.
+
 ## Running it
 
 Two commands do all the set-up and work on a fresh machine:
@@ -188,9 +278,16 @@ Two commands do all the set-up and work on a fresh machine:
   `make layout` and `signoff run` on every configuration in `signoff/`.
 
 CI (`.ci/run`) prints `signoff/pending` and calls `make test`. Longer records are make targets
-outside CI: `make crossings` runs the shortest bench of each block at the 24 crossings of process,
-passives, temperature and supply and at the input common mode 50 mV either side of vcm, and writes
-`runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
+outside CI:
+
+- `make crossings` runs the shortest bench of each block at the 24 crossings of process, passives,
+  temperature and supply and at the input common mode 50 mV either side of vcm, and writes
+  `runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
+- `make yield` runs the model's 1000 dies at each corner and writes `runs/yield.md` and
+  `runs/yield.json` (about 15 min on 8 cores).
+- `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
+  sign-off run folder and `runs/yield.json`. The committed plots were made with
+  `RUN=build/signoff/patpoly` of R3 and `LABEL="R3 on 4ca7715, extracted array"`.
 
 The project needs these tools on the machine:
 
@@ -199,23 +296,26 @@ The project needs these tools on the machine:
   only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
   stands in `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, whose KLayout PCells draw the array.
-- Python 3.11 with numpy, pytest and the klayout module (`make` installs what is missing). scipy is
-  not imported yet, so it is not installed.
+- Python 3.11 with numpy, pytest, matplotlib and the klayout module (`make` installs what is
+  missing). The model solves its nodal equations with numpy's linear solver and imports nothing
+  from scipy, so scipy is not installed.
 
 ## CPU time
 
-Measured in R2 from the run folders' file times, one thread a run, with eight runs at once: one
+Measured in R3 from the run folders' file times, one thread a run, with eight runs at once: one
 function transient (7.7 us of the whole macro at a 0.1 ns step, with the trim search before it)
-took about 700 s at each corner (512 s at tt alone on an idle machine), one two-tone transient about
-210 s, one start-up bench (three transients) about 100 s, and one mismatch sample of the irr bench 13
-to 19 s. The extracted array (about 880 capacitors) makes the function transient 3.4 times slower
-than on the schematic array. The whole R2 run took 15.5 min of wall time and 92 min of CPU time on 8
-cores, so about 46 min is expected on 2 cores, which is over our 30 min budget there. The array's
-own configuration (DRC, LVS, extraction, its row and its fault) takes about 25 s. `.ci/run` in a
-fresh clone with an empty HOME (commit 100976c) took 15.3 min of wall time and 88 min of CPU time
-on 8 cores, and its tables equal R2's.
+took 658 s at tt (512 s at tt alone on an idle machine in R2), one two-tone transient about 210 s,
+one start-up bench (three transients) about 100 s, and one mismatch sample of the irr bench 13 to
+19 s. The model bench took 23 s at tt and 43 to 59 s at the other corners, where it characterises
+the blocks twice. The extracted array (about 880 capacitors) makes the function transient 3.4 times
+slower than on the schematic array. The whole `patpoly` release run took 15.2 min of wall time on 8
+cores (822 s of spec rows and 89 s of planted faults), so about 46 min is expected on 2 cores, which
+is over our 30 min budget there. The array's own configuration (DRC, LVS, extraction, its row and
+its fault) takes about 15 s.
 
 ## Documents
 
 - `doc/design_review.rst`: the review table, one row for each fault found in the plan or the first cut.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix.
+- `doc/datasheet.md`: the product datasheet, with the curves in `doc/plots/`.
+- `runs/yield.md` and `runs/crossings/`: the records of the make targets outside CI.

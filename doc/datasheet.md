@@ -12,7 +12,7 @@ sits at the same common mode. Rejection is set by the symmetry of the four phase
 which a 3-bit code restores after production trim. Four source followers drive the outputs, and a
 replica of the stage common mode is brought out on vcm for the mixer.
 
-Key figures (the specification's limits, all met in run R2):
+Key figures (the specification's limits, all met in the release run R3):
 
 - Image rejection of at least 40 dB from 20 to 40 MHz after trim, at every corner, with the drawn array
 - Wanted gain of 0 to 6 dB at 30 MHz and two-tone IM3 of at most -35 dBc at every corner
@@ -86,7 +86,8 @@ We use these definitions throughout:
   drawn array joined to the schematic gm stages, bias and followers with estimated top-level wire loads.
   **Schematic** is a bench that holds no array. **Model** is the Python nodal model of the cascade.
 
-All figures in the table below come from run R2, `make signoff` on commit 172e779. Min and max are taken
+All figures in the table below come from the release run R3 (`signoff run --release` on both
+configurations, commit 4ca7715). Min and max are taken
 over the four corners and typ is tt, unless the conditions name one corner or crossing.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
@@ -120,13 +121,12 @@ over the four corners and typ is tt, unless the conditions name one corner or cr
 | tail reference start-up | after a 1 us supply ramp | 0.58 | 1.49 | 3.57 | at most 10 | us | schematic |
 | tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V | | | 2.98 | at most 10 | us | schematic |
 | core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0 | at most 10 | % | schematic |
-| model against transistors | tt, rejection at 30 MHz | | | | at most 3 | dB | model |
+| model against transistors | rejection at 30 MHz, each after its own trim | 0.0003 | 0.0004 | 0.0005 | at most 3 at tt | dB | model, extracted |
 
 Notes:
 
-- The model row was not built in R2. Its figures come from a later commit in the next table.
 - The untrimmed gain at the two crossings comes from the stages bench at code 4 on commit 100976c,
-  whose circuit is the same as R2's.
+  whose circuit is the same as R3's.
 - The 2.4 mA supply current limit applies at tt only. The fast corners draw more, as the start-up
   current row shows.
 - The untrimmed band rejection sits close to the trimmed figure at every sign-off corner, because code 4
@@ -136,25 +136,39 @@ Notes:
 ### Model against transistors
 
 The model solves the four-phase cascade by nodal analysis, with its parameters taken from block
-simulations at the same corner. The tt figures come from the model bench at tt on commit f47fdf7. The
-slow_cold and fast_hot figures come from `signoff sim signoff/patpoly.toml model` at each corner on the
-same commit. The transistor column is the extracted netlist, as above. In every trimmed row the model's
-trim chose the same code as the transistors' trim.
+simulations at the same corner inside the model bench. The figures come from the model bench in R3.
+The transistor figures are the extracted netlist, as above. At every corner the model's trim chose
+the same code as the transistors' trim.
 
-| parameter | corner, code | model | transistors | error | limit | unit |
+| parameter | tt | slow_cold | fast_hot | slow_hot | limit | unit |
 |---|---|---|---|---|---|---|
-| image rejection at 30 MHz, trimmed | tt, code 4 | 62.73 | 62.73 | 0.0004 | at most 3 | dB |
-| image rejection at 30 MHz, untrimmed | tt, code 4 | 62.73 | 62.73 | 0.0004 | at most 3 | dB |
-| image rejection 20 to 40 MHz, trimmed and untrimmed | tt, code 4 | 61.63 | 61.63 | | | dB |
-| wanted gain at 30 MHz, trimmed and untrimmed | tt, code 4 | 3.604 | 3.604 | | | dB |
-| image rejection at 30 MHz, trimmed | slow_cold, code 6 | 63.05 | 63.05 | 0.0005 | at most 3 | dB |
-| image rejection at 30 MHz, untrimmed | slow_cold, code 4 | 70.91 | 70.91 | | | dB |
-| image rejection at 30 MHz, trimmed | fast_hot, code 1 | 63.16 | 63.16 | 0.0005 | at most 3 | dB |
-| image rejection at 30 MHz, untrimmed | fast_hot, code 4 | 64.78 | 64.78 | | | dB |
+| trim code, transistors and model | 4 | 6 | 1 | 1 | | |
+| image rejection at 30 MHz, trimmed, transistors / model | 62.73 / 62.73 | 63.05 / 63.05 | 63.16 / 63.16 | 63.16 / 63.16 | | dB |
+| image rejection at 30 MHz, untrimmed, transistors / model | 62.73 / 62.73 | 70.91 / 70.91 | 64.78 / 64.78 | 64.78 / 64.78 | | dB |
+| image rejection 20 to 40 MHz, trimmed, transistors / model | 61.63 / 61.63 | 61.58 / 61.58 | 61.69 / 61.69 | 61.69 / 61.69 | | dB |
+| image rejection 20 to 40 MHz, untrimmed, transistors / model | 61.63 / 61.63 | 61.70 / 61.70 | 61.55 / 61.55 | 61.54 / 61.54 | | dB |
+| wanted gain at 30 MHz, trimmed, transistors / model | 3.60 / 3.60 | 2.89 / 2.89 | 4.14 / 4.14 | 3.79 / 3.79 | | dB |
+| wanted gain at 30 MHz, untrimmed, transistors / model | 3.60 / 3.60 | 2.11 / 2.11 | 4.99 / 4.99 | 4.65 / 4.65 | | dB |
+| error at 30 MHz, trimmed | 0.0004 | 0.0005 | 0.0005 | 0.0003 | at most 3 at tt | dB |
+| error at 30 MHz, untrimmed | 0.0004 | 0.0005 | 0.0009 | 0.0008 | | dB |
 
-At tt the chosen code is 4, so the trimmed and untrimmed figures are the same. The untrimmed error, the
-band rejection and the gain at slow_cold and fast_hot, and every figure at slow_hot, are not in this
-draft. These runs were single-bench runs, not a sign-off run.
+### Trim yield on the model
+
+`make yield` puts 1000 model dies at each corner through the trim procedure, with the mismatch sigmas
+of arm R, arm C and pair gain taken from 30 mismatch samples of the block runs at tt. Its record is
+`runs/yield.md` (commit 95557ad, seed 1). The figures are model figures.
+
+| corner | dies meeting the 40 dB band row, trimmed | untrimmed | worst band rejection, trimmed (dB) | untrimmed (dB) |
+|---|---|---|---|---|
+| tt | 100 % | 100 % | 47.9 | 47.9 |
+| slow_cold | 100 % | 100 % | 47.8 | 46.6 |
+| fast_hot | 100 % | 100 % | 47.8 | 50.4 |
+| slow_hot | 100 % | 100 % | 47.8 | 50.4 |
+
+At tt the model's dies give a mean of 58.7 dB and a sigma of 2.9 dB at 30 MHz, against 59.3 and 2.4 dB
+for the 30 transistor samples, so the model is slightly pessimistic. On a mismatched die the chosen
+code is often not the best one (the trim loss exceeds 1 dB on 37 to 44 % of the dies), because the
+trim frequencies do not see where the converted image sets the band minimum.
 
 ## Production trim
 
@@ -176,7 +190,7 @@ so it is still steered correctly.
 The relative RC below is the design value of RC against its value at the capacitance midway between
 codes 3 and 4, with a 7.5 % step. The measured span and step are in the electrical characteristics.
 
-| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R2 at |
+| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R3 at |
 |---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0 | none | 1.2625 | |
 | 1 | 0 | 0 | 1 | bit 0 | 1.1875 | fast_hot, slow_hot |
@@ -233,7 +247,7 @@ Band rejection of every trim code at each corner, with the code chosen by the tr
 Only the RC array (ppf_array) is drawn. `layout/ppf_array.py` places the four networks left to right
 in signal order, each as a cross-quad of four identical arms mirrored about both axes, with I arms on one
 diagonal and Q arms on the other. The array measures 611.6 x 129.3 um (0.079 mm2), of which about
-0.014 mm2 is MIM. In R2 it passed DRC, LVS and its own row in `signoff/ppf_array.toml`.
+0.014 mm2 is MIM. In R3 it passed DRC, LVS and its own row in `signoff/ppf_array.toml`.
 
 ![ppf_array](ppf_array.png)
 
@@ -247,16 +261,13 @@ The macro has no logic, so there is no logic bench, flow or logic fault.
 
 ## Status
 
-In R2 `signoff/patpoly.toml` ended SIGNOFF OPEN with the model row pending, and `signoff/ppf_array.toml`
-ended SIGNOFF PASS. Every other row of the specification was met at every corner where it applies.
-`signoff/pending` currently lists three items, which are not done:
+In the release run R3 both `signoff/patpoly.toml` and `signoff/ppf_array.toml` ended SIGNOFF PASS.
+Every row of the specification is met at every corner where it applies, the stretch row of 45 dB
+included, and `signoff/pending` holds no row.
 
-- `make yield`, the thousand-die trim-yield estimate, and its record in `runs/`
-- the second planted circuit fault, which must move a figure of the model
-- this datasheet with its curves
-
-The planted start-up fault fails the start-up rows at tt, slow_cold and slow_hot, but not at fast_hot,
-where leakage starts the core without its injector within the row's limit.
-
-A release is cut only when `signoff/pending` is empty, apart from a row that analysis and three recorded
-attempts show out of reach. Such a row stays listed here as unmet, with its best figure.
+Three faults are planted as patches that signoff applies to a copy. A Q-pair degeneration resistor
+typed 13.7 um for 17.3 um fails the band row at every corner, and it moves the model's rejection at
+30 MHz from 62.7 to 33.1 dB along with the transistors'. The start-up injector removed fails the
+start-up row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts the core without
+its injector within the row's limit. A capacitor branch taken from the wrong phase in the layout
+script fails LVS.
