@@ -4,14 +4,10 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .model import CODES, LAG, LEGS, PAIRS, STAGES
 from .spice import Ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-LEGS = ("ip", "qp", "in", "qn")
-LAG = {"ip": "qp", "qp": "in", "in": "qn", "qn": "ip"}  # each output's capacitor comes from the input lagging it
-STAGES = (1, 2, 3, 4)
-CODES = range(8)
-PAIRS = {"i": ("ip", "in"), "q": ("qp", "qn")}  # positive and negative gate, the positive gate drives the negative drain
 FREQUENCY = model.REFERENCE_HZ
 UNTRIMMED = 4
 BLOCK = 1.0  # farad, passes AC to a held node and leaves its DC free
