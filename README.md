@@ -284,7 +284,7 @@ outside CI:
   temperature and supply and at the input common mode 50 mV either side of vcm, and writes
   `runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
 - `make yield` runs the model's 1000 dies at each corner and writes `runs/yield.md` and
-  `runs/yield.json` (about 15 min on 8 cores).
+  `runs/yield.json` (12 min for the recorded run, two simulations at a time).
 - `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
   sign-off run folder and `runs/yield.json`. The committed plots were made with
   `RUN=build/signoff/patpoly` of R3 and `LABEL="R3 on 4ca7715, extracted array"`.
@@ -311,7 +311,8 @@ the blocks twice. The extracted array (about 880 capacitors) makes the function 
 slower than on the schematic array. The whole `patpoly` release run took 15.2 min of wall time on 8
 cores (822 s of spec rows and 89 s of planted faults), so about 46 min is expected on 2 cores, which
 is over our 30 min budget there. The array's own configuration (DRC, LVS, extraction, its row and
-its fault) takes about 15 s.
+its fault) takes about 15 s. `.ci/run` in a fresh clone with an empty HOME (commit 026e9a3) took
+14.5 min of wall time on 8 cores, and both configurations ended SIGNOFF PASS.
 
 ## Documents
 
