@@ -298,12 +298,17 @@ def trim_bench():
 
 # MODEL AGAINST TRANSISTORS
 
-def model_bench():
+def characterised_die():
+    """The model at this bench's corner and at the tester's conditions, from the blocks' own runs."""
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     with blocks.Blocks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "blocks") as parts:
         at_corner = blocks.characterise(parts, vdd, temp)
         at_trim = at_corner if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else blocks.characterise(parts, TRIM_VDD, TRIM_TEMP)
-    die = model.Die(at_trim, at_corner)
+    return model.Die(at_trim, at_corner)
+
+
+def model_bench():
+    die = characterised_die()
     model_code = die.trim().code
 
     with Macro() as macro:

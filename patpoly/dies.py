@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, model, trim
-from .benches import BAND, TRIM_TEMP, TRIM_VDD, UNTRIMMED, say
+from .benches import BAND, UNTRIMMED, characterised_die, say
 from .runlogs import FigureError, Run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,19 +23,13 @@ LIMIT_DB = 40  # the specification's band row
 AT30 = int(np.argmin(abs(BAND - 30e6)))
 
 
-def environment():
-    return (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-            os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
-
-
 # BLOCK MISMATCH, ONE SAMPLE
 
 def blocks_bench():
     """Each arm's R and C at code 4 and each pair's open-circuit gain, for one mismatch draw."""
-    vdd, temp, header, netlist, folder = environment()
     omega = 2 * np.pi * blocks.FREQUENCY
-    with blocks.Blocks(header, netlist, folder / "blocks") as parts:
-        parts.conditions(vdd, temp)
+    with blocks.Blocks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "blocks") as parts:
+        parts.conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
         _, columns = parts.array_response(UNTRIMMED)
         pairs = parts.pair_response()
     for stage in model.STAGES:
@@ -140,21 +134,18 @@ def stage_shares(mismatch, at_corner, code):
 
 
 def dies_bench():
-    vdd, temp, header, netlist, folder = environment()
     sigmas = read_sigmas()
-    with blocks.Blocks(header, netlist, folder / "blocks") as parts:
-        at_corner = blocks.characterise(parts, vdd, temp)
-        at_trim = at_corner if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else blocks.characterise(parts, TRIM_VDD, TRIM_TEMP)
+    nominal = characterised_die()
 
     random = np.random.default_rng(SEED)
     records = []
     for index in range(DIES):
         mismatch = model.Mismatch.draw(random, sigmas)
-        die = model.Die(mismatch.apply(at_trim), mismatch.apply(at_corner))
+        die = model.Die(mismatch.apply(nominal.at_trim), mismatch.apply(nominal.at_corner))
         figures = die_figures(die)
-        records.append({"die": index, **figures, **stage_shares(mismatch, at_corner, figures["code"]),
+        records.append({"die": index, **figures, **stage_shares(mismatch, nominal.at_corner, figures["code"]),
                         "mismatch": _mismatch_record(mismatch)})
-    (folder / "dies.json").write_text(json.dumps(records) + "\n")
+    (Path(os.environ["SIGNOFF_DIR"]) / "dies.json").write_text(json.dumps(records) + "\n")
 
     for kind in ("trimmed", "untrimmed"):
         values = np.array([record[f"irr_band_{kind}_db"] for record in records])
