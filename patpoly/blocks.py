@@ -140,7 +140,6 @@ class Blocks:
         self.array.reload(vdd=vdd, common=common)
         self.array.spice.command(f"option temp={temp}")
         self.supply = vdd
-        self.common = common
 
     def set_code(self, code):
         self.array.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
@@ -195,11 +194,11 @@ def arm_parameters(column_own, column_lag, omega):
     return 1 / resistor.real, resistor.imag / omega, -1 / (omega * branch.imag), branch.real
 
 
-def network_parameters(responses, coupled, stage):
+def network_parameters(responses, stage):
     """One network's arms, input shunts and the extracted coupling between its eight nets.
 
-    responses holds the ground admittances and input-leg columns at every code. coupled adds the
-    output-leg columns at one code, since the coupling between nets does not follow the code.
+    responses holds the ground admittances and input-leg columns at every code, and at code 4 the
+    output-leg columns too, since the coupling between nets does not follow the code.
     """
     omega = 2 * np.pi * FREQUENCY
     arms = {}
@@ -213,7 +212,7 @@ def network_parameters(responses, coupled, stage):
     shunts = {leg: np.array([ground[f"in{stage}{leg}"].imag / omega for ground, _ in responses]) for leg in LEGS}
 
     # coupling between nets that no arm element joins, averaged over both directions
-    _, columns = coupled
+    _, columns = responses[UNTRIMMED]
     nets = [(kind, leg) for kind in ("in", "out") for leg in LEGS]
     elements = {frozenset({("out", leg), ("in", leg)}) for leg in LEGS} | {frozenset({("out", leg), ("in", LAG[leg])}) for leg in LEGS}
     coupling = {}
@@ -251,13 +250,12 @@ def follower_parameters(admittance, gain):
                           input_conductance=admittance.real, input_capacitance=admittance.imag / omega)
 
 
-def characterise(blocks, vdd, temp, codes=CODES):
+def characterise(blocks, vdd, temp):
     """The model's parameters at one supply and temperature, from the blocks' own runs."""
     blocks.conditions(vdd, temp)
-    responses = [blocks.array_response(code) for code in codes]
-    coupled = blocks.array_response(UNTRIMMED, ("in", "out"))
+    responses = [blocks.array_response(code, ("in", "out") if code == UNTRIMMED else ("in",)) for code in CODES]
     pairs = blocks.pair_response()
-    return model.Macro(networks={stage: network_parameters(responses, coupled, stage) for stage in STAGES},
+    return model.Macro(networks={stage: network_parameters(responses, stage) for stage in STAGES},
                        pairs={key: pair_parameters(*value) for key, value in pairs.items()},
                        follower=follower_parameters(*blocks.follower_response()),
                        wires=wire_loads())
@@ -279,7 +277,7 @@ def wire_loads(path=ROOT / "cells/patpoly.spice"):
             if name != net or net in loads:
                 raise ValueError(f"wire load line not understood: {line!r}")
             loads[net] = float(value) * SCALE[unit.lower()]
-    wanted = [f"in{leg}" for leg in LEGS] + [f"{kind}{stage}{leg}" for stage in STAGES for kind in "gd" for leg in LEGS]
+    wanted = model.wire_nets()
     missing = [net for net in wanted if net not in loads]
     if missing:
         raise ValueError(f"no wire load for {', '.join(missing)} in {path}")

@@ -66,7 +66,7 @@ class Macro:
     def __post_init__(self):
         missing = ([f"network {stage}" for stage in STAGES if stage not in self.networks]
                    + [f"pair {key}" for key in ((stage, side) for stage in STAGES for side in PAIRS) if key not in self.pairs]
-                   + [f"wire {net}" for net in _wire_nets() if net not in self.wires])
+                   + [f"wire {net}" for net in wire_nets() if net not in self.wires])
         if missing:
             raise ValueError(f"model parameters missing: {', '.join(missing)}")
         for label, value in _numbers(self):
@@ -78,7 +78,7 @@ class Macro:
                     raise ValueError(f"network {stage} arm {leg}: resistance or capacitance out of range")
 
 
-def _wire_nets():
+def wire_nets():
     return [f"in{leg}" for leg in LEGS] + [f"{kind}{stage}{leg}" for stage in STAGES for kind in "gd" for leg in LEGS]
 
 

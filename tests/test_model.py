@@ -25,7 +25,7 @@ def ideal_macro(rc=1.0, notches_mhz=ideal.NOTCHES_MHZ):
                       input_conductance=0.0, input_capacitance=0.0, miller_capacitance=0.0)
     return model.Macro(networks=networks, pairs={(stage, side): pair for stage in model.STAGES for side in model.PAIRS},
                        follower=model.Follower(gain=1.0, pole=1e30, input_conductance=0.0, input_capacitance=0.0),
-                       wires={net: 0.0 for net in model._wire_nets()})
+                       wires={net: 0.0 for net in model.wire_nets()})
 
 
 def rejection_db(macro, freqs=FREQS, code=4):
