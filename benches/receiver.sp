@@ -29,9 +29,9 @@ btrim0 pin0 0 v = {code0}*v(vdd)
 rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
-btrim2b pin2b 0 v = {1-code2}*v(vdd)
-btrim1b pin1b 0 v = {1-code1}*v(vdd)
-btrim0b pin0b 0 v = {1-code0}*v(vdd)
+btrim2b pin2b 0 v = (1-{code2})*v(vdd)
+btrim1b pin1b 0 v = (1-{code1})*v(vdd)
+btrim0b pin0b 0 v = (1-{code0})*v(vdd)
 rtrim2b pin2b trim2b 1k
 rtrim1b pin1b trim1b 1k
 rtrim0b pin0b trim0b 1k
