@@ -158,6 +158,7 @@ def band_figures(macro, code, suffix):
     say(f"irr_min_freq{suffix}_mhz", where / 1e6)
     say(f"irr_30m{suffix}_db", result.db[at30])
     say(f"gain_30m{suffix}_db", measure.gain_db(wanted)[at30])
+    say(f"flatness{suffix}_db", measure.flatness(BAND, measure.gain_db(wanted)))
     say(f"image_leak_30m{suffix}_db", 20 * np.log10(result.image_leak[at30] / result.wanted_gain[at30]))
     say(f"image_converted_30m{suffix}_db", 20 * np.log10(result.image_converted[at30] / result.wanted_gain[at30]))
 

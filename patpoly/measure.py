@@ -106,6 +106,17 @@ def band_minimum(freqs, values):
     return float(values[index]), float(freqs[index])
 
 
+def flatness(freqs, gains_db):
+    """Wanted gain's maximum minus minimum over the band's points."""
+    freqs = np.asarray(freqs, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    if gains_db.size < 2 or freqs.shape != gains_db.shape:
+        raise ValueError("flatness: fewer than two points or shapes disagree")
+    if not (np.all(np.isfinite(gains_db)) and np.all(np.isfinite(freqs))):
+        raise ValueError("flatness: nan or inf value")
+    return float(gains_db.max() - gains_db.min())
+
+
 # TRANSIENT SPECTRA
 
 def dft(time, signal, frequency, start, stop):

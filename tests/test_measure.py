@@ -122,6 +122,25 @@ def test_band_minimum_bad_input(freqs, values):
         measure.band_minimum(freqs, values)
 
 
+# FLATNESS
+
+@pytest.mark.parametrize("gains", [[6.0, 3.5, 1.0], [1.0, 3.5, 6.0], [3.0, 6.0, 1.0]])
+def test_flatness_either_order(gains):
+    assert measure.flatness([20e6, 30e6, 40e6], gains) == pytest.approx(5.0)
+
+
+def test_flatness_of_the_ideal_cascade():
+    """The four ideal networks alone ripple about 0.5 dB over the band."""
+    wanted, _ = ideal.drives(measure.BAND_HZ, 1.0)
+    assert measure.flatness(measure.BAND_HZ, measure.gain_db(wanted)) == pytest.approx(0.49, abs=0.01)
+
+
+@pytest.mark.parametrize("freqs, gains", [([], []), ([20e6, 30e6], [3.0, np.nan]), ([20e6], [3.0, 4.0]), ([20e6, 30e6], [3.0, np.inf])])
+def test_flatness_bad_input(freqs, gains):
+    with pytest.raises(ValueError):
+        measure.flatness(freqs, gains)
+
+
 # DFT AND IM3
 
 def uneven_time(stop=2e-6, seed=1):
