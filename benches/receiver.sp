@@ -2,7 +2,7 @@
 .include ../cells/patpoly.spice
 .param cm_offset=0 code2=1 code1=0 code0=0
 
-xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 trim2b trim1b trim0b vcm patpoly
+xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm patpoly
 
 * mixer, 800 ohm a leg, common mode at vcm
 ecm mixer_cm 0 vcm 0 1
@@ -22,16 +22,10 @@ cloadqp outqp 0 1p
 cloadin outin 0 1p
 cloadqn outqn 0 1p
 
-* trim pins and their complements follow the supply through 1 kohm
+* trim pins follow the supply through 1 kohm
 btrim2 pin2 0 v = {code2}*v(vdd)
 btrim1 pin1 0 v = {code1}*v(vdd)
 btrim0 pin0 0 v = {code0}*v(vdd)
 rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
-btrim2b pin2b 0 v = (1-{code2})*v(vdd)
-btrim1b pin1b 0 v = (1-{code1})*v(vdd)
-btrim0b pin0b 0 v = (1-{code0})*v(vdd)
-rtrim2b pin2b trim2b 1k
-rtrim1b pin1b trim1b 1k
-rtrim0b pin0b trim0b 1k

@@ -29,15 +29,14 @@ def deck_text(header, netlist, tones, cm_offset=0.0):
                    f"btone{leg} src{leg} ac{leg} v = {tones.get(leg, '0')}\n"
                    f"rmixer{leg} src{leg} in{leg} 800\n" for leg in LEGS)
     loads = "".join(f"cload{leg} out{leg} 0 1p\n" for leg in LEGS)
-    pins = "".join(f"vtrim{bit} pin{bit} 0 dc 0\nrtrim{bit} pin{bit} trim{bit} 1k\n"
-                   f"vtrim{bit}b pin{bit}b 0 dc 0\nrtrim{bit}b pin{bit}b trim{bit}b 1k\n" for bit in range(3))
+    pins = "".join(f"vtrim{bit} pin{bit} 0 dc 0\nrtrim{bit} pin{bit} trim{bit} 1k\n" for bit in range(3))
     return f"""* patpoly bench
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT}/cells/patpoly.spice"
 .param cm_offset={cm_offset:.9g} tone_a=0 tone_b=0
 
-xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 trim2b trim1b trim0b vcm patpoly
+xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm patpoly
 vsupply vdd 0 dc {{vdd}}
 
 * MIXER
@@ -86,9 +85,7 @@ class Macro:
         self.conditions(self.vdd, self.temp, cm_offset=self.cm_offset, **params)
 
     def set_code(self, code):
-        """The code on the trim pins and its complement on the boost pins, as the register drives them."""
-        self.spice.command("\n".join(f"alter vtrim{bit}{suffix} dc = {self.supply * level}"
-                                      for bit in range(3) for suffix, level in pin_levels(code, bit)))
+        self.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
 
     def ac(self, freqs, sequence):
         phases = WANTED if sequence == "wanted" else IMAGE
@@ -128,12 +125,6 @@ class Macro:
         self.spice.command(f"tran 0.1n {stop:.9g} 0 0.1n")
         data = self.spice.vectors(nodes)
         return np.real(self.spice.scale()), {name: np.real(values) for name, values in data.items()}
-
-
-def pin_levels(code, bit):
-    """Each pin of one bit and its level as a fraction of the supply: the bit, then its complement."""
-    level = (code >> bit) & 1
-    return (("", level), ("b", 1 - level))
 
 
 def say(name, value):
@@ -273,10 +264,8 @@ def func():
         macro.at_corner(tone_a=FUNC_TONE / 2 * macro.pin_scale(FUNC_FREQ))
         macro.spice.command(f"alter vsupply dc = 0\nalter @vsupply[pwl] = [ 0 0 {RAMP:.9g} {macro.vdd} ]")
         for bit in range(3):
-            for (suffix, before), (_, after) in zip(pin_levels(code, bit), pin_levels(UNTRIMMED, bit)):
-                before, after = macro.vdd * before, macro.vdd * after
-                macro.spice.command(f"alter vtrim{bit}{suffix} dc = 0\n"
-                                    f"alter @vtrim{bit}{suffix}[pwl] = [ 0 {before} {SWITCH:.9g} {before} {SWITCH + 1e-9:.9g} {after} ]")
+            before, after = macro.vdd * ((code >> bit) & 1), macro.vdd * ((UNTRIMMED >> bit) & 1)
+            macro.spice.command(f"alter vtrim{bit} dc = 0\nalter @vtrim{bit}[pwl] = [ 0 {before} {SWITCH:.9g} {before} {SWITCH + 1e-9:.9g} {after} ]")
         time, data = macro.transient(stop, OUTPUTS + PINS)
     drives = {}
     for sequence, setting, begin in WINDOWS:
