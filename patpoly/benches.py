@@ -341,8 +341,13 @@ def model_bench():
         say(f"error{suffix}_db", abs(rejection_model.db[at30] - rejection.db[at30]))
         say(f"irr_min{suffix}_db", measure.band_minimum(BAND, rejection.db)[0])
         say(f"irr_min{suffix}_model_db", measure.band_minimum(BAND, rejection_model.db)[0])
-        say(f"gain_30m{suffix}_db", gain[at30])
-        say(f"gain_30m{suffix}_model_db", gain_model[at30])
+        for megahertz in (20, 30, 40):
+            index = int(np.argmin(abs(BAND - megahertz * 1e6)))
+            say(f"gain_{megahertz}m{suffix}_db", gain[index])
+            say(f"gain_{megahertz}m{suffix}_model_db", gain_model[index])
+        say(f"flatness{suffix}_db", np.ptp(gain))
+        say(f"flatness{suffix}_model_db", np.ptp(gain_model))
+        say(f"gain_band_error{suffix}_db", np.max(np.abs(gain_model - gain)))
 
 
 BENCHES = {"irr": irr, "noise": noise, "im3": im3, "func": func, "trim": trim_bench, "model": model_bench}

@@ -9,6 +9,9 @@ from .spice import Ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = model.REFERENCE_HZ
+PAIR_HZ = (20e6, 30e6, 40e6, 50e6, 60e6)  # the pair fit spans the first band's bottom to the second band's centre
+SIMPLE_TOLERANCE = 2e-4  # pair fit residual, relative to the largest value, that one zero and one pole may leave
+FIT_TOLERANCE = 0.01     # and that two of each may leave
 UNTRIMMED = 4
 BLOCK = 1.0  # farad, passes AC to a held node and leaves its DC free
 
@@ -39,12 +42,13 @@ def device_deck(header, netlist):
     for stage in STAGES:
         gates = " ".join(f"gate{stage}{leg}" for leg in LEGS)
         drains = " ".join(f"drain{stage}{leg}" for leg in LEGS)
-        gm.append(f"xgm{stage} vdd 0 vbn {gates} {drains} ppf_gm\n")
+        gm.append(f"xgm{stage} vdd 0 vbn trim2b trim1b trim0b {gates} {drains} ppf_gm\n")
         for leg in LEGS:
             gm.append(f"vgate_{stage}{leg} gate{stage}{leg} common dc 0 ac 0\n"
                       f"vdrain_{stage}{leg} held{stage}{leg} 0 dc 0 ac 0\n"
                       f"cblock_{stage}{leg} held{stage}{leg} drain{stage}{leg} {BLOCK}\n")
     follower = "".join(f"vfollow_{leg} follow{leg} common dc 0 ac 0\ncfollow_{leg} out{leg} 0 1p\n" for leg in LEGS)
+    complements = "".join(f"vtrim{bit}b trim{bit}b 0 dc 0\n" for bit in range(3))
     return f"""* ppf_gm and ppf_follower on ppf_bias
 .include "{header}"
 .include "{netlist}"
@@ -52,7 +56,7 @@ def device_deck(header, netlist):
 vsupply vdd 0 dc {{vdd}}
 xbias vdd 0 vbn vcm ppf_bias
 ecommon common 0 vcm 0 1
-
+{complements}
 * GM STAGES
 {"".join(gm)}
 * FOLLOWERS
@@ -81,6 +85,15 @@ class Ports:
 
         Returns the current that each source pushes into its block, and the asked node voltages.
         """
+        into, voltages = self.sweep(amplitudes, [FREQUENCY], nodes)
+        return {source: complex(value[0]) for source, value in into.items()}, {node: complex(value[0]) for node, value in voltages.items()}
+
+    def sweep(self, amplitudes, freqs, nodes=()):
+        """As drive, at evenly spaced frequencies in one AC run, each result an array over freqs."""
+        freqs = np.asarray(freqs, dtype=float)
+        # ngspice-45 returns one point for 'ac lin 2'
+        if len(freqs) == 2 or (len(freqs) > 2 and not np.allclose(np.diff(freqs), freqs[1] - freqs[0], rtol=1e-9)):
+            raise ValueError("a sweep takes one frequency or three or more evenly spaced")
         lines = []
         for source in self.sources:
             value = complex(amplitudes.get(source, 0))
@@ -90,13 +103,13 @@ class Ports:
                 self.amplitudes[source] = value
         if lines:
             self.spice.command("\n".join(lines))
-        self.spice.command(f"ac lin 1 {FREQUENCY:.9g} {FREQUENCY:.9g}")
-        if not np.isclose(np.real(self.spice.scale())[0], FREQUENCY, rtol=1e-9):
-            raise ValueError("the ac scale is not the block frequency")
+        self.spice.command(f"ac lin {len(freqs)} {freqs[0]:.9g} {freqs[-1]:.9g}")
+        if not np.allclose(np.real(self.spice.scale()), freqs, rtol=1e-9):
+            raise ValueError("the ac scale is not the block frequencies")
         currents = self.spice.vectors([f"i({source})" for source in self.sources])
         # A source's branch current flows in at its positive node, so the block gets its negative.
-        into = {source: -complex(currents[f"i({source})"][0]) for source in self.sources}
-        voltages = {node: complex(value[0]) for node, value in self.spice.vectors(list(nodes)).items()} if nodes else {}
+        into = {source: -np.asarray(currents[f"i({source})"], dtype=complex) for source in self.sources}
+        voltages = {node: np.asarray(value, dtype=complex) for node, value in self.spice.vectors(list(nodes)).items()} if nodes else {}
         return into, voltages
 
     def close(self):
@@ -164,12 +177,20 @@ class Blocks:
 
     # GM STAGES
 
-    def pair_response(self):
-        """Gate, forward, reverse and drain admittances of every pair under differential drives, the other port held."""
+    def set_boost(self, code):
+        """The code's complement on the boost pins, as the register drives them."""
+        self.devices.spice.command("\n".join(f"alter vtrim{bit}b dc = {self.supply * (1 - ((code >> bit) & 1))}" for bit in range(3)))
+
+    def pair_response(self, code, freqs=(FREQUENCY,)):
+        """Gate, forward, reverse and drain admittances of every pair under differential drives, the other port held.
+
+        Each admittance is an array over freqs, which are evenly spaced.
+        """
+        self.set_boost(code)
         gate_drive = {f"vgate_{stage}{leg}": 0.5 * sign for stage in STAGES
                       for positive, negative in PAIRS.values() for leg, sign in ((positive, 1), (negative, -1))}
-        gates, _ = self.devices.drive(gate_drive)
-        drains, _ = self.devices.drive({name.replace("vgate", "vdrain"): value for name, value in gate_drive.items()})
+        gates, _ = self.devices.sweep(gate_drive, freqs)
+        drains, _ = self.devices.sweep({name.replace("vgate", "vdrain"): value for name, value in gate_drive.items()}, freqs)
         response = {}
         for stage in STAGES:
             for side, (positive, negative) in PAIRS.items():
@@ -233,14 +254,78 @@ def one_pole(value, label):
     return FREQUENCY * value.real / -value.imag
 
 
-def pair_parameters(gate, forward, reverse, drain):
+def rational_fit(freqs, values, label):
+    """G and the s and s^2 coefficients of G (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2) through the values.
+
+    Multiplied out, values (1 + d1 s + d2 s^2) = G (1 + n1 s + n2 s^2) is linear in G, G n and d, so a
+    least-squares solve gives them. One zero and one pole are kept where they explain the values to
+    SIMPLE_TOLERANCE, because a second zero and pole that the data do not need cancel each other and
+    leave the solve without a unique answer.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freqs.ndim != 1 or freqs.shape != values.shape or len(np.unique(freqs)) < 3:
+        raise ValueError(f"{label}: the fit needs values at three frequencies or more")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(values)) and np.all(freqs > 0)):
+        raise ValueError(f"{label}: nan, inf or non-positive value")
+
+    # s normalised to the top frequency, so the columns are of like size
+    top = 2 * np.pi * freqs.max()
+    s = 1j * freqs / freqs.max()
+    for order in (1, 2):
+        powers = np.stack([s ** power for power in range(1, order + 1)], axis=1)
+        matrix = np.hstack([np.ones((len(s), 1)), powers, -values[:, None] * powers])
+        rows = np.vstack([matrix.real, matrix.imag])
+        right = np.concatenate([values.real, values.imag])
+        solution, *_ = np.linalg.lstsq(rows, right, rcond=None)
+        residual = np.linalg.norm(rows @ solution - right) / np.abs(values).max()
+        if residual <= SIMPLE_TOLERANCE:
+            break
+
+    gain = solution[0]
+    scale = top ** -np.arange(1, order + 1)
+    numerator = np.zeros(2)
+    denominator = np.zeros(2)
+    numerator[:order] = solution[1:order + 1] * scale / gain
+    denominator[:order] = solution[order + 1:] * scale
+    if not gain > 0:
+        raise ValueError(f"{label} {values[0]:.4g} has no positive low-frequency value")
+    if not (denominator[0] > 0 and denominator[1] >= 0):
+        raise ValueError(f"{label} {values[0]:.4g} gives poles outside the left half-plane")
+    if residual > FIT_TOLERANCE:
+        raise ValueError(f"{label} does not follow two zeros and two poles, the fit is {100 * residual:.2g} % off")
+    return gain, numerator, denominator
+
+
+def pair_parameters(freqs, runs):
+    """One pair from its runs by code, each the (gate, forward, reverse, drain) admittances over freqs.
+
+    The transconductance is fitted over freqs. The other terms are taken at the reference frequency at
+    each code. The drain capacitance follows the code most, because the boost sets the source
+    impedance that the drain sees through the device's output conductance.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    at_reference = np.flatnonzero(np.isclose(freqs, FREQUENCY, rtol=1e-9))
+    if len(at_reference) != 1:
+        raise ValueError(f"pair runs hold no point at {FREQUENCY / 1e6:g} MHz")
+    if sorted(runs) != list(CODES):
+        raise ValueError(f"pair runs for codes {sorted(runs)}, not 0 to 7")
     omega = 2 * np.pi * FREQUENCY
-    miller = -reverse.imag / omega
-    transconductance = forward + 1j * omega * miller
-    pole = one_pole(transconductance, "pair transconductance")
-    return model.Pair(transconductance=abs(transconductance) * np.sqrt(1 + (FREQUENCY / pole) ** 2), pole=pole,
-                      load_conductance=drain.real, output_capacitance=drain.imag / omega - miller,
-                      input_conductance=gate.real, input_capacitance=gate.imag / omega - miller, miller_capacitance=miller)
+
+    fields = {name: [] for name in ("transconductance", "numerator", "denominator", "load_conductance", "output_capacitance",
+                                    "input_conductance", "input_capacitance", "miller_capacitance")}
+    for code in CODES:
+        gate, forward, reverse, drain = (np.asarray(values, dtype=complex) for values in runs[code])
+        # the forward admittance less the Miller current, each frequency with its own reverse run
+        gain, numerator, denominator = rational_fit(freqs, forward - 1j * reverse.imag, f"code {code} pair transconductance")
+        gate, reverse, drain = (values[at_reference[0]] for values in (gate, reverse, drain))
+        miller = -reverse.imag / omega
+        for name, value in (("transconductance", gain), ("numerator", numerator), ("denominator", denominator),
+                            ("load_conductance", drain.real), ("output_capacitance", drain.imag / omega - miller),
+                            ("input_conductance", gate.real), ("input_capacitance", gate.imag / omega - miller),
+                            ("miller_capacitance", miller)):
+            fields[name].append(value)
+    return model.Pair(**{name: np.array(values) for name, values in fields.items()})
 
 
 def follower_parameters(admittance, gain):
@@ -254,9 +339,10 @@ def characterise(blocks, vdd, temp):
     """The model's parameters at one supply and temperature, from the blocks' own runs."""
     blocks.conditions(vdd, temp)
     responses = [blocks.array_response(code, ("in", "out") if code == UNTRIMMED else ("in",)) for code in CODES]
-    pairs = blocks.pair_response()
+    pairs = {code: blocks.pair_response(code, PAIR_HZ) for code in CODES}
+    keys = [(stage, side) for stage in STAGES for side in PAIRS]
     return model.Macro(networks={stage: network_parameters(responses, stage) for stage in STAGES},
-                       pairs={key: pair_parameters(*value) for key, value in pairs.items()},
+                       pairs={key: pair_parameters(PAIR_HZ, {code: runs[key] for code, runs in pairs.items()}) for key in keys},
                        follower=follower_parameters(*blocks.follower_response()),
                        wires=wire_loads())
 

@@ -31,7 +31,7 @@ def blocks_bench():
     with blocks.Blocks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "blocks") as parts:
         parts.conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
         _, columns = parts.array_response(UNTRIMMED)
-        pairs = parts.pair_response()
+        pairs = parts.pair_response(UNTRIMMED)
     for stage in model.STAGES:
         for leg in model.LEGS:
             resistance, _, capacitance, _ = blocks.arm_parameters(columns["in", leg][f"out{stage}{leg}"],
@@ -39,7 +39,7 @@ def blocks_bench():
             say(f"r_{stage}{leg}_ohm", resistance)
             say(f"c_{stage}{leg}_ff", capacitance * 1e15)
     for (stage, side), (_, forward, _, drain) in pairs.items():
-        gain = forward / drain
+        gain = forward[0] / drain[0]
         say(f"gain_{stage}{side}", abs(gain))
         say(f"phase_{stage}{side}_mrad", 1e3 * np.angle(gain))
 

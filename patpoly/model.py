@@ -39,13 +39,31 @@ class Network:
 
 @dataclass(frozen=True)
 class Pair:
-    transconductance: complex     # differential drain current over differential gate voltage, at low frequency
-    pole: float                   # Hz
-    load_conductance: float       # R_L and the device output conductance, each drain
-    output_capacitance: float     # each drain to ground
-    input_conductance: float      # each gate to ground
-    input_capacitance: float
-    miller_capacitance: float     # each gate to the drain it drives
+    """Every field is a table by code, since the degeneration boost follows the trim code.
+
+    The transconductance is G (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2). The boost's zero and the pole
+    above it need only n1 and d1. The second zero and pole appear where the boost switches' own
+    resistance puts the bits' corner in the band, and the devices' poles far above fold into d1.
+    """
+    transconductance: np.ndarray    # G, differential drain current over differential gate voltage at low frequency
+    numerator: np.ndarray           # n1 (s) and n2 (s^2) by code
+    denominator: np.ndarray         # d1 (s) and d2 (s^2) by code
+    load_conductance: np.ndarray    # R_L and the device output conductance, each drain
+    output_capacitance: np.ndarray  # each drain to ground
+    input_conductance: np.ndarray   # each gate to ground
+    input_capacitance: np.ndarray
+    miller_capacitance: np.ndarray  # each gate to the drain it drives
+
+    def transfer(self, omega, code):
+        s = 1j * np.asarray(omega)
+        n1, n2 = self.numerator[code]
+        d1, d2 = self.denominator[code]
+        return self.transconductance[code] * (1 + n1 * s + n2 * s ** 2) / (1 + d1 * s + d2 * s ** 2)
+
+    def scaled(self, factor):
+        """The same pair with every time constant scaled by factor."""
+        powers = np.array([factor, factor ** 2])
+        return replace(self, numerator=self.numerator * powers, denominator=self.denominator * powers)
 
 
 @dataclass(frozen=True)
@@ -76,6 +94,12 @@ class Macro:
             for leg, arm in network.arms.items():
                 if arm.resistance <= 0 or np.any(arm.capacitance <= 0) or len(arm.capacitance) != len(CODES):
                     raise ValueError(f"network {stage} arm {leg}: resistance or capacitance out of range")
+        for key, pair in self.pairs.items():
+            shapes = {name: (len(CODES), 2) if name in ("numerator", "denominator") else (len(CODES),) for name in vars(pair)}
+            if any(np.shape(value) != shapes[name] for name, value in vars(pair).items()):
+                raise ValueError(f"pair {key}: every parameter needs one value for each of the {len(CODES)} codes")
+            if np.any(pair.denominator[:, 0] <= 0) or np.any(pair.denominator[:, 1] < 0):
+                raise ValueError(f"pair {key}: the transconductance's poles must lie in the left half-plane")
 
 
 def wire_nets():
@@ -161,17 +185,17 @@ def network_stamp(matrix, omega, network, code, inputs, outputs):
         _connect(matrix, NODE[boundary[first[0]], first[1]], NODE[boundary[second[0]], second[1]], 1j * omega * capacitance)
 
 
-def pair_stamp(matrix, omega, pair, side, gates, drains):
-    """Degenerated pair: drain current G (v+ - v-)/2 sunk at the opposite drain, R_L, input, Miller and output capacitance."""
+def pair_stamp(matrix, omega, pair, code, side, gates, drains):
+    """Degenerated pair: drain current Gm (v+ - v-)/2 sunk at the opposite drain, R_L, input, Miller and output capacitance."""
     positive, negative = PAIRS[side]
-    transconductance = pair.transconductance / (1 + 1j * omega / (2 * np.pi * pair.pole))
+    transconductance = pair.transfer(omega, code)
     for gate, drain, sign in ((positive, negative, 1), (negative, positive, -1)):
         g, d = NODE[gates, gate], NODE[drains, drain]
         matrix[:, d, NODE[gates, positive]] += sign * transconductance / 2
         matrix[:, d, NODE[gates, negative]] -= sign * transconductance / 2
-        _connect(matrix, g, None, pair.input_conductance + 1j * omega * pair.input_capacitance)
-        _connect(matrix, g, d, 1j * omega * pair.miller_capacitance)
-        _connect(matrix, d, None, pair.load_conductance + 1j * omega * pair.output_capacitance)
+        _connect(matrix, g, None, pair.input_conductance[code] + 1j * omega * pair.input_capacitance[code])
+        _connect(matrix, g, d, 1j * omega * pair.miller_capacitance[code])
+        _connect(matrix, d, None, pair.load_conductance[code] + 1j * omega * pair.output_capacitance[code])
 
 
 def follower_gain(follower, freqs):
@@ -198,7 +222,7 @@ def admittance_matrix(macro, freqs, code):
         inputs = "in" if stage == 1 else f"d{stage - 1}"
         network_stamp(matrix, omega, macro.networks[stage], code, inputs, f"g{stage}")
         for side in PAIRS:
-            pair_stamp(matrix, omega, macro.pairs[stage, side], side, f"g{stage}", f"d{stage}")
+            pair_stamp(matrix, omega, macro.pairs[stage, side], code, side, f"g{stage}", f"d{stage}")
     follower_stamp(matrix, omega, macro.follower, freqs)
     return matrix
 
@@ -232,12 +256,13 @@ class Die:
     """One die at the tester's conditions and at the corner's own, sharing its mismatch draw."""
     at_trim: Macro
     at_corner: Macro
+    trim_hz: tuple = trim.TRIM_HZ
 
     def both(self, freqs, code, macro=None):
         return tuple(solve(macro or self.at_corner, freqs, code))
 
     def trial(self, code):
-        wanted, image = self.both(trim.TRIM_HZ, code, self.at_trim)
+        wanted, image = self.both(self.trim_hz, code, self.at_trim)
         return trim.trial_from(code, wanted, image)
 
     def trim(self):

@@ -8,6 +8,19 @@ from patpoly import blocks, ideal, measure, model, trim
 
 RESISTANCE = 6e3
 FREQS = np.array([20e6, 22e6, 30e6, 38e6, 40e6])
+ZERO_HZ, POLE_HZ = 45e6, 126e6
+
+
+def time_constant(frequency):
+    return 1 / (2 * np.pi * frequency)
+
+
+def ideal_pair(transconductance=1e-3, numerator=(0.0, 0.0), denominator=(1e-18, 0.0), **terms):
+    """The same pair at every code, with no parasitics unless given."""
+    values = {"load_conductance": 1 / 2.4e3, "output_capacitance": 0.0, "input_conductance": 0.0,
+              "input_capacitance": 0.0, "miller_capacitance": 0.0, **terms}
+    return model.Pair(transconductance=np.full(8, transconductance), numerator=np.tile(numerator, (8, 1)),
+                      denominator=np.tile(denominator, (8, 1)), **{name: np.full(8, value) for name, value in values.items()})
 
 
 def ideal_arm(notch_hz, rc=1.0):
@@ -21,8 +34,7 @@ def ideal_macro(rc=1.0, notches_mhz=ideal.NOTCHES_MHZ):
     networks = {stage: model.Network(arms={leg: ideal_arm(notch * 1e6, rc) for leg in model.LEGS},
                                      input_shunt={leg: np.zeros(8) for leg in model.LEGS})
                 for stage, notch in zip(model.STAGES, notches_mhz)}
-    pair = model.Pair(transconductance=1e-3, pole=1e30, load_conductance=1 / 2.4e3, output_capacitance=0.0,
-                      input_conductance=0.0, input_capacitance=0.0, miller_capacitance=0.0)
+    pair = ideal_pair()
     return model.Macro(networks=networks, pairs={(stage, side): pair for stage in model.STAGES for side in model.PAIRS},
                        follower=model.Follower(gain=1.0, pole=1e30, input_conductance=0.0, input_capacitance=0.0),
                        wires={net: 0.0 for net in model.wire_nets()})
@@ -99,7 +111,7 @@ def test_swapped_phase_passes_the_image(monkeypatch):
 def test_last_q_pair_crossed_swaps_the_sequences():
     macro = ideal_macro()
     # crossed drains invert that pair alone
-    crossed = replace(macro, pairs={**macro.pairs, (4, "q"): replace(macro.pairs[4, "q"], transconductance=-1e-3)})
+    crossed = replace(macro, pairs={**macro.pairs, (4, "q"): replace(macro.pairs[4, "q"], transconductance=np.full(8, -1e-3))})
     assert rejection_db(crossed, [30e6])[0] < -40
 
 
@@ -163,16 +175,121 @@ def test_arm_fit_recovers_the_elements():
     assert blocks.arm_parameters(own, lag, omega) == pytest.approx((resistance, bridge, capacitance, series), rel=1e-9)
 
 
-def test_pair_fit_recovers_the_pole():
-    omega = 2 * np.pi * blocks.FREQUENCY
-    transconductance = 5e-4 / (1 + 1j * blocks.FREQUENCY / 5e9)
-    miller = 20e-15
-    pair = blocks.pair_parameters(gate=1j * omega * 70e-15, forward=transconductance - 1j * omega * miller,
-                                  reverse=-1j * omega * miller, drain=4.5e-4 + 1j * omega * 30e-15)
-    assert pair.pole == pytest.approx(5e9, rel=1e-6)
-    assert pair.transconductance == pytest.approx(5e-4, rel=1e-9)
-    assert pair.input_capacitance == pytest.approx(50e-15, rel=1e-9)
-    assert pair.output_capacitance == pytest.approx(10e-15, rel=1e-9)
+def boosted(freqs, gain=5e-4, zero=ZERO_HZ, pole=POLE_HZ):
+    freqs = np.asarray(freqs, dtype=float)
+    return gain * (1 + 1j * freqs / zero) / (1 + 1j * freqs / pole)
+
+
+def pair_runs(transconductance, miller=20e-15, gate=70e-15, drain=(4.5e-4, 30e-15)):
+    """Synthetic block runs over PAIR_HZ at every code, with the Miller current in the forward and reverse runs."""
+    omega = 2 * np.pi * np.array(blocks.PAIR_HZ)
+    run = (1j * omega * gate, transconductance - 1j * omega * miller, -1j * omega * miller, drain[0] + 1j * omega * drain[1])
+    return {code: run for code in model.CODES}
+
+
+def test_pair_without_boost_is_the_one_pole_form():
+    pole = 5e9
+    pair = ideal_pair(5e-4, denominator=(time_constant(pole), 0.0))
+    freqs = np.array([20e6, 60e6, 1e9])
+    assert pair.transfer(2 * np.pi * freqs, 4) == pytest.approx(5e-4 / (1 + 1j * freqs / pole), rel=1e-12)
+
+    gain, numerator, denominator = blocks.rational_fit(blocks.PAIR_HZ, 5e-4 / (1 + 1j * np.array(blocks.PAIR_HZ) / pole), "pair")
+    assert gain == pytest.approx(5e-4, rel=1e-9)
+    assert numerator == pytest.approx([0, 0], abs=1e-21)
+    assert denominator == pytest.approx([time_constant(pole), 0], rel=1e-6, abs=1e-24)
+
+
+def test_pair_fit_returns_the_known_zero_and_pole():
+    pair = blocks.pair_parameters(blocks.PAIR_HZ, pair_runs(boosted(blocks.PAIR_HZ)))
+    assert pair.transconductance == pytest.approx(np.full(8, 5e-4), rel=1e-9)
+    assert pair.numerator[:, 0] == pytest.approx(np.full(8, time_constant(ZERO_HZ)), rel=1e-9)
+    assert pair.denominator[:, 0] == pytest.approx(np.full(8, time_constant(POLE_HZ)), rel=1e-9)
+    assert pair.numerator[:, 1] == pytest.approx(np.zeros(8), abs=1e-24)
+    assert pair.miller_capacitance == pytest.approx(np.full(8, 20e-15), rel=1e-9)
+    assert pair.input_capacitance == pytest.approx(np.full(8, 50e-15), rel=1e-9)
+    assert pair.output_capacitance == pytest.approx(np.full(8, 10e-15), rel=1e-9)
+    assert pair.load_conductance == pytest.approx(np.full(8, 4.5e-4), rel=1e-9)
+
+    # between and beyond the fitted points, as the second band uses it
+    freqs = np.array([25e6, 45e6, 80e6])
+    assert pair.transfer(2 * np.pi * freqs, 3) == pytest.approx(boosted(freqs), rel=1e-9)
+
+
+def test_pair_fit_returns_a_second_zero_and_pole():
+    freqs = np.array(blocks.PAIR_HZ)
+    values = boosted(freqs) * (1 + 1j * freqs / 30e6) / (1 + 1j * freqs / 55e6)
+    gain, numerator, denominator = blocks.rational_fit(freqs, values, "pair")
+    zeros, poles = time_constant(np.array([ZERO_HZ, 30e6])), time_constant(np.array([POLE_HZ, 55e6]))
+    assert gain == pytest.approx(5e-4, rel=1e-6)
+    assert numerator == pytest.approx([zeros.sum(), zeros.prod()], rel=1e-6)
+    assert denominator == pytest.approx([poles.sum(), poles.prod()], rel=1e-6)
+
+
+def test_pair_transfer_known_answer_at_60mhz():
+    pair = ideal_pair(5e-4, numerator=(time_constant(ZERO_HZ), 0.0), denominator=(time_constant(POLE_HZ), 0.0))
+    expected = 5e-4 * (1 + 1j * 60 / 45) / (1 + 1j * 60 / 126)
+    assert pair.transfer(2 * np.pi * 60e6, 0) == pytest.approx(expected, rel=1e-12)
+    # halving the boost gives the same pair at half the frequency
+    assert pair.scaled(0.5).transfer(2 * np.pi * 60e6, 0) == pytest.approx(pair.transfer(2 * np.pi * 30e6, 0), rel=1e-12)
+
+
+def test_pair_fit_catches_a_swapped_sign_or_a_factor_of_two():
+    freqs = np.array(blocks.PAIR_HZ)
+    with pytest.raises(ValueError, match="left half-plane"):
+        blocks.rational_fit(freqs, np.conj(boosted(freqs)), "pair")
+    with pytest.raises(ValueError, match="no positive"):
+        blocks.rational_fit(freqs, -boosted(freqs), "pair")
+
+    # a Miller current added where it should be taken off moves the fitted zero
+    omega = 2 * np.pi * freqs
+    runs = pair_runs(boosted(freqs))
+    runs = {code: (gate, forward + 2j * omega * 20e-15, reverse, drain) for code, (gate, forward, reverse, drain) in runs.items()}
+    assert blocks.pair_parameters(freqs, runs).numerator[0, 0] != pytest.approx(time_constant(ZERO_HZ), rel=1e-3)
+
+    # a zero at twice the frequency comes back as such
+    _, numerator, denominator = blocks.rational_fit(freqs, boosted(freqs, zero=2 * ZERO_HZ), "pair")
+    assert numerator[0] == pytest.approx(time_constant(2 * ZERO_HZ), rel=1e-9)
+    assert denominator[0] == pytest.approx(time_constant(POLE_HZ), rel=1e-9)
+
+
+def test_wanted_gain_follows_the_boost():
+    macro = ideal_macro()
+    lead = replace(macro, pairs={key: ideal_pair(numerator=(time_constant(ZERO_HZ), 0.0), denominator=(time_constant(POLE_HZ), 0.0))
+                                 for key in macro.pairs})
+    base = model.Die(macro, macro).figures(4, [20e6, 40e6])[1]
+    gain = model.Die(lead, lead).figures(4, [20e6, 40e6])[1]
+    expected = 4 * 20 * np.log10(np.abs(boosted([20e6, 40e6]) / 5e-4))
+    assert gain - base == pytest.approx(expected, abs=1e-9)
+
+
+def test_pair_fit_refuses_garbled_or_missing_input():
+    freqs = np.array(blocks.PAIR_HZ)
+    with pytest.raises(ValueError, match="three frequencies"):
+        blocks.rational_fit(freqs[:2], boosted(freqs[:2]), "pair")
+    with pytest.raises(ValueError, match="three frequencies"):
+        blocks.rational_fit(freqs, boosted(freqs)[:4], "pair")
+    garbled = boosted(freqs)
+    garbled[2] = np.nan
+    with pytest.raises(ValueError, match="nan"):
+        blocks.rational_fit(freqs, garbled, "pair")
+    with pytest.raises(ValueError, match="does not follow"):
+        blocks.rational_fit(freqs, boosted(freqs) * np.array([1, -1, 1, -1, 1]), "pair")
+
+    runs = pair_runs(boosted(freqs))
+    with pytest.raises(ValueError, match="not 0 to 7"):
+        blocks.pair_parameters(freqs, {code: run for code, run in runs.items() if code != 5})
+    with pytest.raises(ValueError, match="no point at 30 MHz"):
+        blocks.pair_parameters(freqs + 1e6, runs)
+
+
+def test_pair_tables_must_cover_every_code():
+    macro = ideal_macro()
+    short = replace(macro.pairs[1, "i"], input_capacitance=np.zeros(7))
+    with pytest.raises(ValueError, match="each of the 8 codes"):
+        replace(macro, pairs={**macro.pairs, (1, "i"): short})
+    unstable = replace(macro.pairs[2, "q"], denominator=np.tile([-1e-9, 0.0], (8, 1)))
+    with pytest.raises(ValueError, match="left half-plane"):
+        replace(macro, pairs={**macro.pairs, (2, "q"): unstable})
 
 
 def test_phase_lead_cannot_be_fitted_to_a_pole():
