@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ideal_measure
-from patpoly import blocks, ideal, measure, model, trim
+from patpoly import blocks, ideal, measure, model, second_band, trim
 
 RESISTANCE = 6e3
 FREQS = np.array([20e6, 22e6, 30e6, 38e6, 40e6])
@@ -290,6 +290,32 @@ def test_pair_tables_must_cover_every_code():
     unstable = replace(macro.pairs[2, "q"], denominator=np.tile([-1e-9, 0.0], (8, 1)))
     with pytest.raises(ValueError, match="left half-plane"):
         replace(macro, pairs={**macro.pairs, (2, "q"): unstable})
+
+
+# SECOND BAND
+
+def test_second_band_without_its_loads_is_the_first_at_twice_the_frequency(monkeypatch):
+    monkeypatch.setattr(second_band, "INNER_NODE", 0.0)
+    monkeypatch.setattr(second_band, "BAND_SWITCH_JUNCTION", 0.0)
+    macro = ideal_macro()
+    macro = replace(macro, pairs={key: ideal_pair(numerator=(time_constant(ZERO_HZ), 0.0), denominator=(time_constant(POLE_HZ), 0.0))
+                                  for key in macro.pairs})
+    first = model.Die(macro, macro)
+    second = second_band.second_band_die(first)
+    for code in (1, 4):
+        rejection, gain = first.figures(code, FREQS)
+        rejection2, gain2 = second.figures(code, 2 * FREQS)
+        assert rejection2.db == pytest.approx(rejection.db, abs=1e-6)
+        assert gain2 == pytest.approx(gain, abs=1e-9)
+    assert second.trim().code == first.trim().code
+
+
+def test_off_half_loads_lower_the_second_band_gain():
+    macro = ideal_macro()
+    die = model.Die(macro, macro)
+    loaded = second_band.second_band_die(die).figures(4, [60e6])[1][0]
+    halved = second_band.second_band_die(die, off_half=False).figures(4, [60e6])[1][0]
+    assert halved - 1 < loaded < halved - 0.01
 
 
 def test_phase_lead_cannot_be_fitted_to_a_pole():
