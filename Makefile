@@ -51,8 +51,7 @@ yield: deps layout
 # the second band's estimate on the model, at tt and slow_cold (outside CI)
 .PHONY: band2
 band2: deps layout
-	signoff sim yield/patpoly.toml band2 --corner tt,slow_cold --samples 0 -j 1 --out build/band2; status=$$?; \
-	for log in build/band2/spec/band2/*/command.log; do echo "$$log"; cat "$$log"; done; exit $$status
+	signoff sim yield/patpoly.toml band2 --corner tt,slow_cold --samples 0 -j 1 --out build/band2
 
 # the datasheet's curves from a finished run (RUN, named by LABEL) and the model's dies
 RUN ?= build/signoff/patpoly

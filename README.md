@@ -206,8 +206,8 @@ are the four input pins and the four phases at every network output and pair dra
 - every arm as its R (with the small bridging capacitance that the rppd line shows) and its capacitor
   branch C(code) in series with the switch on-resistance, each net's capacitance to ground by code
   (which carries the off bits' loading), and the extracted coupling between the nets of a network;
-- every pair as its degenerated transconductance with one pole, R_L with the device output
-  conductance, and input, Miller and output capacitance;
+- every pair at each code as its transconductance G (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2), R_L with
+  the device output conductance, and input, Miller and output capacitance;
 - the followers as gain and pole into 1 pF, with their input admittance.
 
 Each arm's R and C and each pair's gain carry their own mismatch factor, and C follows the code.
@@ -217,10 +217,15 @@ its own ngspice process with its 32 ports held at the bias's vcm. At each code o
 port together (each net's admittance to ground) and four runs drive one input leg in all four
 networks at once (each arm's R and C). At code 4 four more runs drive the output legs (the coupling
 between nets). The gm stages and followers sit on ppf_bias in a second process, gates at vcm and
-drains held through 1 F, and two differential runs give every pair's admittances. Everything is
-measured at 30 MHz. A run at a corner other than tt characterises the blocks twice, at the tester's
-27 C and 1.2 V for the model's own trim and at the corner for its figures. Nothing is typed in from
-an earlier run and nothing is cached.
+drains held through 1 F. At each code, with its complement on trim2b..0b, two differential sweeps of
+five points from 20 to 60 MHz give every pair's admittances. The transconductance is fitted over the
+five points by least squares, with one zero and one pole where they leave less than 0.02 % of it
+unexplained and two of each otherwise, and a fit that leaves more than 1 % stops the bench. The
+pair's other terms are taken at 30 MHz at each code, because the boost moves the drain capacitance
+(52 to 83 fF at tt from code 7 to code 0). Everything else is measured at 30 MHz. A run at a corner
+other than tt characterises the blocks twice, at the tester's 27 C and 1.2 V for the model's own
+trim and at the corner for its figures. Nothing is typed in from an earlier run and nothing is
+cached.
 
 The model bench trims the model and the transistors with the same procedure and prints both
 rejections at 30 MHz, trimmed and at code 4, their difference `error_db`, and the band minimum and
@@ -238,6 +243,62 @@ gain from both. The row `model` holds the error at tt to 3 dB; `model_corners` a
 
 A first model without the coupling between nets was 0.9 dB high at tt (`doc/design_notes.md`).
 The model and the transistors pick the same code at every corner.
+
+### Pair model with the boost
+
+With the trimmed boost (commit 2bb8f7a) each pair's transconductance leads in phase. For stage 1's I
+pair at tt, one zero and one pole through 30 and 60 MHz put the zero at 38 to 68 MHz and the pole at
+98 to 189 MHz from code 0 to code 7. Fitted over 20 to 60 MHz they stay within 0.02 dB of that
+pair's sweep from 20 to 80 MHz, and a second zero and pole take that to 0.001 dB. At slow_cold the
+boost switches (NMOS, gate at vdd) see about 0.57 V of gate drive with their sources at 0.51 V,
+close to their threshold, so each switch has about 30 kohm on (5.6 kohm at tt, both from the
+operating point at code 0). The bits' own corner then falls near 50 MHz, one zero and one pole leave
+about 3 % of the transconductance unexplained, and the second zero and pole are needed. The model
+bench on commit 7672b2d gives the figures below
+(`signoff sim signoff/patpoly.toml model --corner tt`, and the same with `--corner slow_cold`).
+
+| figure, transistors / model | tt | slow_cold |
+|---|---|---|
+| trim code | 4 / 4 | 6 / 6 |
+| image rejection at 30 MHz, trimmed (dB) | 62.713 / 62.714 | 63.038 / 63.038 |
+| error at 30 MHz, trimmed and untrimmed (dB) | 0.0003, 0.0003 | 0.00001, 0.0014 |
+| image rejection 20 to 40 MHz, trimmed (dB) | 61.62 / 61.62 | 61.57 / 61.57 |
+| wanted gain at 20 MHz, trimmed (dB) | 4.604 / 4.638 | 4.117 / 4.158 |
+| wanted gain at 30 MHz, trimmed (dB) | 3.821 / 3.821 | 3.107 / 3.104 |
+| wanted gain at 40 MHz, trimmed (dB) | 3.660 / 3.691 | 2.660 / 2.672 |
+| flatness 20 to 40 MHz, trimmed (dB) | 0.959 / 0.975 | 1.457 / 1.486 |
+| flatness 20 to 40 MHz, untrimmed (dB) | 0.959 / 0.975 | 1.076 / 1.051 |
+| largest gain difference over the band, trimmed (dB) | 0.034 | 0.041 |
+
+The remaining gain difference at the band edges comes from the pair's gate and drain terms, which
+are taken at 30 MHz only. The bench took 23 s at tt and 87 s at slow_cold, one bench at a time.
+
+### Second band estimate
+
+`make band2` builds the second band from the model characterised at tt and slow_cold, with no
+circuit change: every arm's capacitance halved, the switch resistance doubled for the half bank,
+and every pair's boost halved by scaling its time constants by one half. The off half hangs from
+the lag input (the band switch at its gate end) as C(code)/2 in series with its inner node to
+ground, and the off band switch's junction loads the gate net. Both of those values are estimates,
+since no band switch or split bank is drawn or netlisted: 50 fF for the inner node and 4 fF for the
+junction. The scaling also halves the boost switches' own time constant, which a band switch that
+takes half the bits with their switches would not, so at slow_cold the estimate is optimistic at
+the top of the band. The tester's trim runs at 44 and 76 MHz. On commit b836dc3:
+
+| figure, second band | tt | slow_cold |
+|---|---|---|
+| trim code | 4 | 6 |
+| wanted gain at 60 MHz, trimmed (dB) | -0.24 | -1.36 |
+| wanted gain at 40 and 80 MHz, trimmed (dB) | 1.64, -1.19 | 0.84, -2.68 |
+| flatness 40 to 80 MHz, trimmed (dB) | 2.83 | 3.52 |
+| image rejection 40 to 80 MHz, trimmed (dB) | 60.51 (56 MHz) | 60.41 (55 MHz) |
+| wanted gain at 60 MHz, code 4 (dB) | -0.24 | -0.29 |
+| flatness 40 to 80 MHz, code 4 (dB) | 2.83 | 2.83 |
+| wanted gain at 60 MHz without the off half's loads, trimmed (dB) | 0.12 | -0.97 |
+
+The off half costs about 0.4 dB at 60 MHz. The second band misses the 0 dB gain floor at both
+corners and the 3 dB flatness row at slow_cold, where the trimmed code 6 gives 1.1 dB less gain at
+60 MHz than code 4.
 
 ## Trim yield
 
@@ -285,6 +346,7 @@ outside CI:
   `runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
 - `make yield` runs the model's 1000 dies at each corner and writes `runs/yield.md` and
   `runs/yield.json` (12 min for the recorded run, two simulations at a time).
+- `make band2` prints the second band estimate on the model at tt and slow_cold (about 1 min).
 - `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
   sign-off run folder and `runs/yield.json`. The committed plots were made with
   `RUN=build/signoff/patpoly` of R3 and `LABEL="R3 on 4ca7715, extracted array"`.
