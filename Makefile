@@ -48,6 +48,11 @@ crossings: deps layout
 yield: deps layout
 	$(PYTHON) -m patpoly.dies yield
 
+# the second band's estimate on the model, at tt and slow_cold (outside CI)
+.PHONY: band2
+band2: deps layout
+	signoff sim yield/patpoly.toml band2 --corner tt,slow_cold --samples 0 -j 1 --out build/band2
+
 # the datasheet's curves from a finished run (RUN, named by LABEL) and the model's dies
 RUN ?= build/signoff/patpoly
 plots: deps
