@@ -85,7 +85,7 @@ class Macro:
         self.conditions(self.vdd, self.temp, cm_offset=self.cm_offset, **params)
 
     def set_code(self, code):
-        self.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
+        self.spice.command(blocks.code_command(code, self.supply))
 
     def ac(self, freqs, sequence):
         phases = WANTED if sequence == "wanted" else IMAGE

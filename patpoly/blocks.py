@@ -20,10 +20,17 @@ ARRAY_PORTS = [f"{kind}{stage}{leg}" for stage in STAGES for kind in ("in", "out
 
 # DECKS
 
+TRIM_SOURCES = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(3))
+
+
+def code_command(code, supply):
+    """Alter lines that put the code on the trim sources, each bit at 0 or the supply."""
+    return "\n".join(f"alter vtrim{bit} dc = {supply * ((code >> bit) & 1)}" for bit in range(3))
+
+
 def array_deck(header, netlist):
     """The array alone, every port held at the stage common mode by its own AC source."""
     sources = "".join(f"vport_{port} {port} common dc 0 ac 0\n" for port in ARRAY_PORTS)
-    trims = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(3))
     return f"""* ppf_array at the stage common mode
 .include "{header}"
 .include "{netlist}"
@@ -31,7 +38,7 @@ def array_deck(header, netlist):
 
 vsupply vdd 0 dc {{vdd}}
 vcommon common 0 dc {{common}}
-{trims}{sources}xarray vdd 0 trim2 trim1 trim0 {" ".join(ARRAY_PORTS)} ppf_array
+{TRIM_SOURCES}{sources}xarray vdd 0 trim2 trim1 trim0 {" ".join(ARRAY_PORTS)} ppf_array
 .end
 """
 
@@ -42,13 +49,12 @@ def device_deck(header, netlist):
     for stage in STAGES:
         gates = " ".join(f"gate{stage}{leg}" for leg in LEGS)
         drains = " ".join(f"drain{stage}{leg}" for leg in LEGS)
-        gm.append(f"xgm{stage} vdd 0 vbn trim2b trim1b trim0b {gates} {drains} ppf_gm\n")
+        gm.append(f"xgm{stage} vdd 0 vbn trim2 trim1 trim0 {gates} {drains} ppf_gm\n")
         for leg in LEGS:
             gm.append(f"vgate_{stage}{leg} gate{stage}{leg} common dc 0 ac 0\n"
                       f"vdrain_{stage}{leg} held{stage}{leg} 0 dc 0 ac 0\n"
                       f"cblock_{stage}{leg} held{stage}{leg} drain{stage}{leg} {BLOCK}\n")
     follower = "".join(f"vfollow_{leg} follow{leg} common dc 0 ac 0\ncfollow_{leg} out{leg} 0 1p\n" for leg in LEGS)
-    complements = "".join(f"vtrim{bit}b trim{bit}b 0 dc 0\n" for bit in range(3))
     return f"""* ppf_gm and ppf_follower on ppf_bias
 .include "{header}"
 .include "{netlist}"
@@ -56,7 +62,7 @@ def device_deck(header, netlist):
 vsupply vdd 0 dc {{vdd}}
 xbias vdd 0 vbn vcm ppf_bias
 ecommon common 0 vcm 0 1
-{complements}
+{TRIM_SOURCES}
 * GM STAGES
 {"".join(gm)}
 * FOLLOWERS
@@ -155,7 +161,7 @@ class Blocks:
         self.supply = vdd
 
     def set_code(self, code):
-        self.array.spice.command("\n".join(f"alter vtrim{bit} dc = {self.supply * ((code >> bit) & 1)}" for bit in range(3)))
+        self.array.spice.command(code_command(code, self.supply))
 
     # ARRAY
 
@@ -178,8 +184,7 @@ class Blocks:
     # GM STAGES
 
     def set_boost(self, code):
-        """The code's complement on the boost pins, as the register drives them."""
-        self.devices.spice.command("\n".join(f"alter vtrim{bit}b dc = {self.supply * (1 - ((code >> bit) & 1))}" for bit in range(3)))
+        self.devices.spice.command(code_command(code, self.supply))
 
     def pair_response(self, code, freqs=(FREQUENCY,)):
         """Gate, forward, reverse and drain admittances of every pair under differential drives, the other port held.
