@@ -36,7 +36,7 @@ set num_threads=1
 * CODE SWEEP
 * Plots are destroyed before each run so that a failed analysis leaves its entry at -1
 * instead of the previous run's current.
-compose fnotch values 0 16e6 22e6 34e6 45e6
+compose fnotch values 0 34e6 22e6 16e6 45e6
 let ceff = vector(32)*0 - 1
 let beff = vector(32)*0
 let geff = vector(32)*0

@@ -1,30 +1,30 @@
 .subckt ppf_arm1 own lag out trim2 trim1 trim0 vdd vss
 
 * RESISTOR
-xra own middle vss rppd w=2u l=22.9u b=0  ; two 3 kohm halves for the common-centroid row
-xrb middle out vss rppd w=2u l=22.9u b=0
+xra own middle vss rppd w=4u l=46u b=0  ; two 3 kohm halves, four times the area of the later stages for matching
+xrb middle out vss rppd w=4u l=46u b=0
 
 * FIXED CAPACITOR
-xcf1 out lag cap_cmim w=14.2u l=14.25u  ; four units give about 0.74 C (1.66 pF at mid-code)
-xcf2 out lag cap_cmim w=14.2u l=14.25u
-xcf3 out lag cap_cmim w=14.2u l=14.25u
-xcf4 out lag cap_cmim w=14.2u l=14.25u
+xcf1 out lag cap_cmim w=9.7u l=9.8u  ; four units give about 0.74 C (0.78 pF at mid-code)
+xcf2 out lag cap_cmim w=9.7u l=9.8u
+xcf3 out lag cap_cmim w=9.7u l=9.8u
+xcf4 out lag cap_cmim w=9.7u l=9.8u
 
 * BIT 0
-xc0u1 out bit0 cap_cmim w=9.05u l=9.05u  ; unit of 124.5 fF, one LSB is 7.5 % of C
+xc0u1 out bit0 cap_cmim w=6.15u l=6.25u  ; unit of 58.5 fF, one LSB is 7.5 % of C
 xs0u1 bit0 trim0 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; one switch a unit cap, Ron C about 1 % of a radian at ss and 1.08 V
 
 * BIT 1
-xc1u1 out bit1 cap_cmim w=9.05u l=9.05u
-xc1u2 out bit1 cap_cmim w=9.05u l=9.05u
+xc1u1 out bit1 cap_cmim w=6.15u l=6.25u
+xc1u2 out bit1 cap_cmim w=6.15u l=6.25u
 xs1u1 bit1 trim1 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs1u2 bit1 trim1 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * BIT 2
-xc2u1 out bit2 cap_cmim w=9.05u l=9.05u
-xc2u2 out bit2 cap_cmim w=9.05u l=9.05u
-xc2u3 out bit2 cap_cmim w=9.05u l=9.05u
-xc2u4 out bit2 cap_cmim w=9.05u l=9.05u
+xc2u1 out bit2 cap_cmim w=6.15u l=6.25u
+xc2u2 out bit2 cap_cmim w=6.15u l=6.25u
+xc2u3 out bit2 cap_cmim w=6.15u l=6.25u
+xc2u4 out bit2 cap_cmim w=6.15u l=6.25u
 xs2u1 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u2 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u3 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -75,26 +75,26 @@ xra own middle vss rppd w=2u l=22.9u b=0  ; two 3 kohm halves for the common-cen
 xrb middle out vss rppd w=2u l=22.9u b=0
 
 * FIXED CAPACITOR
-xcf1 out lag cap_cmim w=9.7u l=9.8u  ; four units give about 0.74 C (0.78 pF at mid-code)
-xcf2 out lag cap_cmim w=9.7u l=9.8u
-xcf3 out lag cap_cmim w=9.7u l=9.8u
-xcf4 out lag cap_cmim w=9.7u l=9.8u
+xcf1 out lag cap_cmim w=14.2u l=14.25u  ; four units give about 0.74 C (1.66 pF at mid-code)
+xcf2 out lag cap_cmim w=14.2u l=14.25u
+xcf3 out lag cap_cmim w=14.2u l=14.25u
+xcf4 out lag cap_cmim w=14.2u l=14.25u
 
 * BIT 0
-xc0u1 out bit0 cap_cmim w=6.15u l=6.25u  ; unit of 58.5 fF, one LSB is 7.5 % of C
+xc0u1 out bit0 cap_cmim w=9.05u l=9.05u  ; unit of 124.5 fF, one LSB is 7.5 % of C
 xs0u1 bit0 trim0 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  ; one switch a unit cap, Ron C about 1 % of a radian at ss and 1.08 V
 
 * BIT 1
-xc1u1 out bit1 cap_cmim w=6.15u l=6.25u
-xc1u2 out bit1 cap_cmim w=6.15u l=6.25u
+xc1u1 out bit1 cap_cmim w=9.05u l=9.05u
+xc1u2 out bit1 cap_cmim w=9.05u l=9.05u
 xs1u1 bit1 trim1 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs1u2 bit1 trim1 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * BIT 2
-xc2u1 out bit2 cap_cmim w=6.15u l=6.25u
-xc2u2 out bit2 cap_cmim w=6.15u l=6.25u
-xc2u3 out bit2 cap_cmim w=6.15u l=6.25u
-xc2u4 out bit2 cap_cmim w=6.15u l=6.25u
+xc2u1 out bit2 cap_cmim w=9.05u l=9.05u
+xc2u2 out bit2 cap_cmim w=9.05u l=9.05u
+xc2u3 out bit2 cap_cmim w=9.05u l=9.05u
+xc2u4 out bit2 cap_cmim w=9.05u l=9.05u
 xs2u1 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u2 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xs2u3 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

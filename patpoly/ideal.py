@@ -2,7 +2,7 @@ import numpy as np
 
 from .measure import Drive
 
-NOTCHES_MHZ = (16, 22, 34, 45)
+NOTCHES_MHZ = (34, 22, 16, 45)  # in signal order from the input
 CODES = range(8)
 CODE_STEP = 0.075  # trim LSB relative to the capacitance midway between codes 3 and 4
 TOO_LARGE_RC = 1.2  # inside the 0.73 to 1.54 range where rho(22 MHz) keeps its sign

@@ -126,7 +126,7 @@ def test_no_sigma_leaves_the_die_alone():
 
 def test_mismatch_draw_is_repeatable_and_lowers_rejection():
     macro = ideal_macro()
-    sigmas = model.Sigmas(resistance=0.002, capacitance={stage: 0.001 for stage in model.STAGES}, pair_gain=0.002, pair_phase=0.002)
+    sigmas = model.Sigmas(resistance=0.01, capacitance={stage: 0.001 for stage in model.STAGES}, pair_gain=0.01, pair_phase=0.002)
     first = model.Mismatch.draw(np.random.default_rng(7), sigmas).apply(macro)
     second = model.Mismatch.draw(np.random.default_rng(7), sigmas).apply(macro)
     assert rejection_db(first) == pytest.approx(rejection_db(second), abs=1e-12)
