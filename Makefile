@@ -48,6 +48,11 @@ crossings: deps layout
 yield: deps layout
 	$(PYTHON) -m patpoly.dies yield
 
+# every notch order and first-network resistor area on the model's dies, recorded in runs/notch_order.md (outside CI)
+.PHONY: order
+order: deps layout
+	$(PYTHON) -m patpoly.dies notch_order
+
 # the datasheet's curves from a finished run (RUN, named by LABEL) and the model's dies
 RUN ?= build/signoff/patpoly
 plots: deps

@@ -1,14 +1,16 @@
 import argparse
 import datetime
+import itertools
 import json
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, trim
+from . import blocks, ideal, measure, model, trim
 from .benches import BAND, UNTRIMMED, characterised_die, say
 from .runlogs import FigureError, Run
 
@@ -163,7 +165,131 @@ def _mismatch_record(mismatch):
             "pair": {f"{stage}{side}": [value.real, value.imag] for (stage, side), value in mismatch.pair.items()}}
 
 
-BENCHES = {"blocks": blocks_bench, "dies": dies_bench}
+# NOTCH ORDER
+
+ORDER_BUILD = ROOT / "build" / "order"
+ORDER_SIGMAS = ORDER_BUILD / "sigmas.json"
+ORDER_RECORD = ROOT / "runs" / "notch_order.md"
+ORDER_DIES = 1000
+AREA_FACTORS = (1, 2, 4)
+ORDERS = tuple(itertools.permutations(model.STAGES))
+
+
+def order_name(order):
+    """Notches from the input, as 34-16-22-45."""
+    return "-".join(str(ideal.NOTCHES_MHZ[network - 1]) for network in checked_order(order))
+
+
+def checked_order(order):
+    """The network (numbered as drawn, 1 = 16 MHz) that sits at each stage position."""
+    order = tuple(order)
+    if not all(isinstance(network, int) for network in order) or sorted(order) != list(model.STAGES):
+        raise ValueError(f"notch order {order!r} is not a permutation of networks {model.STAGES}")
+    return order
+
+
+def parse_order(text):
+    notches = [str(notch) for notch in ideal.NOTCHES_MHZ]
+    parts = str(text).split("-")
+    if any(part not in notches for part in parts):
+        raise ValueError(f"notch order {text!r} names a notch other than {', '.join(notches)} MHz")
+    return checked_order(notches.index(part) + 1 for part in parts)
+
+
+NAMED_ORDERS = tuple(parse_order(name) for name in ("16-22-34-45", "34-16-22-45", "34-22-16-45", "45-16-22-34", "22-16-34-45", "34-45-16-22"))
+TODAY = NAMED_ORDERS[0]
+
+
+def permuted(macro, order):
+    """The networks moved to new stage positions, each with its own parameters. Pairs, wires and follower stay."""
+    order = checked_order(order)
+    return replace(macro, networks={position: macro.networks[network] for position, network in zip(model.STAGES, order)})
+
+
+def standard_draw(random):
+    """Unit normal deviations of one die, taken from random in the order that Mismatch.draw takes them."""
+    arms = [(stage, leg) for stage in model.STAGES for leg in model.LEGS]
+    resistance = {arm: random.standard_normal() for arm in arms}
+    capacitance = {arm: random.standard_normal() for arm in arms}
+    pair = {}
+    for stage in model.STAGES:
+        for side in model.PAIRS:
+            gain = random.standard_normal()
+            pair[stage, side] = (gain, random.standard_normal())
+    return resistance, capacitance, pair
+
+
+def order_mismatch(draw, sigmas, order, area_factor):
+    """One die's mismatch with the networks in this order and network 1's resistors area_factor times larger.
+
+    The capacitor sigma belongs to the network, which keeps its own capacitor size wherever it sits.
+    The resistor sigma goes as one over the root of the area.
+    """
+    order = checked_order(order)
+    if not (np.isfinite(area_factor) and area_factor >= 1):
+        raise ValueError(f"resistor area factor {area_factor!r} is not at least 1")
+    resistance, capacitance, pair = draw
+    scale = {stage: 1.0 for stage in model.STAGES} | {model.STAGES[0]: 1 / np.sqrt(area_factor)}
+    return model.Mismatch(
+        {arm: 1 + sigmas.resistance * scale[arm[0]] * value for arm, value in resistance.items()},
+        {arm: 1 + sigmas.capacitance[order[arm[0] - 1]] * value for arm, value in capacitance.items()},
+        {key: (1 + sigmas.pair_gain * gain) * np.exp(1j * sigmas.pair_phase * phase) for key, (gain, phase) in pair.items()})
+
+
+def trimmed_figures(die):
+    """The tester's trim, then the chosen code's rejection and wanted gain over the band."""
+    result = die.trim()
+    rejection, gain = die.figures(result.code)
+    return {"code": result.code, "irr_30m_db": float(rejection.db[AT30]), "irr_band_db": float(rejection.db.min()),
+            "gain_30m_db": float(gain[AT30]), "flatness_db": float(gain.max() - gain.min())}
+
+
+def order_study(nominal, sigmas, orders=ORDERS, factors=AREA_FACTORS, dies=ORDER_DIES, seed=SEED):
+    """Every order and area factor on the same dies, each die keeping its unit deviations throughout."""
+    random = np.random.default_rng(seed)
+    draws = [standard_draw(random) for _ in range(dies)]
+    results = []
+    for order in orders:
+        at_trim, at_corner = permuted(nominal.at_trim, order), permuted(nominal.at_corner, order)
+        clean = trimmed_figures(model.Die(at_trim, at_corner))
+        for factor in factors:
+            figures = []
+            for draw in draws:
+                mismatch = order_mismatch(draw, sigmas, order, factor)
+                figures.append(trimmed_figures(model.Die(mismatch.apply(at_trim), mismatch.apply(at_corner))))
+            results.append({"order": order_name(order), "area_factor": factor, "nominal": clean,
+                            "dies": {name: [die[name] for die in figures] for name in ("code", "irr_30m_db", "irr_band_db")}})
+    return results
+
+
+def order_summary(result):
+    at30 = np.array(result["dies"]["irr_30m_db"])
+    band = np.array(result["dies"]["irr_band_db"])
+    return {"mean_30m": at30.mean(), "p1_30m": np.percentile(at30, 1), "worst_30m": at30.min(),
+            "p1_band": np.percentile(band, 1), "worst_band": band.min()}
+
+
+def order_bench():
+    corner = os.environ["SIGNOFF_CORNER"]
+    if corner == "tt":
+        sigmas, factors, count = read_sigmas(ORDER_SIGMAS), AREA_FACTORS, ORDER_DIES
+    else:
+        # away from tt only the die without mismatch is wanted, for its gain and flatness
+        sigmas, factors, count = None, (1,), 0
+    results = order_study(characterised_die(), sigmas, factors=factors, dies=count)
+    (Path(os.environ["SIGNOFF_DIR"]) / "order.json").write_text(
+        json.dumps({"corner": corner, "seed": SEED, "dies": count, "results": results}) + "\n")
+    for result in results:
+        label = result["order"].replace("-", "_") + f"_x{result['area_factor']}"
+        if result["area_factor"] == 1:
+            say(f"gain_30m_{label}_db", result["nominal"]["gain_30m_db"])
+        if count:
+            summary = order_summary(result)
+            say(f"irr_30m_p1_{label}_db", summary["p1_30m"])
+            say(f"irr_band_p1_{label}_db", summary["p1_band"])
+
+
+BENCHES = {"blocks": blocks_bench, "dies": dies_bench, "order": order_bench}
 
 
 # THE YIELD TARGET
@@ -172,8 +298,9 @@ class StepFailed(Exception):
     pass
 
 
-def signoff_sim(bench, corners, samples, out, commands):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", str(samples), "-j", "2", "--out", str(out.relative_to(ROOT))]
+def signoff_sim(bench, corners, samples, out, commands, jobs=2):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", str(samples), "-j", str(jobs),
+               "--out", str(out.relative_to(ROOT))]
     commands.append(" ".join(command))
     finished = subprocess.run(command, cwd=ROOT)
     if finished.returncode != 0:
@@ -223,6 +350,17 @@ def statistics(values):
     return f"{values.mean():.1f} | {values.std(ddof=1):.1f} | {values.min():.1f}"
 
 
+def sigma_lines(sigmas):
+    lines = ["", "## Mismatch sigmas", "",
+             "From the 30 mismatch samples of the blocks bench at tt (the kit's mismatch libraries), each value "
+             "taken against its own sample's mean over the like items.", "",
+             "| item | sigma |", "|---|---|",
+             f"| arm resistance, every arm | {100 * sigmas.resistance:.3f} % |"]
+    lines += [f"| arm capacitance at code 4, network {stage} | {100 * value:.3f} % |" for stage, value in sigmas.capacitance.items()]
+    return lines + [f"| pair open-circuit gain, magnitude | {100 * sigmas.pair_gain:.3f} % |",
+                    f"| pair open-circuit gain, phase | {1e3 * sigmas.pair_phase:.3f} mrad |"]
+
+
 def write_report(commands, sigmas, samples, records, failure):
     lines = ["# Trim yield on the model", "",
              f"Made by `make yield` (patpoly/dies.py) on commit {commit()}, {datetime.date.today().isoformat()}, "
@@ -233,14 +371,7 @@ def write_report(commands, sigmas, samples, records, failure):
                   "Every step before it is listed above, and nothing below was measured after it."]
 
     if sigmas:
-        lines += ["", "## Mismatch sigmas", "",
-                  "From the 30 mismatch samples of the blocks bench at tt (the kit's mismatch libraries), each value "
-                  "taken against its own sample's mean over the like items.", "",
-                  "| item | sigma |", "|---|---|",
-                  f"| arm resistance, every arm | {100 * sigmas.resistance:.3f} % |"]
-        lines += [f"| arm capacitance at code 4, network {stage} | {100 * value:.3f} % |" for stage, value in sigmas.capacitance.items()]
-        lines += [f"| pair open-circuit gain, magnitude | {100 * sigmas.pair_gain:.3f} % |",
-                  f"| pair open-circuit gain, phase | {1e3 * sigmas.pair_phase:.3f} mrad |"]
+        lines += sigma_lines(sigmas)
 
     if samples and "tt" in records:
         model_values = [record["irr_30m_trimmed_db"] for record in records["tt"]]
@@ -309,13 +440,222 @@ def write_report(commands, sigmas, samples, records, failure):
     (ROOT / "runs" / "yield.json").write_text(json.dumps(data) + "\n")
 
 
+# THE ORDER TARGET
+
+# first percentiles of 400 ideal-cascade dies, from the architecture's Mismatch margin paragraph (section Budgets)
+ESTIMATES = {"today_30m": 51.1, "today_band": 48.9, "first34_30m": 54.7, "first34_band": 52.2, "area4_30m": 2.3}
+RECOMMENDED = ("22-34-16-45", 4)
+GAIN_FLOOR_DB = 2.5  # bottom of the gain design target at 30 MHz
+
+
+def order_records(run_folder, corner):
+    path = Path(run_folder) / "spec" / "order" / corner / "order.json"
+    if not path.is_file():
+        raise StepFailed(f"{path} is missing")
+    factors, count = (AREA_FACTORS, ORDER_DIES) if corner == "tt" else ((1,), 0)
+    results = json.loads(path.read_text()).get("results", [])
+    found = {(result["order"], result["area_factor"]) for result in results}
+    wanted = {(order_name(order), factor) for order in ORDERS for factor in factors}
+    if found != wanted or len(results) != len(wanted):
+        raise StepFailed(f"{path} holds {len(found)} of the {len(wanted)} orders and area factors")
+    for result in results:
+        if any(len(values) != count for values in result["dies"].values()):
+            raise StepFailed(f"{path}: {result['order']} at area {result['area_factor']} holds other than {count} dies")
+    return {(result["order"], result["area_factor"]): result for result in results}
+
+
+def run_order():
+    commands, failure = [], None
+    sigmas = records = None
+    corners = {}
+    try:
+        signoff_sim("blocks", ["tt"], 30, ORDER_BUILD / "blocks", commands, jobs=1)
+        sigmas = write_sigmas(ORDER_BUILD / "blocks", ORDER_SIGMAS)
+        signoff_sim("order", ["tt"], 0, ORDER_BUILD / "dies", commands, jobs=1)
+        records = order_records(ORDER_BUILD / "dies", "tt")
+        signoff_sim("order", list(CORNERS[1:]), 0, ORDER_BUILD / "corners", commands, jobs=1)
+        corners = {corner: order_records(ORDER_BUILD / "corners", corner) for corner in CORNERS[1:]}
+    except (StepFailed, FigureError, SystemExit) as error:
+        failure = str(error)
+    write_order_report(commands, sigmas, records, corners, failure)
+    return 1 if failure else 0
+
+
+def first_percentile_ranks(count):
+    low = int(np.floor(0.01 * (count - 1)))
+    return low + 1, low + 2
+
+
+def yield_agreement(today, path=ROOT / "runs" / "yield.json"):
+    """Largest difference at 30 MHz between today's order and the trim yield record's tt dies, when both drew alike."""
+    if not path.is_file():
+        return None
+    data = json.loads(path.read_text())
+    recorded = data.get("corners", {}).get("tt", {}).get("irr_30m_trimmed_db", [])
+    if data.get("seed") != SEED or len(recorded) != len(today["dies"]["irr_30m_db"]):
+        return None
+    return data.get("commit"), float(np.max(np.abs(np.subtract(recorded, today["dies"]["irr_30m_db"]))))
+
+
+def order_row(result, summary):
+    return (f"| {result['order']} | {result['area_factor']} | {summary['mean_30m']:.1f} | {summary['p1_30m']:.1f} | "
+            f"{summary['worst_30m']:.1f} | {summary['p1_band']:.1f} | {summary['worst_band']:.1f} |")
+
+
+def write_order_report(commands, sigmas, records, corners, failure, path=ORDER_RECORD):
+    lines = ["# Notch order and first-network resistor area on the model", "",
+             f"Generated by `make order` (patpoly/dies.py) on commit {commit()}, {datetime.date.today().isoformat()}, "
+             f"model die seed {SEED}, {ORDER_DIES} dies for each order and area factor. Do not edit. The simulations were:", ""]
+    lines += [f"- `{command}`" for command in commands]
+    if failure:
+        lines += ["", "## Failure", "", f"The target stopped: {failure}", "",
+                  "Every step before it is listed above, and nothing below was measured after it."]
+
+    low, high = first_percentile_ranks(ORDER_DIES)
+    lines += ["", "The blocks are characterised once at tt, as in the dies bench. An order moves the characterised networks "
+              "among the four stage positions, each with its own arms, shunts and coupling, while the pairs, wires and "
+              "follower stay where they are. Orders are named by their notches from the input, so today's is 16-22-34-45. "
+              "The area factor multiplies the resistor area of the network in stage position 1, so its arms' R sigma falls "
+              "as one over the factor's root. A network's capacitor sigma goes with it to its new position.", "",
+              "Every order and area factor sees the same dies, drawn from one seed in the dies bench's order, so the "
+              "differences between them are not those of separate draws. Each die is trimmed by the tester procedure at tt "
+              f"and judged at the code it chose. The first percentile is interpolated between the {low}th and {high}th worst die."]
+    if sigmas:
+        lines += sigma_lines(sigmas)
+    if not records:
+        path.parent.mkdir(exist_ok=True)
+        path.write_text("\n".join(lines) + "\n")
+        return
+
+    summaries = {key: order_summary(result) for key, result in records.items()}
+    today = records[order_name(TODAY), 1]
+    agreement = yield_agreement(today)
+    if agreement:
+        closeness = "die for die" if agreement[1] < 1e-6 else f"to within {agreement[1]:.2g} dB"
+        lines += ["", f"Today's order at area factor 1 repeats the tt dies of the trim yield record (commit {agreement[0]}, "
+                  f"the same seed) {closeness} at 30 MHz."]
+
+    # EVERY ORDER
+    ranked = sorted((key for key in records if key[1] == 1), key=lambda key: -summaries[key]["p1_band"])
+    lines += ["", "## Every order at today's resistor area", "",
+              "Rejection of the mismatched dies after trim, at 30 MHz and as the band minimum over 20 to 40 MHz, and the "
+              "figures of the die without mismatch at the code that the trim chose for it. Flatness is the wanted gain's "
+              "maximum less its minimum over the 41 band points. Ordered by the first percentile of the band minimum.", "",
+              "| order (MHz) | mean at 30 MHz (dB) | 1st percentile at 30 MHz (dB) | worst at 30 MHz (dB) | "
+              "1st percentile of band (dB) | worst band (dB) | code without mismatch | rejection at 30 MHz without mismatch (dB) | "
+              "band without mismatch (dB) | wanted gain at 30 MHz (dB) | flatness (dB) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for key in ranked:
+        summary, nominal = summaries[key], records[key]["nominal"]
+        lines.append(f"| {key[0]} | {summary['mean_30m']:.1f} | {summary['p1_30m']:.1f} | {summary['worst_30m']:.1f} | "
+                     f"{summary['p1_band']:.1f} | {summary['worst_band']:.1f} | {nominal['code']} | {nominal['irr_30m_db']:.2f} | "
+                     f"{nominal['irr_band_db']:.2f} | {nominal['gain_30m_db']:.2f} | {nominal['flatness_db']:.2f} |")
+
+    # RESISTOR AREA
+    shown = []
+    for name in [order_name(order) for order in NAMED_ORDERS] + [RECOMMENDED[0]] + [key[0] for key in ranked[:3]]:
+        if name not in shown:
+            shown.append(name)
+    lines += ["", "## Resistor area of the first network", "",
+              "The orders named for the study, the recommended one and the three best of the table above. The die without "
+              "mismatch does not change with the area factor.", "",
+              "| order (MHz) | area factor | mean at 30 MHz (dB) | 1st percentile at 30 MHz (dB) | worst at 30 MHz (dB) | "
+              "1st percentile of band (dB) | worst band (dB) |", "|---|---|---|---|---|---|---|"]
+    lines += [order_row(records[name, factor], summaries[name, factor]) for name in shown for factor in AREA_FACTORS]
+
+    # CORNERS
+    def lowest_gain(name):
+        return min(table[name, 1]["nominal"]["gain_30m_db"] for table in [records, *corners.values()])
+
+    if corners:
+        lines += ["", "## Gain of the die without mismatch at the corners", "",
+                  "Wanted gain at 30 MHz and flatness over the band, each die trimmed by the tester procedure at the corner's "
+                  "process, 27 C and 1.2 V with the code held at the corner, as in the model bench. The design target for the "
+                  f"gain is {GAIN_FLOOR_DB} to 4.5 dB at every corner.", "",
+                  "| order (MHz) | " + " | ".join(f"{corner}, gain / flatness (dB)" for corner in CORNERS) + " |",
+                  "|---|" + "---|" * len(CORNERS)]
+        for name in shown:
+            cells = [(table[name, 1]["nominal"]["gain_30m_db"], table[name, 1]["nominal"]["flatness_db"])
+                     for table in [records, *(corners[corner] for corner in CORNERS[1:])]]
+            lines.append(f"| {name} | " + " | ".join(f"{gain:.2f} / {flatness:.2f}" for gain, flatness in cells) + " |")
+
+    # AGAINST THE IDEAL CASCADE
+    first34 = [key for key in records if key[0].startswith("34-")]
+
+    def span(values, form):
+        low, high = format(min(values), form), format(max(values), form)
+        return low if low == high else f"{low} to {high}"
+
+    def spread(keys, figure):
+        return span([summaries[key][figure] for key in keys], ".1f")
+
+    def area_gain(keys):
+        return span([summaries[name, 4]["p1_30m"] - summaries[name, 1]["p1_30m"] for name, _ in keys], "+.1f")
+
+    today_keys = [(order_name(TODAY), 1)]
+    first34_x1 = [key for key in first34 if key[1] == 1]
+    lines += ["", "## Against the ideal-cascade estimates", "",
+              "The architecture (section Budgets) estimated the margin on 400 dies of an ideal cascade. The model's figures "
+              "below are first percentiles, and a range covers every order with the 34 MHz network first.", "",
+              "| figure | ideal cascade (dB) | model (dB) |", "|---|---|---|",
+              f"| 1st percentile at 30 MHz, today's order | {ESTIMATES['today_30m']} | {spread(today_keys, 'p1_30m')} |",
+              f"| 1st percentile of band, today's order | {ESTIMATES['today_band']} | {spread(today_keys, 'p1_band')} |",
+              f"| 1st percentile at 30 MHz, 34 MHz network first | {ESTIMATES['first34_30m']} | {spread(first34_x1, 'p1_30m')} |",
+              f"| 1st percentile of band, 34 MHz network first | {ESTIMATES['first34_band']} | {spread(first34_x1, 'p1_band')} |",
+              f"| four times the area, change at 30 MHz, today's order | +{ESTIMATES['area4_30m']} | {area_gain(today_keys)} |",
+              f"| four times the area, change at 30 MHz, 34 MHz network first | +{ESTIMATES['area4_30m']} | {area_gain(first34_x1)} |"]
+
+    # RECOMMENDATION
+    chosen, base = records[RECOMMENDED], records[order_name(TODAY), 1]
+    best34 = (next(key[0] for key in ranked if key[0].startswith("34-")), RECOMMENDED[1])
+    rival = records[best34]
+    corner_words = " at any corner" if corners else " at tt"
+
+    def gain_words(name):
+        gain = lowest_gain(name)
+        if gain < GAIN_FLOOR_DB:
+            return f"{gain:.2f} dB, below the design target"
+        return f"{gain:.2f} dB, {'on the floor of' if gain < GAIN_FLOOR_DB + 0.1 else 'within'} the design target"
+
+    lines += ["", "## Recommendation", "",
+              f"- Order {RECOMMENDED[0]} with {RECOMMENDED[1]} times the resistor area in its first network. Against today's order "
+              f"and area, the first percentile rises from {summaries[order_name(TODAY), 1]['p1_30m']:.1f} to "
+              f"{summaries[RECOMMENDED]['p1_30m']:.1f} dB at 30 MHz and from {summaries[order_name(TODAY), 1]['p1_band']:.1f} to "
+              f"{summaries[RECOMMENDED]['p1_band']:.1f} dB over the band. At tt the die without mismatch keeps "
+              f"{chosen['nominal']['gain_30m_db']:.2f} dB of wanted gain at 30 MHz (today {base['nominal']['gain_30m_db']:.2f} dB) "
+              f"and {chosen['nominal']['irr_band_db']:.1f} dB of band rejection (today {base['nominal']['irr_band_db']:.1f} dB), "
+              f"and its flatness is {chosen['nominal']['flatness_db']:.2f} dB (today {base['nominal']['flatness_db']:.2f} dB). "
+              f"Its lowest gain{corner_words} is {gain_words(RECOMMENDED[0])}.",
+              "- The network in stage position 1 sets most of the margin, and the order of the other three moves the first "
+              "percentiles by a few tenths of a dB. The wanted gain depends almost only on the network in position 1. It is "
+              "highest with the 16 MHz network there, whose low input impedance is then driven by the 800 ohm mixer and not "
+              "by a pair's 2.4 kohm load.",
+              f"- With the 34 MHz network first ({best34[0]} at area factor {best34[1]}) the first percentile is "
+              f"{summaries[best34]['p1_30m'] - summaries[RECOMMENDED]['p1_30m']:+.1f} dB at 30 MHz and "
+              f"{summaries[best34]['p1_band'] - summaries[RECOMMENDED]['p1_band']:+.1f} dB over the band against the recommended "
+              f"order. But at tt the die without mismatch has {rival['nominal']['gain_30m_db']:.2f} dB of wanted gain at 30 MHz "
+              f"and {rival['nominal']['irr_band_db']:.1f} dB of band rejection, and its lowest gain{corner_words} is "
+              f"{gain_words(best34[0])}. It is the better choice only if the passband rework returns that gain.",
+              f"- In today's order four times the area adds only {area_gain(today_keys)} dB at 30 MHz, so there pair 1's "
+              "mismatch sets the converted image, not network 1's resistors. Behind a higher first notch pair 1 converts "
+              "less, and the first network's resistors become a larger share.", "",
+              "## Not covered", "",
+              "- The mismatched dies are at tt only, and the other corners hold the die without mismatch. The crossings, "
+              "noise and IM3 were not run on a reordered macro." if corners else
+              "- Every figure is at tt. The other corners, the crossings, noise and IM3 were not run on a reordered macro.",
+              "- The area factor changes only the resistors' sigma. The larger resistors' own capacitance is not in the model.",
+              "- The transistors' 30 mismatch samples need the reordered array drawn and extracted, and were not run."]
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m patpoly.dies")
-    parser.add_argument("step", choices=[*sorted(BENCHES), "yield"])
+    parser.add_argument("step", choices=[*sorted(BENCHES), "yield", "notch_order"])
     arguments = parser.parse_args(argv)
     if arguments.step in BENCHES:
         return BENCHES[arguments.step]()
-    return run_yield()
+    return run_order() if arguments.step == "notch_order" else run_yield()
 
 
 if __name__ == "__main__":

@@ -86,3 +86,109 @@ def test_stage_shares_point_at_the_mismatched_stage():
     shares = dies.stage_shares(mismatch, macro, 4)
     assert shares["converted_stage2_db"] > -90
     assert all(shares[f"converted_stage{stage}_db"] < -200 for stage in (1, 3, 4))
+
+
+# NOTCH ORDER
+
+SIGMAS = model.Sigmas(resistance=0.002, capacitance={1: 0.0003, 2: 0.0004, 3: 0.0005, 4: 0.0006}, pair_gain=0.003, pair_phase=1e-4)
+
+
+def test_identity_order_is_the_drawn_macro():
+    macro = ideal_macro()
+    same = dies.permuted(macro, dies.TODAY)
+    assert all(same.networks[stage] is macro.networks[stage] for stage in model.STAGES)
+    assert dies.trimmed_figures(model.Die(same, same)) == dies.trimmed_figures(model.Die(macro, macro))
+
+
+def test_networks_move_and_the_rest_stays():
+    macro = ideal_macro()
+    moved = dies.permuted(macro, (3, 1, 2, 4))
+    assert [moved.networks[position] is macro.networks[network] for position, network in zip(model.STAGES, (3, 1, 2, 4))] == [True] * 4
+    assert moved.pairs is macro.pairs and moved.wires is macro.wires and moved.follower is macro.follower
+    assert dies.order_name((3, 1, 2, 4)) == "34-16-22-45"
+    assert dies.parse_order("34-16-22-45") == (3, 1, 2, 4)
+
+
+def test_identity_order_draws_the_dies_bench_dies():
+    draw = dies.standard_draw(np.random.default_rng(11))
+    mismatch = dies.order_mismatch(draw, SIGMAS, dies.TODAY, 1)
+    expected = model.Mismatch.draw(np.random.default_rng(11), model.Sigmas(SIGMAS.resistance, SIGMAS.capacitance, SIGMAS.pair_gain, SIGMAS.pair_phase))
+    for name in ("resistance", "capacitance", "pair"):
+        assert getattr(mismatch, name) == pytest.approx(getattr(expected, name), abs=1e-15)
+
+
+def test_area_scales_the_first_position_and_capacitors_follow_their_network():
+    draw = dies.standard_draw(np.random.default_rng(5))
+    one = dies.order_mismatch(draw, SIGMAS, (3, 1, 2, 4), 1)
+    four = dies.order_mismatch(draw, SIGMAS, (3, 1, 2, 4), 4)
+    resistance, capacitance, _ = draw
+    for (stage, leg), value in resistance.items():
+        expected = 0.5 if stage == 1 else 1.0
+        assert four.resistance[stage, leg] - 1 == pytest.approx(expected * (one.resistance[stage, leg] - 1), rel=1e-12)
+        assert one.capacitance[stage, leg] - 1 == pytest.approx(SIGMAS.capacitance[(3, 1, 2, 4)[stage - 1]] * capacitance[stage, leg], rel=1e-12)
+    assert four.capacitance == one.capacitance and four.pair == one.pair
+
+
+@pytest.mark.parametrize("order", [(1, 1, 3, 4), (1, 2, 3), (0, 1, 2, 3), ("1", 2, 3, 4)])
+def test_garbled_order_fails(order):
+    with pytest.raises(ValueError, match="not a permutation"):
+        dies.permuted(ideal_macro(), order)
+
+
+@pytest.mark.parametrize("text", ["16-22-35-45", "16-22-34", "16-16-34-45", "", "34,16,22,45"])
+def test_garbled_order_name_fails(text):
+    with pytest.raises(ValueError):
+        dies.parse_order(text)
+
+
+@pytest.mark.parametrize("factor", [0.5, 0, float("nan")])
+def test_area_factor_below_one_fails(factor):
+    with pytest.raises(ValueError, match="area factor"):
+        dies.order_mismatch(dies.standard_draw(np.random.default_rng(1)), SIGMAS, dies.TODAY, factor)
+
+
+def test_trimmed_figures_agree_with_the_dies_bench():
+    macro = ideal_macro(1.1)
+    die = model.Die(macro, macro)
+    figures, expected = dies.trimmed_figures(die), dies.die_figures(die)
+    assert figures["code"] == expected["code"]
+    assert figures["irr_band_db"] == pytest.approx(expected["irr_band_trimmed_db"], abs=1e-9)
+    assert figures["irr_30m_db"] == pytest.approx(expected["irr_30m_trimmed_db"], abs=1e-9)
+
+
+def test_no_mismatch_study_repeats_the_clean_die():
+    macro = ideal_macro()
+    zero = model.Sigmas(resistance=0.0, capacitance={stage: 0.0 for stage in model.STAGES}, pair_gain=0.0, pair_phase=0.0)
+    results = dies.order_study(model.Die(macro, macro), zero, orders=[dies.TODAY, (3, 1, 2, 4)], factors=(1, 4), dies=3)
+    assert [(result["order"], result["area_factor"]) for result in results] == [("16-22-34-45", 1), ("16-22-34-45", 4),
+                                                                                 ("34-16-22-45", 1), ("34-16-22-45", 4)]
+    for result in results:
+        assert result["dies"]["irr_band_db"] == pytest.approx([result["nominal"]["irr_band_db"]] * 3, abs=1e-9)
+
+
+def test_order_records_missing_or_short(tmp_path):
+    with pytest.raises(dies.StepFailed, match="missing"):
+        dies.order_records(tmp_path, "tt")
+    folder = tmp_path / "spec" / "order" / "tt"
+    folder.mkdir(parents=True)
+    result = {"order": "16-22-34-45", "area_factor": 1, "nominal": {}, "dies": {"irr_30m_db": [60.0]}}
+    (folder / "order.json").write_text(json.dumps({"results": [result]}))
+    with pytest.raises(dies.StepFailed, match="1 of the 72"):
+        dies.order_records(tmp_path, "tt")
+    results = [{**result, "order": dies.order_name(order), "area_factor": factor} for order in dies.ORDERS for factor in dies.AREA_FACTORS]
+    (folder / "order.json").write_text(json.dumps({"results": results}))
+    with pytest.raises(dies.StepFailed, match="other than 1000 dies"):
+        dies.order_records(tmp_path, "tt")
+
+
+def test_order_record_names_the_recommendation(tmp_path, monkeypatch):
+    monkeypatch.setattr(dies, "ORDER_DIES", 3)
+    macro = ideal_macro()
+    results = dies.order_study(model.Die(macro, macro), SIGMAS, dies=3)
+    records = {(result["order"], result["area_factor"]): result for result in results}
+    path = tmp_path / "notch_order.md"
+    dies.write_order_report(["signoff sim"], SIGMAS, records, {}, None, path)
+    text = path.read_text()
+    assert "Order 22-34-16-45 with 4 times" in text and "## Failure" not in text
+    dies.write_order_report(["signoff sim"], None, None, {}, "the blocks bench failed", path)
+    assert "The target stopped: the blocks bench failed" in path.read_text()

@@ -285,6 +285,9 @@ outside CI:
   `runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
 - `make yield` runs the model's 1000 dies at each corner and writes `runs/yield.md` and
   `runs/yield.json` (12 min for the recorded run, two simulations at a time).
+- `make order` puts the model's dies at tt through every order of the four networks, with one, two and
+  four times the resistor area in the first network, and writes `runs/notch_order.md` (about 17 min,
+  one simulation at a time).
 - `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
   sign-off run folder and `runs/yield.json`. The committed plots were made with
   `RUN=build/signoff/patpoly` of R3 and `LABEL="R3 on 4ca7715, extracted array"`.
@@ -319,4 +322,4 @@ its fault) takes about 15 s. `.ci/run` in a fresh clone with an empty HOME (comm
 - `doc/design_review.rst`: the review table, one row for each fault found in the plan or the first cut.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix.
 - `doc/datasheet.md`: the product datasheet, with the curves in `doc/plots/`.
-- `runs/yield.md` and `runs/crossings/`: the records of the make targets outside CI.
+- `runs/yield.md`, `runs/notch_order.md` and `runs/crossings/`: the records of the make targets outside CI.
