@@ -53,6 +53,11 @@ yield: deps layout
 band2: deps layout
 	signoff sim yield/patpoly.toml band2 --corner tt,slow_cold --samples 0 -j 1 --out build/band2
 
+# every notch order and first-network resistor area on the model's dies, recorded in runs/notch_order.md (outside CI)
+.PHONY: order
+order: deps layout
+	$(PYTHON) -m patpoly.dies notch_order
+
 # the datasheet's curves from a finished run (RUN, named by LABEL) and the model's dies
 RUN ?= build/signoff/patpoly
 plots: deps
