@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := irr noise im3 func trim model idd startup trimbank headroom stages network bias follower
+TT_BENCHES := irr noise im3 func trim model idd startup trimbank headroom stages network bias follower pins
 
 .PHONY: all deps tt test pytest signoff plots clean
 

@@ -5,13 +5,19 @@ ppf_array network 1 sequence response
 
 vdd vdd 0 {vdd}
 
-* TRIM CODE 4
+* TRIM CODE 4 AND ITS COMPLEMENT
 vt2 t2 0 {vdd}
 vt1 t1 0 0
 vt0 t0 0 0
 rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
+vt2b t2b 0 0
+vt1b t1b 0 {vdd}
+vt0b t0b 0 {vdd}
+rt2b t2b trim2b 1k
+rt1b t1b trim1b 1k
+rt0b t0b trim0b 1k
 
 * QUADRATURE DRIVE
 * seq=1 lets Q lag I (wanted sequence), seq=-1 lets Q lead I (image sequence).
@@ -21,7 +27,7 @@ vin in1in 0 dc {vcm} ac 1 180
 vqn in1qn 0 dc {vcm} ac 1 {90*seq}
 vhold hold 0 dc {vcm}
 
-xdut vdd 0 trim2 trim1 trim0
+xdut vdd 0 trim2 trim1 trim0 trim2b trim1b trim0b
 + in1ip in1qp in1in in1qn out1ip out1qp out1in out1qn
 + hold hold hold hold out2ip out2qp out2in out2qn
 + hold hold hold hold out3ip out3qp out3in out3qn

@@ -5,13 +5,19 @@ ppf_array trim bank span and step
 
 vdd vdd 0 {vdd}
 
-* TRIM CODE
+* TRIM CODE AND ITS COMPLEMENT
 vt2 t2 0 {vdd*floor(code/4)}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
 rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
+vt2b t2b 0 {vdd*(1-floor(code/4))}
+vt1b t1b 0 {vdd*(1-floor(code/2)+2*floor(code/4))}
+vt0b t0b 0 {vdd*(1-code+2*floor(code/2))}
+rt2b t2b trim2b 1k
+rt1b t1b trim1b 1k
+rt0b t0b trim0b 1k
 
 * SIGNAL NETS
 * Every stage's qp input drives the capacitor branch of its ip arm, and the branch current is
@@ -23,7 +29,7 @@ vout2 out2 0 dc {vcm}
 vout3 out3 0 dc {vcm}
 vout4 out4 0 dc {vcm}
 
-xdut vdd 0 trim2 trim1 trim0
+xdut vdd 0 trim2 trim1 trim0 trim2b trim1b trim0b
 + hold drive hold hold out1 hold hold hold
 + hold drive hold hold out2 hold hold hold
 + hold drive hold hold out3 hold hold hold

@@ -1,7 +1,7 @@
 .subckt patpoly vdd vss inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 trim2b trim1b trim0b vcm
 
 * NETWORKS AND TRIM BANKS
-xarray vdd vss trim2 trim1 trim0
+xarray vdd vss trim2 trim1 trim0 trim2b trim1b trim0b
 + inip inqp inin inqn g1ip g1qp g1in g1qn
 + d1ip d1qp d1in d1qn g2ip g2qp g2in g2qn
 + d2ip d2qp d2in d2qn g3ip g3qp g3in g3qn

@@ -138,7 +138,7 @@ xs2u4 bit2 trim2 lag vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 .ends ppf_arm4
 
 
-.subckt ppf_array vdd vss trim2 trim1 trim0
+.subckt ppf_array vdd vss trim2 trim1 trim0 trim2b trim1b trim0b
 + in1ip in1qp in1in in1qn out1ip out1qp out1in out1qn
 + in2ip in2qp in2in in2qn out2ip out2qp out2in out2qn
 + in3ip in3qp in3in in3qn out3ip out3qp out3in out3qn
@@ -167,5 +167,16 @@ xarm4ip in4ip in4qp out4ip trim2 trim1 trim0 vdd vss ppf_arm4
 xarm4qp in4qp in4in out4qp trim2 trim1 trim0 vdd vss ppf_arm4
 xarm4in in4in in4qn out4in trim2 trim1 trim0 vdd vss ppf_arm4
 xarm4qn in4qn in4ip out4qn trim2 trim1 trim0 vdd vss ppf_arm4
+
+* PIN PULLS
+* An open pin rests at code 4 or at its complement. Long devices conduct most at ff, 1.32 V and -40 C
+* (about 1.5 times fast_hot), so the pulls are sized there for at most 0.7 uA into a driver. At
+* fast_hot the tunnelling current of an NMOS pull's own gate lifts its open pin to about 45 mV.
+xpull2 trim2 vss vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; 0.44 uA at fast_hot, 0.66 uA at ff, -40 C
+xpull1 trim1 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; 0.44 uA at fast_hot, 0.69 uA at ff, -40 C
+xpull0 trim0 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u
+xpull2b trim2b vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u
+xpull1b trim1b vss vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u
+xpull0b trim0b vss vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u
 
 .ends ppf_array

@@ -83,6 +83,21 @@ SEGMENTS = {
 CHANNEL_SIDE = {"ip": +1, "qp": +1, "in": -1, "qn": -1}
 MIDDLE_TRACK = {"ip": 1, "qp": 0, "in": 1, "qn": 0}
 
+# PIN PULLS
+# Columns from the trim straps leftwards, each an NMOS above the vss line and a PMOS below it,
+# as (NMOS drain, PMOS drain). Both devices stand upright so their long gates run along the array's end.
+PULL_COLUMNS = [("trim1", "trim1b"), ("trim0", "trim0b"), ("trim2b", "trim2")]
+NMOS_LENGTH = 60.0
+PMOS_LENGTH = 16.0
+PULL_NMOS = {"w": "0.15u", "l": f"{NMOS_LENGTH:g}u", "ng": "1"}
+PULL_PMOS = {"w": "0.15u", "l": f"{PMOS_LENGTH:g}u", "ng": "1"}
+DIFFUSION_ENDS = 0.74  # the PCell's active runs this much beyond the gate length
+PULL_PITCH = 3.0
+PULL_MARGIN = 3.5  # from the trim straps to the first column
+NMOS_BOTTOM = 1.0
+PMOS_BOTTOM = -44.4
+PULLS_WIDTH = 12.0
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -315,6 +330,71 @@ def draw_tile(drawing, top, stage, centre):
     return left, right
 
 
+# PULLS
+def draw_pulls(drawing, top, right):
+    """The six pin pulls left of the array's trim straps, on the supply and trim lines carried over."""
+    def box(layer, *corners):
+        drawing.box(top, layer, *corners)
+
+    def upright(device, x, y):
+        top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(snap(x), snap(y)))))
+
+    nmos = drawing.device("nmos", PULL_NMOS)
+    pmos = drawing.device("pmos", PULL_PMOS)
+    gate_contact = drawing.device("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1})
+    columns = [right - PULL_MARGIN - index * PULL_PITCH for index in range(len(PULL_COLUMNS))]
+
+    def terminal(x, y, net, side):
+        """A drain to its trim line on its own side through a Metal1 riser, or to its own pin on Metal3."""
+        box("Metal1", x - 0.3, y - 0.15, x + 0.95, y + 0.15)
+        if net in SUPPLY_V:
+            v = side * SUPPLY_V[net]
+            box("Metal1", x + 0.65, min(v, y) - 0.15, x + 0.95, max(v, y) + 0.15)
+            drawing.via(top, x + 0.8, v, 1, 2)
+        else:
+            drawing.via(top, x + 0.8, y, 1, 3)
+            box("Metal3", x + 0.5, y - 0.5, x + 1.1, y + 0.5)
+            drawing.label(top, "Metal3", net, x + 0.8, y)
+
+    def gate(x, y, net_v):
+        box("GatPoly", x - 1.3, y - 0.15, x - 0.35, y + 0.15)
+        drawing.place(top, gate_contact, x - 1.15, y)
+        box("Metal1", x - 1.3, min(y, net_v) - 0.15, x - 1.0, max(y, net_v) + 0.15)
+        drawing.via(top, x - 1.15, net_v, 1, 2)
+
+    for x, (pulled_down, pulled_up) in zip(columns, PULL_COLUMNS):
+        # NMOS, source on vss and gate on vdd
+        length = NMOS_LENGTH + DIFFUSION_ENDS
+        upright(nmos, x, NMOS_BOTTOM)
+        box("Metal1", x - 0.3, -0.15, x, NMOS_BOTTOM + 0.3)
+        drawing.via(top, x - 0.15, 0, 1, 2)
+        terminal(x, NMOS_BOTTOM + length - 0.15, pulled_down, +1)
+        gate(x, SUPPLY_V["vdd"] - 1.2, SUPPLY_V["vdd"])
+
+        # PMOS, source on vdd and gate on vss
+        length = PMOS_LENGTH + DIFFUSION_ENDS
+        upright(pmos, x, PMOS_BOTTOM)
+        box("Metal1", x - 0.3, -SUPPLY_V["vdd"] - 0.15, x, PMOS_BOTTOM + 0.3)
+        drawing.via(top, x - 0.15, -SUPPLY_V["vdd"], 1, 2)
+        terminal(x, PMOS_BOTTOM + length - 0.15, pulled_up, -1)
+        gate(x, PMOS_BOTTOM + length - 1.0, 0)
+
+    # WELL AND TIES
+    # The well is wide enough for the kit to generate buried layer under it, so the tap sits at
+    # least 1.3 um inside every well edge, where the generated layer covers the tap's own.
+    tie = columns[0] + 2.0
+    well_top = PMOS_BOTTOM + PMOS_LENGTH + DIFFUSION_ENDS + 0.4
+    tie_v = (PMOS_BOTTOM + well_top) / 2
+    box("NWell", columns[-1] - 0.8, PMOS_BOTTOM - 0.4, tie + 1.8, well_top)
+    drawing.place(top, drawing.device("ntap1", {"w": "1u", "l": "1u"}), tie - 0.5, tie_v - 0.5)
+    box("Metal1", tie - 0.15, -SUPPLY_V["vdd"] - 0.15, tie + 0.15, tie_v)
+    drawing.via(top, tie, -SUPPLY_V["vdd"], 1, 2)
+    drawing.place(top, drawing.device("ptap1", {"w": "1u", "l": "1u"}), tie - 0.5, NMOS_BOTTOM)
+    box("Metal1", tie - 0.15, -0.15, tie + 0.15, NMOS_BOTTOM + 0.5)
+    drawing.via(top, tie, 0, 1, 2)
+    return right - PULLS_WIDTH
+
+
 def main():
     drawing = Drawing()
     top = drawing.layout.create_cell("ppf_array")
@@ -328,16 +408,18 @@ def main():
         cursor = edges[-1][1] + TILE_GAP
     array_left, array_right = edges[0][0] - 5.5, edges[-1][1]
 
+    pulls_left = draw_pulls(drawing, top, array_left)
+
     # SUPPLY AND TRIM LINES
     # Both switch rows run the length of the array and meet in straps at its left end.
     for index, (net, v) in enumerate(SUPPLY_V.items()):
         x = array_left + 0.6 + index * 1.2
         for side in (+1, -1):
-            drawing.box(top, "Metal2", array_left, side * v - 0.2, array_right, side * v + 0.2)
+            drawing.box(top, "Metal2", pulls_left, side * v - 0.2, array_right, side * v + 0.2)
             drawing.via(top, x, side * v, 2, 3)
         drawing.box(top, "Metal3", x - 0.3, -v - 0.3, x + 0.3, v + 0.3)
         drawing.label(top, "Metal3", net, x, 0)
-    drawing.box(top, "Metal2", array_left, -0.3, array_right, 0.3)
+    drawing.box(top, "Metal2", pulls_left, -0.3, array_right, 0.3)
     drawing.label(top, "Metal2", "vss", array_left + 5.0, 0)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

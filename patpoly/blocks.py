@@ -21,6 +21,8 @@ def array_deck(header, netlist):
     """The array alone, every port held at the stage common mode by its own AC source."""
     sources = "".join(f"vport_{port} {port} common dc 0 ac 0\n" for port in ARRAY_PORTS)
     trims = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(3))
+    # The complements follow the bits that set_code alters, so they need no sources of their own.
+    complements = "".join(f"btrim{bit}b trim{bit}b 0 v = v(vdd) - v(trim{bit})\n" for bit in range(3))
     return f"""* ppf_array at the stage common mode
 .include "{header}"
 .include "{netlist}"
@@ -28,7 +30,7 @@ def array_deck(header, netlist):
 
 vsupply vdd 0 dc {{vdd}}
 vcommon common 0 dc {{common}}
-{trims}{sources}xarray vdd 0 trim2 trim1 trim0 {" ".join(ARRAY_PORTS)} ppf_array
+{trims}{complements}{sources}xarray vdd 0 trim2 trim1 trim0 trim2b trim1b trim0b {" ".join(ARRAY_PORTS)} ppf_array
 .end
 """
 

@@ -1,0 +1,74 @@
+patpoly control pins left open
+.include ../cells/patpoly.spice
+
+vsupply vdd 0 dc 0 pwl(0 0 1u {vdd})
+
+* OPEN MACRO
+xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 trim2b trim1b trim0b vcm patpoly
+
+* mixer, 800 ohm a leg, common mode at vcm
+ecm mixer 0 vcm 0 1
+rmixerip mixer inip 800
+rmixerqp mixer inqp 800
+rmixerin mixer inin 800
+rmixerqn mixer inqn 800
+
+* output loads
+cloadip outip 0 1p
+cloadqp outqp 0 1p
+cloadin outin 0 1p
+cloadqn outqn 0 1p
+
+* PULLS AGAINST A DRIVER
+* A second array has every control pin held at the rail opposite its pull, and its signal ports at
+* about the stage common mode.
+ehold hold 0 vdd 0 0.83
+vhard2 hard2 0 0
+vhard1 vdd hard1 0
+vhard0 vdd hard0 0
+vhard2b vdd hard2b 0
+vhard1b hard1b 0 0
+vhard0b hard0b 0 0
+xhard vdd 0 hard2 hard1 hard0 hard2b hard1b hard0b
++ hold hold hold hold hold hold hold hold
++ hold hold hold hold hold hold hold hold
++ hold hold hold hold hold hold hold hold
++ hold hold hold hold hold hold hold hold
++ ppf_array
+
+.control
+set num_threads=1
+save vdd trim2 trim1 trim0 trim2b trim1b trim0b vhard2#branch vhard1#branch vhard0#branch vhard2b#branch vhard1b#branch vhard0b#branch
+tran 10n 8u
+let last = length(time) - 1
+
+* OPEN PINS
+let supply = v(vdd)[last]
+let trim2_fraction = v(trim2)[last]/supply
+let trim1_fraction = v(trim1)[last]/supply
+let trim0_fraction = v(trim0)[last]/supply
+let trim2b_fraction = v(trim2b)[last]/supply
+let trim1b_fraction = v(trim1b)[last]/supply
+let trim0b_fraction = v(trim0b)[last]/supply
+let trim2_error_pct = 100*abs(1 - trim2_fraction)
+let trim1_error_pct = 100*abs(trim1_fraction)
+let trim0_error_pct = 100*abs(trim0_fraction)
+let trim2b_error_pct = 100*abs(trim2b_fraction)
+let trim1b_error_pct = 100*abs(1 - trim1b_fraction)
+let trim0b_error_pct = 100*abs(1 - trim0b_fraction)
+let code = 4*(trim2_fraction gt 0.5) + 2*(trim1_fraction gt 0.5) + (trim0_fraction gt 0.5)
+let code_complement = 4*(trim2b_fraction gt 0.5) + 2*(trim1b_fraction gt 0.5) + (trim0b_fraction gt 0.5)
+print trim2_fraction trim1_fraction trim0_fraction trim2b_fraction trim1b_fraction trim0b_fraction
+print trim2_error_pct trim1_error_pct trim0_error_pct trim2b_error_pct trim1b_error_pct trim0b_error_pct
+print code code_complement
+
+* DRIVEN PINS
+let trim2_pull_ua = 1e6*i(vhard2)[last]
+let trim1_pull_ua = 1e6*i(vhard1)[last]
+let trim0_pull_ua = 1e6*i(vhard0)[last]
+let trim2b_pull_ua = 1e6*i(vhard2b)[last]
+let trim1b_pull_ua = 1e6*i(vhard1b)[last]
+let trim0b_pull_ua = 1e6*i(vhard0b)[last]
+print trim2_pull_ua trim1_pull_ua trim0_pull_ua trim2b_pull_ua trim1b_pull_ua trim0b_pull_ua
+.endc
+.end
