@@ -19,7 +19,7 @@ source followers drive the 1 pF outputs.
 
 | cell | file | contents |
 |---|---|---|
-| ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd, MIM capacitors with three binary bits and PMOS switches |
+| ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd, MIM capacitors with three binary bits and PMOS switches, weak pulls on the six control pins |
 | ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.4 kohm loads, 2.3 kohm degeneration, split 90 uA tails |
 | ppf_bias | `cells/ppf_bias.spice` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
 | ppf_follower | `cells/ppf_follower.spice` | four NMOS source followers with 80 uA sinks |
@@ -152,11 +152,12 @@ four identical arm cells (I arms on one diagonal, Q arms on the other, mirrored 
 with the resistor segments of a tile in one ABCD DCBA row between shorted dummies, and every switch
 under its own bit unit with the same gate strap. Each arm's four fixed units sit together in its
 quadrant, and the bit units are grouped by bit. `make layout` writes `build/gds/ppf_array.gds`, and
-`layout/array_picture.py` made `doc/ppf_array.png`.
+`layout/array_picture.py` made `doc/ppf_array.png`. The six pin pulls stand upright at the left end,
+beyond the trim straps and away from the tiles.
 
 ![ppf_array](doc/ppf_array.png)
 
-The array is 611.6 x 129.3 um (0.079 mm2), of which the MIM is about 0.014 mm2. The extracted wiring
+The array is 623.6 x 129.3 um (0.081 mm2), of which the MIM is about 0.014 mm2. The extracted wiring
 capacitance (C only, device capacitors excluded) from `signoff extract signoff/ppf_array.toml
 ppf_array` and `python3 layout/arm_capacitance.py` on commit 172e779:
 
@@ -180,12 +181,36 @@ caught by LVS in `signoff/ppf_array.toml`.
 | inip, inin, inqp, inqn | input | quadrature IF from the mixer, 800 ohm a leg, common mode at vcm |
 | outip, outin, outqp, outqn | output | source-follower outputs, 1 pF each |
 | trim2, trim1, trim0 | input | static RC code, CMOS levels; a set bit removes that bit's capacitors from all 16 arms |
+| trim2b, trim1b, trim0b | input | complements of trim2..0, CMOS levels; a set bit connects that bit's degeneration-boost capacitors in all 8 pairs |
 | vcm | output | replica of a stage output common mode for the mixer's common-mode loop, load at most 1 uA |
 
-The trim pins drive the switch gates directly and have no pull devices, so they must be driven at all
-times. An open pin floats, and a half-on MSB switch alone costs about 5 dB. The controlling register
-should reset to code 4 (mid-scale), which is what "untrimmed" means here. Code 0 gives the largest RC
-and code 7 the smallest.
+The controlling register drives each complement as the inverse of its bit and should reset to code 4
+(mid-scale), which is what "untrimmed" means here. Code 0 gives the largest RC and code 7 the
+smallest.
+
+### Open control pins
+
+Each control pin has an always-on pull in ppf_array towards its level at code 4. trim2, trim1b and
+trim0b are pulled up by a 0.15/16 um PMOS, and trim1, trim0 and trim2b down by a 0.15/60 um NMOS. An
+open pin therefore settles at its rail after power-up instead of leaving half-on switches, which cost
+about 5 dB for one MSB alone. The pulls conduct most at ff, 1.32 V and -40 C, where a driver at the
+opposite rail carries at most 0.69 uA, so a pin driven through 1 kohm moves by under a millivolt.
+
+The pins bench ramps the supply over 1 us with all six pins open, reads them 7 us after the ramp, and
+measures each pull against a driver in a second array. Figures come from `signoff sim
+signoff/patpoly.toml pins` on the extracted array (commit ec293fe), and the crossing from `--corner
+fast_hot --at temp=-40`.
+
+| figure | limit | tt | slow_cold | fast_hot | slow_hot | ff, bcs, -40 C, 1.32 V |
+|---|---|---|---|---|---|---|
+| code read with every pin open | 4 | 4 | 4 | 4 | 4 | 4 |
+| worst open pin's distance from its rail (% of vdd) | at most 10 | 0.59 | 0.067 | 4.10 | 0.34 | 1.14 |
+| largest pull current into a driver (uA) | at most 1 | 0.40 | 0.35 | 0.47 | 0.23 | 0.69 |
+
+At fast_hot the pins pulled low sit 43 to 54 mV above vss, mostly because each NMOS pull's own gate
+tunnelling current flows out through its drain. During the ramp the switch gates couple trim1 and
+trim0 up to 0.6 to 0.7 of vdd at slow_hot, so an open macro reads a higher code until about 0.5 us
+after the ramp.
 
 ## Production trim
 
