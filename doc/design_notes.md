@@ -81,6 +81,51 @@ bench and corner that showed them.
   corners, and 4.38 dB and 2.79 dB at the two crossings above in R2. The degeneration went from 2.2 to
   2.3 kohm to bring it under 4.5 dB at fast_hot.
 
+## Passband
+
+- **The wanted gain fell 5.9 dB across the band.** Every row passed, because gain is judged at
+  30 MHz only. The stages bench at code 4 on the release circuit (commit ff9df64, with the stages
+  deck that prints 20 and 40 MHz) put the tilt, gain at 20 MHz minus gain at 40 MHz, mainly in the
+  pairs. Each pair drives R_L in parallel with the next network's input impedance, which falls with
+  frequency, and the gate and wire capacitance at each network output lowers the top of the band.
+
+  | block | tt (dB) | slow_cold (dB) |
+  |---|---|---|
+  | network 1, 16 MHz | 0.85 | 0.92 |
+  | pair 1 | 1.15 | 0.99 |
+  | network 2, 22 MHz | 0.63 | 0.78 |
+  | pair 2 | 1.44 | 1.36 |
+  | network 3, 34 MHz | 0.22 | 0.41 |
+  | pair 3 | 1.48 | 1.48 |
+  | network 4, 45 MHz | 0.01 | 0.19 |
+  | pair 4, into the followers | -0.01 | -0.01 |
+  | followers | 0.09 | 0.13 |
+  | whole macro | 5.86 | 6.24 |
+
+  The ideal networks alone ripple 0.49 dB over the band. Their share above is what the gate and
+  wire capacitance takes from the 34 and 45 MHz networks' rise at the top of the band.
+- **Stiffer loads alone cost too much gain.** Taking R_L from 2.4 to 1.85 kohm at tt (irr bench,
+  schematic gm stages, extracted array) cut the tilt only from 5.86 to 5.17 dB and the gain at
+  30 MHz from 3.60 to -2.96 dB.
+- **An untrimmed boost swung the gain with the passives.** A 1.36 pF capacitor across each
+  degeneration resistor with 2.05 kohm loads flattened tt to 1.07 dB at 3.62 dB of gain, but its
+  R_S C_S followed the passives while the code trimmed only the networks. Gain went to 4.25 dB at
+  slow_cold (wcs) and 2.58 dB at slow_hot (bcs), flatness to 2.07 dB at bcs, and at ff, wcs, -40 C,
+  1.32 V the gain reached 5.05 dB, over the 5 dB crossing target at a crossing that no locked corner
+  reaches, so no CI row could watch it. The boost is therefore trimmed with the code.
+- **NMOS boost switches at the sources barely turned on.** The first trimmed boost put each bit
+  across the sources behind an NMOS switch driven by a complement pin. At slow_cold the sources sit
+  near 0.51 V and the switches saw about 0.57 V of gate drive, so a 2 um switch was about 30 kohm on
+  (5.6 kohm at tt), an omega R C near 0.9 rad at 45 MHz instead of 2 %. The model bench's one-pole
+  pair fit stopped on it. Each bit is now a capacitor from each source to vdd behind a PMOS switch
+  whose source is at vdd, so the switch sees the whole supply and takes the trim pin itself (on
+  with its gate low, like the array's). That costs four times the capacitor area of a bit across the
+  sources, and it removed the three complement pins.
+- **Braces in a behavioural source expanded before the arithmetic.** The receiver's complement
+  drives were written `v = {1-code2}*v(vdd)`, which ngspice read as 1 - code2 v(vdd), so trim2b sat
+  at -0.2 V and the stages bench gave 2.41 dB where the irr bench gave 3.82 dB. The complement pins
+  have since gone.
+
 ## Start-up
 
 - **The 1 ms ramp at slow_cold stopped with 'timestep too small' when the injector was removed.** We
