@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation, with no simulation. A second
 reading later added one case (R2-1). The first cut was then run at the crossings that CI leaves out,
-and its netlists were read again, which gave R3-1 to R3-5. Each row below gives the case that failed on the plan, how bad
+and its netlists were read again, which gave R3-1 to R3-5. The release was read as netlists, layout
+and curves, with AC runs at conditions that CI does not use, which gave R4-1 to R4-9. Each row below gives the case that failed on the plan, how bad
 it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
 says so, and the part stands in ``signoff/pending``.
 
@@ -124,3 +125,66 @@ says so, and the part stands in ``signoff/pending``.
      - Floorplan-sized loads in ``cells/patpoly.spice`` (8 to 20 fF a net, 80 fF on vbn), equal on
        the four phases, each with its route length.
      - irr and stages benches, which include them.
+   * - R4-1
+     - The wanted gain fell about 6 dB across the band after trim at every corner (6.77 to 0.91 dB at
+       tt), while every row passed because gain was judged at 30 MHz only.
+     - serious
+     - A degeneration boost in every pair, trimmed on the array's code, with stiffer loads (2.12
+       kohm). The boost bits hang from both sources to vdd behind PMOS switches on the trim pins.
+     - Rows ``flatness`` at every corner, ``flatness_fast_cold`` and ``flatness_slow_hot_wcs`` at the
+       two gain crossings (at most 3 dB), the stretch row ``flatness_target`` (1.5 dB), the stages
+       bench's tilt per block, the datasheet's gain curve and ``make crossings``.
+   * - R4-2
+     - The second band could not be built on the release stages (0.06 dB of gain at 60 MHz at tt,
+       -1.42 dB at slow_cold on the model).
+     - serious
+     - The passband means serves the second band by halving its capacitors with a band switch of the
+       same polarity as the array's. The model's second-band estimate is in ``doc/design_notes.md``.
+     - Not built yet. ``make band2`` prints the estimate, and ``second_band`` stands in
+       ``signoff/pending``.
+   * - R4-3
+     - Undriven trim pins floated, and a half-on MSB costs about 5 dB.
+     - minor
+     - Always-on long-L pulls in ppf_array to code 4 (trim2 up, trim1 and trim0 down), at most 1 uA
+       against a driver.
+     - ``pins`` bench at every corner with rows ``open_trim2`` to ``open_trim0``, ``open_code`` and
+       ``pull_trim2`` to ``pull_trim0``.
+   * - R4-4
+     - CI time grows with every drawn block and band, against CI's aim of 30 minutes.
+     - minor
+     - A budget of 25 minutes with the second band and 30 with the macro drawn, and CI's measured time
+       in the README with its commit.
+     - CI's own time, in the README.
+   * - R4-5
+     - The notch order put the 16 MHz network first, where pair 1 sees the image only 10 dB down, and
+       spent mismatch margin.
+     - minor
+     - Order 34, 22, 16, 45 MHz with four times the resistor area in network 1, chosen on the model's
+       dies (``make order``, ``runs/notch_order.md``).
+     - ``irr_mismatch`` with its 30 samples on the extracted array, ``make yield``.
+   * - R4-6
+     - The second band's trim span falls below 25 % on the extraction, because wiring does not shrink
+       with the capacitors.
+     - serious
+     - Not built yet (second band).
+     - ``second_band`` in ``signoff/pending``.
+   * - R4-7
+     - The off half of each arm would load every gate net in the second band with the band switch at
+       the lag end.
+     - serious
+     - Not built yet (second band). The model's estimate hangs the off half from the lag input.
+     - ``second_band`` in ``signoff/pending``.
+   * - R4-8
+     - An untrimmed degeneration boost swings the gain about 2 dB each way over the passives corners.
+       Tried here, it gave 5.05 dB at ff, wcs, -40 C, 1.32 V, a crossing that no locked corner reaches.
+     - serious
+     - The boost capacitor is a bank on the array's code with the array's ratios, so R_S C_S follows
+       the trimmed RC.
+     - Gain rows at every corner and at the two gain crossings, ``gain_target_corners``, and
+       ``make crossings`` after the change.
+   * - R4-9
+     - LVS of a drawn macro would refuse the estimated wire capacitors in ``cells/patpoly.spice``, and
+       top-extracted loads would count the blocks' own wiring twice.
+     - serious
+     - Not built yet (the rest of the macro is not drawn).
+     - Nothing yet.
