@@ -25,29 +25,31 @@ LAYERS = {
 LABEL_DATATYPE = 25
 
 # STAGE SIZES
-# (fixed unit w, l), (bit unit w, l), as in cells/ppf_array.spice
+# (fixed unit w, l), (bit unit w, l), (rppd segment w, l), as in cells/ppf_array.spice
 STAGES = [
-    ((14.2, 14.25), (9.05, 9.05)),
-    ((12.1, 12.2), (7.7, 7.75)),
-    ((9.7, 9.8), (6.15, 6.25)),
-    ((8.45, 8.5), (5.35, 5.4)),
+    ((9.7, 9.8), (6.15, 6.25), (4.0, 46.0)),
+    ((12.1, 12.2), (7.7, 7.75), (2.0, 22.9)),
+    ((14.2, 14.25), (9.05, 9.05), (2.0, 22.9)),
+    ((8.45, 8.5), (5.35, 5.4), (2.0, 22.9)),
 ]
 BITS = [0, 1, 1, 2, 2, 2, 2]  # bit of each unit along the row, one switch a unit
 FIXED_UNITS = 4
-RPPD = {"w": "2u", "l": "22.9u", "b": 0, "ps": "0.18u"}
 PMOS = {"w": "8u", "l": "0.13u", "ng": "2"}
 
 # ACROSS THE ROWS
-# v runs from the resistor row's centre line outwards, the same in every stage.
-ROW_HALF = 11.45  # half of the rppd body length
-PIN_V = ROW_HALF + 0.28
-TRACK = [12.5, 13.3]  # Metal1 straps joining an arm's two segments, inner and outer pair
-SHIELD = [14.3 + 2.0 * index for index in range(7)]  # vss lines between the channel lines
-LINE = [15.3 + 2.0 * index for index in range(6)]
+# v runs from the resistor row's centre line outwards. Tracks and channels keep to their own
+# row's ends, and the arms and supply lines sit beyond stage 1's long segments in every stage,
+# so the later stages' arms reach down to their channels on longer stacks, alike on all four phases.
+ROW_HALF = max(resistor[1] for _, _, resistor in STAGES) / 2
+PIN_OFFSET = 0.28  # from the body's end to the centre of its contact strip
+TRACK = [1.45, 2.25]  # Metal1 straps joining an arm's two segments, inner and outer pair
+SHIELD = [2.85 + 2.0 * index for index in range(7)]  # vss lines between the channel lines
+LINE = [3.85 + 2.0 * index for index in range(6)]
 LINE_WIDTH = 0.5
 SHIELD_WIDTH = 0.3
-PAD_V = SHIELD[-1] + 1.5  # stacks that bring an arm's out and lag nets down to its channel
-FIXED_PLATE = (PAD_V + 1.2, PAD_V + 1.2 + 15.45)  # stage 1's height in every stage, so the lines run straight
+PAD_V = ROW_HALF + SHIELD[-1] + 1.5  # stacks that bring an arm's out and lag nets down to its channel
+FIXED_HEIGHT = max(fixed[1] for fixed, _, _ in STAGES) + 1.2
+FIXED_PLATE = (PAD_V + 1.2, PAD_V + 1.2 + FIXED_HEIGHT)  # the largest unit's height in every stage, so the lines run straight
 SUPPLY_V = {name: FIXED_PLATE[1] + 0.75 + index for index, name in enumerate(("vdd", "trim2", "trim1", "trim0"))}
 SWITCH_V = SUPPLY_V["trim0"] + 1.4  # the switches' 4 um fingers start here
 LAG_V = SWITCH_V + 2.0
@@ -57,13 +59,13 @@ BIT_MIM_V = BIT_PLATE_V + 0.8
 
 # ALONG THE ROWS
 # u runs from a tile's centre line outwards.
-ROW_PITCH = 3.0
+SEGMENT_GAP = 1.0  # between the bodies of neighbouring segments
 ARM_INNER = 4.0  # half the gap between facing arms, wide to keep their plates apart
 OUT_PAD_U = ARM_INNER + 1.0
 LAG_PAD_U = ARM_INNER + 4.0
 BIT_START = ARM_INNER + 2.5
 MIM_GAP = 2.0
-LINE_REACH = 12.5  # inputs run from the left edge past the centre, outputs from before it to the right edge
+LINE_OVERHANG = 2.0  # inputs run from the left edge past the last resistor end, outputs from before it to the right edge
 EDGE_STRAPS = 10.0
 TILE_GAP = 3.0
 
@@ -85,8 +87,9 @@ MIDDLE_TRACK = {"ip": 1, "qp": 0, "in": 1, "qn": 0}
 
 # PIN PULLS
 # Columns from the trim straps leftwards, each an NMOS above the vss line and a PMOS below it,
-# as (NMOS drain, PMOS drain). Both devices stand upright so their long gates run along the array's end.
-PULL_COLUMNS = [("trim1", "trim1b"), ("trim0", "trim0b"), ("trim2b", "trim2")]
+# as (NMOS drain, PMOS drain), None where a column has no such device. Both devices stand
+# upright so their long gates run along the array's end.
+PULL_COLUMNS = [("trim1", "trim2"), ("trim0", None)]
 NMOS_LENGTH = 60.0
 PMOS_LENGTH = 16.0
 PULL_NMOS = {"w": "0.15u", "l": f"{NMOS_LENGTH:g}u", "ng": "1"}
@@ -95,8 +98,8 @@ DIFFUSION_ENDS = 0.74  # the PCell's active runs this much beyond the gate lengt
 PULL_PITCH = 3.0
 PULL_MARGIN = 3.5  # from the trim straps to the first column
 NMOS_BOTTOM = 1.0
-PMOS_BOTTOM = -44.4
-PULLS_WIDTH = 12.0
+PMOS_BOTTOM = 0.8 - SUPPLY_V["vdd"]
+PULLS_WIDTH = 9.0
 
 
 def snap(value):
@@ -149,7 +152,7 @@ class Drawing:
 
 
 def arm_reach(stage):
-    (fixed_w, _), (bit_w, _) = STAGES[stage]
+    (fixed_w, _), (bit_w, _), _ = STAGES[stage]
     bit_end = BIT_START + len(BITS) * (bit_w + MIM_GAP) - MIM_GAP + 1.2
     fixed_end = BIT_START + FIXED_UNITS * (fixed_w + MIM_GAP) - MIM_GAP + 1.2
     return bit_end, fixed_end
@@ -158,7 +161,7 @@ def arm_reach(stage):
 # ARM
 def draw_arm(drawing, stage):
     """One arm in the top-right quadrant, with its capacitors, switches and straps."""
-    (fixed_w, fixed_l), (bit_w, bit_l) = STAGES[stage]
+    (fixed_w, fixed_l), (bit_w, bit_l), _ = STAGES[stage]
     cell = drawing.layout.create_cell(f"ppf_arm{stage + 1}")
 
     def box(layer, *corners):
@@ -247,21 +250,27 @@ def draw_tile(drawing, top, stage, centre):
         drawing.place(top, arm, centre, 0, u_sign, v_sign)
 
     # RESISTOR ROW
-    segment = drawing.device("rppd", RPPD)
+    width, length = STAGES[stage][2]
+    segment = drawing.device("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0, "ps": "0.18u"})
+    pitch = width + SEGMENT_GAP
+    pin_v = length / 2 + PIN_OFFSET
+    shields = [length / 2 + offset for offset in SHIELD]
+    lines = [length / 2 + offset for offset in LINE]
+    line_reach = 3.5 * pitch + LINE_OVERHANG
     pins = {}
     for position in range(10):
-        x = centre + (position - 4.5) * ROW_PITCH
-        drawing.place(top, segment, x - 1.0, -ROW_HALF)
+        x = centre + (position - 4.5) * pitch
+        drawing.place(top, segment, x - width / 2, -length / 2)
         pins[position] = x
 
     # dummies shorted to vss
     for position, side in ((0, -1), (9, 1)):
         x = pins[position]
-        strap = x + side * 1.8
-        drawing.box(top, "Metal1", strap - 0.2, -PIN_V - 0.15, strap + 0.2, PIN_V + 0.15)
-        for v in (-PIN_V, PIN_V):
-            drawing.box(top, "Metal1", x - 0.98 * side, v - 0.15, strap, v + 0.15)
-        tap = x + side * 3.5
+        strap = x + side * (width / 2 + 0.8)
+        drawing.box(top, "Metal1", strap - 0.2, -pin_v - 0.15, strap + 0.2, pin_v + 0.15)
+        for v in (-pin_v, pin_v):
+            drawing.box(top, "Metal1", x - (width / 2 - 0.02) * side, v - 0.15, strap, v + 0.15)
+        tap = x + side * (width / 2 + 2.5)
         drawing.place(top, drawing.device("ptap1", {"w": "1u", "l": "1u"}), tap - 0.5, -0.5)
         drawing.box(top, "Metal1", tap, -0.3, strap, 0.3)
         drawing.via(top, tap, 0, 1, 2)
@@ -270,29 +279,29 @@ def draw_tile(drawing, top, stage, centre):
     for phase, track in MIDDLE_TRACK.items():
         ends = [pins[position] for position, (name, _) in SEGMENTS.items() if name == phase]
         side = -CHANNEL_SIDE[phase]
-        v = side * TRACK[track]
+        v = side * (length / 2 + TRACK[track])
         for x in ends:
-            drawing.box(top, "Metal1", x - 0.5, side * PIN_V, x + 0.5, v + side * 0.2)
+            drawing.box(top, "Metal1", x - 0.5, side * pin_v, x + 0.5, v + side * 0.2)
         drawing.box(top, "Metal1", min(ends) - 0.5, v - 0.2, max(ends) + 0.5, v + 0.2)
 
     # CHANNELS
     # Every line has a vss line on each side so that no phase couples to another.
     for side, nets in CHANNEL.items():
-        for v in SHIELD:
+        for v in shields:
             drawing.box(top, "Metal3", left, side * v - SHIELD_WIDTH / 2, right, side * v + SHIELD_WIDTH / 2)
             drawing.via(top, left + EDGE_STRAPS - 1.0, side * v, 2, 3)
         for index, net in enumerate(nets):
-            v = side * LINE[index]
-            start, stop = (left, centre + LINE_REACH) if net.startswith("in") else (centre - LINE_REACH, right)
+            v = side * lines[index]
+            start, stop = (left, centre + line_reach) if net.startswith("in") else (centre - line_reach, right)
             drawing.box(top, "Metal3", start, v - LINE_WIDTH / 2, stop, v + LINE_WIDTH / 2)
 
         # resistor ends
         for position, (phase, net) in SEGMENTS.items():
             if CHANNEL_SIDE[phase] != side:
                 continue
-            x, line_v = pins[position], side * LINE[nets.index(net)]
-            drawing.via(top, x, side * PIN_V, 1, 2)
-            drawing.box(top, "Metal2", x - 0.2, side * PIN_V, x + 0.2, line_v)
+            x, line_v = pins[position], side * lines[nets.index(net)]
+            drawing.via(top, x, side * pin_v, 1, 2)
+            drawing.box(top, "Metal2", x - 0.2, side * pin_v, x + 0.2, line_v)
             drawing.via(top, x, line_v, 2, 3)
 
         # arm pads
@@ -300,17 +309,17 @@ def draw_tile(drawing, top, stage, centre):
             if v_sign != side:
                 continue
             for u, pad_v, net in ((OUT_PAD_U, PAD_V, f"out_{phase}"), (LAG_PAD_U, PAD_V + 0.1, f"in_{lag}")):
-                x, line_v = centre + u_sign * u, side * LINE[nets.index(net)]
+                x, line_v = centre + u_sign * u, side * lines[nets.index(net)]
                 drawing.box(top, "Metal4", x - 0.2, side * pad_v, x + 0.2, line_v)
                 drawing.via(top, x, line_v, 3, 4)
 
     # shield connector to the vss line
-    reach = SHIELD[-1] + SHIELD_WIDTH / 2
+    reach = shields[-1] + SHIELD_WIDTH / 2
     drawing.box(top, "Metal2", left + EDGE_STRAPS - 1.2, -reach, left + EDGE_STRAPS - 0.8, reach)
 
     # INPUTS
     # Straps of equal length join each input's two channels at the tile's left edge, with vss between them.
-    reach = LINE[3] + 0.3
+    reach = lines[3] + 0.3
     for index in range(5):
         x = left + 0.2 + index * 2.0
         drawing.box(top, "Metal4", x - 0.15, -reach, x + 0.15, reach)
@@ -318,21 +327,21 @@ def draw_tile(drawing, top, stage, centre):
     for index, phase in enumerate(("ip", "qp", "in", "qn")):
         x = left + 1.2 + index * 2.0
         drawing.box(top, "Metal4", x - 0.3, -reach, x + 0.3, reach)
-        drawing.via(top, x, LINE[index], 3, 4)
-        drawing.via(top, x, -LINE[index], 3, 4)
+        drawing.via(top, x, lines[index], 3, 4)
+        drawing.via(top, x, -lines[index], 3, 4)
         drawing.label(top, "Metal4", f"in{k}{phase}", x, 0)
 
     # OUTPUTS
     for side, nets in CHANNEL.items():
         for index, net in enumerate(nets):
             if net.startswith("out"):
-                drawing.label(top, "Metal3", f"out{k}{net[4:]}", right - 0.5, side * LINE[index])
+                drawing.label(top, "Metal3", f"out{k}{net[4:]}", right - 0.5, side * lines[index])
     return left, right
 
 
 # PULLS
 def draw_pulls(drawing, top, right):
-    """The six pin pulls left of the array's trim straps, on the supply and trim lines carried over."""
+    """The three pin pulls left of the array's trim straps, on the supply and trim lines carried over."""
     def box(layer, *corners):
         drawing.box(top, layer, *corners)
 
@@ -345,16 +354,11 @@ def draw_pulls(drawing, top, right):
     columns = [right - PULL_MARGIN - index * PULL_PITCH for index in range(len(PULL_COLUMNS))]
 
     def terminal(x, y, net, side):
-        """A drain to its trim line on its own side through a Metal1 riser, or to its own pin on Metal3."""
+        """A drain to its trim line on its own side through a Metal1 riser."""
+        v = side * SUPPLY_V[net]
         box("Metal1", x - 0.3, y - 0.15, x + 0.95, y + 0.15)
-        if net in SUPPLY_V:
-            v = side * SUPPLY_V[net]
-            box("Metal1", x + 0.65, min(v, y) - 0.15, x + 0.95, max(v, y) + 0.15)
-            drawing.via(top, x + 0.8, v, 1, 2)
-        else:
-            drawing.via(top, x + 0.8, y, 1, 3)
-            box("Metal3", x + 0.5, y - 0.5, x + 1.1, y + 0.5)
-            drawing.label(top, "Metal3", net, x + 0.8, y)
+        box("Metal1", x + 0.65, min(v, y) - 0.15, x + 0.95, max(v, y) + 0.15)
+        drawing.via(top, x + 0.8, v, 1, 2)
 
     def gate(x, y, net_v):
         box("GatPoly", x - 1.3, y - 0.15, x - 0.35, y + 0.15)
@@ -364,28 +368,31 @@ def draw_pulls(drawing, top, right):
 
     for x, (pulled_down, pulled_up) in zip(columns, PULL_COLUMNS):
         # NMOS, source on vss and gate on vdd
-        length = NMOS_LENGTH + DIFFUSION_ENDS
-        upright(nmos, x, NMOS_BOTTOM)
-        box("Metal1", x - 0.3, -0.15, x, NMOS_BOTTOM + 0.3)
-        drawing.via(top, x - 0.15, 0, 1, 2)
-        terminal(x, NMOS_BOTTOM + length - 0.15, pulled_down, +1)
-        gate(x, SUPPLY_V["vdd"] - 1.2, SUPPLY_V["vdd"])
+        if pulled_down:
+            length = NMOS_LENGTH + DIFFUSION_ENDS
+            upright(nmos, x, NMOS_BOTTOM)
+            box("Metal1", x - 0.3, -0.15, x, NMOS_BOTTOM + 0.3)
+            drawing.via(top, x - 0.15, 0, 1, 2)
+            terminal(x, NMOS_BOTTOM + length - 0.15, pulled_down, +1)
+            gate(x, SUPPLY_V["vdd"] - 1.2, SUPPLY_V["vdd"])
 
         # PMOS, source on vdd and gate on vss
-        length = PMOS_LENGTH + DIFFUSION_ENDS
-        upright(pmos, x, PMOS_BOTTOM)
-        box("Metal1", x - 0.3, -SUPPLY_V["vdd"] - 0.15, x, PMOS_BOTTOM + 0.3)
-        drawing.via(top, x - 0.15, -SUPPLY_V["vdd"], 1, 2)
-        terminal(x, PMOS_BOTTOM + length - 0.15, pulled_up, -1)
-        gate(x, PMOS_BOTTOM + length - 1.0, 0)
+        if pulled_up:
+            length = PMOS_LENGTH + DIFFUSION_ENDS
+            upright(pmos, x, PMOS_BOTTOM)
+            box("Metal1", x - 0.3, -SUPPLY_V["vdd"] - 0.15, x, PMOS_BOTTOM + 0.3)
+            drawing.via(top, x - 0.15, -SUPPLY_V["vdd"], 1, 2)
+            terminal(x, PMOS_BOTTOM + length - 0.15, pulled_up, -1)
+            gate(x, PMOS_BOTTOM + length - 1.0, 0)
 
     # WELL AND TIES
     # The well is wide enough for the kit to generate buried layer under it, so the tap sits at
     # least 1.3 um inside every well edge, where the generated layer covers the tap's own.
     tie = columns[0] + 2.0
+    well_left = min(x for x, (_, pulled_up) in zip(columns, PULL_COLUMNS) if pulled_up) - 0.8
     well_top = PMOS_BOTTOM + PMOS_LENGTH + DIFFUSION_ENDS + 0.4
     tie_v = (PMOS_BOTTOM + well_top) / 2
-    box("NWell", columns[-1] - 0.8, PMOS_BOTTOM - 0.4, tie + 1.8, well_top)
+    box("NWell", well_left, PMOS_BOTTOM - 0.4, tie + 1.8, well_top)
     drawing.place(top, drawing.device("ntap1", {"w": "1u", "l": "1u"}), tie - 0.5, tie_v - 0.5)
     box("Metal1", tie - 0.15, -SUPPLY_V["vdd"] - 0.15, tie + 0.15, tie_v)
     drawing.via(top, tie, -SUPPLY_V["vdd"], 1, 2)
