@@ -42,9 +42,10 @@ PMOS = {"w": "8u", "l": "0.13u", "ng": "2"}
 # so the later stages' arms reach down to their channels on longer stacks, alike on all four phases.
 ROW_HALF = max(resistor[1] for _, _, resistor in STAGES) / 2
 PIN_OFFSET = 0.28  # from the body's end to the centre of its contact strip
-TRACK = [1.45, 2.25]  # Metal1 straps joining an arm's two segments, inner and outer pair
-SHIELD = [2.85 + 2.0 * index for index in range(7)]  # vss lines between the channel lines
-LINE = [3.85 + 2.0 * index for index in range(6)]
+TRACK = [0.9, 3.4]  # Metal5 straps joining an arm's two segments, inner and outer pair
+TRACK_WIDTH = 0.2
+SHIELD = [4.05 + 2.0 * index for index in range(7)]  # vss lines between the channel lines
+LINE = [5.05 + 2.0 * index for index in range(6)]
 LINE_WIDTH = 0.5
 SHIELD_WIDTH = 0.3
 PAD_V = ROW_HALF + SHIELD[-1] + 1.5  # stacks that bring an arm's out and lag nets down to its channel
@@ -59,7 +60,7 @@ BIT_MIM_V = BIT_PLATE_V + 0.8
 
 # ALONG THE ROWS
 # u runs from a tile's centre line outwards.
-SEGMENT_GAP = 1.0  # between the bodies of neighbouring segments
+SEGMENT_GAP = 0.85  # between neighbouring bodies, the least that keeps their salicide blocks 0.42 um apart
 ARM_INNER = 4.0  # half the gap between facing arms, wide to keep their plates apart
 OUT_PAD_U = ARM_INNER + 1.0
 LAG_PAD_U = ARM_INNER + 4.0
@@ -275,14 +276,18 @@ def draw_tile(drawing, top, stage, centre):
         drawing.box(top, "Metal1", tap, -0.3, strap, 0.3)
         drawing.via(top, tap, 0, 1, 2)
 
-    # middle of each arm, nested pairs on two tracks
+    # MIDDLE OF EACH ARM
+    # Nested pairs on two narrow Metal5 tracks well apart. Capacitance on an arm's middle node
+    # turns the phase of its resistor current, which shows in network 1's ratio at twice the notch.
+    half = TRACK_WIDTH / 2
     for phase, track in MIDDLE_TRACK.items():
         ends = [pins[position] for position, (name, _) in SEGMENTS.items() if name == phase]
         side = -CHANNEL_SIDE[phase]
         v = side * (length / 2 + TRACK[track])
         for x in ends:
-            drawing.box(top, "Metal1", x - 0.5, side * pin_v, x + 0.5, v + side * 0.2)
-        drawing.box(top, "Metal1", min(ends) - 0.5, v - 0.2, max(ends) + 0.5, v + 0.2)
+            drawing.via(top, x, side * pin_v, 1, 5)
+            drawing.box(top, "Metal5", x - half, side * pin_v, x + half, v + side * half)
+        drawing.box(top, "Metal5", min(ends) - half, v - half, max(ends) + half, v + half)
 
     # CHANNELS
     # Every line has a vss line on each side so that no phase couples to another.
