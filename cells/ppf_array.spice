@@ -1,8 +1,8 @@
 .subckt ppf_arm1 own lag out trim2 trim1 trim0 vdd vss
 
 * RESISTOR
-xra own middle vss rppd w=2.8u l=32.14u b=0  ; two 3 kohm halves, twice the area of the later stages for matching
-xrb middle out vss rppd w=2.8u l=32.14u b=0
+xra own middle vss rppd w=3.46u l=39.76u b=0  ; two 3 kohm halves, three times the area of the later stages for matching
+xrb middle out vss rppd w=3.46u l=39.76u b=0
 
 * FIXED CAPACITOR
 xcf1 out lag cap_cmim w=9.7u l=9.8u  ; four units give about 0.74 C (0.78 pF at mid-code)
