@@ -126,6 +126,41 @@ bench and corner that showed them.
   at -0.2 V and the stages bench gave 2.41 dB where the irr bench gave 3.82 dB. The complement pins
   have since gone.
 
+## Notch order and network 1's resistors
+
+- **The 16 MHz network in front spent mismatch margin.** Behind it the image is only about 10 dB down
+  at 30 MHz when it reaches pair 1. `make order` (commit dd5c787, `runs/notch_order.md`) put 1000 model
+  dies at tt through every order and through one, two and four times network 1's resistor area. The
+  network in front sets almost all of it. With 34 MHz in front and the other three as 22, 16, 45 the
+  first percentile at 30 MHz rose from 51.9 to 55.1 dB, and to 56.4 and 56.9 dB at twice and four
+  times the area. The record recommends 22 MHz in front, because 34 MHz in front cost the release
+  stages 1.1 dB of gain. We took 34-22-16-45, since the stiffer loads of the passband work return that
+  gain (3.57 dB at tt on the extraction).
+- **Four times the area failed the network ratio.** Network 1 alone, wanted over image at twice its
+  notch, came to 3.0303 at fast_hot on the extraction against the 3.03 row (3.0254 on the schematic).
+  The rppd line's own capacitance grows with its area, and with the 34 MHz network in front the ratio
+  is taken at 68 MHz instead of 32 MHz. In the layout, the straps that join each arm's two halves
+  added the rest, and moving them onto Metal5 only brought 3.0328 down to 3.0303.
+- **Twice the area left the worst sample 0.2 dB short.** At 2.8/32.14 um the ratio was 3.0151, but
+  the worst of the 30 mismatch samples at tt gave 57.8 dB at 30 MHz against our 58 dB target. Its
+  converted image (-63.3 dB) came mostly from network 1, next to the image leak of -64.4 dB that the
+  code-4 notches leave at 30 MHz. Three times the area (3.46/39.76 um halves) gives 58.1 dB and a
+  ratio of 3.0229 (irr bench with 30 samples and `signoff run signoff/ppf_array.toml`, commit
+  dee00e2).
+
+## Control pins
+
+- **fast_hot is not where the pulls conduct most.** The long pull devices carry about 1.5 times more
+  at ff, -40 C, 1.32 V than at fast_hot, and a 0.15/10 um PMOS reached 1.06 uA there. The pulls are
+  sized at that crossing (0.15/16 um PMOS, 0.15/60 um NMOS) for at most 0.7 uA into a driver.
+- **Pins pulled low sit 43 to 54 mV above vss at fast_hot.** A pull alone with its drain open sits at
+  43 mV, so most of it is the NMOS pull's own gate tunnelling current.
+- **The ramp couples the low pins up.** During a 1 us supply ramp the switch gates lift trim1 and trim0
+  to 0.6 to 0.7 of vdd at slow_hot, and they fall back below vdd/2 about 0.5 us after the ramp. Read
+  at 4 us, trim2 was still 4.3 % off its rail, so the pins bench reads at 8 us.
+- **A large NWell pulled in buried layer.** The first drawing of the pulls failed DRC rule NBL.a,
+  because the kit generates buried layer under a large NWell. The ntap now sits well inside the well.
+
 ## Start-up
 
 - **The 1 ms ramp at slow_cold stopped with 'timestep too small' when the injector was removed.** We
