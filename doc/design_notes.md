@@ -125,6 +125,27 @@ bench and corner that showed them.
   drives were written `v = {1-code2}*v(vdd)`, which ngspice read as 1 - code2 v(vdd), so trim2b sat
   at -0.2 V and the stages bench gave 2.41 dB where the irr bench gave 3.82 dB. The complement pins
   have since gone.
+- **The second band on these stages falls short of the 0 dB gain floor.** `make band2` builds the
+  second band from the model characterised on the extracted array, without a circuit: every arm's
+  capacitance halved, the off half hung from the lag input as C(code)/2 in series with an estimated
+  50 fF inner node, an estimated 4 fF band-switch junction on each gate net, the boost's time
+  constants halved as a band switch on half of its capacitors would do, and the trim at 44 and 76 MHz.
+  On commit c2af1da, whose circuit is that of dee00e2:
+
+  | figure, second band | tt | slow_cold |
+  |---|---|---|
+  | trim code | 4 | 5 |
+  | wanted gain at 60 MHz (dB) | -0.39 | -0.93 |
+  | wanted gain at 40 and 80 MHz (dB) | 1.35, -1.20 | 0.72, -1.58 |
+  | flatness 40 to 80 MHz (dB) | 2.55 | 2.31 |
+  | image rejection 40 to 80 MHz (dB) | 58.9 | 59.0 |
+  | wanted gain at 60 MHz without the off half's loads (dB) | -0.03 | -0.55 |
+
+  Flatness holds within 3 dB, but the gain at 60 MHz is 0.4 to 0.9 dB under the floor, because the
+  gate and wire capacitance is twice as large against C. The second band needs one to two dB more
+  gain at 60 MHz than these stages give, for example from a band-switched part of the degeneration.
+  Its boost can be halved with PMOS band switches of the array's polarity on the capacitors to vdd,
+  but the fixed part, now across the sources, would then need part of it moved to vdd as well.
 
 ## Notch order and network 1's resistors
 
