@@ -5,22 +5,27 @@ four-stage active polyphase filter that passes the wanted 20 to 40 MHz IF sequen
 image, on a 1.08 to 1.32 V supply from -40 to 85 C. Each stage is a passive four-phase RC network whose
 outputs drive only the gates of two resistor-loaded, degenerated NMOS pairs (one for I, one for Q). The
 pair loads return the signal to the next network and set its DC level, so there are no buffers between
-stages and every stage sits at the same common mode. Notches are at 16, 22, 34 and 45 MHz. A 3-bit
-binary trim bank in every arm, shared by all 16 arms, restores RC after production trim, and four
-source followers drive the 1 pF outputs.
+stages and every stage sits at the same common mode. The notches are at 34, 22, 16 and 45 MHz from the
+input. A 3-bit binary trim bank in every arm, shared by all 16 arms, restores RC after production
+trim, and four source followers drive the 1 pF outputs.
+
+Each pair's degeneration resistor carries a capacitor bank on the same code, so the pair's gain rises
+towards the top of the band and cancels the fall that the next network's input impedance and the
+gate capacitance would give. Because the bank follows the code with the arms' ratios, its time
+constant R_S C_S follows the trimmed RC over the passives corners.
 
 ```
  mixer 800R   +---------+   +------+   +---------+   +------+        +------+   +----------+
  inip/inin -->|  RC 1   |-->| gm 1 |-->|  RC 2   |-->| gm 2 |-- .. -->| gm 4 |-->| follower |--> outip/outin
- inqp/inqn -->| 16 MHz  |   | I, Q |   | 22 MHz  |   | I, Q |        | I, Q |   |  4 x SF  |--> outqp/outqn
+ inqp/inqn -->| 34 MHz  |   | I, Q |   | 22 MHz  |   | I, Q |        | I, Q |   |  4 x SF  |--> outqp/outqn
               +---------+   +------+   +---------+   +------+        +------+   +----------+
-                   ^ trim2..0 (all 16 arms)             ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
+                   ^ trim2..0 (all 16 arms and 8 pairs)  ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
 ```
 
 | cell | file | contents |
 |---|---|---|
-| ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd, MIM capacitors with three binary bits and PMOS switches, weak pulls on the six control pins |
-| ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.4 kohm loads, 2.3 kohm degeneration, split 90 uA tails |
+| ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd (three times the area in network 1), MIM capacitors with three binary bits behind PMOS switches, weak pulls on the trim pins |
+| ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.12 kohm loads, 2.3 kohm degeneration with its trimmed boost bank (ppf_boost, 1.4 pF at mid-code), split 90 uA tails |
 | ppf_bias | `cells/ppf_bias.spice` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
 | ppf_follower | `cells/ppf_follower.spice` | four NMOS source followers with 80 uA sinks |
 | patpoly | `cells/patpoly.spice` | top level, wiring and the estimated loads of the nets between the blocks |
@@ -29,6 +34,12 @@ The bias core holds the pairs' gm: M1 runs at the pairs' current per square, and
 the beta multiplier, so each pair's loaded gain is a ratio of rppd resistors to first order. The
 tails copy a reference device whose drain a PMOS-input amplifier holds at the replica tail's drain,
 so the tail current does not follow the supply through the tails' own drains.
+
+The boost bank has a fixed 1.04 pF capacitor across the two sources and three bits of 1, 2 and 4
+LSB (7.5 % of C_S each). Each bit is a pair of capacitors from the two sources to vdd behind PMOS
+switches whose sources sit at vdd, so a switch sees the whole supply as gate drive and takes the
+trim pin itself, on with its gate low like the array's. An NMOS switch across the sources would sit
+near 0.5 V at slow_cold and barely turn on.
 
 ## Results
 
