@@ -43,101 +43,128 @@ near 0.5 V at slow_cold and barely turn on.
 
 ## Results
 
-All figures below come from one run, **R3**: the release run `signoff run --release` on
-`signoff/patpoly.toml` and on `signoff/ppf_array.toml`, after `make layout`, on commit 4ca7715,
-2026-12-22. In every bench of `signoff/patpoly.toml` the array is its capacitance-only extraction
-from the drawn layout (marked **extracted** below), joined to the schematic gm stages, bias and
-followers with the estimated top-level wire loads. Figures of benches that hold no array (bias) are
-**schematic**, and the model's are marked **model**. Trimmed figures use the code that the trim
-procedure chose at the corner's process, 27 C and 1.2 V. Untrimmed means code 4. The limits are the
-specification's. Both configurations end **SIGNOFF PASS** under `--release`: `patpoly` with 26 of 26
-spec items and both planted faults caught, `ppf_array` with DRC, LVS, extraction, its row and its
-fault. Every figure that R3 shares with the earlier run R2 (commit 172e779) is the same to the digits
-printed.
+All figures below come from one run, **R4**: `signoff run signoff/patpoly.toml` after `make layout`,
+in a fresh clone of commit dee00e2 (2026-12-22, 10 min of wall time on 8 cores), and `signoff run
+signoff/ppf_array.toml` on the same commit. In every bench of `signoff/patpoly.toml` the array is its
+capacitance-only extraction from the drawn layout (marked **extracted** below), joined to the
+schematic gm stages, bias and followers with the estimated top-level wire loads. Figures of benches
+that hold no array (bias) are **schematic**, and the model's are marked **model**. Trimmed figures use
+the code that the trim procedure chose at the corner's process, 27 C and 1.2 V. Untrimmed means code 4.
+The limits are the specification's, and the rows marked (project) are our own. Both configurations end
+**SIGNOFF PASS**: `patpoly` with 36 of 36 spec items and both planted faults caught, `ppf_array` with
+DRC, LVS, extraction, its row and its fault. R4 was not run with `--release`, because
+`signoff/pending` lists the second band and the undrawn macro as parts not built yet.
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| trim code chosen | extracted | | 4 | 6 | 1 | 1 |
-| image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 | 61.6 | 61.6 | 61.7 | 61.7 |
-| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 61.6 | 61.7 | 61.5 | 61.5 |
-| image rejection at 30 MHz, trimmed (dB) | extracted | | 62.7 | 63.1 | 63.2 | 63.2 |
-| image rejection at 30 MHz, untrimmed (dB) | extracted | | 62.7 | 70.9 | 64.8 | 64.8 |
-| function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 62.7 | 63.0 | 63.2 | 63.2 |
-| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 62.7 | 70.9 | 64.8 | 64.8 |
-| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 | 3.60 | 2.89 | 4.14 | 3.79 |
-| wanted gain at 30 MHz, untrimmed (dB) | extracted | | 3.60 | 2.11 | 4.99 | 4.65 |
-| two-tone IM3 (dBc) | extracted | at most -35 | -51.4 | -44.6 | -54.6 | -54.7 |
-| start-up time, worst of three runs (us) | extracted | at most 10 | 1.38 | 1.62 | 0.97 | 1.78 |
+| trim code chosen | extracted | | 4 | 5 | 1 | 1 |
+| image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 | 60.5 | 60.5 | 60.6 | 60.6 |
+| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 60.5 | 60.6 | 60.0 | 60.0 |
+| image rejection at 30 MHz, trimmed (dB) | extracted | | 61.5 | 67.0 | 62.0 | 62.0 |
+| image rejection at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.3 | 62.8 | 62.8 |
+| function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 61.5 | 67.0 | 62.0 | 62.0 |
+| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.2 | 62.8 | 62.8 |
+| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.57 | 3.27 | 4.19 | 3.72 |
+| wanted gain at 30 MHz, untrimmed (dB) | extracted | | 3.57 | 3.62 | 3.64 | 3.18 |
+| wanted gain flatness 20 to 40 MHz, trimmed (dB) | extracted | at most 3 (project, target 1.5) | 0.66 | 0.50 | 0.48 | 0.54 |
+| wanted gain flatness 20 to 40 MHz, untrimmed (dB) | extracted | | 0.66 | 0.52 | 1.19 | 1.26 |
+| wanted gain at 20 and 40 MHz, trimmed (dB) | extracted | | 4.18, 3.63 | 3.76, 3.52 | 4.66, 4.38 | 4.23, 3.85 |
+| two-tone IM3 (dBc) | extracted | at most -35 | -49.5 | -41.7 | -53.0 | -53.2 |
+| start-up time, worst of three runs (us) | extracted | at most 10 | 1.38 | 1.62 | 0.96 | 1.77 |
 | supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.82 |
 | trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
-| trim loss against the best code (dB) | extracted | at most 1 | 0.099 | 0.123 | 0.032 | 0.032 |
+| trim loss against the best code (dB) | extracted | at most 1 | 0.219 | 0.130 | 0.090 | 0.090 |
 | trim span (%) | extracted | at least 25 | 25.4 | 25.5 | 25.4 | 25.4 |
 | largest trim step (%) | extracted | at most 8 | 7.48 | 7.48 | 7.48 | 7.48 |
-| smallest Vds - Vdsat, inputs at vcm and 50 mV either side (mV) | extracted | at least 50 | 101 | 71 | 71 | 75 |
-| vcm minus the worst stage common mode (mV) | extracted | -10 to 10 | -3.9 | -3.7 | -3.8 | -5.0 |
-| core current change, 1.08 to 1.32 V (%) | schematic | at most 3 | 1.85 | 2.30 | 1.56 | 1.94 |
-| tail current change, 1.08 to 1.32 V (%) | schematic | at most 3 | 1.19 | 1.40 | 1.04 | 1.30 |
-| tail reference start-up after a 1 us ramp (us) | schematic | at most 10 | 1.49 | 3.57 | 0.58 | 1.60 |
-| core and tail overshoot after a 1 uA kick (%) | schematic | at most 10 | 0 | 0 | 0 | 0 |
-| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0004 | 0.0005 | 0.0005 | 0.0003 |
-| model against transistors at 30 MHz, untrimmed (dB) | model, extracted | | 0.0004 | 0.0005 | 0.0009 | 0.0008 |
+| smallest Vds - Vdsat, inputs at vcm and 50 mV either side (mV) | extracted | at least 50 (project) | 101 | 71 | 71 | 75 |
+| vcm minus the worst stage common mode (mV) | extracted | -10 to 10 (project) | -3.4 | -3.2 | -3.3 | -4.3 |
+| network 1 alone, wanted over image at twice its notch | extracted | 2.97 to 3.03 (project) | 3.019 | 3.015 | 3.023 | 3.018 |
+| open trim pins, worst distance from the rail (% of vdd) | extracted | at most 10 (project) | 1.18 | 0.21 | 6.22 | 1.81 |
+| code read with every trim pin open | extracted | 4 (project) | 4 | 4 | 4 | 4 |
+| largest pull current into a driver (uA) | extracted | at most 1 (project) | 0.40 | 0.35 | 0.47 | 0.23 |
+| core current change, 1.08 to 1.32 V (%) | schematic | at most 3 (project) | 1.85 | 2.30 | 1.56 | 1.94 |
+| tail current change, 1.08 to 1.32 V (%) | schematic | at most 3 (project) | 1.20 | 1.40 | 1.05 | 1.31 |
+| tail reference start-up after a 1 us ramp (us) | schematic | at most 10 (project) | 1.49 | 3.57 | 0.57 | 1.60 |
+| core and tail overshoot after a 1 uA kick (%) | schematic | at most 10 (project) | 0 | 0 | 0.002 | 0 |
+| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0015 | 0.0030 | 0.0012 | 0.0012 |
+| model against transistors at 30 MHz, untrimmed (dB) | model, extracted | | 0.0015 | 0.0029 | 0.0014 | 0.0014 |
 
-| figure at tt or a crossing | netlist | limit | R3 |
+| figure at tt or a crossing | netlist | limit | R4 |
 |---|---|---|---|
-| image rejection at 30 MHz, worst of 30 mismatch samples (dB) | extracted | at least 34 | 54.5 (sample 29, code 4, also the untrimmed figure) |
-| input-referred noise at 30 MHz (nV/rtHz) | extracted | at most 30 | 17.0 |
+| image rejection at 30 MHz, worst of 30 mismatch samples (dB) | extracted | at least 34 (target 58) | 58.1 (sample 22, code 4, also the untrimmed figure) |
+| input-referred noise at 30 MHz (nV/rtHz) | extracted | at most 30 | 16.2 |
 | supply current (mA) | extracted | at most 2.4 | 1.96 |
-| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 | 4.38 |
-| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 | 2.79 |
-| tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | schematic | at most 10 | 2.98 |
-| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 | 0.0004 (62.7251 against 62.7256, code 4 for both) |
+| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 (project) | 4.28 |
+| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 (project) | 3.31 |
+| flatness at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | at most 3 (project) | 0.51 |
+| flatness at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | at most 3 (project) | 0.47 |
+| tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | schematic | at most 10 (project) | 2.98 |
+| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 | 0.0015 (61.4933 against 61.4948, code 4 for both) |
 
-The band figure is the minimum over 41 points from 20 to 40 MHz. At every corner the untrimmed code
-already sits inside the ideal cascade's 62 dB plateau, so the trim mainly recentres the 30 MHz
-figure and the gain. The drawn array costs about 0.8 dB of band rejection and 0.7 dB of gain
-against the schematic array, mostly from the 24 to 28 fF that each output net has to ground and
-the 8 to 10 fF between each output and its lag input, which also narrows the trim span from 26.2 %
-to 25.4 %. That span meets its row with little margin.
+The band figure is the minimum over 41 points from 20 to 40 MHz. The order with the 34 MHz network
+in front costs about 1.1 dB of nominal band rejection against the release (61.6 dB in R3), and it buys
+mismatch margin: the worst of the 30 samples went from 54.5 dB in R3 to 58.1 dB.
 
-The worst mismatch sample (29) has an image leak of -64.2 dB and a converted image of -57.9 dB at
-30 MHz. Its converted image is -76.1 dB after network 1 and -58.4 dB at pair 1's drains, so pair 1's
-devices (input pair, loads and tails) set it, and the later stages add little. Over the 30 samples
-the largest step of the converted image is at network 1 in 19 and at pair 1 in 11. The irr bench
-prints these per-stage figures (`converted_g1_db` to `converted_d4_db`) for every sample.
+The worst mismatch sample (22) has an image leak of -64.4 dB and a converted image of -63.8 dB at
+30 MHz. Its converted image is -63.4 dB already at network 1's outputs, so network 1's arms set it
+and the later stages move it by under 1 dB. The irr bench prints these per-stage figures
+(`converted_g1_db` to `converted_d4_db`) for every sample.
 
-Per-stage gains at 30 MHz come from the stages bench (code 4, each pair loaded by the real next
-network, extracted array). The four corners are R3's. The two worst crossings come from
-`signoff sim signoff/patpoly.toml stages --corner fast_hot --at temp=-40 --at vdd=1.32` and
-`--corner slow_cold --at temp=85` on commit 100976c, whose circuit is R3's.
+### Passband
 
-| stage | tt | slow_cold | fast_hot | slow_hot | ff, bcs, -40 C, 1.32 V | ss, wcs, 85 C, 1.08 V |
-|---|---|---|---|---|---|---|
-| pair 1 (dB) | -2.29 | -2.64 | -1.90 | -1.98 | -1.92 | -2.56 |
-| pair 2 (dB) | -1.54 | -1.97 | -1.09 | -1.16 | -1.08 | -1.91 |
-| pair 3 (dB) | -1.01 | -1.45 | -0.57 | -0.64 | -0.56 | -1.41 |
-| pair 4 (dB) | 1.40 | 1.35 | 1.42 | 1.37 | 1.43 | 1.39 |
-| follower (dB) | -1.47 | -1.44 | -1.47 | -1.58 | -1.34 | -1.59 |
-| whole macro, untrimmed (dB) | 3.60 | 2.11 | 4.99 | 4.65 | 5.23 | 2.02 |
+The release's wanted gain fell 5.9 dB from 20 to 40 MHz at tt. Each pair drives its load in parallel
+with the next network's input impedance, which falls with frequency, and the gate and wire
+capacitance at each network output lowers the top of the band (`doc/design_notes.md` has the
+release's share of each block). Two changes flatten it: the loads went from 2.4 to 2.12 kohm, stiffer
+against the next network, and each pair's degeneration carries the trimmed boost bank, whose zero near
+45 MHz lifts the pair's gain towards the top of the band. The gain that the stiffer loads and the
+34 MHz network in front take is returned by the boost.
 
-Nothing is unmet or left to build, and `signoff/pending` holds no row. The macro has no logic, so
-there is no logic bench, flow or logic fault.
+Each block's tilt below is its gain at 20 MHz minus its gain at 40 MHz at code 4, from the stages bench
+in R4 (each pair loaded by the real next network, extracted array). A negative tilt rises across the
+band. At fast_hot and slow_hot the trim chooses code 1, where the flatness is 0.48 and 0.54 dB; the
+figures at code 4 show how the boost and the networks pull against each other away from the code.
+
+| block | tt (dB) | slow_cold (dB) | fast_hot (dB) | slow_hot (dB) |
+|---|---|---|---|---|
+| network 1, 34 MHz | 0.24 | 0.45 | 0.02 | 0.02 |
+| pair 1 | -0.07 | -0.51 | 0.37 | 0.40 |
+| network 2, 22 MHz | 0.64 | 0.80 | 0.43 | 0.43 |
+| pair 2 | -0.35 | -0.79 | 0.12 | 0.14 |
+| network 3, 16 MHz | 0.86 | 0.94 | 0.72 | 0.72 |
+| pair 3 | 0.26 | -0.04 | 0.49 | 0.51 |
+| network 4, 45 MHz | -0.03 | 0.17 | -0.21 | -0.22 |
+| pair 4, into the followers | -1.11 | -1.40 | -0.83 | -0.81 |
+| followers | 0.09 | 0.13 | 0.07 | 0.07 |
+| whole macro, code 4 | 0.55 | -0.23 | 1.19 | 1.26 |
+
+Per-stage gains at 30 MHz at code 4 from the same bench:
+
+| stage | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| pair 1 (dB) | -1.94 | -1.93 | -1.87 | -1.97 |
+| pair 2 (dB) | -2.31 | -2.24 | -2.32 | -2.42 |
+| pair 3 (dB) | -0.77 | -0.85 | -0.65 | -0.74 |
+| pair 4 (dB) | 1.40 | 1.68 | 1.15 | 1.06 |
+| follower (dB) | -1.47 | -1.43 | -1.47 | -1.57 |
+| whole macro, untrimmed (dB) | 3.57 | 3.62 | 3.64 | 3.18 |
 
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy, and each begins by saying that
 it is a deliberate test bug.
 
-| fault | caught by | R3 |
+| fault | caught by | R4 |
 |---|---|---|
 | `startup_injector_left_out.patch`, the bias core's start-up injector removed | start-up time row | fails at tt, slow_cold and slow_hot |
-| `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | band rejection row | 32.1, 30.3, 32.9 and 33.1 dB at tt, slow_cold, fast_hot and slow_hot |
+| `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | band rejection row | 31.5, 35.0, 27.5 and 27.7 dB at tt, slow_cold, fast_hot and slow_hot |
 | `qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input (layout script) | LVS in `signoff/ppf_array.toml` | fails |
 
 At fast_hot the start-up fault does not show, because leakage of the PMOS mirror starts the core in
 2.1 us without its injector. The degeneration fault moves the model's figure with the transistors':
-at tt the model's rejection at 30 MHz falls from 62.73 to 33.13 dB and the transistors' from 62.73 to
-33.13 dB, 0.0003 dB apart (`signoff sim signoff/patpoly.toml model --corner tt` on a copy of commit
-d65f094 with the patch applied). Its converted image appears at pair 1's drains (-31.4 dB at tt).
+at tt the model's rejection at 30 MHz falls from 61.49 to 40.30 dB and the transistors' from 61.49 to
+40.29 dB, both at code 6 (`signoff sim signoff/patpoly.toml model --corner tt` on a copy of commit
+dee00e2 with the patch applied).
 
 ### Crossings
 
@@ -162,22 +189,25 @@ since the bias deck has no mixer and the headroom deck sweeps that offset itself
 four identical arm cells (I arms on one diagonal, Q arms on the other, mirrored about both axes),
 with the resistor segments of a tile in one ABCD DCBA row between shorted dummies, and every switch
 under its own bit unit with the same gate strap. Each arm's four fixed units sit together in its
-quadrant, and the bit units are grouped by bit. `make layout` writes `build/gds/ppf_array.gds`, and
-`layout/array_picture.py` made `doc/ppf_array.png`. The six pin pulls stand upright at the left end,
-beyond the trim straps and away from the tiles.
+quadrant, and the bit units are grouped by bit. Network 1's resistor row holds 3.46/39.76 um segments
+(three times the area of the others), and its length sets where the arms and supply lines sit in every
+tile, so those lines still run straight. The straps that join each arm's two resistor halves run on
+Metal5, apart from each other, to keep the middle nodes light. The three pin pulls stand upright at
+the left end, beyond the trim straps and away from the tiles. `make layout` writes
+`build/gds/ppf_array.gds`, and `layout/array_picture.py` made `doc/ppf_array.png`.
 
 ![ppf_array](doc/ppf_array.png)
 
-The array is 623.6 x 129.3 um (0.081 mm2), of which the MIM is about 0.014 mm2. The extracted wiring
+The array is 620.6 x 148.6 um (0.092 mm2), of which the MIM is about 0.014 mm2. The extracted wiring
 capacitance (C only, device capacitors excluded) from `signoff extract signoff/ppf_array.toml
-ppf_array` and `python3 layout/arm_capacitance.py` on commit 172e779:
+ppf_array` and `python3 layout/arm_capacitance.py` on commit dee00e2:
 
 | network | out net (fF) | lag net (fF) | out to lag (fF) | spread over the four arms, out / lag / out to lag (%) |
 |---|---|---|---|---|
-| 1 | 47.6 to 47.7 | 82.2 to 82.5 | 9.44 to 9.67 | 0.3 / 0.4 / 2.5 |
-| 2 | 43.2 to 43.3 | 77.0 to 77.3 | 9.35 to 9.58 | 0.4 / 0.5 / 2.4 |
-| 3 | 37.6 to 37.8 | 70.1 to 70.4 | 8.39 to 8.60 | 0.4 / 0.5 / 2.5 |
-| 4 | 34.3 to 34.5 | 66.5 to 66.8 | 7.87 to 8.07 | 0.5 / 0.5 / 2.6 |
+| 1, 34 MHz | 38.6 to 38.7 | 75.5 to 75.7 | 8.40 to 8.57 | 0.2 / 0.2 / 2.0 |
+| 2, 22 MHz | 43.5 to 43.6 | 77.5 to 77.6 | 9.50 to 9.69 | 0.3 / 0.1 / 2.0 |
+| 3, 16 MHz | 47.9 to 48.0 | 82.6 to 82.7 | 9.58 to 9.77 | 0.2 / 0.1 / 2.0 |
+| 4, 45 MHz | 34.7 to 34.8 | 67.1 to 67.2 | 8.01 to 8.20 | 0.3 / 0.1 / 2.3 |
 
 Each lag figure is the whole input net, which the arm shares with the arm that takes that input.
 The rppd bodies extract as floating nets of a few fF and are not counted. The layout fault
@@ -191,37 +221,28 @@ caught by LVS in `signoff/ppf_array.toml`.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inip, inin, inqp, inqn | input | quadrature IF from the mixer, 800 ohm a leg, common mode at vcm |
 | outip, outin, outqp, outqn | output | source-follower outputs, 1 pF each |
-| trim2, trim1, trim0 | input | static RC code, CMOS levels; a set bit removes that bit's capacitors from all 16 arms |
-| trim2b, trim1b, trim0b | input | complements of trim2..0, CMOS levels; a set bit connects that bit's degeneration-boost capacitors in all 8 pairs |
+| trim2, trim1, trim0 | input | static RC code, CMOS levels; a set bit removes that bit's capacitors from all 16 arms and from the boost bank of all 8 pairs; weak pull to code 4 |
 | vcm | output | replica of a stage output common mode for the mixer's common-mode loop, load at most 1 uA |
 
-The controlling register drives each complement as the inverse of its bit and should reset to code 4
-(mid-scale), which is what "untrimmed" means here. Code 0 gives the largest RC and code 7 the
-smallest.
+The controlling register should reset to code 4 (mid-scale), which is what "untrimmed" means here.
+Code 0 gives the largest RC and code 7 the smallest.
 
 ### Open control pins
 
-Each control pin has an always-on pull in ppf_array towards its level at code 4. trim2, trim1b and
-trim0b are pulled up by a 0.15/16 um PMOS, and trim1, trim0 and trim2b down by a 0.15/60 um NMOS. An
-open pin therefore settles at its rail after power-up instead of leaving half-on switches, which cost
-about 5 dB for one MSB alone. The pulls conduct most at ff, 1.32 V and -40 C, where a driver at the
-opposite rail carries at most 0.69 uA, so a pin driven through 1 kohm moves by under a millivolt.
+Each trim pin has an always-on pull in ppf_array towards its level at code 4: trim2 is pulled up by a
+0.15/16 um PMOS, and trim1 and trim0 down by a 0.15/60 um NMOS. An open pin therefore settles at its
+rail after power-up instead of leaving half-on switches, which cost about 5 dB for one MSB alone, and
+an undriven macro runs at code 4. The pulls conduct most at ff, 1.32 V and -40 C, where a pull
+carried 0.69 uA into a driver at the opposite rail (`signoff sim signoff/patpoly.toml pins --corner
+fast_hot --at temp=-40` on commit ec293fe, with the same pull devices), so a pin driven through
+1 kohm moves by under a millivolt.
 
-The pins bench ramps the supply over 1 us with all six pins open, reads them 7 us after the ramp, and
-measures each pull against a driver in a second array. Figures come from `signoff sim
-signoff/patpoly.toml pins` on the extracted array (commit ec293fe), and the crossing from `--corner
-fast_hot --at temp=-40`.
-
-| figure | limit | tt | slow_cold | fast_hot | slow_hot | ff, bcs, -40 C, 1.32 V |
-|---|---|---|---|---|---|---|
-| code read with every pin open | 4 | 4 | 4 | 4 | 4 | 4 |
-| worst open pin's distance from its rail (% of vdd) | at most 10 | 0.59 | 0.067 | 4.10 | 0.34 | 1.14 |
-| largest pull current into a driver (uA) | at most 1 | 0.40 | 0.35 | 0.47 | 0.23 | 0.69 |
-
-At fast_hot the pins pulled low sit 43 to 54 mV above vss, mostly because each NMOS pull's own gate
-tunnelling current flows out through its drain. During the ramp the switch gates couple trim1 and
-trim0 up to 0.6 to 0.7 of vdd at slow_hot, so an open macro reads a higher code until about 0.5 us
-after the ramp.
+The pins bench ramps the supply over 1 us with the three pins open, reads them 7 us after the ramp,
+and measures each pull against a driver in a second array. In R4 every open macro read code 4. The
+worst pin was trim1 at fast_hot, 6.2 % of vdd above vss, lifted by the gate tunnelling current of the
+switches it drives (the array's and the boost banks') and of its own pull. During the ramp the switch
+gates couple trim1 and trim0 up to 0.6 to 0.7 of vdd at slow_hot, so an open macro reads a higher code
+until about 0.5 us after the ramp.
 
 ## Production trim
 
@@ -253,8 +274,8 @@ its own ngspice process with its 32 ports held at the bias's vcm. At each code o
 port together (each net's admittance to ground) and four runs drive one input leg in all four
 networks at once (each arm's R and C). At code 4 four more runs drive the output legs (the coupling
 between nets). The gm stages and followers sit on ppf_bias in a second process, gates at vcm and
-drains held through 1 F. At each code, with its complement on trim2b..0b, two differential sweeps of
-five points from 20 to 60 MHz give every pair's admittances. The transconductance is fitted over the
+drains held through 1 F. At each code two differential sweeps of five points from 20 to 60 MHz give
+every pair's admittances. The transconductance is fitted over the
 five points by least squares, with one zero and one pole where they leave less than 0.02 % of it
 unexplained and two of each otherwise, and a fit that leaves more than 1 % stops the bench. The
 pair's other terms are taken at 30 MHz at each code, because the boost moves the drain capacitance
@@ -268,73 +289,27 @@ rejections at 30 MHz, trimmed and at code 4, their difference `error_db`, and th
 gain from both. The row `model` holds the error at tt to 3 dB; `model_corners` and
 `model_untrimmed` print it at every corner as stretch rows.
 
-| figure in R3, transistors / model | tt | slow_cold | fast_hot | slow_hot |
+| figure in R4, transistors / model | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| trim code | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
-| image rejection at 30 MHz, trimmed (dB) | 62.73 / 62.73 | 63.05 / 63.05 | 63.16 / 63.16 | 63.16 / 63.16 |
-| image rejection at 30 MHz, untrimmed (dB) | 62.73 / 62.73 | 70.91 / 70.91 | 64.78 / 64.78 | 64.78 / 64.78 |
-| image rejection 20 to 40 MHz, trimmed (dB) | 61.63 / 61.63 | 61.58 / 61.58 | 61.69 / 61.69 | 61.69 / 61.69 |
-| wanted gain at 30 MHz, trimmed (dB) | 3.60 / 3.60 | 2.89 / 2.89 | 4.14 / 4.14 | 3.79 / 3.79 |
-| error at 30 MHz, trimmed and untrimmed (dB) | 0.0004, 0.0004 | 0.0005, 0.0005 | 0.0005, 0.0009 | 0.0003, 0.0008 |
+| trim code | 4 / 4 | 5 / 5 | 1 / 1 | 1 / 1 |
+| image rejection at 30 MHz, trimmed (dB) | 61.49 / 61.49 | 67.02 / 67.02 | 61.98 / 61.98 | 61.98 / 61.98 |
+| image rejection at 30 MHz, untrimmed (dB) | 61.49 / 61.49 | 68.26 / 68.26 | 62.81 / 62.81 | 62.81 / 62.81 |
+| image rejection 20 to 40 MHz, trimmed (dB) | 60.47 / 60.47 | 60.52 / 60.51 | 60.61 / 60.60 | 60.60 / 60.60 |
+| wanted gain at 30 MHz, trimmed (dB) | 3.57 / 3.58 | 3.27 / 3.27 | 4.19 / 4.21 | 3.72 / 3.73 |
+| flatness 20 to 40 MHz, trimmed (dB) | 0.66 / 0.70 | 0.50 / 0.54 | 0.48 / 0.51 | 0.54 / 0.57 |
+| largest gain difference over the band, trimmed (dB) | 0.050 | 0.047 | 0.048 | 0.045 |
+| error at 30 MHz, trimmed and untrimmed (dB) | 0.0015, 0.0015 | 0.0030, 0.0029 | 0.0012, 0.0014 | 0.0012, 0.0014 |
 
-A first model without the coupling between nets was 0.9 dB high at tt (`doc/design_notes.md`).
-The model and the transistors pick the same code at every corner.
+A first model without the coupling between nets was 0.9 dB high at tt, and a first pair fit with one
+pole could not follow the boost's phase lead (`doc/design_notes.md`). The model and the transistors
+pick the same code at every corner. The remaining gain difference at the band edges comes from the
+pair's gate and drain terms, which are taken at 30 MHz only.
 
-### Pair model with the boost
-
-With the trimmed boost (commit 2bb8f7a) each pair's transconductance leads in phase. For stage 1's I
-pair at tt, one zero and one pole through 30 and 60 MHz put the zero at 38 to 68 MHz and the pole at
-98 to 189 MHz from code 0 to code 7. Fitted over 20 to 60 MHz they stay within 0.02 dB of that
-pair's sweep from 20 to 80 MHz, and a second zero and pole take that to 0.001 dB. At slow_cold the
-boost switches (NMOS, gate at vdd) see about 0.57 V of gate drive with their sources at 0.51 V,
-close to their threshold, so each switch has about 30 kohm on (5.6 kohm at tt, both from the
-operating point at code 0). The bits' own corner then falls near 50 MHz, one zero and one pole leave
-about 3 % of the transconductance unexplained, and the second zero and pole are needed. The model
-bench on commit 7672b2d gives the figures below
-(`signoff sim signoff/patpoly.toml model --corner tt`, and the same with `--corner slow_cold`).
-
-| figure, transistors / model | tt | slow_cold |
-|---|---|---|
-| trim code | 4 / 4 | 6 / 6 |
-| image rejection at 30 MHz, trimmed (dB) | 62.713 / 62.714 | 63.038 / 63.038 |
-| error at 30 MHz, trimmed and untrimmed (dB) | 0.0003, 0.0003 | 0.00001, 0.0014 |
-| image rejection 20 to 40 MHz, trimmed (dB) | 61.62 / 61.62 | 61.57 / 61.57 |
-| wanted gain at 20 MHz, trimmed (dB) | 4.604 / 4.638 | 4.117 / 4.158 |
-| wanted gain at 30 MHz, trimmed (dB) | 3.821 / 3.821 | 3.107 / 3.104 |
-| wanted gain at 40 MHz, trimmed (dB) | 3.660 / 3.691 | 2.660 / 2.672 |
-| flatness 20 to 40 MHz, trimmed (dB) | 0.959 / 0.975 | 1.457 / 1.486 |
-| flatness 20 to 40 MHz, untrimmed (dB) | 0.959 / 0.975 | 1.076 / 1.051 |
-| largest gain difference over the band, trimmed (dB) | 0.034 | 0.041 |
-
-The remaining gain difference at the band edges comes from the pair's gate and drain terms, which
-are taken at 30 MHz only. The bench took 23 s at tt and 87 s at slow_cold, one bench at a time.
-
-### Second band estimate
-
-`make band2` builds the second band from the model characterised at tt and slow_cold, with no
-circuit change: every arm's capacitance halved, the switch resistance doubled for the half bank,
-and every pair's boost halved by scaling its time constants by one half. The off half hangs from
-the lag input (the band switch at its gate end) as C(code)/2 in series with its inner node to
-ground, and the off band switch's junction loads the gate net. Both of those values are estimates,
-since no band switch or split bank is drawn or netlisted: 50 fF for the inner node and 4 fF for the
-junction. The scaling also halves the boost switches' own time constant, which a band switch that
-takes half the bits with their switches would not, so at slow_cold the estimate is optimistic at
-the top of the band. The tester's trim runs at 44 and 76 MHz. On commit b836dc3:
-
-| figure, second band | tt | slow_cold |
-|---|---|---|
-| trim code | 4 | 6 |
-| wanted gain at 60 MHz, trimmed (dB) | -0.24 | -1.36 |
-| wanted gain at 40 and 80 MHz, trimmed (dB) | 1.64, -1.19 | 0.84, -2.68 |
-| flatness 40 to 80 MHz, trimmed (dB) | 2.83 | 3.52 |
-| image rejection 40 to 80 MHz, trimmed (dB) | 60.51 (56 MHz) | 60.41 (55 MHz) |
-| wanted gain at 60 MHz, code 4 (dB) | -0.24 | -0.29 |
-| flatness 40 to 80 MHz, code 4 (dB) | 2.83 | 2.83 |
-| wanted gain at 60 MHz without the off half's loads, trimmed (dB) | 0.12 | -0.97 |
-
-The off half costs about 0.4 dB at 60 MHz. The second band misses the 0 dB gain floor at both
-corners and the 3 dB flatness row at slow_cold, where the trimmed code 6 gives 1.1 dB less gain at
-60 MHz than code 4.
+`make band2` builds the second band from the model, with every arm's capacitance halved, an
+estimated off half on each lag input and the boost halved, and prints its gain, flatness and
+rejection at tt and slow_cold. On the present blocks the second band's gain at 60 MHz is -0.39 dB at
+tt and -0.93 dB at slow_cold, under the 0 dB floor, with a flatness of 2.6 and 2.3 dB
+(`doc/design_notes.md` has the whole table and what the estimate assumes).
 
 ## Trim yield
 

@@ -233,6 +233,12 @@ bench and corner that showed them.
   0.6 fF, unequal between arms). The model now takes that coupling for each network from one
   more set of runs at code 4 with the outputs driven, and agrees to 0.001 dB at tt, slow_cold and
   fast_hot (model bench through `signoff sim`, commit f47fdf7).
+- **The one-pole pair fit could not follow the boost.** With the boost each pair's transconductance
+  leads in phase at 30 MHz, and the fit that took one pole from the phase at 30 MHz stopped the model
+  bench. Each pair is now measured at every code over five points from 20 to 60 MHz and fitted by
+  least squares as G (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2), with one zero and one pole where they
+  leave under 0.02 % of it unexplained. The drain capacitance also follows the code (52 to 83 fF at
+  tt from code 7 to code 0 with the first boost), so the other pair terms are taken at every code.
 - **Block runs were slow in one deck.** Every AC point redid the operating point of the bias loops,
   gm stages and followers (0.7 s a point), so the 52 runs took 82 s. The array now runs in its own
   ngspice process with its ports held at the bias's vcm, which brings one characterisation to about
