@@ -54,19 +54,18 @@ def pooled(deviations, size):
 
 def sigmas_from(samples):
     """Relative sigmas of arm R, arm C by stage, and pair gain and phase, from the block runs' figures."""
-    arms = [(stage, leg) for stage in model.STAGES for leg in model.LEGS]
     pairs = [(stage, side) for stage in model.STAGES for side in model.PAIRS]
-    resistance, capacitance, gain = [], {stage: [] for stage in model.STAGES}, []
+    resistance, capacitance, gain = {stage: [] for stage in model.STAGES}, {stage: [] for stage in model.STAGES}, []
     for figures in samples:
-        values = np.array([figures[f"r_{stage}{leg}_ohm"] for stage, leg in arms])
-        resistance.extend(values / values.mean() - 1)
         for stage in model.STAGES:
+            values = np.array([figures[f"r_{stage}{leg}_ohm"] for leg in model.LEGS])
+            resistance[stage].extend(values / values.mean() - 1)
             values = np.array([figures[f"c_{stage}{leg}_ff"] for leg in model.LEGS])
             capacitance[stage].extend(values / values.mean() - 1)
         values = np.array([figures[f"gain_{stage}{side}"] * np.exp(1e-3j * figures[f"phase_{stage}{side}_mrad"]) for stage, side in pairs])
         gain.extend(values / values.mean() - 1)
     gain = np.array(gain)
-    return model.Sigmas(resistance=pooled(resistance, len(arms)),
+    return model.Sigmas(resistance={stage: pooled(values, len(model.LEGS)) for stage, values in resistance.items()},
                         capacitance={stage: pooled(values, len(model.LEGS)) for stage, values in capacitance.items()},
                         pair_gain=pooled(gain.real, len(pairs)), pair_phase=pooled(gain.imag, len(pairs)))
 
@@ -87,7 +86,7 @@ def block_names():
 def write_sigmas(run_folder, path=SIGMAS):
     sigmas = sigmas_from(sample_figures(Run(run_folder), block_names()))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"resistance": sigmas.resistance, "capacitance": {str(stage): value for stage, value in sigmas.capacitance.items()},
+    path.write_text(json.dumps({"resistance": {str(stage): value for stage, value in sigmas.resistance.items()}, "capacitance": {str(stage): value for stage, value in sigmas.capacitance.items()},
                                 "pair_gain": sigmas.pair_gain, "pair_phase": sigmas.pair_phase}, indent=1) + "\n")
     return sigmas
 
@@ -97,12 +96,12 @@ def read_sigmas(path=SIGMAS):
         raise SystemExit(f"no block sigmas at {path}: make yield writes them from its 30-sample block runs first")
     data = json.loads(path.read_text())
     try:
-        sigmas = model.Sigmas(resistance=float(data["resistance"]),
+        sigmas = model.Sigmas(resistance={stage: float(data["resistance"][str(stage)]) for stage in model.STAGES},
                               capacitance={stage: float(data["capacitance"][str(stage)]) for stage in model.STAGES},
                               pair_gain=float(data["pair_gain"]), pair_phase=float(data["pair_phase"]))
     except (KeyError, TypeError, ValueError) as error:
         raise SystemExit(f"{path}: sigmas not understood ({error})") from None
-    values = [sigmas.resistance, sigmas.pair_gain, sigmas.pair_phase, *sigmas.capacitance.values()]
+    values = [sigmas.pair_gain, sigmas.pair_phase, *sigmas.resistance.values(), *sigmas.capacitance.values()]
     if not all(np.isfinite(value) and 0 <= value < 0.1 for value in values):
         raise SystemExit(f"{path}: a sigma is not a small positive number")
     return sigmas
@@ -224,8 +223,8 @@ def standard_draw(random):
 def order_mismatch(draw, sigmas, order, area_factor):
     """One die's mismatch with the networks in this order and network 1's resistors area_factor times larger.
 
-    The capacitor sigma belongs to the network, which keeps its own capacitor size wherever it sits.
-    The resistor sigma goes as one over the root of the area.
+    Both sigmas belong to the network, which keeps its own resistor and capacitor sizes wherever it
+    sits, and the resistor sigma of the network in position 1 goes as one over the root of the factor.
     """
     order = checked_order(order)
     if not (np.isfinite(area_factor) and area_factor >= 1):
@@ -233,7 +232,7 @@ def order_mismatch(draw, sigmas, order, area_factor):
     resistance, capacitance, pair = draw
     scale = {stage: 1.0 for stage in model.STAGES} | {model.STAGES[0]: 1 / np.sqrt(area_factor)}
     return model.Mismatch(
-        {arm: 1 + sigmas.resistance * scale[arm[0]] * value for arm, value in resistance.items()},
+        {arm: 1 + sigmas.resistance[order[arm[0] - 1]] * scale[arm[0]] * value for arm, value in resistance.items()},
         {arm: 1 + sigmas.capacitance[order[arm[0] - 1]] * value for arm, value in capacitance.items()},
         {key: (1 + sigmas.pair_gain * gain) * np.exp(1j * sigmas.pair_phase * phase) for key, (gain, phase) in pair.items()})
 
@@ -356,8 +355,8 @@ def sigma_lines(sigmas):
     lines = ["", "## Mismatch sigmas", "",
              "From the 30 mismatch samples of the blocks bench at tt (the kit's mismatch libraries), each value "
              "taken against its own sample's mean over the like items.", "",
-             "| item | sigma |", "|---|---|",
-             f"| arm resistance, every arm | {100 * sigmas.resistance:.3f} % |"]
+             "| item | sigma |", "|---|---|"]
+    lines += [f"| arm resistance, network {stage} | {100 * value:.3f} % |" for stage, value in sigmas.resistance.items()]
     lines += [f"| arm capacitance at code 4, network {stage} | {100 * value:.3f} % |" for stage, value in sigmas.capacitance.items()]
     return lines + [f"| pair open-circuit gain, magnitude | {100 * sigmas.pair_gain:.3f} % |",
                     f"| pair open-circuit gain, phase | {1e3 * sigmas.pair_phase:.3f} mrad |"]

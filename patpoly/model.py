@@ -128,7 +128,7 @@ def _numbers(macro):
 
 @dataclass(frozen=True)
 class Sigmas:
-    resistance: float             # relative, each arm
+    resistance: dict              # relative, each arm, by stage
     capacitance: dict             # relative, each arm, by stage
     pair_gain: float              # relative, each pair
     pair_phase: float             # radians, each pair
@@ -143,7 +143,7 @@ class Mismatch:
     @classmethod
     def draw(cls, random, sigmas):
         arms = [(stage, leg) for stage in STAGES for leg in LEGS]
-        return cls({arm: 1 + sigmas.resistance * random.standard_normal() for arm in arms},
+        return cls({arm: 1 + sigmas.resistance[arm[0]] * random.standard_normal() for arm in arms},
                    {arm: 1 + sigmas.capacitance[arm[0]] * random.standard_normal() for arm in arms},
                    {(stage, side): (1 + sigmas.pair_gain * random.standard_normal()) * np.exp(1j * sigmas.pair_phase * random.standard_normal())
                     for stage in STAGES for side in PAIRS})

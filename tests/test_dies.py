@@ -25,13 +25,14 @@ def test_sigmas_of_known_spreads():
     random = np.random.default_rng(3)
     samples = []
     for _ in range(400):
-        resistance = 6e3 * (1 + 0.004 * random.standard_normal(16)) * (1 + 0.05 * random.standard_normal())
+        resistance = 6e3 * (1 + np.repeat([0.0025, 0.004, 0.004, 0.004], 4) * random.standard_normal(16)) * (1 + 0.05 * random.standard_normal())
         capacitance = np.repeat([1600.0, 1200.0, 770.0, 580.0], 4) * (1 + 0.001 * random.standard_normal(16))
         gain = 1.2 * (1 + 0.003 * random.standard_normal(8)) * np.exp(0.002j * random.standard_normal(8))
         samples.append(figures(resistance, capacitance, gain))
     sigmas = dies.sigmas_from(samples)
     # the common factor of each sample is process, not mismatch, so it must drop out
-    assert sigmas.resistance == pytest.approx(0.004, rel=0.05)
+    assert sigmas.resistance[1] == pytest.approx(0.0025, rel=0.1)
+    assert all(sigmas.resistance[stage] == pytest.approx(0.004, rel=0.1) for stage in (2, 3, 4))
     assert all(value == pytest.approx(0.001, rel=0.1) for value in sigmas.capacitance.values())
     assert sigmas.pair_gain == pytest.approx(0.003, rel=0.1)
     assert sigmas.pair_phase == pytest.approx(0.002, rel=0.1)
@@ -46,7 +47,7 @@ def test_spread_in_one_stage_only():
     sigmas = dies.sigmas_from(samples)
     assert sigmas.capacitance[2] == pytest.approx(0.01 * np.sqrt(4 / 3), rel=1e-9)
     assert sigmas.capacitance[1] == sigmas.capacitance[3] == sigmas.capacitance[4] == 0
-    assert sigmas.resistance == 0
+    assert all(value == 0 for value in sigmas.resistance.values())
 
 
 def test_missing_block_figure_fails():
@@ -60,10 +61,12 @@ def test_sigmas_file_missing_or_garbled(tmp_path):
     with pytest.raises(SystemExit, match="no block sigmas"):
         dies.read_sigmas(tmp_path / "sigmas.json")
     path = tmp_path / "garbled.json"
-    path.write_text(json.dumps({"resistance": 0.004, "capacitance": {"1": 0.001}, "pair_gain": 0.003, "pair_phase": 0.002}))
+    path.write_text(json.dumps({"resistance": {str(stage): 0.004 for stage in model.STAGES}, "capacitance": {"1": 0.001},
+                                "pair_gain": 0.003, "pair_phase": 0.002}))
     with pytest.raises(SystemExit, match="not understood"):
         dies.read_sigmas(path)
-    path.write_text(json.dumps({"resistance": "nan", "capacitance": {str(stage): 0.001 for stage in model.STAGES},
+    path.write_text(json.dumps({"resistance": {"1": "nan", "2": 0.004, "3": 0.004, "4": 0.004},
+                                "capacitance": {str(stage): 0.001 for stage in model.STAGES},
                                 "pair_gain": 0.003, "pair_phase": 0.002}))
     with pytest.raises(SystemExit, match="not a small positive"):
         dies.read_sigmas(path)
@@ -90,7 +93,7 @@ def test_stage_shares_point_at_the_mismatched_stage():
 
 # NOTCH ORDER
 
-SIGMAS = model.Sigmas(resistance=0.002, capacitance={1: 0.0003, 2: 0.0004, 3: 0.0005, 4: 0.0006}, pair_gain=0.003, pair_phase=1e-4)
+SIGMAS = model.Sigmas(resistance={1: 0.0015, 2: 0.002, 3: 0.002, 4: 0.002}, capacitance={1: 0.0003, 2: 0.0004, 3: 0.0005, 4: 0.0006}, pair_gain=0.003, pair_phase=1e-4)
 
 
 def test_identity_order_is_the_drawn_macro():
@@ -158,7 +161,7 @@ def test_trimmed_figures_agree_with_the_dies_bench():
 
 def test_no_mismatch_study_repeats_the_clean_die():
     macro = ideal_macro()
-    zero = model.Sigmas(resistance=0.0, capacitance={stage: 0.0 for stage in model.STAGES}, pair_gain=0.0, pair_phase=0.0)
+    zero = model.Sigmas(resistance={stage: 0.0 for stage in model.STAGES}, capacitance={stage: 0.0 for stage in model.STAGES}, pair_gain=0.0, pair_phase=0.0)
     results = dies.order_study(model.Die(macro, macro), zero, orders=[dies.TODAY, (3, 1, 2, 4)], factors=(1, 4), dies=3)
     assert [(result["order"], result["area_factor"]) for result in results] == [("34-22-16-45", 1), ("34-22-16-45", 4),
                                                                                  ("16-34-22-45", 1), ("16-34-22-45", 4)]

@@ -119,14 +119,14 @@ def test_last_q_pair_crossed_swaps_the_sequences():
 
 def test_no_sigma_leaves_the_die_alone():
     macro = ideal_macro()
-    sigmas = model.Sigmas(resistance=0.0, capacitance={stage: 0.0 for stage in model.STAGES}, pair_gain=0.0, pair_phase=0.0)
+    sigmas = model.Sigmas(resistance={stage: 0.0 for stage in model.STAGES}, capacitance={stage: 0.0 for stage in model.STAGES}, pair_gain=0.0, pair_phase=0.0)
     die = model.Mismatch.draw(np.random.default_rng(1), sigmas).apply(macro)
     assert rejection_db(die) == pytest.approx(rejection_db(macro), abs=1e-9)
 
 
 def test_mismatch_draw_is_repeatable_and_lowers_rejection():
     macro = ideal_macro()
-    sigmas = model.Sigmas(resistance=0.01, capacitance={stage: 0.001 for stage in model.STAGES}, pair_gain=0.01, pair_phase=0.002)
+    sigmas = model.Sigmas(resistance={stage: 0.01 for stage in model.STAGES}, capacitance={stage: 0.001 for stage in model.STAGES}, pair_gain=0.01, pair_phase=0.002)
     first = model.Mismatch.draw(np.random.default_rng(7), sigmas).apply(macro)
     second = model.Mismatch.draw(np.random.default_rng(7), sigmas).apply(macro)
     assert rejection_db(first) == pytest.approx(rejection_db(second), abs=1e-12)
