@@ -2,38 +2,40 @@
 
 patpoly is an active polyphase filter, delivered as a hard macro in IHP SG13G2, for the low-IF receiver
 of a Wi-Fi microcontroller. It takes the quadrature IF from the mixer, passes the wanted 20 to 40 MHz
-sequence (Q lagging I) and rejects its image. The macro runs from one 1.08 to 1.32 V supply over -40 to
-85 C.
+sequence (Q lagging I) with a flat gain and rejects its image. The macro runs from one 1.08 to 1.32 V
+supply over -40 to 85 C.
 
-The filter has four stages with notches at 16, 22, 34 and 45 MHz. Each stage is a passive four-phase RC
-network that drives only the gates of two degenerated NMOS pairs (I and Q). The pairs' resistor loads
-feed the next network and also set its DC level, so there are no buffers between stages and every stage
-sits at the same common mode. Rejection is set by the symmetry of the four phases and by the RC product,
-which a 3-bit code restores after production trim. Four source followers drive the outputs, and a
-replica of the stage common mode is brought out on vcm for the mixer.
+The filter has four stages with notches at 34, 22, 16 and 45 MHz from the input. Each stage is a passive
+four-phase RC network that drives only the gates of two degenerated NMOS pairs (I and Q). The pairs'
+resistor loads feed the next network and also set its DC level, so there are no buffers between stages
+and every stage sits at the same common mode. Rejection is set by the symmetry of the four phases and
+by the RC product, which a 3-bit code restores after production trim. The same code trims a capacitor
+bank across each pair's degeneration, whose rising gain keeps the passband flat. Four source followers
+drive the outputs, and a replica of the stage common mode is brought out on vcm for the mixer.
 
-Key figures (the specification's limits, all met in the release run R3):
+Key figures (the specification's limits, all met in run R4):
 
 - Image rejection of at least 40 dB from 20 to 40 MHz after trim, at every corner, with the drawn array
 - Wanted gain of 0 to 6 dB at 30 MHz and two-tone IM3 of at most -35 dBc at every corner
+- Wanted gain flat within 0.66 dB from 20 to 40 MHz after trim at every corner
 - Input-referred noise of at most 30 nV/rtHz at 30 MHz and supply current of at most 2.4 mA at tt
-- 3-bit RC trim shared by all 16 arms, code found by the tester in at most four trials
-- 800 ohm source per input leg, 1 pF load per output
+- 3-bit RC trim shared by all 16 arms and 8 pairs, code found by the tester in at most four trials
+- 800 ohm source per input leg, 1 pF load per output, trim pins pulled to code 4 when left open
 
 ## Block diagram
 
 ```
  mixer 800R   +---------+   +------+   +---------+   +------+        +------+   +----------+
  inip/inin -->|  RC 1   |-->| gm 1 |-->|  RC 2   |-->| gm 2 |-- .. -->| gm 4 |-->| follower |--> outip/outin
- inqp/inqn -->| 16 MHz  |   | I, Q |   | 22 MHz  |   | I, Q |        | I, Q |   |  4 x SF  |--> outqp/outqn
+ inqp/inqn -->| 34 MHz  |   | I, Q |   | 22 MHz  |   | I, Q |        | I, Q |   |  4 x SF  |--> outqp/outqn
               +---------+   +------+   +---------+   +------+        +------+   +----------+
-                   ^ trim2..0 (all 16 arms)             ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
+                   ^ trim2..0 (all 16 arms and 8 pairs)  ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
 ```
 
 | cell | contents |
 |---|---|
-| ppf_array | four RC networks of four arms each, rppd resistors, MIM capacitors with three binary bits behind PMOS switches |
-| ppf_gm | one stage's I and Q pairs with rppd loads and degeneration, split tails |
+| ppf_array | four RC networks of four arms each, rppd resistors, MIM capacitors with three binary bits behind PMOS switches, weak pulls on the trim pins |
+| ppf_gm | one stage's I and Q pairs with rppd loads and degeneration, a trimmed capacitor bank across each degeneration, split tails |
 | ppf_bias | constant-gm core with start-up, tail reference loop (vbn), vcm replica half-circuit |
 | ppf_follower | four NMOS source followers |
 
@@ -47,7 +49,7 @@ Key figures (the specification's limits, all met in the release run R3):
 | inqp, inqn | input | Q input from the mixer, differential, lagging I for the wanted sequence | common mode at vcm |
 | outip, outin | output | filtered I, source-follower outputs | drives 1 pF each |
 | outqp, outqn | output | filtered Q, source-follower outputs | drives 1 pF each |
-| trim2, trim1, trim0 | input | RC trim code (trim2 is the MSB). A high bit removes that bit's capacitors from all 16 arms | static CMOS, vss or vdd, must be driven |
+| trim2, trim1, trim0 | input | RC trim code (trim2 is the MSB). A high bit removes that bit's capacitors from all 16 arms and from every pair's boost bank | static CMOS, vss or vdd; an open pin is pulled to code 4 |
 | vcm | output | replica of the stage output common mode, for the mixer's common-mode loop | high impedance, analog |
 
 ## Operating conditions
@@ -60,7 +62,8 @@ Key figures (the specification's limits, all met in the release run R3):
 | source impedance | | 800 | | ohm | each input leg |
 | load capacitance | | 1 | | pF | each output, the only load simulated |
 | load current on vcm | | | 1 | uA | |
-| trim pins | | | | | static CMOS levels (vss or vdd), driven at all times |
+| trim pins | | | | | static CMOS levels (vss or vdd), or open for code 4 |
+| trim pin drive against its pull | | | 1 | uA | the current a driver must sink or source |
 
 The sign-off corners are:
 
@@ -79,78 +82,84 @@ We use these definitions throughout:
   part and M = (I - jQ)/2 the image-sequence part of the outputs, under wanted (w) and image (i) drive
   of equal amplitude at the pins. The band figure is the minimum over 41 points from 20 to 40 MHz.
 - Gain is the wanted-sequence output over the wanted-sequence input at the pins (behind the 800 ohm),
-  at 30 MHz.
+  at 30 MHz unless a frequency is named.
 - Trimmed means the code that the trim procedure chose at the corner's process, 27 C and 1.2 V, held at
   the corner's own supply and temperature. Untrimmed means code 4.
 - Source says which netlist made the figure. **Extracted** is the capacitance-only extraction of the
   drawn array joined to the schematic gm stages, bias and followers with estimated top-level wire loads.
   **Schematic** is a bench that holds no array. **Model** is the Python nodal model of the cascade.
+- Flatness is the wanted gain's maximum minus its minimum over the same 41 points, at the trimmed code.
 
-All figures in the table below come from the release run R3 (`signoff run --release` on both
-configurations, commit 4ca7715). Min and max are taken
-over the four corners and typ is tt, unless the conditions name one corner or crossing.
+All figures in the table below come from run R4 (`signoff run` on both configurations in a fresh
+clone of commit dee00e2). Min and max are taken over the four corners and typ is tt, unless the
+conditions name one corner or crossing.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 6 | | | extracted |
-| image rejection 20 to 40 MHz, trimmed | band minimum | 61.6 | 61.6 | 61.7 | at least 40 (stretch 45) | dB | extracted |
-| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 61.5 | 61.6 | 61.7 | | dB | extracted |
-| image rejection at 30 MHz, trimmed | | 62.7 | 62.7 | 63.2 | | dB | extracted |
-| image rejection at 30 MHz, untrimmed | code 4 | 62.7 | 62.7 | 70.9 | | dB | extracted |
-| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples | 54.5 | | | at least 34 | dB | extracted |
-| image rejection at 30 MHz with mismatch, untrimmed | tt, the worst sample chose code 4, so the figure is the same | 54.5 | | | | dB | extracted |
-| function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 62.7 | 62.7 | 63.2 | at least 40 | dB | extracted |
-| function transient from power-up, untrimmed | as above, code switched to 4 | 62.7 | 62.7 | 70.9 | | dB | extracted |
-| wanted gain, trimmed | 30 MHz | 2.89 | 3.60 | 4.14 | 0 to 6 | dB | extracted |
-| wanted gain, untrimmed | 30 MHz, code 4 | 2.11 | 3.60 | 4.99 | | dB | extracted |
-| wanted gain at the crossings, trimmed | min at ss, wcs, 85 C, 1.08 V and max at ff, bcs, -40 C, 1.32 V | 2.79 | | 4.38 | 0 to 6 | dB | extracted |
-| wanted gain at the crossings, untrimmed | as above, code 4 (see note) | 2.02 | | 5.23 | | dB | extracted |
-| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -54.7 | -51.4 | -44.6 | at most -35 | dBc | extracted |
-| input-referred noise | tt, 30 MHz, .noise | | 17.0 | | at most 30 | nV/rtHz | extracted |
+| trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 5 | | | extracted |
+| image rejection 20 to 40 MHz, trimmed | band minimum | 60.5 | 60.5 | 60.6 | at least 40 (stretch 45) | dB | extracted |
+| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 60.0 | 60.5 | 60.6 | | dB | extracted |
+| image rejection at 30 MHz, trimmed | | 61.5 | 61.5 | 67.0 | | dB | extracted |
+| image rejection at 30 MHz, untrimmed | code 4 | 61.5 | 61.5 | 68.3 | | dB | extracted |
+| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples | 58.1 | | | at least 34 | dB | extracted |
+| image rejection at 30 MHz with mismatch, untrimmed | tt, the worst sample chose code 4, so the figure is the same | 58.1 | | | | dB | extracted |
+| function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 61.5 | 61.5 | 67.0 | at least 40 | dB | extracted |
+| function transient from power-up, untrimmed | as above, code switched to 4 | 61.5 | 61.5 | 68.2 | | dB | extracted |
+| wanted gain, trimmed | 30 MHz | 3.27 | 3.57 | 4.19 | 0 to 6 | dB | extracted |
+| wanted gain, untrimmed | 30 MHz, code 4 | 3.18 | 3.57 | 3.64 | | dB | extracted |
+| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 3.31 | | 4.28 | 0 to 6 | dB | extracted |
+| wanted gain flatness, trimmed | 20 to 40 MHz | 0.48 | 0.66 | 0.66 | at most 3 (project) | dB | extracted |
+| wanted gain flatness, untrimmed | 20 to 40 MHz, code 4 | 0.52 | 0.66 | 1.26 | | dB | extracted |
+| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.47 | | 0.51 | at most 3 (project) | dB | extracted |
+| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -53.2 | -49.5 | -41.7 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 30 MHz, .noise | | 16.2 | | at most 30 | nV/rtHz | extracted |
 | supply current | tt, mean over the last 1 us of a transient from power-up | | 1.96 | | at most 2.4 | mA | extracted |
 | supply current after start-up | least of three start-up runs | 1.18 | 1.96 | 2.99 | at least 0.5 | mA | extracted |
-| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.97 | 1.38 | 1.78 | at most 10 | us | extracted |
+| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.96 | 1.38 | 1.77 | at most 10 | us | extracted |
 | trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
-| trim loss | chosen code's band rejection below the best of all eight codes | 0.032 | 0.099 | 0.123 | at most 1 | dB | extracted |
+| trim loss | chosen code's band rejection below the best of all eight codes | 0.090 | 0.219 | 0.219 | at most 1 | dB | extracted |
 | trim span | each side of mid-code | 25.4 | 25.4 | 25.5 | at least 25 | % | extracted |
 | largest trim step | between adjacent codes | 7.48 | 7.48 | 7.48 | at most 8 | % | extracted |
 | headroom | smallest Vds - Vdsat of every tail, sink and pair device, inputs at vcm and 50 mV either side | 71 | 101 | 101 | at least 50 | mV | extracted |
-| vcm tracking | vcm minus the worst stage common mode | -5.0 | -3.9 | -3.7 | -10 to 10 | mV | extracted |
+| vcm tracking | vcm minus the worst stage common mode | -4.3 | -3.4 | -3.2 | -10 to 10 | mV | extracted |
+| open trim pin | distance from its rail 7 us after a 1 us ramp, share of vdd | 0.21 | 1.18 | 6.22 | at most 10 (project) | % | extracted |
+| trim pull current | into a driver at the opposite rail | 0.19 | 0.40 | 0.47 | at most 1 (project) | uA | extracted |
 | bias core current change | vdd from 1.08 to 1.32 V | 1.56 | 1.85 | 2.30 | at most 3 | % | schematic |
-| tail current change | vdd from 1.08 to 1.32 V | 1.04 | 1.19 | 1.40 | at most 3 | % | schematic |
-| tail reference start-up | after a 1 us supply ramp | 0.58 | 1.49 | 3.57 | at most 10 | us | schematic |
+| tail current change | vdd from 1.08 to 1.32 V | 1.05 | 1.20 | 1.40 | at most 3 | % | schematic |
+| tail reference start-up | after a 1 us supply ramp | 0.57 | 1.49 | 3.57 | at most 10 | us | schematic |
 | tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V | | | 2.98 | at most 10 | us | schematic |
-| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0 | at most 10 | % | schematic |
-| model against transistors | rejection at 30 MHz, each after its own trim | 0.0003 | 0.0004 | 0.0005 | at most 3 at tt | dB | model, extracted |
+| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0.002 | at most 10 | % | schematic |
+| model against transistors | rejection at 30 MHz, each after its own trim | 0.0012 | 0.0015 | 0.0030 | at most 3 at tt | dB | model, extracted |
 
 Notes:
 
-- The untrimmed gain at the two crossings comes from the stages bench at code 4 on commit 100976c,
-  whose circuit is the same as R3's.
 - The 2.4 mA supply current limit applies at tt only. The fast corners draw more, as the start-up
   current row shows.
 - The untrimmed band rejection sits close to the trimmed figure at every sign-off corner, because code 4
-  already lies on the flat top of the cascade's band response there. The trim mainly recentres the
-  30 MHz rejection and the gain.
+  already lies on the flat top of the cascade's band response there. The trim recentres the 30 MHz
+  rejection, and it keeps the passband flat at fast_hot and slow_hot, where code 4 would leave 1.2 to
+  1.3 dB of tilt.
+- The worst open pin is trim1 at fast_hot, lifted 6.2 % of vdd above vss by the gate tunnelling current
+  of the switches that it drives.
 
 ### Model against transistors
 
 The model solves the four-phase cascade by nodal analysis, with its parameters taken from block
-simulations at the same corner inside the model bench. The figures come from the model bench in R3.
+simulations at the same corner inside the model bench. The figures come from the model bench in R4.
 The transistor figures are the extracted netlist, as above. At every corner the model's trim chose
 the same code as the transistors' trim.
 
 | parameter | tt | slow_cold | fast_hot | slow_hot | limit | unit |
 |---|---|---|---|---|---|---|
-| trim code, transistors and model | 4 | 6 | 1 | 1 | | |
-| image rejection at 30 MHz, trimmed, transistors / model | 62.73 / 62.73 | 63.05 / 63.05 | 63.16 / 63.16 | 63.16 / 63.16 | | dB |
-| image rejection at 30 MHz, untrimmed, transistors / model | 62.73 / 62.73 | 70.91 / 70.91 | 64.78 / 64.78 | 64.78 / 64.78 | | dB |
-| image rejection 20 to 40 MHz, trimmed, transistors / model | 61.63 / 61.63 | 61.58 / 61.58 | 61.69 / 61.69 | 61.69 / 61.69 | | dB |
-| image rejection 20 to 40 MHz, untrimmed, transistors / model | 61.63 / 61.63 | 61.70 / 61.70 | 61.55 / 61.55 | 61.54 / 61.54 | | dB |
-| wanted gain at 30 MHz, trimmed, transistors / model | 3.60 / 3.60 | 2.89 / 2.89 | 4.14 / 4.14 | 3.79 / 3.79 | | dB |
-| wanted gain at 30 MHz, untrimmed, transistors / model | 3.60 / 3.60 | 2.11 / 2.11 | 4.99 / 4.99 | 4.65 / 4.65 | | dB |
-| error at 30 MHz, trimmed | 0.0004 | 0.0005 | 0.0005 | 0.0003 | at most 3 at tt | dB |
-| error at 30 MHz, untrimmed | 0.0004 | 0.0005 | 0.0009 | 0.0008 | | dB |
+| trim code, transistors and model | 4 | 5 | 1 | 1 | | |
+| image rejection at 30 MHz, trimmed, transistors / model | 61.49 / 61.49 | 67.02 / 67.02 | 61.98 / 61.98 | 61.98 / 61.98 | | dB |
+| image rejection at 30 MHz, untrimmed, transistors / model | 61.49 / 61.49 | 68.26 / 68.26 | 62.81 / 62.81 | 62.81 / 62.81 | | dB |
+| image rejection 20 to 40 MHz, trimmed, transistors / model | 60.47 / 60.47 | 60.52 / 60.51 | 60.61 / 60.60 | 60.60 / 60.60 | | dB |
+| wanted gain at 30 MHz, trimmed, transistors / model | 3.57 / 3.58 | 3.27 / 3.27 | 4.19 / 4.21 | 3.72 / 3.73 | | dB |
+| wanted gain at 30 MHz, untrimmed, transistors / model | 3.57 / 3.58 | 3.62 / 3.63 | 3.64 / 3.65 | 3.18 / 3.19 | | dB |
+| flatness 20 to 40 MHz, trimmed, transistors / model | 0.66 / 0.70 | 0.50 / 0.54 | 0.48 / 0.51 | 0.54 / 0.57 | | dB |
+| error at 30 MHz, trimmed | 0.0015 | 0.0030 | 0.0012 | 0.0012 | at most 3 at tt | dB |
+| error at 30 MHz, untrimmed | 0.0015 | 0.0029 | 0.0014 | 0.0014 | | dB |
 
 ### Trim yield on the model
 
@@ -190,22 +199,24 @@ so it is still steered correctly.
 The relative RC below is the design value of RC against its value at the capacitance midway between
 codes 3 and 4, with a 7.5 % step. The measured span and step are in the electrical characteristics.
 
-| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R3 at |
+| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R4 at |
 |---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0 | none | 1.2625 | |
 | 1 | 0 | 0 | 1 | bit 0 | 1.1875 | fast_hot, slow_hot |
 | 2 | 0 | 1 | 0 | bit 1 | 1.1125 | |
 | 3 | 0 | 1 | 1 | bits 1, 0 | 1.0375 | |
 | 4 | 1 | 0 | 0 | bit 2 | 0.9625 | tt |
-| 5 | 1 | 0 | 1 | bits 2, 0 | 0.8875 | |
-| 6 | 1 | 1 | 0 | bits 2, 1 | 0.8125 | slow_cold |
+| 5 | 1 | 0 | 1 | bits 2, 0 | 0.8875 | slow_cold |
+| 6 | 1 | 1 | 0 | bits 2, 1 | 0.8125 | |
 | 7 | 1 | 1 | 1 | bits 2, 1, 0 | 0.7375 | |
 
 ## Application information
 
-- **Trim pins.** trim2..0 drive the PMOS switch gates directly and have no pull devices. They must be
-  driven at all times, and the register that drives them should reset to code 4. An open pin floats,
-  and a half-on MSB switch alone costs about 5 dB of rejection.
+- **Trim pins.** trim2..0 drive the PMOS switch gates of the array and of the boost banks. Each has an
+  always-on pull to its level at code 4 (trim2 up, trim1 and trim0 down), so an undriven macro runs at
+  code 4 once the supply has been up for about 1 us. A driver must sink or source at most 1 uA against
+  a pull, which moves a pin driven through 1 kohm by under a millivolt. The register that drives the
+  pins should reset to code 4.
 - **vcm.** This pin is a replica of the stage common mode, meant for the mixer's common-mode loop. It is
   high impedance and must not be loaded with more than 1 uA.
 - **Input common mode.** The mixer must hold its output common mode at vcm, because the first stage's
@@ -213,11 +224,12 @@ codes 3 and 4, with a 7.5 % step. The measured span and step are in the electric
   vcm at every corner, and the crossings record on the extracted array (commit 9b7eb8d) met every row
   that it ran with the inputs at vcm +-50 mV at tt.
 - **Outputs.** Each follower output was simulated into 1 pF and no other load.
-- **Gain.** The gain limit applies at 30 MHz. The gain across the band is shown in the curves below.
+- **Gain.** The gain limit applies at 30 MHz, and the flatness row over the whole band. The gain across
+  the band is shown in the curves below.
 
 ## Typical performance curves
 
-The plots are made from the release run by `python3 -m patpoly.plots`, and each names its run in its
+The plots are made from run R4 by `python3 -m patpoly.plots`, and each names its run in its
 upper right corner.
 
 Image rejection from 20 to 40 MHz at each corner, at the trimmed code (solid) and at code 4 (dashed),
@@ -246,8 +258,9 @@ Band rejection of every trim code at each corner, with the code chosen by the tr
 
 Only the RC array (ppf_array) is drawn. `layout/ppf_array.py` places the four networks left to right
 in signal order, each as a cross-quad of four identical arms mirrored about both axes, with I arms on one
-diagonal and Q arms on the other. The array measures 611.6 x 129.3 um (0.079 mm2), of which about
-0.014 mm2 is MIM. In R3 it passed DRC, LVS and its own row in `signoff/ppf_array.toml`.
+diagonal and Q arms on the other. Network 1's resistors have three times the area of the others. The
+array measures 620.6 x 148.6 um (0.092 mm2), of which about 0.014 mm2 is MIM. In R4 it passed DRC, LVS
+and its own row in `signoff/ppf_array.toml`.
 
 ![ppf_array](ppf_array.png)
 
@@ -261,13 +274,16 @@ The macro has no logic, so there is no logic bench, flow or logic fault.
 
 ## Status
 
-In the release run R3 both `signoff/patpoly.toml` and `signoff/ppf_array.toml` ended SIGNOFF PASS.
-Every row of the specification is met at every corner where it applies, the stretch row of 45 dB
-included, and `signoff/pending` holds no row.
+In run R4 both `signoff/patpoly.toml` and `signoff/ppf_array.toml` ended SIGNOFF PASS. Every row of the
+specification is met at every corner where it applies, the stretch row of 45 dB included, and so are the
+project's own rows on flatness, headroom, bias and the open trim pins. `signoff/pending` lists two parts
+that are not built yet: the second IF band (40 to 80 MHz), which the specification names as later
+work, and the drawing of the rest of the macro (gm stages, followers, bias and top cell), without which
+patpoly has no GDS or LEF of its own.
 
 Three faults are planted as patches that signoff applies to a copy. A Q-pair degeneration resistor
-typed 13.7 um for 17.3 um fails the band row at every corner, and it moves the model's rejection at
-30 MHz from 62.7 to 33.1 dB along with the transistors'. The start-up injector removed fails the
-start-up row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts the core without
-its injector within the row's limit. A capacitor branch taken from the wrong phase in the layout
-script fails LVS.
+typed 13.7 um for 17.3 um fails the band row at every corner (27.5 to 35.0 dB), and it moves the model's
+rejection at 30 MHz from 61.5 to 40.3 dB along with the transistors'. The start-up injector removed
+fails the start-up row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts the
+core without its injector within the row's limit. A capacitor branch taken from the wrong phase in the
+layout script fails LVS.
