@@ -360,10 +360,11 @@ outside CI:
 - `make band2` prints the second band estimate on the model at tt and slow_cold (about 1 min).
 - `make order` puts the model's dies at tt through every order of the four networks, with one, two and
   four times the resistor area in the first network, and writes `runs/notch_order.md` (about 17 min,
-  one simulation at a time).
+  one simulation at a time). The record was made on the release's order (16, 22, 34, 45 MHz from the
+  input), before the order changed, so it names orders from that drawing.
 - `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
-  sign-off run folder and `runs/yield.json`. The committed plots were made with
-  `RUN=build/signoff/patpoly` of R3 and `LABEL="R3 on 4ca7715, extracted array"`.
+  sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R4
+  and `LABEL="R4 on dee00e2, extracted array"`.
 
 The project needs these tools on the machine:
 
@@ -378,21 +379,18 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Measured in R3 from the run folders' file times, one thread a run, with eight runs at once: one
+Measured in R4 from the run folders' file times, one thread a run, with eight runs at once: one
 function transient (7.7 us of the whole macro at a 0.1 ns step, with the trim search before it)
-took 658 s at tt (512 s at tt alone on an idle machine in R2), one two-tone transient about 210 s,
-one start-up bench (three transients) about 100 s, and one mismatch sample of the irr bench 13 to
-19 s. The model bench took 23 s at tt and 43 to 59 s at the other corners, where it characterises
-the blocks twice. The extracted array (about 880 capacitors) makes the function transient 3.4 times
-slower than on the schematic array. The whole `patpoly` release run took 15.2 min of wall time on 8
-cores (822 s of spec rows and 89 s of planted faults), so about 46 min is expected on 2 cores, which
-is over our 30 min budget there. The array's own configuration (DRC, LVS, extraction, its row and
-its fault) takes about 15 s. `.ci/run` in a fresh clone with an empty HOME (commit 026e9a3) took
-14.5 min of wall time on 8 cores, and both configurations ended SIGNOFF PASS.
+took 444 to 449 s a corner, one two-tone transient 150 to 173 s, one start-up bench (three
+transients) 58 to 70 s, one mismatch sample of the irr bench about 14 s, and the pins bench 8 s. The
+model bench took 20 s at tt and 28 to 54 s at the other corners, where it characterises the blocks
+twice. The whole `patpoly` run took 10.1 min of wall time on 8 cores (533 s of spec rows and 72 s of
+planted faults), and the array's own configuration about 15 s. The function transient sets the
+critical path on 8 cores. The run used 64.5 min of CPU, so about 33 min is expected on 2 cores. CI_TIME_LINE
 
 ## Documents
 
-- `doc/design_review.rst`: the review table, one row for each fault found in the plan or the first cut.
+- `doc/design_review.rst`: the review table, one row for each fault found in the plan, the first cut or the release.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix.
 - `doc/datasheet.md`: the product datasheet, with the curves in `doc/plots/`.
 - `runs/yield.md`, `runs/notch_order.md` and `runs/crossings/`: the records of the make targets outside CI.
