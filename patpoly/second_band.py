@@ -55,7 +55,7 @@ def band_figures(die, suffix=""):
         say(f"gain_60m{label}{suffix}_db", gain[centre])
         say(f"gain_40m{label}{suffix}_db", gain[0])
         say(f"gain_80m{label}{suffix}_db", gain[-1])
-        say(f"flatness{label}{suffix}_db", np.ptp(gain))
+        say(f"flatness{label}{suffix}_db", measure.flatness(BAND_HZ, gain))
         say(f"irr_min{label}{suffix}_db", minimum)
         say(f"irr_min_freq{label}{suffix}_mhz", where / 1e6)
         say(f"irr_60m{label}{suffix}_db", rejection.db[centre])
