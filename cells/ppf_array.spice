@@ -169,9 +169,10 @@ xarm4in in4in in4qn out4in trim2 trim1 trim0 vdd vss ppf_arm4
 xarm4qn in4qn in4ip out4qn trim2 trim1 trim0 vdd vss ppf_arm4
 
 * PIN PULLS
-* An open pin rests at code 4 or at its complement. Long devices conduct most at ff, 1.32 V and -40 C
+* An open pin rests at its level for code 4. Long devices conduct most at ff, 1.32 V and -40 C
 * (about 1.5 times fast_hot), so the pulls are sized there for at most 0.7 uA into a driver. At
-* fast_hot the tunnelling current of an NMOS pull's own gate lifts its open pin to about 45 mV.
+* fast_hot gate tunnelling, the pull's own and that of the switches on the pin, lifts an open low
+* pin by 60 to 80 mV.
 xpull2 trim2 vss vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; 0.44 uA at fast_hot, 0.66 uA at ff, -40 C
 xpull1 trim1 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; 0.44 uA at fast_hot, 0.69 uA at ff, -40 C
 xpull0 trim0 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u
