@@ -168,20 +168,26 @@ dee00e2 with the patch applied).
 
 ### Crossings
 
-`make crossings` was run twice outside CI, and both records are in `runs/crossings/`.
+`make crossings` was run three times outside CI, and the records are in `runs/crossings/`.
 
 - After the bias repair, on the schematic array (commit 5a0fc7e, `5a0fc7e-dirty.md`): every row was
-  met at the 26 crossings except the core overshoot, 25 % at ss, bcs, -40 C, 1.08 V and 16 % at ss,
-  wcs, -40 C, 1.08 V. The tail reference loop had not started there, which was mended
-  (`doc/design_notes.md`) and is now the row `tail_loop_startup_cold`.
-- On the extracted array (commit 9b7eb8d, `9b7eb8d-dirty.md`): every row is met at every crossing,
-  with no figure off its design target. The trimmed gain runs from 2.79 dB (ss, wcs, 85 C, 1.08 V)
-  to 4.38 dB (ff, bcs, -40 C, 1.32 V), untrimmed from 2.02 to 5.23 dB. The band rejection is at
-  least 61.6 dB trimmed and 58.9 dB untrimmed, IM3 at most -44.6 dBc, headroom at least 60 mV (ff,
-  wcs, 85 C), and the core and tail currents move at most 2.4 % and 1.5 % from 1.08 to 1.32 V.
+  met at the 26 crossings except the core overshoot at two cold crossings, where the tail reference
+  loop had not started. That was mended (`doc/design_notes.md`) and is now the row
+  `tail_loop_startup_cold`.
+- On the extracted array of the release (commit 9b7eb8d, `9b7eb8d-dirty.md`): every row met at every
+  crossing, with a trimmed gain of 2.79 to 4.38 dB. Flatness was not recorded then.
+- After the passband work, the new notch order and network 1's larger resistors (commit 752d9c8,
+  whose circuit is R4's, `752d9c8.md`, `make crossings CORES=5`): every row is met at every crossing
+  and no figure is off its design target. The trimmed gain runs from 3.27 dB (ss, wcs, -40 C, 1.08 V,
+  which is the slow_cold corner) to 4.28 dB (ff, bcs, -40 C, 1.32 V), untrimmed from 3.00 to 4.42 dB.
+  Flatness is 0.41 to 0.66 dB trimmed and 0.52 to 1.28 dB untrimmed. The band rejection is at least
+  60.5 dB trimmed and 58.2 dB untrimmed, IM3 at most -41.7 dBc, headroom at least 60 mV (ff, wcs,
+  85 C, 1.08 V), and the core and tail currents move at most 2.4 % and 1.5 % from 1.08 to 1.32 V.
 
-At the two common-mode crossings (vcm +-50 mV at tt) the bias and headroom benches are not run,
-since the bias deck has no mixer and the headroom deck sweeps that offset itself at every corner.
+The boost follows the code, so the gain crossings keep their places: the highest is still ff, bcs,
+-40 C, 1.32 V, which `gain_fast_cold` and `flatness_fast_cold` hold in CI. At the two common-mode
+crossings (vcm +-50 mV at tt) the bias and headroom benches are not run, since the bias deck has no
+mixer and the headroom deck sweeps that offset itself at every corner.
 
 ## Drawn array
 
@@ -313,32 +319,33 @@ tt and -0.93 dB at slow_cold, under the 0 dB floor, with a flatness of 2.6 and 2
 
 ## Trim yield
 
-`make yield` (outside CI) measures the mismatch sigmas of arm R, arm C and pair gain from 30
-mismatch samples of the block runs at tt, runs the transistors' 30 samples of the irr bench, and then
-puts 1000 model dies at each corner through the tester's trim, holding the code at the corner's
-supply and temperature. Its record is `runs/yield.md` (with `runs/yield.json`, which it also
-writes), made on commit 95557ad with seed 1. Every die meets the 40 dB band row at every corner,
-trimmed and untrimmed.
+`make yield` (outside CI) measures the mismatch sigmas of arm R and arm C for each network and of pair
+gain from 30 mismatch samples of the block runs at tt, runs the transistors' 30 samples of the irr
+bench, and then puts 1000 model dies at each corner through the tester's trim, holding the code at
+the corner's supply and temperature. Its record is `runs/yield.md` (with `runs/yield.json`, which it
+also writes), made on commit d1f4b1a, whose circuit is R4's, with seed 1. Every die meets the 40 dB
+band row at every corner, trimmed and untrimmed.
 
 | corner | yield trimmed | yield untrimmed | worst band, trimmed (dB) | worst band, untrimmed (dB) | most trials | codes chosen |
 |---|---|---|---|---|---|---|
-| tt | 100 % | 100 % | 47.9 | 47.9 | 3 | 4 on every die |
-| slow_cold | 100 % | 100 % | 47.8 | 46.6 | 3 | 5 on 41, 6 on 867, 7 on 92 |
-| fast_hot | 100 % | 100 % | 47.8 | 50.4 | 4 | 1 on every die |
-| slow_hot | 100 % | 100 % | 47.8 | 50.4 | 4 | 1 on every die |
+| tt | 100 % | 100 % | 52.5 | 52.0 | 3 | 3 on 46, 4 on 954 |
+| slow_cold | 100 % | 100 % | 52.2 | 54.1 | 3 | 5 on 63, 6 on 913, 7 on 24 |
+| fast_hot | 100 % | 100 % | 54.0 | 50.8 | 4 | 0 on 115, 1 on 885 |
+| slow_hot | 100 % | 100 % | 54.0 | 50.8 | 4 | 0 on 115, 1 on 885 |
 
-The model's spread is a little wider than the transistors': at tt the model's dies have a mean of
-58.7 dB and a sigma of 2.9 dB at 30 MHz, the 30 transistor samples 59.3 and 2.4 dB, and 9.1 % of the
-dies fall at or below the transistors' worst sample (54.5 dB). With the mismatch confined to one
-stage at a time, stage 1 converts the most image in 90 % of the dies (median -66 dB), and the worst
-die's converted image comes from a 1.5 % gain difference between pair 1's I and Q pairs, as in the
-transistors' worst sample.
+Network 1's resistors, at three times the area, show a sigma of 0.107 % against 0.161 to 0.166 % for
+the others. The pair gain's phase sigma is 1.07 mrad, where the release's pairs gave 0.08 mrad,
+because each pair's boost capacitors now set part of its phase. At tt the model's dies and the 30
+transistor samples have the same mean (60.8 dB) and sigma (1.5 dB) at 30 MHz, and 4.5 % of the dies
+fall at or below the transistors' worst sample (58.1 dB). With the mismatch confined to one stage at
+a time, stage 1 converts the most image in 66 % of the dies (90 % in the release order), and the
+worst die at tt gets its converted image (-60.2 dB) from stage 1.
 
 On a mismatched die the tester's choice is often not the best code: the trim loss exceeds 1 dB on
-37 to 44 % of the dies and reaches 4.5 dB, because the two trim frequencies do not see where the
-converted image sets the band minimum. The chosen code still gives at least 47.8 dB. The
-specification's trim-loss row is judged on the corner's own die without mismatch, where it is 0.03
-to 0.12 dB.
+18 to 35 % of the dies and reaches 3.5 dB, because the two trim frequencies do not see where the
+converted image sets the band minimum. The chosen code still gives at least 52.2 dB. The
+specification's trim-loss row is judged on the corner's own die without mismatch, where it is 0.09
+to 0.22 dB.
 
 ## Running it
 

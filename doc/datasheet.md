@@ -164,20 +164,21 @@ the same code as the transistors' trim.
 ### Trim yield on the model
 
 `make yield` puts 1000 model dies at each corner through the trim procedure, with the mismatch sigmas
-of arm R, arm C and pair gain taken from 30 mismatch samples of the block runs at tt. Its record is
-`runs/yield.md` (commit 95557ad, seed 1). The figures are model figures.
+of arm R and C for each network and of pair gain taken from 30 mismatch samples of the block runs at
+tt. Its record is `runs/yield.md` (commit d1f4b1a, whose circuit is R4's, seed 1). The figures are
+model figures.
 
 | corner | dies meeting the 40 dB band row, trimmed | untrimmed | worst band rejection, trimmed (dB) | untrimmed (dB) |
 |---|---|---|---|---|
-| tt | 100 % | 100 % | 47.9 | 47.9 |
-| slow_cold | 100 % | 100 % | 47.8 | 46.6 |
-| fast_hot | 100 % | 100 % | 47.8 | 50.4 |
-| slow_hot | 100 % | 100 % | 47.8 | 50.4 |
+| tt | 100 % | 100 % | 52.5 | 52.0 |
+| slow_cold | 100 % | 100 % | 52.2 | 54.1 |
+| fast_hot | 100 % | 100 % | 54.0 | 50.8 |
+| slow_hot | 100 % | 100 % | 54.0 | 50.8 |
 
-At tt the model's dies give a mean of 58.7 dB and a sigma of 2.9 dB at 30 MHz, against 59.3 and 2.4 dB
-for the 30 transistor samples, so the model is slightly pessimistic. On a mismatched die the chosen
-code is often not the best one (the trim loss exceeds 1 dB on 37 to 44 % of the dies), because the
-trim frequencies do not see where the converted image sets the band minimum.
+At tt the model's dies give a mean of 60.8 dB and a sigma of 1.5 dB at 30 MHz, the same as the 30
+transistor samples. On a mismatched die the chosen code is often not the best one (the trim loss
+exceeds 1 dB on 18 to 35 % of the dies), because the trim frequencies do not see where the converted
+image sets the band minimum.
 
 ## Production trim
 
@@ -221,8 +222,8 @@ codes 3 and 4, with a 7.5 % step. The measured span and step are in the electric
   high impedance and must not be loaded with more than 1 uA.
 - **Input common mode.** The mixer must hold its output common mode at vcm, because the first stage's
   pairs take their gate level from the input. The headroom row sweeps the inputs 50 mV either side of
-  vcm at every corner, and the crossings record on the extracted array (commit 9b7eb8d) met every row
-  that it ran with the inputs at vcm +-50 mV at tt.
+  vcm at every corner, and the crossings record of commit 752d9c8 (R4's circuit) met every row that
+  it ran with the inputs at vcm +-50 mV at tt.
 - **Outputs.** Each follower output was simulated into 1 pF and no other load.
 - **Gain.** The gain limit applies at 30 MHz, and the flatness row over the whole band. The gain across
   the band is shown in the curves below.
