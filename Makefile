@@ -15,8 +15,8 @@ build/deps.stamp:
 
 # the filter at the typical corner, with its results table
 tt: deps layout
-	signoff sim signoff/patpoly.toml $(TT_BENCHES) --corner tt --samples 0; status=$$?; \
-	cat build/signoff/patpoly.sim.$(subst $() ,+,$(TT_BENCHES))/spec/table.md; exit $$status
+	signoff sim signoff/patpoly.toml $(TT_BENCHES) --corner tt --samples 0 --out build/tt; status=$$?; \
+	cat build/tt/spec/table.md; exit $$status
 
 test: pytest signoff
 

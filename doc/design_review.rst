@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reading and hand calculation, with no simulation. A second
 reading later added one case (R2-1). The first cut was then run at the crossings that CI leaves out,
 and its netlists were read again, which gave R3-1 to R3-5. The release was read as netlists, layout
-and curves, with AC runs at conditions that CI does not use, which gave R4-1 to R4-9. Each row below gives the case that failed on the plan, how bad
+and curves, with AC runs at conditions that CI does not use, which gave R4-1 to R4-9. Running the
+main job as a new user would gave R5-9. Each row below gives the case that failed on the plan, how bad
 it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
 says so, and the part stands in ``signoff/pending``.
 
@@ -188,3 +189,9 @@ says so, and the part stands in ``signoff/pending``.
      - serious
      - Not built yet (the rest of the macro is not drawn).
      - Nothing yet.
+   * - R5-9
+     - ``make tt`` printed every row and then failed to find its results table, because signoff
+       shortens the run folder's name once the bench list grows.
+     - minor
+     - The main job gives its run the folder ``build/tt`` and prints the table from there.
+     - ``make tt``, and the pins bench with ``--out build/tt`` at tt.
