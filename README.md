@@ -393,7 +393,12 @@ transients) 58 to 70 s, one mismatch sample of the irr bench about 14 s, and the
 model bench took 20 s at tt and 28 to 54 s at the other corners, where it characterises the blocks
 twice. The whole `patpoly` run took 10.1 min of wall time on 8 cores (533 s of spec rows and 72 s of
 planted faults), and the array's own configuration about 15 s. The function transient sets the
-critical path on 8 cores. The run used 64.5 min of CPU, so about 33 min is expected on 2 cores. CI_TIME_LINE
+critical path on 8 cores. The run used 64.5 min of CPU, so about 33 min is expected on 2 cores.
+
+CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 6a6c39d beside the
+work tree) passed in 9.6 min of wall time on 8 cores: pytest 6 s, `make layout` 9 s, `patpoly`
+500 s of spec rows and 57 s of planted faults, `ppf_array` about 20 s. It used 60 min of CPU. Both
+configurations ended SIGNOFF PASS, with the same figures as R4.
 
 ## Documents
 
