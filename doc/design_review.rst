@@ -194,4 +194,4 @@ says so, and the part stands in ``signoff/pending``.
        shortens the run folder's name once the bench list grows.
      - minor
      - The main job gives its run the folder ``build/tt`` and prints the table from there.
-     - ``make tt``, and the pins bench with ``--out build/tt`` at tt.
+     - ``make tt`` in a fresh clone of 6a6c39d, which ended with the results table and exit 0.
