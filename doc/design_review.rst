@@ -5,7 +5,7 @@ The plan was reviewed before design by reading and hand calculation, with no sim
 reading later added one case (R2-1). The first cut was then run at the crossings that CI leaves out,
 and its netlists were read again, which gave R3-1 to R3-5. The release was read as netlists, layout
 and curves, with AC runs at conditions that CI does not use, which gave R4-1 to R4-9. Running the
-main job as a new user would gave R5-9. Each row below gives the case that failed on the plan, how bad
+main job in a fresh clone gave R5-9. Each row below gives the case that failed on the plan, how bad
 it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
 says so, and the part stands in ``signoff/pending``.
 
