@@ -21,7 +21,7 @@ vin in1in 0 dc {vcm} ac 1 180
 vqn in1qn 0 dc {vcm} ac 1 {90*seq}
 vhold hold 0 dc {vcm}
 
-xdut vdd 0 trim2 trim1 trim0
+xdut vdd 0 trim2 trim1 trim0 0 vdd
 + in1ip in1qp in1in in1qn out1ip out1qp out1in out1qn
 + hold hold hold hold out2ip out2qp out2in out2qn
 + hold hold hold hold out3ip out3qp out3in out3qn

@@ -1,8 +1,8 @@
 * RECEIVER AROUND THE MACRO
 .include ../cells/patpoly.spice
-.param cm_offset=0 code2=1 code1=0 code0=0
+.param cm_offset=0 code2=1 code1=0 code0=0 band=0
 
-xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm patpoly
+xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm band bandn patpoly
 
 * mixer, 800 ohm a leg, common mode at vcm
 ecm mixer_cm 0 vcm 0 1
@@ -29,3 +29,9 @@ btrim0 pin0 0 v = {code0}*v(vdd)
 rtrim2 pin2 trim2 1k
 rtrim1 pin1 trim1 1k
 rtrim0 pin0 trim0 1k
+
+* band pin and its complement
+bband pinband 0 v = {band}*v(vdd)
+bbandn pinbandn 0 v = {1-band}*v(vdd)
+rband pinband band 1k
+rbandn pinbandn bandn 1k

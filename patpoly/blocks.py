@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
+from .bands import FIRST
 from .model import CODES, LAG, LEGS, PAIRS, STAGES
 from .spice import Ngspice
 
@@ -20,7 +21,7 @@ ARRAY_PORTS = [f"{kind}{stage}{leg}" for stage in STAGES for kind in ("in", "out
 
 # DECKS
 
-TRIM_SOURCES = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(3))
+TRIM_SOURCES = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(3)) + "vband band 0 dc 0\nvbandn bandn 0 dc {vdd}\n"
 
 
 def code_command(code, supply):
@@ -38,7 +39,7 @@ def array_deck(header, netlist):
 
 vsupply vdd 0 dc {{vdd}}
 vcommon common 0 dc {{common}}
-{TRIM_SOURCES}{sources}xarray vdd 0 trim2 trim1 trim0 {" ".join(ARRAY_PORTS)} ppf_array
+{TRIM_SOURCES}{sources}xarray vdd 0 trim2 trim1 trim0 band bandn {" ".join(ARRAY_PORTS)} ppf_array
 .end
 """
 
@@ -49,7 +50,7 @@ def device_deck(header, netlist):
     for stage in STAGES:
         gates = " ".join(f"gate{stage}{leg}" for leg in LEGS)
         drains = " ".join(f"drain{stage}{leg}" for leg in LEGS)
-        gm.append(f"xgm{stage} vdd 0 vbn trim2 trim1 trim0 {gates} {drains} ppf_gm\n")
+        gm.append(f"xgm{stage} vdd 0 vbn trim2 trim1 trim0 bandn {gates} {drains} ppf_gm\n")
         for leg in LEGS:
             gm.append(f"vgate_{stage}{leg} gate{stage}{leg} common dc 0 ac 0\n"
                       f"vdrain_{stage}{leg} held{stage}{leg} 0 dc 0 ac 0\n"
@@ -340,8 +341,10 @@ def follower_parameters(admittance, gain):
                           input_conductance=admittance.real, input_capacitance=admittance.imag / omega)
 
 
-def characterise(blocks, vdd, temp):
+def characterise(blocks, vdd, temp, band=FIRST):
     """The model's parameters at one supply and temperature, from the blocks' own runs."""
+    if band is not FIRST:
+        raise NotImplementedError("the model is characterised in the first band only")
     blocks.conditions(vdd, temp)
     responses = [blocks.array_response(code, ("in", "out") if code == UNTRIMMED else ("in",)) for code in CODES]
     pairs = {code: blocks.pair_response(code, PAIR_HZ) for code in CODES}

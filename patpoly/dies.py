@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, ideal, measure, model, trim
-from .benches import BAND, UNTRIMMED, characterised_die, say
+from .benches import UNTRIMMED, characterised_die, say
+from .measure import BAND_HZ as BAND
 from .runlogs import FigureError, Run
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -3,10 +3,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-BAND_HZ = np.linspace(20e6, 40e6, 41)
-TONES_HZ = (28e6, 32e6)
-PRODUCTS_HZ = (24e6, 36e6)
-IM3_PERIOD = 250e-9
+from .bands import FIRST
+
+BAND_HZ = FIRST.points
 PERIOD_TOLERANCE = 1e-6
 PURITY = 10  # least ratio of the driven sequence to the other at the pins
 
@@ -151,21 +150,26 @@ class Intermodulation(NamedTuple):
     q_dbc: float
 
 
-def _im3_one(time, signal, start, stop):
-    tones = [abs(dft(time, signal, f, start, stop)) for f in TONES_HZ]
-    products = [abs(dft(time, signal, f, start, stop)) for f in PRODUCTS_HZ]
+def _im3_one(time, signal, start, stop, tones_hz):
+    low, high = tones_hz
+    tones = [abs(dft(time, signal, f, start, stop)) for f in tones_hz]
+    products = [abs(dft(time, signal, f, start, stop)) for f in (2 * low - high, 2 * high - low)]
     if min(tones) == 0:
         raise ValueError("im3: a fundamental is missing")
     return float(20 * np.log10(max(products) / min(tones)))
 
 
-def im3_dbc(time, i, q, start, stop):
+def im3_dbc(time, i, q, start, stop, tones_hz=FIRST.tones_hz):
     """Two-tone IM3: larger product over smaller fundamental, worse of I and Q."""
-    periods = (stop - start) / IM3_PERIOD
+    low, high = tones_hz
+    if not 0 < low < high:
+        raise ValueError(f"im3: tones {tones_hz} are not two rising frequencies")
+    period = 1 / (high - low)
+    periods = (stop - start) / period
     if round(periods) < 1 or abs(periods - round(periods)) > PERIOD_TOLERANCE * periods:
-        raise ValueError(f"im3: window is {periods:.7g} periods of 250 ns, not a whole number")
-    i_dbc = _im3_one(time, i, start, stop)
-    q_dbc = _im3_one(time, q, start, stop)
+        raise ValueError(f"im3: window is {periods:.7g} periods of {period * 1e9:.4g} ns, not a whole number")
+    i_dbc = _im3_one(time, i, start, stop, tones_hz)
+    q_dbc = _im3_one(time, q, start, stop, tones_hz)
     return Intermodulation(max(i_dbc, q_dbc), i_dbc, q_dbc)
 
 

@@ -4,8 +4,9 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import ideal, measure
+from .bands import FIRST
 
-TRIM_HZ = (22e6, 38e6)
+TRIM_HZ = FIRST.trim_hz
 START_CODE = 4
 
 
@@ -34,9 +35,12 @@ def trial_from(code, wanted, image):
     return Trial(code=code, rho22=complex(measure.rho(wanted, image)[0]), irr22_db=float(db[0]), irr38_db=float(db[1]))
 
 
-def too_large_sign():
-    """Sign of rho(22 MHz) that the ideal network shows when RC is above nominal."""
-    return int(np.sign(ideal.rho(TRIM_HZ[0], ideal.TOO_LARGE_RC)))
+def too_large_sign(band=FIRST):
+    """Sign of rho at the direction trial that the ideal network shows when RC is above nominal.
+
+    Both bands share one network shape at scaled frequencies, so the first band's notches serve.
+    """
+    return int(np.sign(ideal.rho(band.trim_hz[0] / band.scale, ideal.TOO_LARGE_RC)))
 
 
 def _checked(trial, code):
