@@ -5,8 +5,8 @@ xra own middle vss rppd w=3.46u l=39.76u b=0  ; two 3 kohm halves, three times t
 xrb middle out vss rppd w=3.46u l=39.76u b=0
 
 * HALF A, ALWAYS ON
-xcfa1 out lag cap_cmim w=9.6u l=9.6u  ; 140 fF, two units a half, the fixed part about 0.73 C (0.78 pF at mid-code)
-xcfa2 out lag cap_cmim w=9.6u l=9.6u
+xcfa1 out lag cap_cmim w=9.45u l=9.5u  ; 136 fF, two units a half, the fixed part about 0.73 C (0.78 pF at mid-code)
+xcfa2 out lag cap_cmim w=9.45u l=9.5u
 xc0a1 out bit0a cap_cmim w=4.45u l=4.45u  ; 30.4 fF, a half LSB, so one LSB is 7.8 % of C
 xs0a1 bit0a trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one switch a unit, half the first cut's, so Ron C stays near 1 % of a radian
 xc1a1 out bit1a cap_cmim w=4.45u l=4.45u
@@ -26,8 +26,8 @@ xs2a4 bit2a trim2 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 * The band switch sits at the gate end, so in the second band the off half hangs from the
 * lag input, which a pair drain or the mixer drives, and the gate net sees one junction.
 xband out band half vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 200 ohm at ss, omega Ron C/2 under 2 % of a radian at the notch
-xcfb1 half lag cap_cmim w=9.75u l=9.75u  ; 144 fF, larger by half the out-to-lag wiring, which stays in both bands
-xcfb2 half lag cap_cmim w=9.75u l=9.75u
+xcfb1 half lag cap_cmim w=9.85u l=9.9u  ; 148 fF, larger than half A's by the drawn wiring that stays in the second band, so that band holds half the first's capacitance on the extraction
+xcfb2 half lag cap_cmim w=9.85u l=9.9u
 xc0b1 half bit0b cap_cmim w=4.45u l=4.45u
 xs0b1 bit0b trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1b1 half bit1b cap_cmim w=4.45u l=4.45u
@@ -52,8 +52,8 @@ xra own middle vss rppd w=2u l=22.9u b=0  ; two 3 kohm halves for the common-cen
 xrb middle out vss rppd w=2u l=22.9u b=0
 
 * HALF A, ALWAYS ON
-xcfa1 out lag cap_cmim w=11.95u l=12.05u  ; 218 fF, two units a half, the fixed part about 0.73 C (1.21 pF at mid-code)
-xcfa2 out lag cap_cmim w=11.95u l=12.05u
+xcfa1 out lag cap_cmim w=11.85u l=11.9u  ; 213 fF, two units a half, the fixed part about 0.73 C (1.21 pF at mid-code)
+xcfa2 out lag cap_cmim w=11.85u l=11.9u
 xc0a1 out bit0a cap_cmim w=5.55u l=5.55u  ; 47.1 fF, a half LSB, so one LSB is 7.8 % of C
 xs0a1 bit0a trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one switch a unit, half the first cut's, so Ron C stays near 1 % of a radian
 xc1a1 out bit1a cap_cmim w=5.55u l=5.55u
@@ -73,8 +73,8 @@ xs2a4 bit2a trim2 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 * The band switch sits at the gate end, so in the second band the off half hangs from the
 * lag input, which a pair drain or the mixer drives, and the gate net sees one junction.
 xband out band half vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 200 ohm at ss, omega Ron C/2 under 2 % of a radian at the notch
-xcfb1 half lag cap_cmim w=12.1u l=12.15u  ; 222 fF, larger by half the out-to-lag wiring, which stays in both bands
-xcfb2 half lag cap_cmim w=12.1u l=12.15u
+xcfb1 half lag cap_cmim w=12.25u l=12.25u  ; 227 fF, larger than half A's by the drawn wiring that stays in the second band, so that band holds half the first's capacitance on the extraction
+xcfb2 half lag cap_cmim w=12.25u l=12.25u
 xc0b1 half bit0b cap_cmim w=5.55u l=5.55u
 xs0b1 bit0b trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1b1 half bit1b cap_cmim w=5.55u l=5.55u
@@ -99,8 +99,8 @@ xra own middle vss rppd w=2u l=22.9u b=0  ; two 3 kohm halves for the common-cen
 xrb middle out vss rppd w=2u l=22.9u b=0
 
 * HALF A, ALWAYS ON
-xcfa1 out lag cap_cmim w=14.05u l=14.1u  ; 299 fF, two units a half, the fixed part about 0.73 C (1.66 pF at mid-code)
-xcfa2 out lag cap_cmim w=14.05u l=14.1u
+xcfa1 out lag cap_cmim w=13.9u l=13.95u  ; 293 fF, two units a half, the fixed part about 0.73 C (1.66 pF at mid-code)
+xcfa2 out lag cap_cmim w=13.9u l=13.95u
 xc0a1 out bit0a cap_cmim w=6.5u l=6.55u  ; 64.9 fF, a half LSB, so one LSB is 7.8 % of C
 xs0a1 bit0a trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one switch a unit, half the first cut's, so Ron C stays near 1 % of a radian
 xc1a1 out bit1a cap_cmim w=6.5u l=6.55u
@@ -120,8 +120,8 @@ xs2a4 bit2a trim2 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 * The band switch sits at the gate end, so in the second band the off half hangs from the
 * lag input, which a pair drain or the mixer drives, and the gate net sees one junction.
 xband out band half vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 200 ohm at ss, omega Ron C/2 under 2 % of a radian at the notch
-xcfb1 half lag cap_cmim w=14.15u l=14.2u  ; 304 fF, larger by half the out-to-lag wiring, which stays in both bands
-xcfb2 half lag cap_cmim w=14.15u l=14.2u
+xcfb1 half lag cap_cmim w=14.3u l=14.35u  ; 310 fF, larger than half A's by the drawn wiring that stays in the second band, so that band holds half the first's capacitance on the extraction
+xcfb2 half lag cap_cmim w=14.3u l=14.35u
 xc0b1 half bit0b cap_cmim w=6.5u l=6.55u
 xs0b1 bit0b trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1b1 half bit1b cap_cmim w=6.5u l=6.55u
@@ -146,8 +146,8 @@ xra own middle vss rppd w=2u l=22.9u b=0  ; two 3 kohm halves for the common-cen
 xrb middle out vss rppd w=2u l=22.9u b=0
 
 * HALF A, ALWAYS ON
-xcfa1 out lag cap_cmim w=8.3u l=8.35u  ; 105 fF, two units a half, the fixed part about 0.73 C (0.59 pF at mid-code)
-xcfa2 out lag cap_cmim w=8.3u l=8.35u
+xcfa1 out lag cap_cmim w=8.15u l=8.25u  ; 102 fF, two units a half, the fixed part about 0.73 C (0.59 pF at mid-code)
+xcfa2 out lag cap_cmim w=8.15u l=8.25u
 xc0a1 out bit0a cap_cmim w=3.85u l=3.9u  ; 23.1 fF, a half LSB, so one LSB is 7.8 % of C
 xs0a1 bit0a trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one switch a unit, half the first cut's, so Ron C stays near 1 % of a radian
 xc1a1 out bit1a cap_cmim w=3.85u l=3.9u
@@ -167,8 +167,8 @@ xs2a4 bit2a trim2 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 * The band switch sits at the gate end, so in the second band the off half hangs from the
 * lag input, which a pair drain or the mixer drives, and the gate net sees one junction.
 xband out band half vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 200 ohm at ss, omega Ron C/2 under 2 % of a radian at the notch
-xcfb1 half lag cap_cmim w=8.45u l=8.55u  ; 110 fF, larger by half the out-to-lag wiring, which stays in both bands
-xcfb2 half lag cap_cmim w=8.45u l=8.55u
+xcfb1 half lag cap_cmim w=8.6u l=8.65u  ; 113 fF, larger than half A's by the drawn wiring that stays in the second band, so that band holds half the first's capacitance on the extraction
+xcfb2 half lag cap_cmim w=8.6u l=8.65u
 xc0b1 half bit0b cap_cmim w=3.85u l=3.9u
 xs0b1 bit0b trim0 lag vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1b1 half bit1b cap_cmim w=3.85u l=3.9u

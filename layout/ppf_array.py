@@ -25,22 +25,23 @@ LAYERS = {
 LABEL_DATATYPE = 25
 
 # STAGE SIZES
-# (fixed unit w, l), (bit unit w, l), (rppd segment w, l), as in cells/ppf_array.spice
+# Half A fixed unit, half B fixed unit, bit unit (w, l) and rppd segment (w, l), as in cells/ppf_array.spice
 STAGES = [
-    ((9.7, 9.8), (6.15, 6.25), (3.46, 39.76)),
-    ((12.1, 12.2), (7.7, 7.75), (2.0, 22.9)),
-    ((14.2, 14.25), (9.05, 9.05), (2.0, 22.9)),
-    ((8.45, 8.5), (5.35, 5.4), (2.0, 22.9)),
+    ((9.45, 9.5), (9.85, 9.9), (4.45, 4.45), (3.46, 39.76)),
+    ((11.85, 11.9), (12.25, 12.25), (5.55, 5.55), (2.0, 22.9)),
+    ((13.9, 13.95), (14.3, 14.35), (6.5, 6.55), (2.0, 22.9)),
+    ((8.15, 8.25), (8.6, 8.65), (3.85, 3.9), (2.0, 22.9)),
 ]
-BITS = [0, 1, 1, 2, 2, 2, 2]  # bit of each unit along the row, one switch a unit
-FIXED_UNITS = 4
-PMOS = {"w": "8u", "l": "0.13u", "ng": "2"}
+BITS = [0, 1, 1, 2, 2, 2, 2]  # bit of each column, with one unit of each half above it
+FIXED_ORDER = "ABBA"
+SWITCH = {"w": "4u", "l": "0.13u", "ng": "1"}
+BAND_SWITCH = {"w": "32u", "l": "0.13u", "ng": "8"}
 
 # ACROSS THE ROWS
 # v runs from the resistor row's centre line outwards. Tracks and channels keep to their own
 # row's ends, and the arms and supply lines sit beyond stage 1's long segments in every stage,
 # so the later stages' arms reach down to their channels on longer stacks, alike on all four phases.
-ROW_HALF = max(resistor[1] for _, _, resistor in STAGES) / 2
+ROW_HALF = max(resistor[1] for _, _, _, resistor in STAGES) / 2
 PIN_OFFSET = 0.28  # from the body's end to the centre of its contact strip
 TRACK = [0.9, 3.4]  # Metal5 straps joining an arm's two segments, inner and outer pair
 TRACK_WIDTH = 0.2
@@ -48,27 +49,42 @@ SHIELD = [4.05 + 2.0 * index for index in range(7)]  # vss lines between the cha
 LINE = [5.05 + 2.0 * index for index in range(6)]
 LINE_WIDTH = 0.5
 SHIELD_WIDTH = 0.3
-PAD_V = ROW_HALF + SHIELD[-1] + 1.5  # stacks that bring an arm's out and lag nets down to its channel
-FIXED_HEIGHT = max(fixed[1] for fixed, _, _ in STAGES) + 1.2
-FIXED_PLATE = (PAD_V + 1.2, PAD_V + 1.2 + FIXED_HEIGHT)  # the largest unit's height in every stage, so the lines run straight
-SUPPLY_V = {name: FIXED_PLATE[1] + 0.75 + index for index, name in enumerate(("vdd", "trim2", "trim1", "trim0"))}
+PAD_V = ROW_HALF + SHIELD[-1] + 1.5  # out runs along the arm here, below its fixed units
+TOP_PAD = 0.82  # half a top via's TopMetal1
+SPINE_GAP = 1.65  # from a spine to the MIMs it passes, since a plate's inset can be as little as 0.035 um
+FIXED_MIM_V = PAD_V + TOP_PAD + SPINE_GAP
+FIXED_L_MAX = max(max(fixed_a[1], fixed_b[1]) for fixed_a, fixed_b, _, _ in STAGES)
+HALF_SPINE = (FIXED_MIM_V + FIXED_L_MAX + SPINE_GAP, FIXED_MIM_V + FIXED_L_MAX + SPINE_GAP + 1.8)
+LAG_PAD_V = FIXED_MIM_V - 0.3  # the lag stack lands in the plate's rim, clear of the out spine
+SUPPLY_V = {name: FIXED_MIM_V + FIXED_L_MAX + 1.35 + index
+            for index, name in enumerate(("vdd", "band", "trim2", "trim1", "trim0"))}
+BANDN_V = SUPPLY_V["trim0"] + 1.0  # bandn has no arm line, only its pull-up's on the lower side
 SWITCH_V = SUPPLY_V["trim0"] + 1.4  # the switches' 4 um fingers start here
 LAG_V = SWITCH_V + 2.0
 DRAIN_V = SWITCH_V + 4.9
-BIT_PLATE_V = DRAIN_V - 0.3
-BIT_MIM_V = BIT_PLATE_V + 0.8
+BAND_OUT_V = SWITCH_V + 3.7  # band switch bars, out on the drains and half on the sources
+BAND_HALF_V = SWITCH_V + 0.3
+ROW_A_MIM_V = DRAIN_V + 0.5
+ROW_GAP = 2.0
 
 # ALONG THE ROWS
 # u runs from a tile's centre line outwards.
 SEGMENT_GAP = 0.85  # between neighbouring bodies, the least that keeps their salicide blocks 0.42 um apart
 ARM_INNER = 4.0  # half the gap between facing arms, wide to keep their plates apart
+OUT_STRAP = 2.0  # out rises at the arm's inner edge, from its pad to half A's bits
 OUT_PAD_U = ARM_INNER + 1.0
 LAG_PAD_U = ARM_INNER + 4.0
 BIT_START = ARM_INNER + 2.5
+FIXED_START = ARM_INNER + OUT_STRAP + 1.7  # the first fixed unit's plate clears the out strap
 MIM_GAP = 2.0
+FINGER = 2.0  # TopMetal1 from a spine to a fixed unit's plate
+COLUMN_HALF = 2.3  # NWell of a bit's two switches and their tie
+BAND_GAP = 0.9  # between the last column's NWell and the band switch's
+HALF_STRAP = 2.0
 LINE_OVERHANG = 2.0  # inputs run from the left edge past the last resistor end, outputs from before it to the right edge
 EDGE_STRAPS = 10.0
 TILE_GAP = 3.0
+STRAP_PITCH = 1.2
 
 # NETS
 # Channel lines from the resistor row outwards
@@ -90,7 +106,7 @@ MIDDLE_TRACK = {"ip": 1, "qp": 0, "in": 1, "qn": 0}
 # Columns from the trim straps leftwards, each an NMOS above the vss line and a PMOS below it,
 # as (NMOS drain, PMOS drain), None where a column has no such device. Both devices stand
 # upright so their long gates run along the array's end.
-PULL_COLUMNS = [("trim1", "trim2"), ("trim0", None)]
+PULL_COLUMNS = [("trim1", "trim2"), ("trim0", "bandn"), ("band", None)]
 NMOS_LENGTH = 60.0
 PMOS_LENGTH = 16.0
 PULL_NMOS = {"w": "0.15u", "l": f"{NMOS_LENGTH:g}u", "ng": "1"}
@@ -100,7 +116,8 @@ PULL_PITCH = 3.0
 PULL_MARGIN = 3.5  # from the trim straps to the first column
 NMOS_BOTTOM = 1.0
 PMOS_BOTTOM = 0.8 - SUPPLY_V["vdd"]
-PULLS_WIDTH = 9.0
+PULLS_WIDTH = 12.0
+PULL_LINE_V = SUPPLY_V | {"bandn": BANDN_V}
 
 
 def snap(value):
@@ -152,93 +169,167 @@ class Drawing:
         self.box(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
-def arm_reach(stage):
-    (fixed_w, _), (bit_w, _), _ = STAGES[stage]
-    bit_end = BIT_START + len(BITS) * (bit_w + MIM_GAP) - MIM_GAP + 1.2
-    fixed_end = BIT_START + FIXED_UNITS * (fixed_w + MIM_GAP) - MIM_GAP + 1.2
-    return bit_end, fixed_end
+class ArmPlan:
+    """Where an arm's parts sit along u in one stage."""
+
+    def __init__(self, stage):
+        fixed_a, fixed_b, bit, _ = STAGES[stage]
+        self.fixed_size = {"A": fixed_a, "B": fixed_b}
+        self.bit_w, self.bit_l = bit
+        self.pitch = self.bit_w + MIM_GAP
+        self.centres = [BIT_START + 0.6 + column * self.pitch + self.bit_w / 2 for column in range(len(BITS))]
+        self.bit_end = self.centres[-1] + self.bit_w / 2  # the last unit's MIM edge
+        self.fixed = []
+        left = FIXED_START
+        for half in FIXED_ORDER:
+            self.fixed.append((half, left))
+            left += self.fixed_size[half][0] + MIM_GAP
+        self.fixed_end = left - MIM_GAP
+        self.band_x = self.centres[-1] + COLUMN_HALF + BAND_GAP + 0.31  # the band switch's active
+        self.out_tap = self.bit_end + 1.3  # out comes down here from half A's bits to the band switch
+        self.half_strap = self.out_tap + TOP_PAD + 1.7
+        self.tie = self.band_x + 4.38 + 0.68
+        self.end = max(self.fixed_end + 0.6, self.tie + 1.24, self.half_strap + HALF_STRAP)
+        self.row_b_mim = ROW_A_MIM_V + self.bit_l + ROW_GAP
+
+
+def arm_end(stage):
+    return ArmPlan(stage).end
 
 
 # ARM
 def draw_arm(drawing, stage):
-    """One arm in the top-right quadrant, with its capacitors, switches and straps."""
-    (fixed_w, fixed_l), (bit_w, bit_l), _ = STAGES[stage]
+    """One arm in the top-right quadrant, with both halves of its bank, its switches and straps."""
+    plan = ArmPlan(stage)
     cell = drawing.layout.create_cell(f"ppf_arm{stage + 1}")
 
     def box(layer, *corners):
         drawing.box(cell, layer, *corners)
 
-    bit_pitch = bit_w + MIM_GAP
-    fixed_pitch = fixed_w + MIM_GAP
-    bit_end, fixed_end = arm_reach(stage)
-    end = max(bit_end, fixed_end)
-
-    # FIXED CAPACITOR
-    fixed = drawing.device("cmim", {"w": f"{fixed_w}u", "l": f"{fixed_l}u"})
-    for unit in range(FIXED_UNITS):
-        drawing.place(cell, fixed, BIT_START + 0.6 + unit * fixed_pitch, FIXED_PLATE[0] + 0.6)
-    box("Metal5", ARM_INNER, FIXED_PLATE[0], fixed_end, FIXED_PLATE[1])
-    plate = drawing.top_plate(fixed)
-    box("TopMetal1", ARM_INNER, FIXED_PLATE[0] + 0.6 + plate.bottom, fixed_end - 0.77, FIXED_PLATE[0] + 0.6 + plate.top)
+    # FIXED UNITS
+    # A and B units share the lag plate. Out reaches the A units from a spine below the row
+    # and half the B units from a spine above it, so neither crosses the other.
+    tallest = max(size[1] for size in plan.fixed_size.values())
+    box("Metal5", FIXED_START - 0.6, FIXED_MIM_V - 0.6, plan.fixed_end + 0.6, FIXED_MIM_V + tallest + 0.6)
+    fingers = {"A": [], "B": []}
+    for half, left in plan.fixed:
+        width, length = plan.fixed_size[half]
+        unit = drawing.device("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
+        drawing.place(cell, unit, left, FIXED_MIM_V)
+        plate = drawing.top_plate(unit)
+        centre = left + width / 2
+        fingers[half].append(centre)
+        if half == "A":
+            box("TopMetal1", centre - FINGER / 2, PAD_V, centre + FINGER / 2, FIXED_MIM_V + plate.bottom + 1.0)
+        else:
+            box("TopMetal1", centre - FINGER / 2, FIXED_MIM_V + plate.top - 1.0, centre + FINGER / 2, HALF_SPINE[0] + 0.5)
+    box("TopMetal1", ARM_INNER, PAD_V - TOP_PAD, max(fingers["A"]) + FINGER / 2, PAD_V + TOP_PAD)
+    box("TopMetal1", min(fingers["B"]) - FINGER / 2, HALF_SPINE[0], plan.half_strap + HALF_STRAP, HALF_SPINE[1])
 
     # LAG INPUT
-    # The bottom plate reaches up to the switch sources and down to the channel.
-    box("Metal5", ARM_INNER, FIXED_PLATE[1], ARM_INNER + 1.0, LAG_V + 0.4)
-    drawing.via(cell, ARM_INNER + 0.5, LAG_V, 2, 5)
-    box("Metal2", ARM_INNER + 0.3, LAG_V - 0.2, end, LAG_V + 0.2)
-    box("Metal5", LAG_PAD_U - 0.5, PAD_V - 0.3, LAG_PAD_U + 0.5, FIXED_PLATE[0])
-    drawing.via(cell, LAG_PAD_U, PAD_V + 0.1, 4, 5)
+    # The plate reaches up to the switch sources and down to the channel.
+    lag_u = FIXED_START - 0.1
+    box("Metal5", lag_u - 0.5, FIXED_MIM_V, lag_u + 0.5, LAG_V + 0.4)
+    drawing.via(cell, lag_u, LAG_V, 2, 5)
+    box("Metal2", lag_u - 0.2, LAG_V - 0.2, plan.centres[-1] + 1.55, LAG_V + 0.2)
+    drawing.via(cell, LAG_PAD_U, LAG_PAD_V, 4, 5)
 
     # OUTPUT
-    box("TopMetal1", ARM_INNER, PAD_V - 0.8, ARM_INNER + 2.0, BIT_MIM_V + bit_l / 2)
+    bit = drawing.device("cmim", {"w": f"{plan.bit_w:g}u", "l": f"{plan.bit_l:g}u"})
+    bit_plate = drawing.top_plate(bit)
+    row_a_top = ROW_A_MIM_V + bit_plate.top
+    box("TopMetal1", ARM_INNER, PAD_V - TOP_PAD, ARM_INNER + OUT_STRAP, row_a_top)
     drawing.top_via(cell, OUT_PAD_U, PAD_V)
     drawing.via(cell, OUT_PAD_U, PAD_V, 4, 5)
 
     # BITS
-    bit = drawing.device("cmim", {"w": f"{bit_w}u", "l": f"{bit_l}u"})
-    switch = drawing.device("pmos", PMOS)
+    # Each column holds one unit of each half, half A's nearer the switches. A bit's switches
+    # flank the column's well tie, the A switch on the inner side, and the B switch's drain
+    # reaches its plate on Metal4 under half A's unit.
+    switch = drawing.device("pmos", SWITCH)
     tap = drawing.device("ntap1", {"w": "1u", "l": "1u"})
     gate_contact = drawing.device("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1})
-    for unit, number in enumerate(BITS):
-        left = BIT_START + 0.6 + unit * bit_pitch
-        centre = left + bit_w / 2
-        drawing.place(cell, bit, left, BIT_MIM_V)
-        x = centre - 0.66  # drain finger under the unit's centre
-        drawing.place(cell, switch, x, SWITCH_V)
-        drawing.place(cell, tap, x + 2.0, SWITCH_V + 1.5)
-        box("NWell", x - 0.31, SWITCH_V - 0.31, x + 3.24, SWITCH_V + 4.31)
 
-        # gate, the same strap for every switch of a bit
-        box("GatPoly", x + 0.34, SWITCH_V - 0.6, x + 0.98, SWITCH_V - 0.18)
-        drawing.place(cell, gate_contact, centre, SWITCH_V - 0.63)
-        line = SUPPLY_V[f"trim{number}"]
-        box("Metal1", centre - 0.15, line - 0.2, centre + 0.15, SWITCH_V - 0.55)
-        drawing.via(cell, centre, line, 1, 2)
+    def gate(x, line):
+        box("GatPoly", x - 0.15, SWITCH_V - 0.6, x + 0.15, SWITCH_V - 0.18)
+        drawing.place(cell, gate_contact, x, SWITCH_V - 0.63)
+        box("Metal1", x - 0.15, SUPPLY_V[line] - 0.2, x + 0.15, SWITCH_V - 0.55)
+        drawing.via(cell, x, SUPPLY_V[line], 1, 2)
 
-        # sources to lag
-        for source in (x + 0.15, x + 1.17):
+    def well_tie(x):
+        drawing.place(cell, tap, x - 0.5, SWITCH_V + 1.5)
+        box("Metal1", x - 0.15, SUPPLY_V["vdd"] - 0.2, x + 0.15, SWITCH_V + 2.0)
+        drawing.via(cell, x, SUPPLY_V["vdd"], 1, 2)
+
+    for centre, number in zip(plan.centres, BITS):
+        left = centre - plan.bit_w / 2
+        drawing.place(cell, bit, left, ROW_A_MIM_V)
+        drawing.place(cell, bit, left, plan.row_b_mim)
+        box("NWell", centre - COLUMN_HALF, SWITCH_V - 0.31, centre + COLUMN_HALF, SWITCH_V + 4.31)
+        well_tie(centre)
+        for side in (-1, +1):
+            x = centre - 1.99 if side < 0 else centre + 1.18
+            drawing.place(cell, switch, x, SWITCH_V)
+            gate(x + 0.405, f"trim{number}")
+
+            # source to lag, on the strip next to the tie
+            source = centre + side * 1.33
             box("Metal1", source - 0.115, LAG_V - 0.2, source + 0.115, LAG_V + 0.2)
             drawing.via(cell, source, LAG_V, 1, 2)
 
-        # drain to the unit's plate
-        box("Metal1", centre - 0.08, SWITCH_V + 3.9, centre + 0.08, DRAIN_V)
-        box("Metal1", centre - 0.2, DRAIN_V - 0.2, centre + 0.2, DRAIN_V + 0.2)
-        drawing.via(cell, centre, DRAIN_V, 1, 5)
+            # drain to its unit's plate
+            drain = centre + side * 1.84
+            box("Metal1", drain - 0.08, SWITCH_V + 3.9, drain + 0.08, DRAIN_V)
+            box("Metal1", drain - 0.2, DRAIN_V - 0.2, drain + 0.2, DRAIN_V + 0.2)
+            if side < 0:
+                drawing.via(cell, drain, DRAIN_V, 1, 5)
+            else:
+                drawing.via(cell, drain, DRAIN_V, 1, 4)
+                box("Metal4", drain - 0.2, DRAIN_V, drain + 0.2, plan.row_b_mim - 0.3)
+                drawing.via(cell, drain, plan.row_b_mim - 0.3, 4, 5)
 
-        # well tie
-        tie = x + 2.5
-        box("Metal1", tie - 0.15, SUPPLY_V["vdd"] - 0.2, tie + 0.15, SWITCH_V + 2.0)
-        drawing.via(cell, tie, SUPPLY_V["vdd"], 1, 2)
-
-    # one bottom plate a bit
+    # one bottom plate a bit in each half
     for number in sorted(set(BITS)):
-        units = [unit for unit, value in enumerate(BITS) if value == number]
-        first = BIT_START + units[0] * bit_pitch
-        last = BIT_START + units[-1] * bit_pitch + bit_w + 1.2
-        box("Metal5", first, BIT_PLATE_V, last, BIT_MIM_V + bit_l + 0.6)
-    plate = drawing.top_plate(bit)
-    box("TopMetal1", ARM_INNER, BIT_MIM_V + plate.bottom, bit_end - 0.77, BIT_MIM_V + plate.top)
-    return cell, end
+        columns = [column for column, value in enumerate(BITS) if value == number]
+        first = plan.centres[columns[0]] - plan.bit_w / 2 - 0.6
+        last = plan.centres[columns[-1]] + plan.bit_w / 2 + 0.6
+        box("Metal5", first, DRAIN_V - 0.3, last, ROW_A_MIM_V + plan.bit_l + 0.6)
+        box("Metal5", first, plan.row_b_mim - 0.6, last, plan.row_b_mim + plan.bit_l + 0.6)
+
+    # half A's tops on out, which runs on to the band switch
+    box("TopMetal1", ARM_INNER, ROW_A_MIM_V + bit_plate.bottom, plan.out_tap + TOP_PAD, row_a_top)
+    row_a_middle = ROW_A_MIM_V + plan.bit_l / 2
+    drawing.top_via(cell, plan.out_tap, row_a_middle)
+    drawing.via(cell, plan.out_tap, row_a_middle, 2, 5)
+    box("Metal2", plan.out_tap - 0.2, BAND_OUT_V - 0.2, plan.out_tap + 0.2, row_a_middle)
+
+    # half B's tops on half, down the arm's outer edge to its spine
+    half_tap = plan.half_strap + HALF_STRAP / 2
+    box("TopMetal1", plan.centres[0] - plan.bit_w / 2 + bit_plate.left, plan.row_b_mim + bit_plate.bottom,
+        plan.half_strap + HALF_STRAP, plan.row_b_mim + bit_plate.top)
+    box("TopMetal1", plan.half_strap, HALF_SPINE[0], plan.half_strap + HALF_STRAP, plan.row_b_mim + bit_plate.top)
+
+    # BAND SWITCH
+    # Eight fingers beside the last column, drains on out and sources on half. Out sees this
+    # one junction and no trim switch.
+    x = plan.band_x
+    drawing.place(cell, drawing.device("pmos", BAND_SWITCH), x, SWITCH_V)
+    box("NWell", x - 0.31, SWITCH_V - 0.31, plan.tie + 1.24, SWITCH_V + 4.31)
+    well_tie(plan.tie + 0.5)
+    box("GatPoly", x + 0.34, SWITCH_V - 0.6, x + 4.04, SWITCH_V - 0.18)
+    drawing.place(cell, gate_contact, x + 2.19, SWITCH_V - 0.63)
+    box("Metal1", x + 2.04, SUPPLY_V["band"] - 0.2, x + 2.34, SWITCH_V - 0.55)
+    drawing.via(cell, x + 2.19, SUPPLY_V["band"], 1, 2)
+    strips = [x + 0.15 + 0.51 * index for index in range(9)]
+    for index, strip in enumerate(strips):
+        v = BAND_OUT_V if index % 2 else BAND_HALF_V
+        box("Metal1", strip - 0.115, v - 0.2, strip + 0.115, v + 0.2)
+        drawing.via(cell, strip, v, 1, 2)
+    box("Metal2", min(plan.out_tap, strips[1]) - 0.2, BAND_OUT_V - 0.2, strips[7] + 0.2, BAND_OUT_V + 0.2)
+    box("Metal2", strips[0] - 0.2, BAND_HALF_V - 0.2, max(half_tap, strips[8]) + 0.2, BAND_HALF_V + 0.2)
+    drawing.via(cell, half_tap, BAND_HALF_V, 2, 5)
+    drawing.top_via(cell, half_tap, BAND_HALF_V)
+    return cell, plan.end
 
 
 # TILE
@@ -251,7 +342,7 @@ def draw_tile(drawing, top, stage, centre):
         drawing.place(top, arm, centre, 0, u_sign, v_sign)
 
     # RESISTOR ROW
-    width, length = STAGES[stage][2]
+    width, length = STAGES[stage][3]
     segment = drawing.device("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0, "ps": "0.18u"})
     pitch = width + SEGMENT_GAP
     pin_v = length / 2 + PIN_OFFSET
@@ -313,7 +404,7 @@ def draw_tile(drawing, top, stage, centre):
         for phase, u_sign, v_sign, lag in ARMS:
             if v_sign != side:
                 continue
-            for u, pad_v, net in ((OUT_PAD_U, PAD_V, f"out_{phase}"), (LAG_PAD_U, PAD_V + 0.1, f"in_{lag}")):
+            for u, pad_v, net in ((OUT_PAD_U, PAD_V, f"out_{phase}"), (LAG_PAD_U, LAG_PAD_V, f"in_{lag}")):
                 x, line_v = centre + u_sign * u, side * lines[nets.index(net)]
                 drawing.box(top, "Metal4", x - 0.2, side * pad_v, x + 0.2, line_v)
                 drawing.via(top, x, line_v, 3, 4)
@@ -346,7 +437,7 @@ def draw_tile(drawing, top, stage, centre):
 
 # PULLS
 def draw_pulls(drawing, top, right):
-    """The three pin pulls left of the array's trim straps, on the supply and trim lines carried over."""
+    """The five pin pulls left of the array's straps, on the supply, trim and band lines carried over."""
     def box(layer, *corners):
         drawing.box(top, layer, *corners)
 
@@ -359,8 +450,8 @@ def draw_pulls(drawing, top, right):
     columns = [right - PULL_MARGIN - index * PULL_PITCH for index in range(len(PULL_COLUMNS))]
 
     def terminal(x, y, net, side):
-        """A drain to its trim line on its own side through a Metal1 riser."""
-        v = side * SUPPLY_V[net]
+        """A drain to its line on its own side through a Metal1 riser."""
+        v = side * PULL_LINE_V[net]
         box("Metal1", x - 0.3, y - 0.15, x + 0.95, y + 0.15)
         box("Metal1", x + 0.65, min(v, y) - 0.15, x + 0.95, max(v, y) + 0.15)
         drawing.via(top, x + 0.8, v, 1, 2)
@@ -415,21 +506,29 @@ def main():
     edges = []
     cursor = 0.0
     for stage in range(len(STAGES)):
-        centre = cursor + EDGE_STRAPS + max(arm_reach(stage))
+        centre = cursor + EDGE_STRAPS + arm_end(stage)
         edges.append(draw_tile(drawing, top, stage, centre))
         cursor = edges[-1][1] + TILE_GAP
-    array_left, array_right = edges[0][0] - 5.5, edges[-1][1]
+    straps = ["bandn", *SUPPLY_V]
+    array_left = edges[0][0] - (STRAP_PITCH * len(straps) + 0.7)
+    array_right = edges[-1][1]
 
     pulls_left = draw_pulls(drawing, top, array_left)
 
-    # SUPPLY AND TRIM LINES
+    # SUPPLY, TRIM AND BAND LINES
     # Both switch rows run the length of the array and meet in straps at its left end.
-    for index, (net, v) in enumerate(SUPPLY_V.items()):
-        x = array_left + 0.6 + index * 1.2
-        for side in (+1, -1):
-            drawing.box(top, "Metal2", pulls_left, side * v - 0.2, array_right, side * v + 0.2)
-            drawing.via(top, x, side * v, 2, 3)
-        drawing.box(top, "Metal3", x - 0.3, -v - 0.3, x + 0.3, v + 0.3)
+    for index, net in enumerate(straps):
+        x = array_left + 0.6 + index * STRAP_PITCH
+        if net == "bandn":
+            drawing.box(top, "Metal2", pulls_left, -BANDN_V - 0.2, x + 0.3, -BANDN_V + 0.2)
+            drawing.via(top, x, -BANDN_V, 2, 3)
+            drawing.box(top, "Metal3", x - 0.3, -BANDN_V - 0.3, x + 0.3, 0.3)
+        else:
+            v = SUPPLY_V[net]
+            for side in (+1, -1):
+                drawing.box(top, "Metal2", pulls_left, side * v - 0.2, array_right, side * v + 0.2)
+                drawing.via(top, x, side * v, 2, 3)
+            drawing.box(top, "Metal3", x - 0.3, -v - 0.3, x + 0.3, v + 0.3)
         drawing.label(top, "Metal3", net, x, 0)
     drawing.box(top, "Metal2", pulls_left, -0.3, array_right, 0.3)
     drawing.label(top, "Metal2", "vss", array_left + 5.0, 0)
