@@ -43,22 +43,17 @@ crossings: deps layout
 	$(PYTHON) -m patpoly.crossings --crossings "$(CROSSINGS)" --benches "$(BENCHES)" --name "$(NAME)" --cores $(CORES) \
 	  --invocation "make crossings$(if $(filter-out 2,$(CORES)), CORES=$(CORES))$(if $(CROSSINGS), CROSSINGS=$(CROSSINGS))$(if $(BENCHES), BENCHES=$(BENCHES))$(if $(NAME), NAME=$(NAME))"
 
-# the model's trim yield, 1000 dies at each corner, recorded in runs/yield.md (outside CI)
+# the model's trim yield in both bands, 1000 dies at each corner, recorded in runs/yield.md (outside CI)
 .PHONY: yield
 yield: deps layout
 	$(PYTHON) -m patpoly.dies yield
-
-# the second band's estimate on the model, at tt and slow_cold (outside CI)
-.PHONY: band2
-band2: deps layout
-	signoff sim yield/patpoly.toml band2 --corner tt,slow_cold --samples 0 -j 1 --out build/band2
 
 # every notch order and first-network resistor area on the model's dies, recorded in runs/notch_order.md (outside CI)
 .PHONY: order
 order: deps layout
 	$(PYTHON) -m patpoly.dies notch_order
 
-# the datasheet's curves from a finished run (RUN, named by LABEL) and the model's dies
+# the datasheet's curves of both bands from a finished run holding irr and irr_band2 (RUN, named by LABEL) and the model's dies
 RUN ?= build/signoff/patpoly
 plots: deps
 	@test -n "$(LABEL)" || { echo "plots: give LABEL, the name of the run in RUN"; exit 1; }

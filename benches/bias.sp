@@ -6,7 +6,7 @@ vstage vdds 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vfollower vddf 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 xb vddb 0 vbn vcm ppf_bias
-xg vdds 0 vbn vdds 0 0 vdds gate gate gate gate dip dqp din dqn ppf_gm  ; boost at code 4, first band
+xg vdds 0 vbn vdds 0 0 0 vdds gate gate gate gate dip dqp din dqn ppf_gm  ; boost at code 4, first band
 xf vddf 0 vbn dip dqp din dqn outip outqp outin outqn ppf_follower
 
 * GATE BIAS

@@ -350,7 +350,7 @@ def modechange(band):
             phases = WANTED if sequence == "wanted" else IMAGE
             terms.append(cosine("{tone_a}", window_band.centre_hz, phases[leg], gate(begin - MODE_SETTLE, begin + MODE_WINDOW)))
         tones[leg] = " + ".join(terms)
-    stop = MODE_WINDOWS[-1][2] + MODE_WINDOW
+    stop = MODE_WINDOWS[-1][2] + MODE_WINDOW + 10e-9  # the last window's end, rounded up, stays inside the samples
     with Macro(tones, FIRST) as macro:
         first_code = macro.trim().code
         macro.set_band(SECOND)
@@ -394,12 +394,12 @@ def trim_bench(band):
 # MODEL AGAINST TRANSISTORS
 
 def characterised_die(band=FIRST):
-    """The model at this bench's corner and at the tester's conditions, from the blocks' own runs."""
+    """The model in this band at this bench's corner and at the tester's conditions, from the blocks' own runs."""
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     with blocks.Blocks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "blocks") as parts:
         at_corner = blocks.characterise(parts, vdd, temp, band)
         at_trim = at_corner if (vdd, temp) == (TRIM_VDD, TRIM_TEMP) else blocks.characterise(parts, TRIM_VDD, TRIM_TEMP, band)
-    return model.Die(at_trim, at_corner, trim_hz=band.trim_hz)
+    return model.Die(at_trim, at_corner)
 
 
 def model_bench(band):

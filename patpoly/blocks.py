@@ -9,8 +9,7 @@ from .model import CODES, LAG, LEGS, PAIRS, STAGES
 from .spice import Ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = model.REFERENCE_HZ
-PAIR_HZ = (20e6, 30e6, 40e6, 50e6, 60e6)  # the pair fit spans the first band's bottom to the second band's centre
+PAIR_STRIDE = 10  # every tenth band point, five across the band with the centre among them
 SIMPLE_TOLERANCE = 2e-4  # pair fit residual, relative to the largest value, that one zero and one pole may leave
 FIT_TOLERANCE = 0.01     # and that two of each may leave
 UNTRIMMED = 4
@@ -27,6 +26,15 @@ TRIM_SOURCES = "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(3)) + "
 def code_command(code, supply):
     """Alter lines that put the code on the trim sources, each bit at 0 or the supply."""
     return "\n".join(f"alter vtrim{bit} dc = {supply * ((code >> bit) & 1)}" for bit in range(3))
+
+
+def band_command(band, supply):
+    return f"alter vband dc = {supply * band.pin}\nalter vbandn dc = {supply * (1 - band.pin)}"
+
+
+def pair_hz(band):
+    """The pair fit's frequencies, spanning the band."""
+    return band.points[::PAIR_STRIDE]
 
 
 def array_deck(header, netlist):
@@ -50,7 +58,7 @@ def device_deck(header, netlist):
     for stage in STAGES:
         gates = " ".join(f"gate{stage}{leg}" for leg in LEGS)
         drains = " ".join(f"drain{stage}{leg}" for leg in LEGS)
-        gm.append(f"xgm{stage} vdd 0 vbn trim2 trim1 trim0 bandn {gates} {drains} ppf_gm\n")
+        gm.append(f"xgm{stage} vdd 0 vbn trim2 trim1 trim0 band bandn {gates} {drains} ppf_gm\n")
         for leg in LEGS:
             gm.append(f"vgate_{stage}{leg} gate{stage}{leg} common dc 0 ac 0\n"
                       f"vdrain_{stage}{leg} held{stage}{leg} 0 dc 0 ac 0\n"
@@ -87,12 +95,12 @@ class Ports:
         self.spice.command("\n".join([*(f"alterparam {name}={value:.9g}" for name, value in params.items()), "reset"]))
         self.amplitudes = {source: 0j for source in self.sources}
 
-    def drive(self, amplitudes, nodes=()):
+    def drive(self, amplitudes, frequency, nodes=()):
         """One AC point with the named sources at the given complex amplitudes and every other source silent.
 
         Returns the current that each source pushes into its block, and the asked node voltages.
         """
-        into, voltages = self.sweep(amplitudes, [FREQUENCY], nodes)
+        into, voltages = self.sweep(amplitudes, [frequency], nodes)
         return {source: complex(value[0]) for source, value in into.items()}, {node: complex(value[0]) for node, value in voltages.items()}
 
     def sweep(self, amplitudes, freqs, nodes=()):
@@ -142,6 +150,12 @@ class Blocks:
             self.array.close()
             raise
         self.supply = None
+        self.band = None
+
+    @property
+    def frequency(self):
+        """Reference frequency of the runs, the centre of the band that the pins are set for."""
+        return self.band.centre_hz
 
     def __enter__(self):
         return self
@@ -150,16 +164,17 @@ class Blocks:
         self.array.close()
         self.devices.close()
 
-    def conditions(self, vdd, temp):
-        """Both processes at this supply and temperature, the array's ports at the bias's vcm."""
+    def conditions(self, vdd, temp, band=FIRST):
+        """Both processes at this supply, temperature and band, the array's ports at the bias's vcm."""
         self.devices.reload(vdd=vdd)
-        self.devices.spice.command(f"option temp={temp}\nop")
+        self.devices.spice.command(f"{band_command(band, vdd)}\noption temp={temp}\nop")
         common = float(np.real(self.devices.spice.vectors(["v(vcm)"])["v(vcm)"][0]))
         if not 0.5 * vdd < common < vdd:
             raise ValueError(f"vcm {common:.4g} V is not a stage common mode at {vdd} V")
         self.array.reload(vdd=vdd, common=common)
-        self.array.spice.command(f"option temp={temp}")
+        self.array.spice.command(f"{band_command(band, vdd)}\noption temp={temp}")
         self.supply = vdd
+        self.band = band
 
     def set_code(self, code):
         self.array.spice.command(code_command(code, self.supply))
@@ -173,12 +188,12 @@ class Blocks:
         takes five runs a code instead of 33.
         """
         self.set_code(code)
-        into, _ = self.array.drive({f"vport_{port}": 1 for port in ARRAY_PORTS})
+        into, _ = self.array.drive({f"vport_{port}": 1 for port in ARRAY_PORTS}, self.frequency)
         ground = {port: into[f"vport_{port}"] for port in ARRAY_PORTS}
         columns = {}
         for kind in kinds:
             for leg in LEGS:
-                into, _ = self.array.drive({f"vport_{kind}{stage}{leg}": 1 for stage in STAGES})
+                into, _ = self.array.drive({f"vport_{kind}{stage}{leg}": 1 for stage in STAGES}, self.frequency)
                 columns[kind, leg] = {port: into[f"vport_{port}"] for port in ARRAY_PORTS}
         return ground, columns
 
@@ -187,11 +202,13 @@ class Blocks:
     def set_boost(self, code):
         self.devices.spice.command(code_command(code, self.supply))
 
-    def pair_response(self, code, freqs=(FREQUENCY,)):
+    def pair_response(self, code, freqs=None):
         """Gate, forward, reverse and drain admittances of every pair under differential drives, the other port held.
 
-        Each admittance is an array over freqs, which are evenly spaced.
+        Each admittance is an array over freqs, which are evenly spaced, or at the reference frequency alone.
         """
+        if freqs is None:
+            freqs = [self.frequency]
         self.set_boost(code)
         gate_drive = {f"vgate_{stage}{leg}": 0.5 * sign for stage in STAGES
                       for positive, negative in PAIRS.values() for leg, sign in ((positive, 1), (negative, -1))}
@@ -208,7 +225,7 @@ class Blocks:
 
     def follower_response(self):
         """Input admittance and gain into 1 pF of the I followers under a differential drive."""
-        into, voltages = self.devices.drive({"vfollow_ip": 0.5, "vfollow_in": -0.5}, ["v(outip)", "v(outin)"])
+        into, voltages = self.devices.drive({"vfollow_ip": 0.5, "vfollow_in": -0.5}, self.frequency, ["v(outip)", "v(outin)"])
         return into["vfollow_ip"] / 0.5, voltages["v(outip)"] - voltages["v(outin)"]
 
 
@@ -221,13 +238,13 @@ def arm_parameters(column_own, column_lag, omega):
     return 1 / resistor.real, resistor.imag / omega, -1 / (omega * branch.imag), branch.real
 
 
-def network_parameters(responses, stage):
+def network_parameters(responses, stage, frequency):
     """One network's arms, input shunts and the extracted coupling between its eight nets.
 
     responses holds the ground admittances and input-leg columns at every code, and at code 4 the
     output-leg columns too, since the coupling between nets does not follow the code.
     """
-    omega = 2 * np.pi * FREQUENCY
+    omega = 2 * np.pi * frequency
     arms = {}
     for leg in LEGS:
         fits = [arm_parameters(columns["in", leg][f"out{stage}{leg}"], columns["in", LAG[leg]][f"out{stage}{leg}"], omega)
@@ -253,11 +270,11 @@ def network_parameters(responses, stage):
     return model.Network(arms=arms, input_shunt=shunts, coupling=coupling)
 
 
-def one_pole(value, label):
+def one_pole(value, label, frequency):
     """The pole frequency that gives the measured phase lag at the reference frequency."""
     if not (value.real > 0 and value.imag < 0):
         raise ValueError(f"{label} {value:.4g} has no phase lag to fit a pole to")
-    return FREQUENCY * value.real / -value.imag
+    return frequency * value.real / -value.imag
 
 
 def rational_fit(freqs, values, label):
@@ -303,7 +320,7 @@ def rational_fit(freqs, values, label):
     return gain, numerator, denominator
 
 
-def pair_parameters(freqs, runs):
+def pair_parameters(freqs, runs, reference):
     """One pair from its runs by code, each the (gate, forward, reverse, drain) admittances over freqs.
 
     The transconductance is fitted over freqs. The other terms are taken at the reference frequency at
@@ -311,12 +328,12 @@ def pair_parameters(freqs, runs):
     impedance that the drain sees through the device's output conductance.
     """
     freqs = np.asarray(freqs, dtype=float)
-    at_reference = np.flatnonzero(np.isclose(freqs, FREQUENCY, rtol=1e-9))
+    at_reference = np.flatnonzero(np.isclose(freqs, reference, rtol=1e-9))
     if len(at_reference) != 1:
-        raise ValueError(f"pair runs hold no point at {FREQUENCY / 1e6:g} MHz")
+        raise ValueError(f"pair runs hold no point at {reference / 1e6:g} MHz")
     if sorted(runs) != list(CODES):
         raise ValueError(f"pair runs for codes {sorted(runs)}, not 0 to 7")
-    omega = 2 * np.pi * FREQUENCY
+    omega = 2 * np.pi * reference
 
     fields = {name: [] for name in ("transconductance", "numerator", "denominator", "load_conductance", "output_capacitance",
                                     "input_conductance", "input_capacitance", "miller_capacitance")}
@@ -334,25 +351,29 @@ def pair_parameters(freqs, runs):
     return model.Pair(**{name: np.array(values) for name, values in fields.items()})
 
 
-def follower_parameters(admittance, gain):
-    omega = 2 * np.pi * FREQUENCY
-    pole = one_pole(gain, "follower gain")
-    return model.Follower(gain=abs(gain) * np.sqrt(1 + (FREQUENCY / pole) ** 2), pole=pole,
+def follower_parameters(admittance, gain, frequency):
+    omega = 2 * np.pi * frequency
+    pole = one_pole(gain, "follower gain", frequency)
+    return model.Follower(gain=abs(gain) * np.sqrt(1 + (frequency / pole) ** 2), pole=pole,
                           input_conductance=admittance.real, input_capacitance=admittance.imag / omega)
 
 
 def characterise(blocks, vdd, temp, band=FIRST):
-    """The model's parameters at one supply and temperature, from the blocks' own runs."""
-    if band is not FIRST:
-        raise NotImplementedError("the model is characterised in the first band only")
-    blocks.conditions(vdd, temp)
+    """The model's parameters at one supply and temperature with the band pins set, from the blocks' own runs.
+
+    The array is taken at the band's centre, so its arms hold the switched half of every bank as the
+    band leaves it, with the band switch and the off half's inner node. The pairs are fitted across the
+    band with their boost as bandn sets it.
+    """
+    blocks.conditions(vdd, temp, band)
+    reference, freqs = band.centre_hz, pair_hz(band)
     responses = [blocks.array_response(code, ("in", "out") if code == UNTRIMMED else ("in",)) for code in CODES]
-    pairs = {code: blocks.pair_response(code, PAIR_HZ) for code in CODES}
+    pairs = {code: blocks.pair_response(code, freqs) for code in CODES}
     keys = [(stage, side) for stage in STAGES for side in PAIRS]
-    return model.Macro(networks={stage: network_parameters(responses, stage) for stage in STAGES},
-                       pairs={key: pair_parameters(PAIR_HZ, {code: runs[key] for code, runs in pairs.items()}) for key in keys},
-                       follower=follower_parameters(*blocks.follower_response()),
-                       wires=wire_loads())
+    return model.Macro(networks={stage: network_parameters(responses, stage, reference) for stage in STAGES},
+                       pairs={key: pair_parameters(freqs, {code: runs[key] for code, runs in pairs.items()}, reference) for key in keys},
+                       follower=follower_parameters(*blocks.follower_response(), reference),
+                       wires=wire_loads(), band=band)
 
 
 # WIRE LOADS

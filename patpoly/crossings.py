@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .bands import SECOND
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/patpoly.toml"
 BUILD = Path("build/crossings")
@@ -36,7 +38,16 @@ BENCHES = {
             Column("gain untrimmed (dB)", "gain_untrimmed"),
             Column("flatness (dB)", "flatness", target="flatness_target"),
             Column("flatness untrimmed (dB)", "flatness_untrimmed")),
+    "irr_band2": (Column("band 2 irr band (dB)", "band2_irr_band"),
+                  Column("band 2 irr band untrimmed (dB)", "band2_irr_band_untrimmed"),
+                  Column("band 2 irr 60 MHz (dB)", "band2_irr_60m"),
+                  Column("band 2 irr 60 MHz untrimmed (dB)", "band2_irr_60m_untrimmed"),
+                  Column("band 2 gain (dB)", "band2_gain"),
+                  Column("band 2 gain untrimmed (dB)", "band2_gain_untrimmed"),
+                  Column("band 2 flatness (dB)", "band2_flatness"),
+                  Column("band 2 flatness untrimmed (dB)", "band2_flatness_untrimmed")),
     "im3": (Column("im3 (dBc)", "im3"),),
+    "im3_band2": (Column("band 2 im3 (dBc)", "band2_im3"),),
     "headroom": (Column("headroom (mV)", "headroom"),
                  Column("vcm error (mV)", "vcm_tracking")),
     "bias": (Column("core (uA)", "bias_core"),
@@ -271,7 +282,9 @@ def record(crossings, benches, results, rows, invocation, commit):
              f"Simulated from their layout's extraction: {', '.join(sorted(drawn_cells(CONFIG))) or 'no cell'}.", "",
              f"Each crossing is one run of `signoff sim {CONFIG} {' '.join(benches)} --corner CORNER --at ... "
              "--samples 0`. The code is chosen at the crossing's process "
-             "and passives, 27 C, 1.2 V and the nominal common mode, then held. Every figure is judged by signoff "
+             "and passives, 27 C, 1.2 V and the nominal common mode, in each band at its own trim frequencies, then held. "
+             f"Band 2 columns come from the {SECOND.low_hz / 1e6:.0f} to {SECOND.high_hz / 1e6:.0f} MHz benches. "
+             "Every figure is judged by signoff "
              "against the row below it. MISS marks a missed row, and FAILED a bench that gave no figure.", ""]
 
     lines += ["| crossing | process | passives | temp (C) | vdd (V) | vcm offset (mV) | "

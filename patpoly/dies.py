@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, ideal, measure, model, trim
-from .benches import UNTRIMMED, characterised_die, say
-from .measure import BAND_HZ as BAND
+from .bands import BANDS, FIRST
+from .benches import UNTRIMMED, characterised_die, megahertz, say
 from .runlogs import FigureError, Run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,30 +21,52 @@ SIGMAS = BUILD / "sigmas.json"
 CONFIG = "yield/patpoly.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
 DIES = 1000
+DIES_VARIABLE = "PATPOLY_DIES"  # fewer dies for a trial of the dies bench
 SEED = 1
-LIMIT_DB = 40  # the specification's band row
-AT30 = int(np.argmin(abs(BAND - 30e6)))
+LIMIT_DB = 40  # the specification's band row, in either band
+
+
+# BANDS
+
+def suffix(band):
+    """Figure name ending of a band, none in the first."""
+    return "" if band == FIRST else f"_band{band.number}"
+
+
+def centre_index(band):
+    return int(np.argmin(abs(band.points - band.centre_hz)))
+
+
+def at_centre(band, kind):
+    """Record key of the rejection at the band's centre, as irr_60m_trimmed_db."""
+    return f"irr_{megahertz(band.centre_hz)}_{kind}_db"
+
+
+def span(band):
+    return f"{band.low_hz / 1e6:.0f} to {band.high_hz / 1e6:.0f} MHz"
 
 
 # BLOCK MISMATCH, ONE SAMPLE
 
 def blocks_bench():
-    """Each arm's R and C at code 4 and each pair's open-circuit gain, for one mismatch draw."""
-    omega = 2 * np.pi * blocks.FREQUENCY
+    """Each arm's R and C at code 4 and each pair's open-circuit gain in every band, for one mismatch draw."""
     with blocks.Blocks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]) / "blocks") as parts:
-        parts.conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-        _, columns = parts.array_response(UNTRIMMED)
-        pairs = parts.pair_response(UNTRIMMED)
-    for stage in model.STAGES:
-        for leg in model.LEGS:
-            resistance, _, capacitance, _ = blocks.arm_parameters(columns["in", leg][f"out{stage}{leg}"],
-                                                                  columns["in", model.LAG[leg]][f"out{stage}{leg}"], omega)
-            say(f"r_{stage}{leg}_ohm", resistance)
-            say(f"c_{stage}{leg}_ff", capacitance * 1e15)
-    for (stage, side), (_, forward, _, drain) in pairs.items():
-        gain = forward[0] / drain[0]
-        say(f"gain_{stage}{side}", abs(gain))
-        say(f"phase_{stage}{side}_mrad", 1e3 * np.angle(gain))
+        for band in BANDS.values():
+            parts.conditions(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), band)
+            _, columns = parts.array_response(UNTRIMMED)
+            pairs = parts.pair_response(UNTRIMMED)
+            omega = 2 * np.pi * parts.frequency
+            ending = suffix(band)
+            for stage in model.STAGES:
+                for leg in model.LEGS:
+                    resistance, _, capacitance, _ = blocks.arm_parameters(columns["in", leg][f"out{stage}{leg}"],
+                                                                          columns["in", model.LAG[leg]][f"out{stage}{leg}"], omega)
+                    say(f"r_{stage}{leg}{ending}_ohm", resistance)
+                    say(f"c_{stage}{leg}{ending}_ff", capacitance * 1e15)
+            for (stage, side), (_, forward, _, drain) in pairs.items():
+                gain = forward[0] / drain[0]
+                say(f"gain_{stage}{side}{ending}", abs(gain))
+                say(f"phase_{stage}{side}{ending}_mrad", 1e3 * np.angle(gain))
 
 
 def pooled(deviations, size):
@@ -53,17 +75,19 @@ def pooled(deviations, size):
     return float(np.sqrt(np.mean(deviations ** 2) * size / (size - 1)))
 
 
-def sigmas_from(samples):
-    """Relative sigmas of arm R, arm C by stage, and pair gain and phase, from the block runs' figures."""
+def sigmas_from(samples, band=FIRST):
+    """Relative sigmas of arm R, arm C by stage, and pair gain and phase in one band, from the block runs' figures."""
+    ending = suffix(band)
     pairs = [(stage, side) for stage in model.STAGES for side in model.PAIRS]
     resistance, capacitance, gain = {stage: [] for stage in model.STAGES}, {stage: [] for stage in model.STAGES}, []
     for figures in samples:
         for stage in model.STAGES:
-            values = np.array([figures[f"r_{stage}{leg}_ohm"] for leg in model.LEGS])
+            values = np.array([figures[f"r_{stage}{leg}{ending}_ohm"] for leg in model.LEGS])
             resistance[stage].extend(values / values.mean() - 1)
-            values = np.array([figures[f"c_{stage}{leg}_ff"] for leg in model.LEGS])
+            values = np.array([figures[f"c_{stage}{leg}{ending}_ff"] for leg in model.LEGS])
             capacitance[stage].extend(values / values.mean() - 1)
-        values = np.array([figures[f"gain_{stage}{side}"] * np.exp(1e-3j * figures[f"phase_{stage}{side}_mrad"]) for stage, side in pairs])
+        values = np.array([figures[f"gain_{stage}{side}{ending}"] * np.exp(1e-3j * figures[f"phase_{stage}{side}{ending}_mrad"])
+                           for stage, side in pairs])
         gain.extend(values / values.mean() - 1)
     gain = np.array(gain)
     return model.Sigmas(resistance={stage: pooled(values, len(model.LEGS)) for stage, values in resistance.items()},
@@ -79,84 +103,108 @@ def sample_figures(run, names):
     return figures
 
 
-def block_names():
-    return ([f"{kind}_{stage}{leg}_{unit}" for stage in model.STAGES for leg in model.LEGS for kind, unit in (("r", "ohm"), ("c", "ff"))]
-            + [name for stage in model.STAGES for side in model.PAIRS for name in (f"gain_{stage}{side}", f"phase_{stage}{side}_mrad")])
+def block_names(band=FIRST):
+    ending = suffix(band)
+    return ([f"{kind}_{stage}{leg}{ending}_{unit}" for stage in model.STAGES for leg in model.LEGS for kind, unit in (("r", "ohm"), ("c", "ff"))]
+            + [name for stage in model.STAGES for side in model.PAIRS
+               for name in (f"gain_{stage}{side}{ending}", f"phase_{stage}{side}{ending}_mrad")])
 
 
 def write_sigmas(run_folder, path=SIGMAS):
-    sigmas = sigmas_from(sample_figures(Run(run_folder), block_names()))
+    """Every band's sigmas from one blocks run, by band number."""
+    run = Run(run_folder)
+    sigmas = {number: sigmas_from(sample_figures(run, block_names(band)), band) for number, band in BANDS.items()}
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"resistance": {str(stage): value for stage, value in sigmas.resistance.items()}, "capacitance": {str(stage): value for stage, value in sigmas.capacitance.items()},
-                                "pair_gain": sigmas.pair_gain, "pair_phase": sigmas.pair_phase}, indent=1) + "\n")
+    path.write_text(json.dumps({"bands": {str(number): {"resistance": {str(stage): value for stage, value in one.resistance.items()},
+                                                        "capacitance": {str(stage): value for stage, value in one.capacitance.items()},
+                                                        "pair_gain": one.pair_gain, "pair_phase": one.pair_phase}
+                                          for number, one in sigmas.items()}}, indent=1) + "\n")
     return sigmas
 
 
-def read_sigmas(path=SIGMAS):
+def read_sigmas(path=SIGMAS, band=FIRST):
     if not path.is_file():
         raise SystemExit(f"no block sigmas at {path}: make yield writes them from its 30-sample block runs first")
-    data = json.loads(path.read_text())
     try:
+        data = json.loads(path.read_text())["bands"][str(band.number)]
         sigmas = model.Sigmas(resistance={stage: float(data["resistance"][str(stage)]) for stage in model.STAGES},
                               capacitance={stage: float(data["capacitance"][str(stage)]) for stage in model.STAGES},
                               pair_gain=float(data["pair_gain"]), pair_phase=float(data["pair_phase"]))
     except (KeyError, TypeError, ValueError) as error:
-        raise SystemExit(f"{path}: sigmas not understood ({error})") from None
+        raise SystemExit(f"{path}: band {band.number} sigmas not understood ({error!r})") from None
     values = [sigmas.pair_gain, sigmas.pair_phase, *sigmas.resistance.values(), *sigmas.capacitance.values()]
     if not all(np.isfinite(value) and 0 <= value < 0.1 for value in values):
-        raise SystemExit(f"{path}: a sigma is not a small positive number")
+        raise SystemExit(f"{path}: a band {band.number} sigma is not a small positive number")
     return sigmas
 
 
 # DIES AT ONE CORNER
 
 def die_figures(die):
-    """The tester's trim on one die, then its band and 30 MHz figures trimmed and at code 4."""
+    """The tester's trim on one die, then its band and band-centre figures trimmed and at code 4."""
+    band = die.band
     result = die.trim()
-    band = {}
-    for code in model.CODES:
-        rejection = measure.rejection(*die.both(BAND, code)).db
-        band[code] = rejection
-    return {"code": result.code, "trials": result.trials, "loss_db": trim.loss_db({code: values.min() for code, values in band.items()}, result.code),
-            "irr_band_trimmed_db": float(band[result.code].min()), "irr_band_untrimmed_db": float(band[UNTRIMMED].min()),
-            "irr_30m_trimmed_db": float(band[result.code][AT30]), "irr_30m_untrimmed_db": float(band[UNTRIMMED][AT30])}
+    rejection = {code: measure.rejection(*die.both(band.points, code)).db for code in model.CODES}
+    middle = centre_index(band)
+    return {"code": result.code, "trials": result.trials,
+            "loss_db": trim.loss_db({code: values.min() for code, values in rejection.items()}, result.code),
+            "irr_band_trimmed_db": float(rejection[result.code].min()), "irr_band_untrimmed_db": float(rejection[UNTRIMMED].min()),
+            at_centre(band, "trimmed"): float(rejection[result.code][middle]),
+            at_centre(band, "untrimmed"): float(rejection[UNTRIMMED][middle])}
 
 
 def stage_shares(mismatch, at_corner, code):
-    """Image converted into the wanted sequence at 30 MHz with the die's mismatch confined to one stage at a time."""
+    """Image converted into the wanted sequence at the band's centre with the die's mismatch confined to one stage at a time."""
     shares = {}
     for stage in model.STAGES:
         confined = model.Mismatch({key: value for key, value in mismatch.resistance.items() if key[0] == stage},
                                   {key: value for key, value in mismatch.capacitance.items() if key[0] == stage},
                                   {key: value for key, value in mismatch.pair.items() if key[0] == stage})
-        wanted, image = model.solve(confined.apply(at_corner), [30e6], code)
+        wanted, image = model.solve(confined.apply(at_corner), [at_corner.reference_hz], code)
         result = measure.rejection(wanted, image)
         shares[f"converted_stage{stage}_db"] = float(20 * np.log10(result.image_converted[0] / result.wanted_gain[0]))
     return shares
 
 
-def dies_bench():
-    sigmas = read_sigmas()
-    nominal = characterised_die()
+def die_count():
+    text = os.environ.get(DIES_VARIABLE, str(DIES))
+    if not text.isdigit() or int(text) < 1:
+        raise SystemExit(f"{DIES_VARIABLE}={text!r} is not a count of dies")
+    return int(text)
 
-    random = np.random.default_rng(SEED)
+
+def band_dies(nominal, sigmas, draws):
+    """The dies of one band, each from its unit deviations scaled by the band's own sigmas."""
     records = []
-    for index in range(DIES):
-        mismatch = model.Mismatch.draw(random, sigmas)
+    for index, draw in enumerate(draws):
+        mismatch = order_mismatch(draw, sigmas, TODAY, 1)
         die = model.Die(mismatch.apply(nominal.at_trim), mismatch.apply(nominal.at_corner))
         figures = die_figures(die)
         records.append({"die": index, **figures, **stage_shares(mismatch, nominal.at_corner, figures["code"]),
                         "mismatch": _mismatch_record(mismatch)})
-    (Path(os.environ["SIGNOFF_DIR"]) / "dies.json").write_text(json.dumps(records) + "\n")
+    return records
 
-    for kind in ("trimmed", "untrimmed"):
-        values = np.array([record[f"irr_band_{kind}_db"] for record in records])
-        say(f"yield_{kind}_pct", 100 * np.mean(values >= LIMIT_DB))
-        say(f"irr_band_{kind}_worst_db", values.min())
-    for stage in model.STAGES:
-        say(f"converted_stage{stage}_median_db", np.median([record[f"converted_stage{stage}_db"] for record in records]))
-    say("trials_max", max(record["trials"] for record in records))
-    say("loss_max_db", max(record["loss_db"] for record in records))
+
+def dies_bench():
+    count = die_count()
+    random = np.random.default_rng(SEED)
+    # A die keeps its deviations in both bands: one resistor set, and the on half of each bank is part of the whole.
+    draws = [standard_draw(random) for _ in range(count)]
+    records = {number: band_dies(characterised_die(band), read_sigmas(SIGMAS, band), draws) for number, band in BANDS.items()}
+    (Path(os.environ["SIGNOFF_DIR"]) / "dies.json").write_text(
+        json.dumps({"dies": count, "bands": {str(number): values for number, values in records.items()}}) + "\n")
+
+    say("dies", count)
+    for number, values in records.items():
+        ending = suffix(BANDS[number])
+        for kind in ("trimmed", "untrimmed"):
+            band = np.array([record[f"irr_band_{kind}_db"] for record in values])
+            say(f"yield_{kind}{ending}_pct", 100 * np.mean(band >= LIMIT_DB))
+            say(f"irr_band_{kind}{ending}_worst_db", band.min())
+        for stage in model.STAGES:
+            say(f"converted_stage{stage}{ending}_median_db", np.median([record[f"converted_stage{stage}_db"] for record in values]))
+        say(f"trials{ending}_max", max(record["trials"] for record in values))
+        say(f"loss{ending}_max_db", max(record["loss_db"] for record in values))
 
 
 def _mismatch_record(mismatch):
@@ -242,8 +290,9 @@ def trimmed_figures(die):
     """The tester's trim, then the chosen code's rejection and wanted gain over the band."""
     result = die.trim()
     rejection, gain = die.figures(result.code)
-    return {"code": result.code, "irr_30m_db": float(rejection.db[AT30]), "irr_band_db": float(rejection.db.min()),
-            "gain_30m_db": float(gain[AT30]), "flatness_db": float(gain.max() - gain.min())}
+    middle = centre_index(die.band)
+    return {"code": result.code, "irr_30m_db": float(rejection.db[middle]), "irr_band_db": float(rejection.db.min()),
+            "gain_30m_db": float(gain[middle]), "flatness_db": float(gain.max() - gain.min())}
 
 
 def order_study(nominal, sigmas, orders=ORDERS, factors=AREA_FACTORS, dies=ORDER_DIES, seed=SEED):
@@ -309,18 +358,32 @@ def signoff_sim(bench, corners, samples, out, commands, jobs=2):
         raise StepFailed(f"`{' '.join(command)}` ended with status {finished.returncode}")
 
 
-def transistor_samples(run_folder):
+def irr_bench(band):
+    """The transistor bench of a band's rejection, as signoff/patpoly.toml names it."""
+    return "irr" + suffix(band)
+
+
+def transistor_samples(run_folder, band=FIRST):
     run = Run(run_folder)
-    return [run.log("irr", sample).figure("irr_30m_db") for sample in run.samples("irr", "tt")]
+    bench = irr_bench(band)
+    name = f"irr_{megahertz(band.centre_hz)}_db"
+    return [run.log(bench, sample).figure(name) for sample in run.samples(bench, "tt")]
 
 
 def corner_records(run_folder, corner):
+    """One corner's dies by band number."""
     path = Path(run_folder) / "spec" / "dies" / corner / "dies.json"
     if not path.is_file():
         raise StepFailed(f"{path} is missing")
-    records = json.loads(path.read_text())
-    if len(records) != DIES:
-        raise StepFailed(f"{path} holds {len(records)} dies, not {DIES}")
+    data = json.loads(path.read_text())
+    bands = data.get("bands") if isinstance(data, dict) else None
+    if not isinstance(bands, dict) or sorted(bands) != sorted(str(number) for number in BANDS):
+        raise StepFailed(f"{path} holds no dies for bands {', '.join(str(number) for number in BANDS)}")
+    records = {}
+    for number in BANDS:
+        records[number] = bands[str(number)]
+        if len(records[number]) != DIES:
+            raise StepFailed(f"{path} holds {len(records[number])} dies in band {number}, not {DIES}")
     return records
 
 
@@ -332,13 +395,14 @@ def commit():
 
 def run_yield():
     commands, failure = [], None
-    sigmas = samples = None
-    records = {}
+    sigmas = None
+    samples, records = {}, {}
     try:
         signoff_sim("blocks", ["tt"], 30, BUILD / "blocks", commands)
         sigmas = write_sigmas(BUILD / "blocks")
-        signoff_sim("irr", ["tt"], 30, BUILD / "irr", commands)
-        samples = transistor_samples(BUILD / "irr")
+        for number, band in BANDS.items():
+            signoff_sim(irr_bench(band), ["tt"], 30, BUILD / irr_bench(band), commands)
+            samples[number] = transistor_samples(BUILD / irr_bench(band), band)
         signoff_sim("dies", list(CORNERS), 0, BUILD / "dies", commands)
         records = {corner: corner_records(BUILD / "dies", corner) for corner in CORNERS}
     except (StepFailed, FigureError, SystemExit) as error:
@@ -353,14 +417,24 @@ def statistics(values):
 
 
 def sigma_lines(sigmas):
+    """The sigma table, a column for each band in sigmas (by band number)."""
+    numbers = sorted(sigmas)
     lines = ["", "## Mismatch sigmas", "",
              "From the 30 mismatch samples of the blocks bench at tt (the kit's mismatch libraries), each value "
-             "taken against its own sample's mean over the like items.", "",
-             "| item | sigma |", "|---|---|"]
-    lines += [f"| arm resistance, network {stage} | {100 * value:.3f} % |" for stage, value in sigmas.resistance.items()]
-    lines += [f"| arm capacitance at code 4, network {stage} | {100 * value:.3f} % |" for stage, value in sigmas.capacitance.items()]
-    return lines + [f"| pair open-circuit gain, magnitude | {100 * sigmas.pair_gain:.3f} % |",
-                    f"| pair open-circuit gain, phase | {1e3 * sigmas.pair_phase:.3f} mrad |"]
+             "taken against its own sample's mean over the like items. In the second band the capacitance is the "
+             "half of each bank that stays on, and the pairs run with the reduced boost.", "",
+             "| item | " + " | ".join(span(BANDS[number]) for number in numbers) + " |", "|---|" + "---|" * len(numbers)]
+
+    def row(item, values):
+        lines.append(f"| {item} | " + " | ".join(values) + " |")
+
+    for stage in model.STAGES:
+        row(f"arm resistance, network {stage}", [f"{100 * sigmas[number].resistance[stage]:.3f} %" for number in numbers])
+    for stage in model.STAGES:
+        row(f"arm capacitance at code 4, network {stage}", [f"{100 * sigmas[number].capacitance[stage]:.3f} %" for number in numbers])
+    row("pair open-circuit gain, magnitude", [f"{100 * sigmas[number].pair_gain:.3f} %" for number in numbers])
+    row("pair open-circuit gain, phase", [f"{1e3 * sigmas[number].pair_phase:.3f} mrad" for number in numbers])
+    return lines
 
 
 def record_head(title, origin, commands, failure):
@@ -373,78 +447,115 @@ def record_head(title, origin, commands, failure):
     return lines
 
 
-def write_report(commands, sigmas, samples, records, failure):
+def band_records(records, number):
+    """Every corner's dies in one band."""
+    return {corner: by_band[number] for corner, by_band in records.items()}
+
+
+def write_report(commands, sigmas, samples, records, failure, folder=ROOT / "runs"):
     lines = record_head("# Trim yield on the model", f"Made by `make yield` (patpoly/dies.py) on commit {commit()}, "
-                        f"{datetime.date.today().isoformat()}, model die seed {SEED}, {DIES} dies at each corner.", commands, failure)
+                        f"{datetime.date.today().isoformat()}, model die seed {SEED}, {DIES} dies at each corner in each band.",
+                        commands, failure)
+    lines += ["", "Every die keeps its unit deviations in both bands, each scaled by the band's own sigmas, because the "
+              "resistors and pairs are the same devices and the second band's capacitors are half of the first band's."]
 
     if sigmas:
         lines += sigma_lines(sigmas)
 
-    if samples and "tt" in records:
-        model_values = [record["irr_30m_trimmed_db"] for record in records["tt"]]
-        below = 100 * np.mean(np.array(model_values) <= min(samples))
+    shown = [number for number in BANDS if samples.get(number) and "tt" in records]
+    if shown:
         lines += ["", "## Model spread against the transistors", "",
-                  "Image rejection at 30 MHz at tt after trim, the transistors' 30 mismatch samples (irr bench, extracted array) "
-                  "beside the model's dies. The two are different draws, so their spreads are compared, not their samples.", "",
-                  "| source | samples | mean (dB) | sigma (dB) | worst (dB) |", "|---|---|---|---|---|",
-                  f"| transistors | {len(samples)} | {statistics(samples)} |",
-                  f"| model | {len(model_values)} | {statistics(model_values)} |", "",
-                  f"{below:.1f} % of the model's dies fall at or below the transistors' worst sample "
-                  f"({min(samples):.1f} dB), where 1 of 30 (3.3 %) would match the transistors' own share."]
+                  "Image rejection at the band's centre at tt after trim, the transistors' 30 mismatch samples (irr and "
+                  "irr_band2 benches) beside the model's dies. The two are different draws, so their spreads are "
+                  "compared, not their samples.", "",
+                  "| band | at (MHz) | source | samples | mean (dB) | sigma (dB) | worst (dB) |", "|---|---|---|---|---|---|---|"]
+        notes = []
+        for number in shown:
+            band = BANDS[number]
+            values = [record[at_centre(band, "trimmed")] for record in records["tt"][number]]
+            centre = f"{band.centre_hz / 1e6:.0f}"
+            lines += [f"| {span(band)} | {centre} | transistors | {len(samples[number])} | {statistics(samples[number])} |",
+                      f"| {span(band)} | {centre} | model | {len(values)} | {statistics(values)} |"]
+            below = 100 * np.mean(np.array(values) <= min(samples[number]))
+            notes.append(f"In {span(band)}, {below:.1f} % of the model's dies fall at or below the transistors' worst sample "
+                         f"({min(samples[number]):.1f} dB), where 1 of {len(samples[number])} "
+                         f"({100 / len(samples[number]):.1f} %) would match the transistors' own share.")
+        lines += ["", " ".join(notes)]
 
     if records:
-        lines += ["", "## Yield of the 40 dB band row", "",
-                  "Each die is trimmed by the tester procedure at the corner's process, 27 C and 1.2 V, and the code is held at "
-                  "the corner's supply and temperature. Untrimmed means code 4.", "",
-                  "| corner | yield trimmed | yield untrimmed | worst band, trimmed (dB) | worst band, untrimmed (dB) | "
-                  "most trials | largest trim loss (dB) | trim loss over 1 dB | codes chosen (0 to 7) |", "|---|---|---|---|---|---|---|---|---|"]
-        for corner, dies in records.items():
+        lines += yield_lines(records)
+
+    folder.mkdir(exist_ok=True)
+    (folder / "yield.md").write_text("\n".join(lines) + "\n")
+    bands = {}
+    for number, band in BANDS.items():
+        names = (at_centre(band, "trimmed"), at_centre(band, "untrimmed"), "irr_band_trimmed_db", "irr_band_untrimmed_db", "code")
+        bands[str(number)] = {"low_mhz": band.low_hz / 1e6, "high_mhz": band.high_hz / 1e6,
+                              "trim_mhz": [frequency / 1e6 for frequency in band.trim_hz],
+                              f"transistor_irr_{megahertz(band.centre_hz)}_db": samples.get(number),
+                              "corners": {corner: {name: [die[name] for die in dies] for name in names}
+                                          for corner, dies in band_records(records, number).items()}}
+    data = {"generator": "make yield (patpoly/dies.py), do not edit", "commit": commit(), "seed": SEED, "dies": DIES,
+            "failure": failure, "bands": bands}
+    (folder / "yield.json").write_text(json.dumps(data) + "\n")
+
+
+def yield_lines(records):
+    """The yield, conversion and worst-die sections, a band column in each table."""
+    trims = ", ".join(" and ".join(f"{frequency / 1e6:.0f}" for frequency in band.trim_hz) + " MHz" for band in BANDS.values())
+    lines = ["", "## Yield of the 40 dB band row", "",
+             "Each die is trimmed by the tester procedure at the corner's process, 27 C and 1.2 V in its band, and the code "
+             "is held at the corner's supply and temperature. Untrimmed means code 4.", "",
+             "| band | corner | yield trimmed | yield untrimmed | worst band, trimmed (dB) | worst band, untrimmed (dB) | "
+             "most trials | largest trim loss (dB) | trim loss over 1 dB | codes chosen (0 to 7) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    short = 0
+    for number, band in BANDS.items():
+        for corner, dies in band_records(records, number).items():
             trimmed = np.array([die["irr_band_trimmed_db"] for die in dies])
             untrimmed = np.array([die["irr_band_untrimmed_db"] for die in dies])
             codes = np.bincount([die["code"] for die in dies], minlength=8)
-            lines.append(f"| {corner} | {100 * np.mean(trimmed >= LIMIT_DB):.1f} % | {100 * np.mean(untrimmed >= LIMIT_DB):.1f} % | "
-                         f"{trimmed.min():.1f} | {untrimmed.min():.1f} | {max(die['trials'] for die in dies)} | "
-                         f"{max(die['loss_db'] for die in dies):.2f} | {100 * np.mean([die['loss_db'] > 1 for die in dies]):.1f} % | "
-                         f"{' '.join(str(count) for count in codes)} |")
-        lines += ["", "The trim loss is the best band minimum over the eight codes less the chosen code's. The tester measures "
-                  "at 22 and 38 MHz only, so on a mismatched die it does not see where the converted image sets the band "
-                  "minimum, and a neighbouring code can be a few dB better. The chosen code still meets the band row on "
-                  "every die above."]
-        lines += ["", "## Where the image converts", "",
-                  "Image converted into the wanted sequence at 30 MHz after trim, relative to the wanted, with each die's "
-                  "mismatch confined to one stage (its network's arms and its two pairs). Median over the dies, and the "
-                  "share of dies in which that stage converts the most.", "",
-                  "| corner | " + " | ".join(f"stage {stage}" for stage in model.STAGES) + " |",
-                  "|---|" + "---|" * len(model.STAGES)]
-        for corner, dies in records.items():
+            short += int(np.sum(trimmed < LIMIT_DB))
+            lines.append(f"| {span(band)} | {corner} | {100 * np.mean(trimmed >= LIMIT_DB):.1f} % | "
+                         f"{100 * np.mean(untrimmed >= LIMIT_DB):.1f} % | {trimmed.min():.1f} | {untrimmed.min():.1f} | "
+                         f"{max(die['trials'] for die in dies)} | {max(die['loss_db'] for die in dies):.2f} | "
+                         f"{100 * np.mean([die['loss_db'] > 1 for die in dies]):.1f} % | {' '.join(str(count) for count in codes)} |")
+    verdict = ("The chosen code still meets the band row on every die above." if not short else
+               f"The chosen code misses the band row on {short} dies above, counted over every band and corner.")
+    lines += ["", "The trim loss is the best band minimum over the eight codes less the chosen code's. The tester measures "
+              f"at two frequencies of the band only ({trims}), so on a mismatched die it does not see where the converted image sets the band "
+              f"minimum, and a neighbouring code can be a few dB better. {verdict}"]
+
+    lines += ["", "## Where the image converts", "",
+              "Image converted into the wanted sequence at the band's centre after trim, relative to the wanted, with each "
+              "die's mismatch confined to one stage (its network's arms and its two pairs). Median over the dies, and the "
+              "share of dies in which that stage converts the most.", "",
+              "| band | corner | " + " | ".join(f"stage {stage}" for stage in model.STAGES) + " |",
+              "|---|---|" + "---|" * len(model.STAGES)]
+    for number, band in BANDS.items():
+        for corner, dies in band_records(records, number).items():
             shares = np.array([[die[f"converted_stage{stage}_db"] for stage in model.STAGES] for die in dies])
             most = np.bincount(np.argmax(shares, axis=1), minlength=len(model.STAGES)) / len(dies)
-            lines.append(f"| {corner} | " + " | ".join(f"{median:.1f} dB, {100 * share:.0f} %"
-                                                      for median, share in zip(np.median(shares, axis=0), most)) + " |")
-        lines += ["", "## Worst dies", "",
-                  "Every corner draws the same 1000 dies from the same seed. For the worst die of each corner, the stage that "
-                  "converts the most is named with its own deviations (R and C of each arm, then each pair's gain).", ""]
-        for corner, dies in records.items():
+            lines.append(f"| {span(band)} | {corner} | " + " | ".join(f"{median:.1f} dB, {100 * share:.0f} %"
+                                                                     for median, share in zip(np.median(shares, axis=0), most)) + " |")
+
+    lines += ["", "## Worst dies", "",
+              f"Every corner and band draws the same {DIES} dies from the same seed. For the worst die of each corner, the "
+              "stage that converts the most is named with its own deviations (R and C of each arm, then each pair's gain).", ""]
+    for number, band in BANDS.items():
+        for corner, dies in band_records(records, number).items():
             worst = min(dies, key=lambda die: die["irr_band_trimmed_db"])
             mismatch = worst["mismatch"]
-            stage = max(model.STAGES, key=lambda number: worst[f"converted_stage{number}_db"])
+            stage = max(model.STAGES, key=lambda index: worst[f"converted_stage{index}_db"])
             arms = ", ".join(f"{leg} R {100 * (mismatch['resistance'][f'{stage}{leg}'] - 1):+.2f} % C "
                              f"{100 * (mismatch['capacitance'][f'{stage}{leg}'] - 1):+.3f} %" for leg in model.LEGS)
             pairs = ", ".join(f"{side.upper()} {100 * (abs(complex(*mismatch['pair'][f'{stage}{side}'])) - 1):+.2f} % "
                               f"{1e3 * np.angle(complex(*mismatch['pair'][f'{stage}{side}'])):+.2f} mrad" for side in model.PAIRS)
-            lines.append(f"- {corner}: die {worst['die']}, code {worst['code']}, band {worst['irr_band_trimmed_db']:.1f} dB trimmed "
-                         f"and {worst['irr_band_untrimmed_db']:.1f} dB untrimmed, 30 MHz {worst['irr_30m_trimmed_db']:.1f} dB. "
-                         "Converted image by stage " + ", ".join(f"{worst[f'converted_stage{number}_db']:.1f}" for number in model.STAGES)
+            lines.append(f"- {span(band)}, {corner}: die {worst['die']}, code {worst['code']}, band {worst['irr_band_trimmed_db']:.1f} dB "
+                         f"trimmed and {worst['irr_band_untrimmed_db']:.1f} dB untrimmed, {band.centre_hz / 1e6:.0f} MHz "
+                         f"{worst[at_centre(band, 'trimmed')]:.1f} dB. Converted image by stage "
+                         + ", ".join(f"{worst[f'converted_stage{index}_db']:.1f}" for index in model.STAGES)
                          + f" dB. Stage {stage}: {arms}, pairs {pairs}.")
-
-    (ROOT / "runs").mkdir(exist_ok=True)
-    (ROOT / "runs" / "yield.md").write_text("\n".join(lines) + "\n")
-    data = {"generator": "make yield (patpoly/dies.py), do not edit", "commit": commit(), "seed": SEED,
-            "failure": failure, "transistor_irr_30m_db": samples,
-            "corners": {corner: {name: [die[name] for die in dies] for name in
-                                 ("irr_30m_trimmed_db", "irr_30m_untrimmed_db", "irr_band_trimmed_db", "irr_band_untrimmed_db", "code")}
-                        for corner, dies in records.items()}}
-    (ROOT / "runs" / "yield.json").write_text(json.dumps(data) + "\n")
+    return lines
 
 
 # THE ORDER TARGET
@@ -498,7 +609,7 @@ def yield_agreement(today, path=ROOT / "runs" / "yield.json"):
     if not path.is_file():
         return None
     data = json.loads(path.read_text())
-    recorded = data.get("corners", {}).get("tt", {}).get("irr_30m_trimmed_db", [])
+    recorded = data.get("bands", {}).get("1", {}).get("corners", {}).get("tt", {}).get("irr_30m_trimmed_db", [])
     if data.get("seed") != SEED or len(recorded) != len(today["dies"]["irr_30m_db"]):
         return None
     return data.get("commit"), float(np.max(np.abs(np.subtract(recorded, today["dies"]["irr_30m_db"]))))

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from . import measure, trim
+from .bands import Band
 
 LEGS = ("ip", "qp", "in", "qn")
 LAG = {"ip": "qp", "qp": "in", "in": "qn", "qn": "ip"}  # each output's capacitor comes from the input lagging it
@@ -13,7 +14,6 @@ WANTED = {"ip": 0, "qp": -90, "in": 180, "qn": 90}  # Q lags I
 IMAGE = {"ip": 0, "qp": 90, "in": 180, "qn": -90}
 SOURCE_OHMS = 800  # mixer output, each leg
 SOURCE_VOLTS = 0.5  # each leg's phasor, as in the benches
-REFERENCE_HZ = 30e6  # where the blocks were characterised
 
 BOUNDARIES = ("in", "g1", "d1", "g2", "d2", "g3", "d3", "g4", "d4")  # pins, then each network output and pair drain
 NODE = {(boundary, leg): 4 * index + LEGS.index(leg) for index, boundary in enumerate(BOUNDARIES) for leg in LEGS}
@@ -70,7 +70,7 @@ class Pair:
 class Follower:
     gain: complex                 # into 1 pF, at low frequency
     pole: float                   # Hz
-    input_conductance: float      # at the reference frequency, grows as f squared
+    input_conductance: float      # at the macro's reference frequency, grows as f squared
     input_capacitance: float
 
 
@@ -80,8 +80,16 @@ class Macro:
     pairs: dict                   # by (stage, "i" or "q")
     follower: Follower
     wires: dict                   # estimated wire load by net name (inip, g1ip, d1ip, ...)
+    band: Band                    # pins set as in this band while the blocks were characterised
+
+    @property
+    def reference_hz(self):
+        """Where the blocks were characterised, the band's centre."""
+        return self.band.centre_hz
 
     def __post_init__(self):
+        if not isinstance(self.band, Band):
+            raise ValueError(f"model band {self.band!r} is not a Band")
         missing = ([f"network {stage}" for stage in STAGES if stage not in self.networks]
                    + [f"pair {key}" for key in ((stage, side) for stage in STAGES for side in PAIRS) if key not in self.pairs]
                    + [f"wire {net}" for net in wire_nets() if net not in self.wires])
@@ -202,8 +210,8 @@ def follower_gain(follower, freqs):
     return follower.gain / (1 + 1j * np.asarray(freqs) / follower.pole)
 
 
-def follower_stamp(matrix, omega, follower, freqs):
-    conductance = follower.input_conductance * (np.asarray(freqs) / REFERENCE_HZ) ** 2
+def follower_stamp(matrix, omega, follower, freqs, reference_hz):
+    conductance = follower.input_conductance * (np.asarray(freqs) / reference_hz) ** 2
     for leg in LEGS:
         _connect(matrix, NODE["d4", leg], None, conductance + 1j * omega * follower.input_capacitance)
 
@@ -223,7 +231,7 @@ def admittance_matrix(macro, freqs, code):
         network_stamp(matrix, omega, macro.networks[stage], code, inputs, f"g{stage}")
         for side in PAIRS:
             pair_stamp(matrix, omega, macro.pairs[stage, side], code, side, f"g{stage}", f"d{stage}")
-    follower_stamp(matrix, omega, macro.follower, freqs)
+    follower_stamp(matrix, omega, macro.follower, freqs, macro.reference_hz)
     return matrix
 
 
@@ -253,21 +261,30 @@ def solve(macro, freqs, code, sequences=("wanted", "image")):
 
 @dataclass(frozen=True)
 class Die:
-    """One die at the tester's conditions and at the corner's own, sharing its mismatch draw."""
+    """One die at the tester's conditions and at the corner's own, sharing its mismatch draw and its band."""
     at_trim: Macro
     at_corner: Macro
-    trim_hz: tuple = trim.TRIM_HZ
+
+    def __post_init__(self):
+        if self.at_trim.band != self.at_corner.band:
+            raise ValueError(f"die characterised in band {self.at_trim.band.number} for the trim "
+                             f"and band {self.at_corner.band.number} at the corner")
+
+    @property
+    def band(self):
+        return self.at_corner.band
 
     def both(self, freqs, code, macro=None):
         return tuple(solve(macro or self.at_corner, freqs, code))
 
     def trial(self, code):
-        wanted, image = self.both(self.trim_hz, code, self.at_trim)
+        wanted, image = self.both(self.band.trim_hz, code, self.at_trim)
         return trim.trial_from(code, wanted, image)
 
     def trim(self):
-        return trim.search(self.trial)
+        return trim.search(self.trial, trim.too_large_sign(self.band))
 
-    def figures(self, code, freqs=measure.BAND_HZ):
-        wanted, image = self.both(freqs, code)
+    def figures(self, code, freqs=None):
+        """Rejection and wanted gain, over the band's points unless freqs are given."""
+        wanted, image = self.both(self.band.points if freqs is None else freqs, code)
         return measure.rejection(wanted, image), measure.gain_db(wanted)

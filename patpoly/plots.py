@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -9,13 +10,14 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
+from .bands import FIRST, SECOND
 from .benches import UNTRIMMED
 from .runlogs import FigureError, Run
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot")
 COLORS = {"tt": "black", "slow_cold": "tab:blue", "fast_hot": "tab:red", "slow_hot": "tab:orange"}
 MARKERS = {"tt": "o", "slow_cold": "s", "fast_hot": "^", "slow_hot": "v"}  # fast_hot and slow_hot share the bcs RC
-BAND_MHZ = range(20, 41)
+IRR_BENCHES = {FIRST: "irr", SECOND: "irr_band2"}  # as signoff/patpoly.toml names them
 SPECTRUM_MHZ = range(4, 65, 4)
 TWO_TONE_CORNERS = ("tt", "slow_cold")
 CODES = range(8)
@@ -32,23 +34,33 @@ LIMIT_STYLE = {"color": "0.35", "linestyle": ":", "linewidth": 1.2}
 
 # MODEL DIES
 
-def read_dies(path, corner, name):
+def read_dies(path, corner, name, band=FIRST):
     path = Path(path)
+    where = f"bands.{band.number}.corners.{corner}.{name}"
     if not path.is_file():
         raise FigureError(f"{path}: no such file, and the mismatch plot needs the model's dies from it")
     try:
         data = json.loads(path.read_text())
-        values = data["corners"][corner][name]
+        values = data["bands"][str(band.number)]["corners"][corner][name]
     except json.JSONDecodeError as error:
         raise FigureError(f"{path}: not JSON ({error})") from None
     except (KeyError, TypeError):
-        raise FigureError(f"{path}: no corners.{corner}.{name}") from None
+        raise FigureError(f"{path}: no {where}") from None
     if not isinstance(values, list) or not values:
-        raise FigureError(f"{path}: corners.{corner}.{name} is not a list of numbers")
+        raise FigureError(f"{path}: {where} is not a list of numbers")
     if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
                for value in values):
-        raise FigureError(f"{path}: corners.{corner}.{name} holds a value that is not a finite number")
+        raise FigureError(f"{path}: {where} holds a value that is not a finite number")
     return np.array(values, dtype=float)
+
+
+def band_mhz(band):
+    """The band's whole megahertz, where the irr benches print their curves."""
+    return range(round(band.low_hz / 1e6), round(band.high_hz / 1e6) + 1)
+
+
+def band_title(title, band):
+    return f"{title}, {band.low_hz / 1e6:.0f} to {band.high_hz / 1e6:.0f} MHz"
 
 
 # FIGURES
@@ -67,46 +79,50 @@ def save(figure, path):
     figure.savefig(path, dpi=DPI)
 
 
-def rejection(run, corners, label, path):
-    curves = {corner: (int(run.figure("irr", corner, "code")),
-                       run.curve("irr", corner, "irr_{}m_db", BAND_MHZ),
-                       run.curve("irr", corner, "irr_{}m_untrimmed_db", BAND_MHZ)) for corner in corners}
-    figure, axes = new_figure("Image rejection", label)
+def rejection(run, corners, label, path, band=FIRST):
+    bench, points = IRR_BENCHES[band], band_mhz(band)
+    curves = {corner: (int(run.figure(bench, corner, "code")),
+                       run.curve(bench, corner, "irr_{}m_db", points),
+                       run.curve(bench, corner, "irr_{}m_untrimmed_db", points)) for corner in corners}
+    figure, axes = new_figure(band_title("Image rejection", band), label)
     for corner, (code, trimmed, untrimmed) in curves.items():
-        axes.plot(BAND_MHZ, trimmed, color=COLORS[corner], label=f"{corner}, code {code}")
-        axes.plot(BAND_MHZ, untrimmed, color=COLORS[corner], linestyle="--")
+        axes.plot(points, trimmed, color=COLORS[corner], label=f"{corner}, code {code}")
+        axes.plot(points, untrimmed, color=COLORS[corner], linestyle="--")
     axes.axhline(IRR_MIN_DB, **LIMIT_STYLE)
     handles = axes.get_legend_handles_labels()[0]
     handles += [Line2D([], [], color="0.5", linestyle="--", label=f"untrimmed, code {UNTRIMMED}"),
                 Line2D([], [], **LIMIT_STYLE, label=f"limit, {IRR_MIN_DB} dB")]
-    finish_band(figure, axes, handles, "image rejection (dB)", path, loc="best", ncols=2)
+    finish_band(figure, axes, handles, "image rejection (dB)", path, points, loc="best", ncols=2)
 
 
-def finish_band(figure, axes, handles, ylabel, path, **legend):
+def finish_band(figure, axes, handles, ylabel, path, points, **legend):
     axes.legend(handles=handles, fontsize=7, **legend)
     axes.set_xlabel("wanted frequency (MHz)")
     axes.set_ylabel(ylabel)
-    axes.set_xlim(BAND_MHZ[0], BAND_MHZ[-1])
-    axes.set_xticks(BAND_MHZ[::2])
+    axes.set_xlim(points[0], points[-1])
+    axes.set_xticks(points[::2] if len(points) < 30 else points[::4])
     save(figure, path)
 
 
-def gain(run, corners, label, path):
-    curves = {corner: (int(run.figure("irr", corner, "code")), run.curve("irr", corner, "gain_{}m_db", BAND_MHZ))
+def gain(run, corners, label, path, band=FIRST):
+    bench, points = IRR_BENCHES[band], band_mhz(band)
+    curves = {corner: (int(run.figure(bench, corner, "code")), run.curve(bench, corner, "gain_{}m_db", points))
               for corner in corners}
-    figure, axes = new_figure("Wanted gain after trim", label)
+    figure, axes = new_figure(band_title("Wanted gain after trim", band), label)
     for corner, (code, values) in curves.items():
-        axes.plot(BAND_MHZ, values, color=COLORS[corner], label=f"{corner}, code {code}")
-    for limit in (GAIN_MIN_DB, GAIN_MAX_DB):
-        axes.axhline(limit, **LIMIT_STYLE)
+        axes.plot(points, values, color=COLORS[corner], label=f"{corner}, code {code}")
     handles = axes.get_legend_handles_labels()[0]
-    handles.append(Line2D([], [], **LIMIT_STYLE, label=f"limits at 30 MHz, {GAIN_MIN_DB} and {GAIN_MAX_DB} dB"))
-    finish_band(figure, axes, handles, "gain, pins to outputs (dB)", path, loc="upper right")
+    # the limit rows hold the first band's gain at 30 MHz, and the second band has none yet
+    if band == FIRST:
+        for limit in (GAIN_MIN_DB, GAIN_MAX_DB):
+            axes.axhline(limit, **LIMIT_STYLE)
+        handles.append(Line2D([], [], **LIMIT_STYLE, label=f"limits at 30 MHz, {GAIN_MIN_DB} and {GAIN_MAX_DB} dB"))
+    finish_band(figure, axes, handles, "gain, pins to outputs (dB)", path, points, loc="upper right")
 
 
 def mismatch(run, dies_path, label, path):
     samples = np.array([run.figure("irr", folder, "irr_30m_db") for folder in run.samples("irr", "tt")])
-    dies = read_dies(dies_path, "tt", "irr_30m_trimmed_db")
+    dies = read_dies(dies_path, "tt", "irr_30m_trimmed_db", FIRST)
     figure, axes = new_figure("Rejection at 30 MHz with mismatch, tt", label)
     edges = np.histogram_bin_edges(np.concatenate([samples, dies, [MISMATCH_MIN_DB]]), bins=30)
     axes.hist(dies, bins=edges, weights=np.full(len(dies), 1 / len(dies)), color="tab:blue", alpha=0.45,
@@ -170,8 +186,9 @@ def codes(run, corners, label, path):
     save(figure, path)
 
 
-PLOTS = ("rejection", "gain", "mismatch", "two_tone", "codes")
-CORNER_PLOTS = {"rejection": rejection, "gain": gain, "two_tone": two_tone, "codes": codes}
+PLOTS = ("rejection", "gain", "rejection_band2", "gain_band2", "mismatch", "two_tone", "codes")
+CORNER_PLOTS = {"rejection": rejection, "gain": gain, "rejection_band2": partial(rejection, band=SECOND),
+                "gain_band2": partial(gain, band=SECOND), "two_tone": two_tone, "codes": codes}
 
 
 def make(name, run, corners, dies_path, label, out):

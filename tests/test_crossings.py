@@ -50,3 +50,23 @@ def test_garbled_output_fails(run, log_edit, values_edit):
         values = values.replace(*values_edit)
     with pytest.raises(ValueError):
         crossings.parse(log, values, WHERE)
+
+
+# BOTH BANDS
+
+def test_every_band_two_bench_runs_beside_its_first_band_bench():
+    benches = {bench["name"] for data in crossings.config_files(crossings.CONFIG) for bench in data.get("bench", [])}
+    for bench in [name for name in crossings.BENCHES if not name.endswith("_band2")]:
+        if f"{bench}_band2" in benches:
+            assert f"{bench}_band2" in crossings.BENCHES
+            assert len(crossings.BENCHES[f"{bench}_band2"]) == len(crossings.BENCHES[bench])
+    assert list(crossings.BENCHES).index("irr_band2") == list(crossings.BENCHES).index("irr") + 1
+
+
+def test_every_column_names_a_row_of_its_own_bench():
+    rows = crossings.config_rows(crossings.CONFIG)
+    for bench, columns in crossings.BENCHES.items():
+        for name in crossings.bench_rows([bench]):
+            assert rows[name]["figure"].split(".")[0] == bench, name
+    assert rows["band2_irr_60m"]["figure"] == "irr_band2.irr_60m_db"
+    assert rows["band2_gain"]["figure"] == "irr_band2.gain_60m_db"

@@ -4,11 +4,13 @@ import numpy as np
 import pytest
 
 from conftest import ideal_measure
-from patpoly import blocks, ideal, measure, model, second_band, trim
+from patpoly import blocks, ideal, measure, model, trim
+from patpoly.bands import FIRST, SECOND
 
 RESISTANCE = 6e3
 FREQS = np.array([20e6, 22e6, 30e6, 38e6, 40e6])
 ZERO_HZ, POLE_HZ = 45e6, 126e6
+PAIR_HZ = blocks.pair_hz(FIRST)
 
 
 def time_constant(frequency):
@@ -29,15 +31,15 @@ def ideal_arm(notch_hz, rc=1.0):
                      switch_resistance=np.zeros(8), output_shunt=np.zeros(8))
 
 
-def ideal_macro(rc=1.0, notches_mhz=ideal.NOTCHES_MHZ):
-    """Ideal pairs and follower, no parasitics, notches at the given frequencies for RC at nominal."""
-    networks = {stage: model.Network(arms={leg: ideal_arm(notch * 1e6, rc) for leg in model.LEGS},
+def ideal_macro(rc=1.0, notches_mhz=ideal.NOTCHES_MHZ, band=FIRST):
+    """Ideal pairs and follower, no parasitics, notches at the given first-band frequencies scaled to the band for RC at nominal."""
+    networks = {stage: model.Network(arms={leg: ideal_arm(notch * 1e6 * band.scale, rc) for leg in model.LEGS},
                                      input_shunt={leg: np.zeros(8) for leg in model.LEGS})
                 for stage, notch in zip(model.STAGES, notches_mhz)}
     pair = ideal_pair()
     return model.Macro(networks=networks, pairs={(stage, side): pair for stage in model.STAGES for side in model.PAIRS},
                        follower=model.Follower(gain=1.0, pole=1e30, input_conductance=0.0, input_capacitance=0.0),
-                       wires={net: 0.0 for net in model.wire_nets()})
+                       wires={net: 0.0 for net in model.wire_nets()}, band=band)
 
 
 def rejection_db(macro, freqs=FREQS, code=4):
@@ -168,7 +170,7 @@ def test_code_outside_the_bank_fails():
 # BLOCK FITS
 
 def test_arm_fit_recovers_the_elements():
-    omega = 2 * np.pi * blocks.FREQUENCY
+    omega = 2 * np.pi * 30e6
     resistance, bridge, capacitance, series = 6e3, 2e-15, 1.6e-12, 7.0
     own = -(1 / resistance + 1j * omega * bridge)
     lag = -1 / (series + 1 / (1j * omega * capacitance))
@@ -180,9 +182,9 @@ def boosted(freqs, gain=5e-4, zero=ZERO_HZ, pole=POLE_HZ):
     return gain * (1 + 1j * freqs / zero) / (1 + 1j * freqs / pole)
 
 
-def pair_runs(transconductance, miller=20e-15, gate=70e-15, drain=(4.5e-4, 30e-15)):
-    """Synthetic block runs over PAIR_HZ at every code, with the Miller current in the forward and reverse runs."""
-    omega = 2 * np.pi * np.array(blocks.PAIR_HZ)
+def pair_runs(transconductance, miller=20e-15, gate=70e-15, drain=(4.5e-4, 30e-15), freqs=PAIR_HZ):
+    """Synthetic block runs over freqs at every code, with the Miller current in the forward and reverse runs."""
+    omega = 2 * np.pi * np.array(freqs)
     run = (1j * omega * gate, transconductance - 1j * omega * miller, -1j * omega * miller, drain[0] + 1j * omega * drain[1])
     return {code: run for code in model.CODES}
 
@@ -193,14 +195,14 @@ def test_pair_without_boost_is_the_one_pole_form():
     freqs = np.array([20e6, 60e6, 1e9])
     assert pair.transfer(2 * np.pi * freqs, 4) == pytest.approx(5e-4 / (1 + 1j * freqs / pole), rel=1e-12)
 
-    gain, numerator, denominator = blocks.rational_fit(blocks.PAIR_HZ, 5e-4 / (1 + 1j * np.array(blocks.PAIR_HZ) / pole), "pair")
+    gain, numerator, denominator = blocks.rational_fit(PAIR_HZ, 5e-4 / (1 + 1j * np.array(PAIR_HZ) / pole), "pair")
     assert gain == pytest.approx(5e-4, rel=1e-9)
     assert numerator == pytest.approx([0, 0], abs=1e-21)
     assert denominator == pytest.approx([time_constant(pole), 0], rel=1e-6, abs=1e-24)
 
 
 def test_pair_fit_returns_the_known_zero_and_pole():
-    pair = blocks.pair_parameters(blocks.PAIR_HZ, pair_runs(boosted(blocks.PAIR_HZ)))
+    pair = blocks.pair_parameters(PAIR_HZ, pair_runs(boosted(PAIR_HZ)), 30e6)
     assert pair.transconductance == pytest.approx(np.full(8, 5e-4), rel=1e-9)
     assert pair.numerator[:, 0] == pytest.approx(np.full(8, time_constant(ZERO_HZ)), rel=1e-9)
     assert pair.denominator[:, 0] == pytest.approx(np.full(8, time_constant(POLE_HZ)), rel=1e-9)
@@ -210,13 +212,13 @@ def test_pair_fit_returns_the_known_zero_and_pole():
     assert pair.output_capacitance == pytest.approx(np.full(8, 10e-15), rel=1e-9)
     assert pair.load_conductance == pytest.approx(np.full(8, 4.5e-4), rel=1e-9)
 
-    # between and beyond the fitted points, as the second band uses it
+    # between and beyond the fitted points
     freqs = np.array([25e6, 45e6, 80e6])
     assert pair.transfer(2 * np.pi * freqs, 3) == pytest.approx(boosted(freqs), rel=1e-9)
 
 
 def test_pair_fit_returns_a_second_zero_and_pole():
-    freqs = np.array(blocks.PAIR_HZ)
+    freqs = np.array(PAIR_HZ)
     values = boosted(freqs) * (1 + 1j * freqs / 30e6) / (1 + 1j * freqs / 55e6)
     gain, numerator, denominator = blocks.rational_fit(freqs, values, "pair")
     zeros, poles = time_constant(np.array([ZERO_HZ, 30e6])), time_constant(np.array([POLE_HZ, 55e6]))
@@ -234,7 +236,7 @@ def test_pair_transfer_known_answer_at_60mhz():
 
 
 def test_pair_fit_catches_a_swapped_sign_or_a_factor_of_two():
-    freqs = np.array(blocks.PAIR_HZ)
+    freqs = np.array(PAIR_HZ)
     with pytest.raises(ValueError, match="left half-plane"):
         blocks.rational_fit(freqs, np.conj(boosted(freqs)), "pair")
     with pytest.raises(ValueError, match="no positive"):
@@ -244,7 +246,7 @@ def test_pair_fit_catches_a_swapped_sign_or_a_factor_of_two():
     omega = 2 * np.pi * freqs
     runs = pair_runs(boosted(freqs))
     runs = {code: (gate, forward + 2j * omega * 20e-15, reverse, drain) for code, (gate, forward, reverse, drain) in runs.items()}
-    assert blocks.pair_parameters(freqs, runs).numerator[0, 0] != pytest.approx(time_constant(ZERO_HZ), rel=1e-3)
+    assert blocks.pair_parameters(freqs, runs, 30e6).numerator[0, 0] != pytest.approx(time_constant(ZERO_HZ), rel=1e-3)
 
     # a zero at twice the frequency comes back as such
     _, numerator, denominator = blocks.rational_fit(freqs, boosted(freqs, zero=2 * ZERO_HZ), "pair")
@@ -263,7 +265,7 @@ def test_wanted_gain_follows_the_boost():
 
 
 def test_pair_fit_refuses_garbled_or_missing_input():
-    freqs = np.array(blocks.PAIR_HZ)
+    freqs = np.array(PAIR_HZ)
     with pytest.raises(ValueError, match="three frequencies"):
         blocks.rational_fit(freqs[:2], boosted(freqs[:2]), "pair")
     with pytest.raises(ValueError, match="three frequencies"):
@@ -277,9 +279,9 @@ def test_pair_fit_refuses_garbled_or_missing_input():
 
     runs = pair_runs(boosted(freqs))
     with pytest.raises(ValueError, match="not 0 to 7"):
-        blocks.pair_parameters(freqs, {code: run for code, run in runs.items() if code != 5})
+        blocks.pair_parameters(freqs, {code: run for code, run in runs.items() if code != 5}, 30e6)
     with pytest.raises(ValueError, match="no point at 30 MHz"):
-        blocks.pair_parameters(freqs + 1e6, runs)
+        blocks.pair_parameters(freqs + 1e6, runs, 30e6)
 
 
 def test_pair_tables_must_cover_every_code():
@@ -294,33 +296,82 @@ def test_pair_tables_must_cover_every_code():
 
 # SECOND BAND
 
-def test_second_band_without_its_loads_is_the_first_at_twice_the_frequency(monkeypatch):
-    monkeypatch.setattr(second_band, "INNER_NODE", 0.0)
-    monkeypatch.setattr(second_band, "BAND_SWITCH_JUNCTION", 0.0)
-    macro = ideal_macro()
-    macro = replace(macro, pairs={key: ideal_pair(numerator=(time_constant(ZERO_HZ), 0.0), denominator=(time_constant(POLE_HZ), 0.0))
-                                  for key in macro.pairs})
-    first = model.Die(macro, macro)
-    second = second_band.second_band_die(first)
+def test_pair_fit_spans_each_band_with_its_centre():
+    assert PAIR_HZ == pytest.approx([20e6, 25e6, 30e6, 35e6, 40e6])
+    assert blocks.pair_hz(SECOND) == pytest.approx([40e6, 50e6, 60e6, 70e6, 80e6])
+
+
+def test_second_band_pair_taken_at_its_own_centre():
+    freqs = blocks.pair_hz(SECOND)
+    pair = blocks.pair_parameters(freqs, pair_runs(boosted(freqs), freqs=freqs), SECOND.centre_hz)
+    assert pair.numerator[:, 0] == pytest.approx(np.full(8, time_constant(ZERO_HZ)), rel=1e-9)
+    assert pair.denominator[:, 0] == pytest.approx(np.full(8, time_constant(POLE_HZ)), rel=1e-9)
+    assert pair.miller_capacitance == pytest.approx(np.full(8, 20e-15), rel=1e-9)
+    assert pair.input_capacitance == pytest.approx(np.full(8, 50e-15), rel=1e-9)
+    # the first band's reference is not among the second band's points
+    with pytest.raises(ValueError, match="no point at 30 MHz"):
+        blocks.pair_parameters(freqs, pair_runs(boosted(freqs), freqs=freqs), FIRST.centre_hz)
+
+
+def test_follower_taken_at_either_band_centre():
+    pole, gain, capacitance = 400e6, 0.85, 30e-15
+    for frequency in (FIRST.centre_hz, SECOND.centre_hz):
+        measured = gain / (1 + 1j * frequency / pole)
+        follower = blocks.follower_parameters(2e-6 + 2j * np.pi * frequency * capacitance, measured, frequency)
+        assert follower.pole == pytest.approx(pole, rel=1e-9)
+        assert follower.gain == pytest.approx(gain, rel=1e-9)
+        assert follower.input_capacitance == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_follower_conductance_grows_from_the_macro_reference():
+    follower = model.Follower(gain=1.0, pole=1e30, input_conductance=4e-6, input_capacitance=0.0)
+    node = model.NODE["d4", "qn"]
+    for band, expected in ((FIRST, [4e-6, 16e-6]), (SECOND, [1e-6, 4e-6])):
+        macro = replace(ideal_macro(band=band), follower=follower)
+        assert macro.reference_hz == band.centre_hz
+        matrix = np.zeros((2, len(model.NODE), len(model.NODE)), dtype=complex)
+        model.follower_stamp(matrix, 2 * np.pi * np.array([30e6, 60e6]), follower, [30e6, 60e6], macro.reference_hz)
+        assert matrix[:, node, node].real == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("rc", [0.85, 1.0, 1.2])
+def test_second_band_die_is_the_first_at_twice_the_frequency(rc):
+    first, second = ideal_macro(rc), ideal_macro(rc, band=SECOND)
+    first_die, second_die = model.Die(first, first), model.Die(second, second)
+    assert second_die.band is SECOND
+    # trimmed at 44 and 76 MHz, the same code as the first band at 22 and 38 MHz
+    assert second_die.trim().code == first_die.trim().code == trim.search(ideal_measure(rc)).code
     for code in (1, 4):
-        rejection, gain = first.figures(code, FREQS)
-        rejection2, gain2 = second.figures(code, 2 * FREQS)
-        assert rejection2.db == pytest.approx(rejection.db, abs=1e-6)
-        assert gain2 == pytest.approx(gain, abs=1e-9)
-    assert second.trim().code == first.trim().code
+        rejection, gain = second_die.figures(code)
+        expected, expected_gain = first_die.figures(code)
+        assert rejection.db == pytest.approx(ideal.rejection_db(FIRST.points, ideal.rc_of_code(code, rc)), abs=1e-6)
+        assert rejection.db == pytest.approx(expected.db, abs=1e-6)
+        assert gain == pytest.approx(expected_gain, abs=1e-9)
 
 
-def test_off_half_loads_lower_the_second_band_gain():
-    macro = ideal_macro()
-    die = model.Die(macro, macro)
-    loaded = second_band.second_band_die(die).figures(4, [60e6])[1][0]
-    halved = second_band.second_band_die(die, off_half=False).figures(4, [60e6])[1][0]
-    assert halved - 1 < loaded < halved - 0.01
+def test_second_band_trial_uses_its_own_frequencies():
+    macro = ideal_macro(band=SECOND)
+    trial = model.Die(macro, macro).trial(4)
+    assert [trial.irr22_db, trial.irr38_db] == pytest.approx(ideal.rejection_db(trim.TRIM_HZ, ideal.rc_of_code(4)), abs=1e-6)
+    # at the first band's frequencies the second band's networks are an octave off their notches
+    assert trial.irr22_db - rejection_db(macro, [22e6])[0] > 10
+
+
+def test_die_of_two_bands_fails():
+    with pytest.raises(ValueError, match="band 1 for the trim and band 2"):
+        model.Die(ideal_macro(), ideal_macro(band=SECOND))
+    with pytest.raises(ValueError, match="band 2 for the trim and band 1"):
+        model.Die(ideal_macro(band=SECOND), ideal_macro())
+
+
+def test_macro_without_a_band_fails():
+    with pytest.raises(ValueError, match="not a Band"):
+        replace(ideal_macro(), band=2)
 
 
 def test_phase_lead_cannot_be_fitted_to_a_pole():
     with pytest.raises(ValueError, match="no phase lag"):
-        blocks.follower_parameters(1j * 1e-6, 0.84 + 0.01j)
+        blocks.follower_parameters(1j * 1e-6, 0.84 + 0.01j, 30e6)
 
 
 def test_wire_loads_from_the_top_level(cases):
