@@ -4,7 +4,7 @@ patpoly control pins left open
 vsupply vdd 0 dc 0 pwl(0 0 1u {vdd})
 
 * OPEN MACRO
-xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm patpoly
+xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm band bandn patpoly
 
 * mixer, 800 ohm a leg, common mode at vcm
 ecm mixer 0 vcm 0 1
@@ -26,7 +26,9 @@ ehold hold 0 vdd 0 0.83
 vhard2 hard2 0 0
 vhard1 vdd hard1 0
 vhard0 vdd hard0 0
-xhard vdd 0 hard2 hard1 hard0
+vhardb vdd hardb 0
+vhardbn hardbn 0 0
+xhard vdd 0 hard2 hard1 hard0 hardb hardbn
 + hold hold hold hold hold hold hold hold
 + hold hold hold hold hold hold hold hold
 + hold hold hold hold hold hold hold hold
@@ -35,7 +37,7 @@ xhard vdd 0 hard2 hard1 hard0
 
 .control
 set num_threads=1
-save vdd trim2 trim1 trim0 vhard2#branch vhard1#branch vhard0#branch
+save vdd trim2 trim1 trim0 band bandn vhard2#branch vhard1#branch vhard0#branch vhardb#branch vhardbn#branch
 tran 10n 8u
 let last = length(time) - 1
 
@@ -44,18 +46,26 @@ let supply = v(vdd)[last]
 let trim2_fraction = v(trim2)[last]/supply
 let trim1_fraction = v(trim1)[last]/supply
 let trim0_fraction = v(trim0)[last]/supply
+let band_fraction = v(band)[last]/supply
+let bandn_fraction = v(bandn)[last]/supply
 let trim2_error_pct = 100*abs(1 - trim2_fraction)
 let trim1_error_pct = 100*abs(trim1_fraction)
 let trim0_error_pct = 100*abs(trim0_fraction)
+let band_error_pct = 100*abs(band_fraction)
+let bandn_error_pct = 100*abs(1 - bandn_fraction)
 let code = 4*(trim2_fraction gt 0.5) + 2*(trim1_fraction gt 0.5) + (trim0_fraction gt 0.5)
-print trim2_fraction trim1_fraction trim0_fraction
-print trim2_error_pct trim1_error_pct trim0_error_pct
-print code
+let band_read = 1 + (band_fraction gt 0.5)
+let bands_agree = (band_fraction gt 0.5) ne (bandn_fraction gt 0.5)
+print trim2_fraction trim1_fraction trim0_fraction band_fraction bandn_fraction
+print trim2_error_pct trim1_error_pct trim0_error_pct band_error_pct bandn_error_pct
+print code band_read bands_agree
 
 * DRIVEN PINS
 let trim2_pull_ua = 1e6*i(vhard2)[last]
 let trim1_pull_ua = 1e6*i(vhard1)[last]
 let trim0_pull_ua = 1e6*i(vhard0)[last]
-print trim2_pull_ua trim1_pull_ua trim0_pull_ua
+let band_pull_ua = 1e6*i(vhardb)[last]
+let bandn_pull_ua = 1e6*i(vhardbn)[last]
+print trim2_pull_ua trim1_pull_ua trim0_pull_ua band_pull_ua bandn_pull_ua
 .endc
 .end

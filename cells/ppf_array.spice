@@ -225,7 +225,7 @@ xarm4qn in4qn in4ip out4qn trim2 trim1 trim0 band vdd vss ppf_arm4
 xpull2 trim2 vss vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; 0.44 uA at fast_hot, 0.66 uA at ff, -40 C
 xpull1 trim1 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; 0.44 uA at fast_hot, 0.69 uA at ff, -40 C
 xpull0 trim0 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u
-xpullb band vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; first band
+xpullb band vdd vss vss sg13_lv_nmos w=0.15u l=44u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; shorter, since the band switches' gates leak more
 xpullbn bandn vss vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; its complement for the gm stages
 
 .ends ppf_array

@@ -40,14 +40,14 @@ xc1c sa bit1c cap_cmim w=9.85u l=9.85u
 xs1c bit1c trim1 topa vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xc2c sa bit2c cap_cmim w=13.95u l=13.95u
 xs2c bit2c trim2 topa vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xbanda topa band vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  ; carries all three parts, 0.51 pF
+xbanda topa band vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; carries all three parts, 0.51 pF
 xc0d sb bit0d cap_cmim w=6.95u l=6.95u
 xs0d bit0d trim0 topb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc1d sb bit1d cap_cmim w=9.85u l=9.85u
 xs1d bit1d trim1 topb vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xc2d sb bit2d cap_cmim w=13.95u l=13.95u
 xs2d bit2d trim2 topb vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xbandb topb band vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xbandb topb band vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 .ends ppf_boost
 

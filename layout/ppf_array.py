@@ -107,9 +107,8 @@ MIDDLE_TRACK = {"ip": 1, "qp": 0, "in": 1, "qn": 0}
 # as (NMOS drain, PMOS drain), None where a column has no such device. Both devices stand
 # upright so their long gates run along the array's end.
 PULL_COLUMNS = [("trim1", "trim2"), ("trim0", "bandn"), ("band", None)]
-NMOS_LENGTH = 60.0
+NMOS_LENGTH = {"trim1": 60.0, "trim0": 60.0, "band": 44.0}  # band carries the most gate leakage
 PMOS_LENGTH = 16.0
-PULL_NMOS = {"w": "0.15u", "l": f"{NMOS_LENGTH:g}u", "ng": "1"}
 PULL_PMOS = {"w": "0.15u", "l": f"{PMOS_LENGTH:g}u", "ng": "1"}
 DIFFUSION_ENDS = 0.74  # the PCell's active runs this much beyond the gate length
 PULL_PITCH = 3.0
@@ -444,7 +443,7 @@ def draw_pulls(drawing, top, right):
     def upright(device, x, y):
         top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(snap(x), snap(y)))))
 
-    nmos = drawing.device("nmos", PULL_NMOS)
+    nmos = {net: drawing.device("nmos", {"w": "0.15u", "l": f"{length:g}u", "ng": "1"}) for net, length in NMOS_LENGTH.items()}
     pmos = drawing.device("pmos", PULL_PMOS)
     gate_contact = drawing.device("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1})
     columns = [right - PULL_MARGIN - index * PULL_PITCH for index in range(len(PULL_COLUMNS))]
@@ -465,12 +464,12 @@ def draw_pulls(drawing, top, right):
     for x, (pulled_down, pulled_up) in zip(columns, PULL_COLUMNS):
         # NMOS, source on vss and gate on vdd
         if pulled_down:
-            length = NMOS_LENGTH + DIFFUSION_ENDS
-            upright(nmos, x, NMOS_BOTTOM)
+            length = NMOS_LENGTH[pulled_down] + DIFFUSION_ENDS
+            upright(nmos[pulled_down], x, NMOS_BOTTOM)
             box("Metal1", x - 0.3, -0.15, x, NMOS_BOTTOM + 0.3)
             drawing.via(top, x - 0.15, 0, 1, 2)
             terminal(x, NMOS_BOTTOM + length - 0.15, pulled_down, +1)
-            gate(x, SUPPLY_V["vdd"] - 1.2, SUPPLY_V["vdd"])
+            gate(x, min(SUPPLY_V["vdd"] - 1.2, NMOS_BOTTOM + length - 1.0), SUPPLY_V["vdd"])
 
         # PMOS, source on vdd and gate on vss
         if pulled_up:

@@ -199,19 +199,11 @@ def conversion_by_stage(macro, frequency):
 
 def irr(band):
     with Macro(band=band) as macro:
-        if band is not FIRST:
-            # the code the first band's trim leaves, which one trim for both bands would keep
-            macro.set_band(FIRST)
-            first_code = macro.trim().code
-            macro.set_band(band)
         code = macro.trim().code
         say("code", code)
         band_figures(macro, code, "")
         conversion_by_stage(macro, band.centre_hz)
         band_figures(macro, UNTRIMMED, "_untrimmed")
-        if band is not FIRST:
-            say("code_first_band", first_code)
-            band_figures(macro, first_code, "_first_code")
 
 
 # NOISE
@@ -379,6 +371,11 @@ def modechange(band):
 def trim_bench(band):
     points = band.points
     with Macro(band=band) as macro:
+        if band is not FIRST:
+            # the first band's code, which one trim for both bands would keep
+            macro.set_band(FIRST)
+            first_code = macro.trim().code
+            macro.set_band(band)
         result = macro.trim()
         minimum = {}
         for code in range(8):
@@ -389,6 +386,9 @@ def trim_bench(band):
     say("loss_db", trim.loss_db(minimum, result.code))
     for code in range(8):
         say(f"irr_min_code{code}_db", minimum[code])
+    if band is not FIRST:
+        say("code_first_band", first_code)
+        say("irr_min_first_code_db", minimum[first_code])
 
 
 # MODEL AGAINST TRANSISTORS
