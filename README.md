@@ -9,23 +9,33 @@ stages and every stage sits at the same common mode. The notches are at 34, 22, 
 input. A 3-bit binary trim bank in every arm, shared by all 16 arms, restores RC after production
 trim, and four source followers drive the 1 pF outputs.
 
+A second IF band, 40 to 80 MHz for the chip's 40 MHz channels, is selected by the `band` pin (and its
+complement `bandn`). Every arm's bank is split into two halves under the same trim lines, and one half
+sits behind a PMOS band switch at its gate end, so the band pin halves every arm's capacitance and
+moves the notches to 68, 44, 32 and 90 MHz. R is never switched. The off half hangs from the lag input,
+which a pair drain or the mixer drives, so the gate nets see only the band switch's junction. Each band
+has its own code from the same trim procedure, at 22 and 38 MHz or at 44 and 76 MHz.
+
 Each pair's degeneration resistor carries a capacitor bank on the same code, so the pair's gain rises
 towards the top of the band and cancels the fall that the next network's input impedance and the
 gate capacitance would give. Because the bank follows the code with the arms' ratios, its time
-constant R_S C_S follows the trimmed RC over the passives corners.
+constant R_S C_S follows the trimmed RC over the passives corners. In the second band the gate and
+wire capacitance is twice as large against the halved arms, so the boost keeps 0.68 of its first-band
+time constant rather than half: 0.32 of every boost capacitor is a first-band part behind band
+switches, and the code moves R_S C_S by the arms' ratio in both bands.
 
 ```
  mixer 800R   +---------+   +------+   +---------+   +------+        +------+   +----------+
  inip/inin -->|  RC 1   |-->| gm 1 |-->|  RC 2   |-->| gm 2 |-- .. -->| gm 4 |-->| follower |--> outip/outin
  inqp/inqn -->| 34 MHz  |   | I, Q |   | 22 MHz  |   | I, Q |        | I, Q |   |  4 x SF  |--> outqp/outqn
               +---------+   +------+   +---------+   +------+        +------+   +----------+
-                   ^ trim2..0 (all 16 arms and 8 pairs)  ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
+                   ^ trim2..0, band, bandn (16 arms, 8 pairs)  ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
 ```
 
 | cell | file | contents |
 |---|---|---|
-| ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd (three times the area in network 1), MIM capacitors with three binary bits behind PMOS switches, weak pulls on the trim pins |
-| ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.12 kohm loads, 2.3 kohm degeneration with its trimmed boost bank (ppf_boost, 1.4 pF at mid-code), split 90 uA tails |
+| ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd (three times the area in network 1), each arm's MIM bank in two halves with three binary bits behind PMOS switches, half B behind a 32 um PMOS band switch, weak pulls on the five control pins |
+| ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.12 kohm loads, 2.3 kohm degeneration with its trimmed boost bank (ppf_boost, 1.52 pF at mid-code in the first band, 0.68 of it in the second), split 90 uA tails |
 | ppf_bias | `cells/ppf_bias.spice` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
 | ppf_follower | `cells/ppf_follower.spice` | four NMOS source followers with 80 uA sinks |
 | patpoly | `cells/patpoly.spice` | top level, wiring and the estimated loads of the nets between the blocks |
@@ -35,11 +45,13 @@ the beta multiplier, so each pair's loaded gain is a ratio of rppd resistors to 
 tails copy a reference device whose drain a PMOS-input amplifier holds at the replica tail's drain,
 so the tail current does not follow the supply through the tails' own drains.
 
-The boost bank has a fixed 1.04 pF capacitor across the two sources and three bits of 1, 2 and 4
+The boost bank has a fixed 1.12 pF capacitor across the two sources and three bits of 1, 2 and 4
 LSB (7.5 % of C_S each). Each bit is a pair of capacitors from the two sources to vdd behind PMOS
 switches whose sources sit at vdd, so a switch sees the whole supply as gate drive and takes the
 trim pin itself, on with its gate low like the array's. An NMOS switch across the sources would sit
-near 0.5 V at slow_cold and barely turn on.
+near 0.5 V at slow_cold and barely turn on. The first-band part of the fixed capacitor (0.36 pF) sits
+in two mirrored branches behind NMOS switches on `bandn`, because only an NMOS turns on at the
+sources. The bits' first-band parts share one PMOS band switch a side at the vdd end, on `band`.
 
 ## Results
 
@@ -229,21 +241,26 @@ caught by LVS in `signoff/ppf_array.toml`.
 | outip, outin, outqp, outqn | output | source-follower outputs, 1 pF each |
 | trim2, trim1, trim0 | input | static RC code, CMOS levels; a set bit removes that bit's capacitors from all 16 arms and from the boost bank of all 8 pairs; weak pull to code 4 |
 | vcm | output | replica of a stage output common mode for the mixer's common-mode loop, load at most 1 uA |
+| band | input | static CMOS band select: low for 20 to 40 MHz, high for 40 to 80 MHz; weak pull to low |
+| bandn | input | the complement of band from the same register, for the NMOS band switches at the pair sources; weak pull to high |
 
-The controlling register should reset to code 4 (mid-scale), which is what "untrimmed" means here.
-Code 0 gives the largest RC and code 7 the smallest.
+The controlling register should reset to code 4 (mid-scale), which is what "untrimmed" means here,
+and to the first band. Code 0 gives the largest RC and code 7 the smallest. The register holds one
+code for each band and writes it with the band, and it must drive band and bandn as complements. The
+macro has no logic, so bandn is a pin rather than an inverter.
 
 ### Open control pins
 
-Each trim pin has an always-on pull in ppf_array towards its level at code 4: trim2 is pulled up by a
-0.15/16 um PMOS, and trim1 and trim0 down by a 0.15/60 um NMOS. An open pin therefore settles at its
+Each control pin has an always-on pull in ppf_array towards its level at code 4 in the first band:
+trim2 and bandn are pulled up by a 0.15/16 um PMOS, trim1 and trim0 down by a 0.15/60 um NMOS, and
+band down by a 0.15/44 um NMOS, shorter because the band line carries the gates of 32 band switches. An open pin therefore settles at its
 rail after power-up instead of leaving half-on switches, which cost about 5 dB for one MSB alone, and
 an undriven macro runs at code 4. The pulls conduct most at ff, 1.32 V and -40 C, where a pull
 carried 0.69 uA into a driver at the opposite rail (`signoff sim signoff/patpoly.toml pins --corner
 fast_hot --at temp=-40` on commit ec293fe, with the same pull devices), so a pin driven through
 1 kohm moves by under a millivolt.
 
-The pins bench ramps the supply over 1 us with the three pins open, reads them 7 us after the ramp,
+The pins bench ramps the supply over 1 us with the five pins open, reads them 7 us after the ramp,
 and measures each pull against a driver in a second array. In R4 every open macro read code 4. The
 worst pin was trim1 at fast_hot, 6.2 % of vdd above vss, lifted by the gate tunnelling current of the
 switches it drives (the array's and the boost banks') and of its own pull. During the ramp the switch
@@ -258,7 +275,10 @@ the sign that the ideal cascade predicts for a too-large RC, makes three binary 
 measures the one unseen neighbour in a fourth trial. The code whose worse rejection of 22 and 38 MHz
 is better is kept, then held across supply and temperature. The benches drive ngspice in pipe mode,
 so every trial of a mismatch sample shares one draw. The search steers the wrong way below 0.756 of
-nominal RC (the kit's bcs corner is 0.81).
+nominal RC (the kit's bcs corner is 0.81). The second band runs the same search at 44 and 76 MHz,
+since its network is the first band's at twice each frequency. `patpoly/bands.py` holds the one table
+of both bands (edges, centre, trim and two-tone frequencies) that the benches, the trim, the model,
+the crossings and the plots read.
 
 ## Model
 
@@ -311,11 +331,10 @@ pole could not follow the boost's phase lead (`doc/design_notes.md`). The model 
 pick the same code at every corner. The remaining gain difference at the band edges comes from the
 pair's gate and drain terms, which are taken at 30 MHz only.
 
-`make band2` builds the second band from the model, with every arm's capacitance halved, an
-estimated off half on each lag input and the boost halved, and prints its gain, flatness and
-rejection at tt and slow_cold. On the present blocks the second band's gain at 60 MHz is -0.39 dB at
-tt and -0.93 dB at slow_cold, under the 0 dB floor, with a flatness of 2.6 and 2.3 dB
-(`doc/design_notes.md` has the whole table and what the estimate assumes).
+The model covers both bands. `blocks.characterise` sets the band pins and characterises the array
+and the pairs at the band's centre (30 or 60 MHz), with the pair fit over five points of that band,
+so the second band's model carries the off halves and the band switches as the circuit has them. The
+model bench runs as `model` and `model_band2`.
 
 ## Trim yield
 
@@ -364,7 +383,6 @@ outside CI:
   `runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
 - `make yield` runs the model's 1000 dies at each corner and writes `runs/yield.md` and
   `runs/yield.json` (12 min for the recorded run, two simulations at a time).
-- `make band2` prints the second band estimate on the model at tt and slow_cold (about 1 min).
 - `make order` puts the model's dies at tt through every order of the four networks, with one, two and
   four times the resistor area in the first network, and writes `runs/notch_order.md` (about 17 min,
   one simulation at a time). The record was made on the release's order (16, 22, 34, 45 MHz from the

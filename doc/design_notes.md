@@ -147,6 +147,54 @@ bench and corner that showed them.
   Its boost can be halved with PMOS band switches of the array's polarity on the capacitors to vdd,
   but the fixed part, now across the sources, would then need part of it moved to vdd as well.
 
+## Second band
+
+The last bullet of the passband notes is history: `make band2` and its estimate are gone, and the
+model now characterises the circuit in either band. The failures below were met while building the
+second band on commits d75c2ad to 5c8d09d. Unless said otherwise the figures are from `signoff sim
+signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the commit named.
+
+- **The second band needs about 0.68 of the first band's boost, not half.** On d75c2ad's array
+  schematic the model of the first band's blocks with every time constant of the boost scaled by k gave
+  -0.39 dB at 60 MHz for k = 0.5 (falling 2.6 dB across the band), 7.2 dB for k = 1 (rising 2.3 dB)
+  and 2.4 to 3.8 dB with 0.4 to 0.6 dB of flatness at the three corners for k = 0.7. The extra gate
+  and wire capacitance against the halved arms is what the larger boost makes up for.
+- **Switching only the boost's fixed part spread the second band's gain.** With 0.42 pF of the
+  1.04 pF fixed capacitor behind NMOS switches on bandn and the bits untouched (d75c2ad, schematic),
+  the gain at 60 MHz went from 2.14 dB at slow_cold (code 6) to 5.42 dB at fast_hot (code 1). The
+  bits were then 37 % of the second band's boost instead of 26 %, so each code step moved R_S C_S by
+  about 10.7 % where the arms move 7.5 %. Now 0.32 of every boost capacitor, bits included, is a
+  first-band part, and the spread on the extraction is 2.50 to 4.51 dB (0d5c0dd with 5c8d09d's
+  boost).
+- **The band switches load the gate nets in the first band too.** Each 32 um band switch puts its
+  channel and junction on an out net while it is on. With the first band's boost unchanged from the
+  flat passband, the first band fell 0.7 dB across the band at tt and 1.2 dB at slow_cold on the
+  schematic. The first band's boost is now 7.75 % larger than before (the second band's is unchanged
+  by this), which gives 0.62 dB at tt and 0.77 dB at slow_cold on the extraction.
+- **Every operating point of the second band fell to source stepping.** The off half's node, the
+  boost's off parts and the band switches' inner nodes have no DC path, so gmin stepping failed in
+  both forms and one irr_band2 run took 168 s. `rshunt=1e12` in the configuration's options gives
+  them one. The run now takes 21 s, and the figures moved by 0.003 dB of rejection and 0.03 dB of
+  gain at tt.
+- **The open band pin sat at 14.7 % of vdd at fast_hot.** The band line carries the gates of 16 array
+  band switches and 16 boost band switches, whose tunnelling current lifted the pin through a pull
+  sized like trim1's. The pull is now 44 um long instead of 60 um and the boost's band switches 32 um
+  wide instead of 48 um. The pin sits at 6.7 % at fast_hot and pulls 0.60 uA against a driver.
+- **A shorter pull lost its gate.** The layout placed every NMOS pull's gate contact at a fixed height,
+  which missed the 44 um device, and LVS found a floating gate on vdd. The contact now follows the
+  device's own length.
+- **The mode change's last window ended past the last sample.** 5.1 us plus 0.5 us rounds above the
+  5.6 us that the transient was asked for, and the DFT refused the window. The transient now runs
+  10 ns longer.
+- **The first split of the fixed units missed half by about 1 %.** The out-to-lag wiring of the new
+  drawing is 3.7 to 5.8 fF an arm (8 to 10 fF before), but the out-to-half coupling (8.5 to 12.6 fF,
+  about 3.8 fF of it inside the band switch) reaches lag through half B in the second band. The
+  second band held 0.8 to 1.1 % more than half of the first. Half A's fixed units now shrink and half
+  B's grow by the same amount, so the first band keeps its capacitance and the second holds half of
+  it within 0.2 % at three corners.
+- **TopMetal1 spines broke a spacing rule.** A capacitor's top plate can sit 0.035 um inside its MIM,
+  so the half and out spines passing the units failed TM1.b until the gap was widened.
+
 ## Notch order and network 1's resistors
 
 - **The 16 MHz network in front spent mismatch margin.** Behind it the image is only about 10 dB down
