@@ -5,7 +5,9 @@ The plan was reviewed before design by reading and hand calculation, with no sim
 reading later added one case (R2-1). The first cut was then run at the crossings that CI leaves out,
 and its netlists were read again, which gave R3-1 to R3-5. The release was read as netlists, layout
 and curves, with AC runs at conditions that CI does not use, which gave R4-1 to R4-9. Running the
-main job in a fresh clone gave R5-9. Each row below gives the case that failed on the plan, how bad
+main job in a fresh clone gave R5-9. The review of the plan for the rest of the macro (R5-1 to R5-8)
+belongs to the drawn leaves and top cell, and only the part of R5-8 that the second band needed is
+built here. Each row below gives the case that failed on the plan, how bad
 it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
 says so, and the part stands in ``signoff/pending``.
 
@@ -139,10 +141,13 @@ says so, and the part stands in ``signoff/pending``.
      - The second band could not be built on the release stages (0.06 dB of gain at 60 MHz at tt,
        -1.42 dB at slow_cold on the model).
      - serious
-     - The passband means serves the second band by halving its capacitors with a band switch of the
-       same polarity as the array's. The model's second-band estimate is in ``doc/design_notes.md``.
-     - Not built yet. ``make band2`` prints the estimate, and ``second_band`` stands in
-       ``signoff/pending``.
+     - The boost keeps 0.68 of its first-band time constant in the second band: 0.32 of every boost
+       capacitor is a first-band part, the fixed part behind NMOS switches on the complement pin
+       ``bandn`` (the sources sit too low for a PMOS), the bits behind one PMOS band switch a side on
+       ``band``. The code still moves R_S C_S by the arms' ratio in both bands.
+     - Rows ``gain_band2`` at every corner, ``gain_band2_fast_cold`` and ``gain_band2_slow_hot_wcs``
+       at the two gain crossings, ``flatness_band2`` and its crossings, ``gain_band2_target_corners``
+       and ``make crossings`` in both bands.
    * - R4-3
      - Undriven trim pins floated, and a half-on MSB costs about 5 dB.
      - minor
@@ -154,7 +159,8 @@ says so, and the part stands in ``signoff/pending``.
      - CI time grows with every drawn block and band, against CI's aim of 30 minutes.
      - minor
      - A budget of 25 minutes with the second band and 30 with the macro drawn, and CI's measured time
-       in the README with its commit.
+       in the README with its commit. The second band's mode change runs as a bench of its own
+       (``modechange``) beside the first band's function transient (R5-8).
      - CI's own time, in the README.
    * - R4-5
      - The notch order put the 16 MHz network first, where pair 1 sees the image only 10 dB down, and
@@ -167,14 +173,21 @@ says so, and the part stands in ``signoff/pending``.
      - The second band's trim span falls below 25 % on the extraction, because wiring does not shrink
        with the capacitors.
      - serious
-     - Not built yet (second band).
-     - ``second_band`` in ``signoff/pending``.
+     - Half B of every arm is sized on the extraction so that the second band holds half of the first
+       band's capacitance with the wiring counted. Half A's fixed units shrink and half B's grow by
+       the same amount, since the out-to-half coupling inside the band switch reaches lag through
+       half B when it is off.
+     - Rows ``trim_span_band2`` and ``trim_step_band2`` on the extraction at every corner, beside
+       ``trim_span`` and ``trim_step``.
    * - R4-7
      - The off half of each arm would load every gate net in the second band with the band switch at
        the lag end.
      - serious
-     - Not built yet (second band). The model's estimate hangs the off half from the lag input.
-     - ``second_band`` in ``signoff/pending``.
+     - The band switch sits at the gate end of half B in every arm (32 um, about 1.7 % of a radian at
+       each first-band notch at ss), so the off half hangs from the lag input. The model is
+       characterised with the band pins set, so it carries the off halves and the band switches.
+     - Rows ``gain_band2`` and ``flatness_band2`` on the extracted array, ``model_band2`` at tt, and
+       the planted fault ``ip_arm_band_switch_shorted.patch``, caught by ``irr_band2``.
    * - R4-8
      - An untrimmed degeneration boost swings the gain about 2 dB each way over the passives corners.
        Tried here, it gave 5.05 dB at ff, wcs, -40 C, 1.32 V, a crossing that no locked corner reaches.

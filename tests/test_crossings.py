@@ -69,4 +69,4 @@ def test_every_column_names_a_row_of_its_own_bench():
         for name in crossings.bench_rows([bench]):
             assert rows[name]["figure"].split(".")[0] == bench, name
     assert rows["band2_irr_60m"]["figure"] == "irr_band2.irr_60m_db"
-    assert rows["band2_gain"]["figure"] == "irr_band2.gain_60m_db"
+    assert rows["gain_band2"]["figure"] == "irr_band2.gain_60m_db"
