@@ -129,9 +129,9 @@ class Macro:
         """Source amplitude that puts 1 V peak differential on the I pins."""
         return 1.0 / abs(self.ac([frequency], "wanted").pin_i[0])
 
-    def transient(self, stop, nodes):
+    def transient(self, stop, nodes, step=0.1e-9):
         self.spice.command("save " + " ".join(nodes))
-        self.spice.command(f"tran 0.1n {stop:.9g} 0 0.1n")
+        self.spice.command(f"tran {step:.9g} {stop:.9g} 0 {step:.9g}")
         data = self.spice.vectors(nodes)
         return np.real(self.spice.scale()), {name: np.real(values) for name, values in data.items()}
 
@@ -226,6 +226,7 @@ def noise(band):
 
 IM3_TONE = 0.03  # peak differential at the pins, each tone
 IM3_START, IM3_STOP = 1.5e-6, 2.0e-6
+IM3_STEP = 0.1e-9
 IM3_NODES = [f"v(xdut.g{stage}{leg})" for stage in range(1, 5) for leg in ("ip", "in")] + ["v(xdut.d4ip)", "v(xdut.d4in)"]
 
 
@@ -237,7 +238,7 @@ def im3(band):
         amplitudes = {name: IM3_TONE / 2 * macro.pin_scale(frequency) for name, frequency in (("tone_a", low), ("tone_b", high))}
         macro.at_corner(**amplitudes)
         macro.set_code(code)
-        time, data = macro.transient(IM3_STOP, OUTPUTS + PINS + IM3_NODES)
+        time, data = macro.transient(IM3_STOP, OUTPUTS + PINS + IM3_NODES, IM3_STEP)
 
     def dbc(i, q):
         return measure.im3_dbc(time, i, q, IM3_START, IM3_STOP, band.tones_hz)
@@ -269,6 +270,7 @@ WINDOW = 15 / FUNC_FREQ
 SETTLE = 0.8e-6
 SWITCH = 5.0e-6  # the code drops to mid-scale here
 WINDOWS = (("wanted", "trimmed", 3.0e-6), ("image", "trimmed", 4.4e-6), ("wanted", "untrimmed", 5.8e-6), ("image", "untrimmed", 7.2e-6))
+FUNC_STEP = 0.1e-9
 
 
 def gate(start, stop):
@@ -311,7 +313,7 @@ def func(band):
         macro.at_corner(tone_a=FUNC_TONE / 2 * macro.pin_scale(FUNC_FREQ))
         power_up(macro)
         code_steps(macro, [(0, code), (SWITCH, UNTRIMMED)])
-        time, data = macro.transient(stop, OUTPUTS + PINS)
+        time, data = macro.transient(stop, OUTPUTS + PINS, FUNC_STEP)
     drives = {(sequence, setting): phasors(time, data, FUNC_FREQ, begin, begin + WINDOW) for sequence, setting, begin in WINDOWS}
     trimmed = measure.rejection(drives["wanted", "trimmed"], drives["image", "trimmed"])
     untrimmed = measure.rejection(drives["wanted", "untrimmed"], drives["image", "untrimmed"])
@@ -330,6 +332,7 @@ MODE_SETTLE = 0.4e-6
 MODE_SWITCH = 3.2e-6
 MODE_WINDOWS = ((FIRST, "wanted", 2.6e-6), (SECOND, "wanted", 4.2e-6), (SECOND, "image", 5.1e-6))
 MODE_WINDOW = 0.5e-6  # 15 periods at 30 MHz, 30 at 60 MHz
+MODE_STEP = 0.1e-9
 
 
 def modechange(band):
@@ -354,7 +357,7 @@ def modechange(band):
         code_steps(macro, [(0, first_code), (MODE_SWITCH, second_code)])
         pin_steps(macro, "vband", [(0, 0), (MODE_SWITCH, macro.vdd)])
         pin_steps(macro, "vbandn", [(0, macro.vdd), (MODE_SWITCH, 0)])
-        time, data = macro.transient(stop, OUTPUTS + PINS)
+        time, data = macro.transient(stop, OUTPUTS + PINS, MODE_STEP)
     drives = {(window_band.number, sequence): phasors(time, data, window_band.centre_hz, begin, begin + MODE_WINDOW)
               for window_band, sequence, begin in MODE_WINDOWS}
     second = measure.rejection(drives[2, "wanted"], drives[2, "image"])
