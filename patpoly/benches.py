@@ -225,8 +225,8 @@ def noise(band):
 # TWO-TONE IM3
 
 IM3_TONE = 0.03  # peak differential at the pins, each tone
-IM3_START, IM3_STOP = 1.5e-6, 2.0e-6
-IM3_STEP = 0.1e-9
+IM3_START, IM3_STOP = 1.0e-6, 1.5e-6
+IM3_STEP = 0.2e-9
 IM3_NODES = [f"v(xdut.g{stage}{leg})" for stage in range(1, 5) for leg in ("ip", "in")] + ["v(xdut.d4ip)", "v(xdut.d4in)"]
 
 
@@ -267,10 +267,10 @@ RAMP = 1e-6
 FUNC_FREQ = 30e6
 FUNC_TONE = 0.03  # peak differential at the pins
 WINDOW = 15 / FUNC_FREQ
-SETTLE = 0.8e-6
-SWITCH = 5.0e-6  # the code drops to mid-scale here
-WINDOWS = (("wanted", "trimmed", 3.0e-6), ("image", "trimmed", 4.4e-6), ("wanted", "untrimmed", 5.8e-6), ("image", "untrimmed", 7.2e-6))
-FUNC_STEP = 0.1e-9
+SETTLE = 0.4e-6
+SWITCH = 4.45e-6  # the code drops to mid-scale here
+WINDOWS = (("wanted", "trimmed", 3.0e-6), ("image", "trimmed", 3.9e-6), ("wanted", "untrimmed", 5.0e-6), ("image", "untrimmed", 5.9e-6))
+FUNC_STEP = 0.2e-9
 
 
 def gate(start, stop):
@@ -307,7 +307,7 @@ def func(band):
     terms = {sequence: [gate(begin - SETTLE, begin + WINDOW) for kind, _, begin in WINDOWS if kind == sequence] for sequence in ("wanted", "image")}
     tones = {leg: " + ".join(cosine("{tone_a}", FUNC_FREQ, phases[leg], " + ".join(terms[sequence]))
                              for sequence, phases in (("wanted", WANTED), ("image", IMAGE))) for leg in LEGS}
-    stop = WINDOWS[-1][2] + WINDOW
+    stop = WINDOWS[-1][2] + WINDOW + 10e-9  # the last window's end, rounded up, stays inside the samples
     with Macro(tones) as macro:
         code = macro.trim().code
         macro.at_corner(tone_a=FUNC_TONE / 2 * macro.pin_scale(FUNC_FREQ))
@@ -332,7 +332,7 @@ MODE_SETTLE = 0.4e-6
 MODE_SWITCH = 3.2e-6
 MODE_WINDOWS = ((FIRST, "wanted", 2.6e-6), (SECOND, "wanted", 4.2e-6), (SECOND, "image", 5.1e-6))
 MODE_WINDOW = 0.5e-6  # 15 periods at 30 MHz, 30 at 60 MHz
-MODE_STEP = 0.1e-9
+MODE_STEP = 0.2e-9
 
 
 def modechange(band):

@@ -205,32 +205,42 @@ mixer and the headroom deck sweeps that offset itself at every corner.
 
 `layout/ppf_array.py` draws the four networks left to right in signal order, each as a cross-quad of
 four identical arm cells (I arms on one diagonal, Q arms on the other, mirrored about both axes),
-with the resistor segments of a tile in one ABCD DCBA row between shorted dummies, and every switch
-under its own bit unit with the same gate strap. Each arm's four fixed units sit together in its
-quadrant, and the bit units are grouped by bit. Network 1's resistor row holds 3.46/39.76 um segments
-(three times the area of the others), and its length sets where the arms and supply lines sit in every
-tile, so those lines still run straight. The straps that join each arm's two resistor halves run on
-Metal5, apart from each other, to keep the middle nodes light. The three pin pulls stand upright at
-the left end, beyond the trim straps and away from the tiles. `make layout` writes
-`build/gds/ppf_array.gds`, and `layout/array_picture.py` made `doc/ppf_array.png`.
+with the resistor segments of a tile in one ABCD DCBA row between shorted dummies. Network 1's
+resistor row holds 3.46/39.76 um segments (three times the area of the others), and its length sets
+where the arms and supply lines sit in every tile, so those lines still run straight. The straps that
+join each arm's two resistor halves run on Metal5, apart from each other, to keep the middle nodes
+light.
+
+In each arm the four fixed units sit in one row in A B B A order on a shared lag plate. Out reaches
+half A's units from a TopMetal1 spine below the row and half reaches half B's from a spine above it,
+so the two nets never cross. The seven bit columns each hold a half A unit with a half B unit above
+it, and their two 4 um switches sit under them on either side of one well tie, with the same gate
+strap down to the trim lines. The 8-finger band switch stands beside the last column with its drains
+on out. The supply and control lines (vdd, band, trim2, trim1, trim0) run the length of the array,
+and the five pin pulls stand upright at the left end. `make layout` writes `build/gds/ppf_array.gds`,
+and `layout/array_picture.py` made `doc/ppf_array.png`.
 
 ![ppf_array](doc/ppf_array.png)
 
-The array is 620.6 x 148.6 um (0.092 mm2), of which the MIM is about 0.014 mm2. The extracted wiring
+The array is 568.7 x 164.2 um (0.093 mm2), of which the MIM is 0.014 mm2. The extracted wiring
 capacitance (C only, device capacitors excluded) from `signoff extract signoff/ppf_array.toml
-ppf_array` and `python3 layout/arm_capacitance.py` on commit dee00e2:
+ppf_array` and `$PYTHON_EXE layout/arm_capacitance.py` on commit 06c95b8:
 
-| network | out net (fF) | lag net (fF) | out to lag (fF) | spread over the four arms, out / lag / out to lag (%) |
-|---|---|---|---|---|
-| 1, 34 MHz | 38.6 to 38.7 | 75.5 to 75.7 | 8.40 to 8.57 | 0.2 / 0.2 / 2.0 |
-| 2, 22 MHz | 43.5 to 43.6 | 77.5 to 77.6 | 9.50 to 9.69 | 0.3 / 0.1 / 2.0 |
-| 3, 16 MHz | 47.9 to 48.0 | 82.6 to 82.7 | 9.58 to 9.77 | 0.2 / 0.1 / 2.0 |
-| 4, 45 MHz | 34.7 to 34.8 | 67.1 to 67.2 | 8.01 to 8.20 | 0.3 / 0.1 / 2.3 |
+| network | out net (fF) | lag net (fF) | half net (fF) | out to lag (fF) | out to half (fF) | spread over the four arms, out / lag / out to lag (%) |
+|---|---|---|---|---|---|---|
+| 1, 34 MHz | 40.6 | 68.1 to 68.2 | 23.7 | 3.80 to 3.97 | 8.73 | 0.1 / 0.3 / 4.3 |
+| 2, 22 MHz | 44.9 to 45.0 | 69.8 to 69.9 | 27.1 | 4.64 to 4.83 | 10.23 | 0.2 / 0.1 / 4.0 |
+| 3, 16 MHz | 51.1 to 51.2 | 77.5 to 77.6 | 32.2 | 5.70 to 5.89 | 12.62 | 0.2 / 0.1 / 3.3 |
+| 4, 45 MHz | 38.0 to 38.1 | 60.2 to 60.3 | 23.0 | 3.63 to 3.82 | 8.52 | 0.3 / 0.2 / 5.1 |
 
 Each lag figure is the whole input net, which the arm shares with the arm that takes that input.
-The rppd bodies extract as floating nets of a few fF and are not counted. The layout fault
-(`tests/faults/qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input) is
-caught by LVS in `signoff/ppf_array.toml`.
+The out-to-half coupling, about 3.8 fF of it inside the band switch's interleaved fingers, reaches
+lag through half B when the band switch is off. Half A's fixed units are therefore a little smaller
+than half B's (9.45 x 9.5 against 9.85 x 9.9 um in network 1), so that the second band holds half of the
+first band's capacitance with the wiring counted (0.499 to 0.502 at three corners). The rppd bodies
+extract as floating nets of a few fF and are not counted. The band line carries 246 fF. The layout
+fault (`tests/faults/qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input)
+is caught by LVS in `signoff/ppf_array.toml`.
 
 ## Ports
 
