@@ -13,14 +13,20 @@ by the RC product, which a 3-bit code restores after production trim. The same c
 bank across each pair's degeneration, whose rising gain keeps the passband flat. Four source followers
 drive the outputs, and a replica of the stage common mode is brought out on vcm for the mixer.
 
-Key figures (the specification's limits, all met in run R4):
+A second IF band, 40 to 80 MHz for the chip's 40 MHz channels, is selected by the band pin. It halves
+every arm's capacitance behind band switches, moves the notches to 68, 44, 32 and 90 MHz and has its
+own trim code. Every row of the first band holds in the second at twice each frequency.
+
+Key figures (the specification's limits and the second band's project rows, all met in run R5):
 
 - Image rejection of at least 40 dB from 20 to 40 MHz after trim, at every corner, with the drawn array
 - Wanted gain of 0 to 6 dB at 30 MHz and two-tone IM3 of at most -35 dBc at every corner
 - Wanted gain flat within 0.66 dB from 20 to 40 MHz after trim at every corner
 - Input-referred noise of at most 30 nV/rtHz at 30 MHz and supply current of at most 2.4 mA at tt
 - 3-bit RC trim shared by all 16 arms and 8 pairs, code found by the tester in at most four trials
-- 800 ohm source per input leg, 1 pF load per output, trim pins pulled to code 4 when left open
+- Second band: the same rows at 60 MHz and over 40 to 80 MHz, with its own trim at 44 and 76 MHz
+- 800 ohm source per input leg, 1 pF load per output, control pins pulled to code 4 and the first band
+  when left open
 
 ## Block diagram
 
@@ -29,13 +35,13 @@ Key figures (the specification's limits, all met in run R4):
  inip/inin -->|  RC 1   |-->| gm 1 |-->|  RC 2   |-->| gm 2 |-- .. -->| gm 4 |-->| follower |--> outip/outin
  inqp/inqn -->| 34 MHz  |   | I, Q |   | 22 MHz  |   | I, Q |        | I, Q |   |  4 x SF  |--> outqp/outqn
               +---------+   +------+   +---------+   +------+        +------+   +----------+
-                   ^ trim2..0 (all 16 arms and 8 pairs)  ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
+                   ^ trim2..0, band, bandn (16 arms, 8 pairs)  ^ vbn, vcm from ppf_bias (constant gm, start-up, replica)
 ```
 
 | cell | contents |
 |---|---|
-| ppf_array | four RC networks of four arms each, rppd resistors, MIM capacitors with three binary bits behind PMOS switches, weak pulls on the trim pins |
-| ppf_gm | one stage's I and Q pairs with rppd loads and degeneration, a trimmed capacitor bank across each degeneration, split tails |
+| ppf_array | four RC networks of four arms each, rppd resistors, each arm's MIM bank in two halves with three binary bits behind PMOS switches, one half behind a PMOS band switch, weak pulls on the control pins |
+| ppf_gm | one stage's I and Q pairs with rppd loads and degeneration, a trimmed capacitor bank across each degeneration with a first-band part behind band switches, split tails |
 | ppf_bias | constant-gm core with start-up, tail reference loop (vbn), vcm replica half-circuit |
 | ppf_follower | four NMOS source followers |
 
@@ -51,6 +57,8 @@ Key figures (the specification's limits, all met in run R4):
 | outqp, outqn | output | filtered Q, source-follower outputs | drives 1 pF each |
 | trim2, trim1, trim0 | input | RC trim code (trim2 is the MSB). A high bit removes that bit's capacitors from all 16 arms and from every pair's boost bank | static CMOS, vss or vdd; an open pin is pulled to code 4 |
 | vcm | output | replica of the stage output common mode, for the mixer's common-mode loop | high impedance, analog |
+| band | input | band select, low for 20 to 40 MHz and high for 40 to 80 MHz | static CMOS; an open pin is pulled low |
+| bandn | input | complement of band, for the NMOS band switches at the pair sources | static CMOS; an open pin is pulled high |
 
 ## Operating conditions
 
@@ -62,8 +70,8 @@ Key figures (the specification's limits, all met in run R4):
 | source impedance | | 800 | | ohm | each input leg |
 | load capacitance | | 1 | | pF | each output, the only load simulated |
 | load current on vcm | | | 1 | uA | |
-| trim pins | | | | | static CMOS levels (vss or vdd), or open for code 4 |
-| trim pin drive against its pull | | | 1 | uA | the current a driver must sink or source |
+| trim and band pins | | | | | static CMOS levels (vss or vdd), or open for code 4 and the first band |
+| control pin drive against its pull | | | 1 | uA | the current a driver must sink or source |
 
 The sign-off corners are:
 
@@ -193,7 +201,8 @@ ideal cascade shows for a too-large RC, gives the direction. A too-large RC need
 4. Measure that neighbour in a fourth trial, unless it was measured already.
 5. Of the third code and its neighbour, keep the one whose worse rejection of 22 and 38 MHz is better.
 
-The code is then held over the whole supply and temperature range. The direction step steers the wrong
+The code is then held over the whole supply and temperature range. The second band runs the same
+search at 44 and 76 MHz and keeps its own code. The direction step steers the wrong
 way for a die whose RC is below 0.756 of nominal. The kit's bcs passive corner is at 0.81 of nominal,
 so it is still steered correctly.
 
@@ -213,6 +222,11 @@ codes 3 and 4, with a 7.5 % step. The measured span and step are in the electric
 
 ## Application information
 
+- **Band pins.** band and bandn must be driven as complements by the register that holds the two
+  codes, and the code must be the band's own. band drives the array's and the boosts' PMOS band
+  switches, and bandn the NMOS switches at the pair sources, because the sources sit too low for a
+  PMOS. Open, they select the first band. A band change settles well within 1 us (the mode change
+  row measures 1 us after it).
 - **Trim pins.** trim2..0 drive the PMOS switch gates of the array and of the boost banks. Each has an
   always-on pull to its level at code 4 (trim2 up, trim1 and trim0 down), so an undriven macro runs at
   code 4 once the supply has been up for about 1 us. A driver must sink or source at most 1 uA against
@@ -259,9 +273,10 @@ Band rejection of every trim code at each corner, with the code chosen by the tr
 
 Only the RC array (ppf_array) is drawn. `layout/ppf_array.py` places the four networks left to right
 in signal order, each as a cross-quad of four identical arms mirrored about both axes, with I arms on one
-diagonal and Q arms on the other. Network 1's resistors have three times the area of the others. The
-array measures 620.6 x 148.6 um (0.092 mm2), of which about 0.014 mm2 is MIM. In R4 it passed DRC, LVS
-and its own row in `signoff/ppf_array.toml`.
+diagonal and Q arms on the other. Each arm holds both halves of its bank and its band switch, drawn
+alike in every arm. Network 1's resistors have three times the area of the others. The array measures
+568.7 x 164.2 um (0.093 mm2), of which about 0.014 mm2 is MIM. In R5 it passed DRC, LVS and its own row
+in `signoff/ppf_array.toml`.
 
 ![ppf_array](ppf_array.png)
 
