@@ -295,6 +295,7 @@ def rational_fit(freqs, values, label):
     # s normalised to the top frequency, so the columns are of like size
     top = 2 * np.pi * freqs.max()
     s = 1j * freqs / freqs.max()
+    fits = []
     for order in (1, 2):
         powers = np.stack([s ** power for power in range(1, order + 1)], axis=1)
         matrix = np.hstack([np.ones((len(s), 1)), powers, -values[:, None] * powers])
@@ -302,19 +303,25 @@ def rational_fit(freqs, values, label):
         right = np.concatenate([values.real, values.imag])
         solution, *_ = np.linalg.lstsq(rows, right, rcond=None)
         residual = np.linalg.norm(rows @ solution - right) / np.abs(values).max()
-        if residual <= SIMPLE_TOLERANCE:
+        gain = solution[0]
+        scale = top ** -np.arange(1, order + 1)
+        numerator = np.zeros(2)
+        denominator = np.zeros(2)
+        numerator[:order] = solution[1:order + 1] * scale / gain
+        denominator[:order] = solution[order + 1:] * scale
+        stable = gain > 0 and denominator[0] > 0 and denominator[1] >= 0
+        fits.append((residual, stable, gain, numerator, denominator))
+        if residual <= SIMPLE_TOLERANCE and stable:
             break
 
-    gain = solution[0]
-    scale = top ** -np.arange(1, order + 1)
-    numerator = np.zeros(2)
-    denominator = np.zeros(2)
-    numerator[:order] = solution[1:order + 1] * scale / gain
-    denominator[:order] = solution[order + 1:] * scale
-    if not gain > 0:
-        raise ValueError(f"{label} {values[0]:.4g} has no positive low-frequency value")
-    if not (denominator[0] > 0 and denominator[1] >= 0):
+    # A second zero and pole can come out in the right half-plane where the data hardly need them
+    # (the second band at slow_cold); the one-pole fit then stands if it explains the values.
+    stable = [fit for fit in fits if fit[1]]
+    if not stable:
+        if not fits[-1][2] > 0:
+            raise ValueError(f"{label} {values[0]:.4g} has no positive low-frequency value")
         raise ValueError(f"{label} {values[0]:.4g} gives poles outside the left half-plane")
+    residual, _, gain, numerator, denominator = stable[-1] if stable[-1][0] <= SIMPLE_TOLERANCE else min(stable, key=lambda fit: fit[0])
     if residual > FIT_TOLERANCE:
         raise ValueError(f"{label} does not follow two zeros and two poles, the fit is {100 * residual:.2g} % off")
     return gain, numerator, denominator

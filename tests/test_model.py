@@ -227,6 +227,17 @@ def test_pair_fit_returns_a_second_zero_and_pole():
     assert denominator == pytest.approx([poles.sum(), poles.prod()], rel=1e-6)
 
 
+def test_pair_fit_falls_back_to_one_pole_when_the_second_pole_is_unstable():
+    freqs = np.array(PAIR_HZ)
+    # a small right half-plane pole far above the band, which the one-pole fit explains within 1 %
+    values = boosted(freqs) / (1 - 1j * freqs / 2e9)
+    gain, numerator, denominator = blocks.rational_fit(freqs, values, "pair")
+    assert denominator[1] == 0 and numerator[1] == 0
+    assert denominator[0] > 0
+    fitted = gain * (1 + numerator[0] * 2j * np.pi * freqs) / (1 + denominator[0] * 2j * np.pi * freqs)
+    assert fitted == pytest.approx(values, rel=0.01)
+
+
 def test_pair_transfer_known_answer_at_60mhz():
     pair = ideal_pair(5e-4, numerator=(time_constant(ZERO_HZ), 0.0), denominator=(time_constant(POLE_HZ), 0.0))
     expected = 5e-4 * (1 + 1j * 60 / 45) / (1 + 1j * 60 / 126)
