@@ -55,72 +55,109 @@ sources. The bits' first-band parts share one PMOS band switch a side at the vdd
 
 ## Results
 
-All figures below come from one run, **R4**: `signoff run signoff/patpoly.toml` after `make layout`,
-in a fresh clone of commit dee00e2 (2026-12-22, 10 min of wall time on 8 cores), and `signoff run
-signoff/ppf_array.toml` on the same commit. In every bench of `signoff/patpoly.toml` the array is its
-capacitance-only extraction from the drawn layout (marked **extracted** below), joined to the
-schematic gm stages, bias and followers with the estimated top-level wire loads. Figures of benches
-that hold no array (bias) are **schematic**, and the model's are marked **model**. Trimmed figures use
-the code that the trim procedure chose at the corner's process, 27 C and 1.2 V. Untrimmed means code 4.
-The limits are the specification's, and the rows marked (project) are our own. Both configurations end
-**SIGNOFF PASS**: `patpoly` with 36 of 36 spec items and both planted faults caught, `ppf_array` with
-DRC, LVS, extraction, its row and its fault. R4 was not run with `--release`, because
-`signoff/pending` lists the second band and the undrawn macro as parts not built yet.
+All figures below come from one run, **R5**: CI (`bash .ci/run` with `CI=true` and an empty HOME) in a
+fresh clone of commit 4a528da, which ran `make layout`, `signoff run signoff/patpoly.toml` and `signoff
+run signoff/ppf_array.toml`. In every bench of `signoff/patpoly.toml` the array is its capacitance-only
+extraction from the drawn layout (marked **extracted** below), joined to the schematic gm stages, bias
+and followers with the estimated top-level wire loads. Figures of benches that hold no array (bias)
+are **schematic**, and the model's are marked **model**. signoff labels every row of that configuration
+"on the schematic", because the run holds schematic cells, so the netlist column below is ours.
+Trimmed figures use the code that the trim procedure chose at the corner's process, 27 C and 1.2 V,
+each band its own. Untrimmed means code 4. The limits are the specification's, and the rows marked
+(project) are our own. Both configurations end **SIGNOFF PASS**: `patpoly` with 59 of 59 spec items and
+its three planted faults caught, `ppf_array` with DRC, LVS, extraction, its row and its fault. R5 was
+not run with `--release`, because `signoff/pending` lists the undrawn macro.
+
+One row that prints no limit is missing a figure: in R5 the second band's model bench stopped at
+slow_cold (a pair fit with an unstable second pole), so `model_band2_corners`, a stretch row, has no
+slow_cold figure. The fit was mended in a8639bd (`doc/design_notes.md`), after R5, and
+`signoff sim signoff/patpoly.toml model_band2 --corner slow_cold` on that commit then gave an error of
+0.0061 dB.
+
+### First band, 20 to 40 MHz
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| trim code chosen | extracted | | 4 | 5 | 1 | 1 |
-| image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 | 60.5 | 60.5 | 60.6 | 60.6 |
-| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 60.5 | 60.6 | 60.0 | 60.0 |
-| image rejection at 30 MHz, trimmed (dB) | extracted | | 61.5 | 67.0 | 62.0 | 62.0 |
-| image rejection at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.3 | 62.8 | 62.8 |
-| function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 61.5 | 67.0 | 62.0 | 62.0 |
-| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.2 | 62.8 | 62.8 |
-| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.57 | 3.27 | 4.19 | 3.72 |
-| wanted gain at 30 MHz, untrimmed (dB) | extracted | | 3.57 | 3.62 | 3.64 | 3.18 |
-| wanted gain flatness 20 to 40 MHz, trimmed (dB) | extracted | at most 3 (project, target 1.5) | 0.66 | 0.50 | 0.48 | 0.54 |
-| wanted gain flatness 20 to 40 MHz, untrimmed (dB) | extracted | | 0.66 | 0.52 | 1.19 | 1.26 |
-| wanted gain at 20 and 40 MHz, trimmed (dB) | extracted | | 4.18, 3.63 | 3.76, 3.52 | 4.66, 4.38 | 4.23, 3.85 |
-| two-tone IM3 (dBc) | extracted | at most -35 | -49.5 | -41.7 | -53.0 | -53.2 |
-| start-up time, worst of three runs (us) | extracted | at most 10 | 1.38 | 1.62 | 0.96 | 1.77 |
-| supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.82 |
+| trim code chosen | extracted | | 4 | 6 | 1 | 1 |
+| image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 60.3 | 60.2 | 60.6 | 60.5 |
+| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 60.3 | 60.6 | 59.7 | 59.7 |
+| image rejection at 30 MHz, trimmed (dB) | extracted | | 61.3 | 61.2 | 62.2 | 62.1 |
+| image rejection at 30 MHz, untrimmed (dB) | extracted | | 61.3 | 68.7 | 62.8 | 62.8 |
+| function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 61.3 | 61.1 | 62.1 | 62.1 |
+| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 61.3 | 68.5 | 62.8 | 62.7 |
+| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.12 | 2.68 | 3.81 | 3.26 |
+| wanted gain at 20 and 40 MHz, trimmed (dB) | extracted | | 3.71, 3.26 | 3.33, 2.61 | 4.25, 4.09 | 3.76, 3.46 |
+| wanted gain flatness 20 to 40 MHz, trimmed (dB) | extracted | at most 3 (project, target 1.5) | 0.61 | 0.74 | 0.44 | 0.52 |
+| wanted gain flatness 20 to 40 MHz, untrimmed (dB) | extracted | | 0.61 | 0.46 | 1.24 | 1.34 |
+| two-tone IM3, 28 and 32 MHz (dBc) | extracted | at most -35 | -49.8 | -41.3 | -53.4 | -53.4 |
 | trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
-| trim loss against the best code (dB) | extracted | at most 1 | 0.219 | 0.130 | 0.090 | 0.090 |
-| trim span (%) | extracted | at least 25 | 25.4 | 25.5 | 25.4 | 25.4 |
-| largest trim step (%) | extracted | at most 8 | 7.48 | 7.48 | 7.48 | 7.48 |
+| trim loss against the best code (dB) | extracted | at most 1 | 0.28 | 0.35 | 0.08 | 0.08 |
+| trim span (%) | extracted | at least 25 | 26.8 | 26.8 | 26.8 | 26.8 |
+| largest trim step (%) | extracted | at most 8 | 7.84 | 7.83 | 7.85 | 7.85 |
+| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0014 | 0.0019 | 0.0013 | 0.0013 |
+
+### Second band, 40 to 80 MHz (project rows)
+
+| figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| trim code chosen at 44 and 76 MHz | extracted | | 4 | 6 | 1 | 1 |
+| image rejection 40 to 80 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 58.5 | 58.3 | 58.8 | 58.8 |
+| image rejection 40 to 80 MHz, untrimmed (dB) | extracted | | 58.5 | 58.8 | 57.8 | 57.8 |
+| image rejection 40 to 80 MHz with the first band's code (dB) | extracted | | 58.5 | 58.3 | 58.8 | 58.8 |
+| image rejection at 60 MHz, trimmed (dB) | extracted | | 59.3 | 59.1 | 60.1 | 60.0 |
+| image rejection at 60 MHz, untrimmed (dB) | extracted | | 59.3 | 64.8 | 60.1 | 60.1 |
+| mode change: first band from power-up, band and code switched, rejection at 60 MHz 1 us later (dB) | extracted | at least 40 | 59.3 | 59.0 | 60.1 | 60.1 |
+| wanted gain at 60 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.48 | 2.58 | 4.48 | 3.91 |
+| wanted gain at 40 and 80 MHz, trimmed (dB) | extracted | | 3.59, 3.86 | 2.91, 2.72 | 4.33, 5.07 | 3.85, 4.43 |
+| wanted gain flatness 40 to 80 MHz, trimmed (dB) | extracted | at most 3 (target 1.5) | 0.42 | 0.33 | 0.77 | 0.64 |
+| wanted gain flatness 40 to 80 MHz, untrimmed (dB) | extracted | | 0.42 | 0.88 | 0.67 | 0.77 |
+| two-tone IM3, 56 and 64 MHz (dBc) | extracted | at most -35 | -47.7 | -40.9 | -50.9 | -51.2 |
+| trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
+| trim loss against the best code (dB) | extracted | at most 1 | 0.42 | 0.51 | 0.17 | 0.17 |
+| trim span (%) | extracted | at least 25 | 26.2 | 26.3 | 26.2 | 26.2 |
+| largest trim step (%) | extracted | at most 8 | 7.77 | 7.77 | 7.78 | 7.79 |
+| model against transistors at 60 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0051 | none in R5, 0.0061 after the mend | 0.0043 | 0.0036 |
+
+In both bands the trim chose the same code at every corner, so one trim would serve both (the stretch
+row `irr_band2_first_code`). The mode change's first-band window gave 3.07 dB of gain at 30 MHz at tt.
+
+### Both bands and the bias
+
+| figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| start-up time, worst of three runs (us) | extracted | at most 10 | 1.37 | 1.75 | 0.96 | 1.77 |
+| supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.82 |
 | smallest Vds - Vdsat, inputs at vcm and 50 mV either side (mV) | extracted | at least 50 (project) | 101 | 71 | 71 | 75 |
 | vcm minus the worst stage common mode (mV) | extracted | -10 to 10 (project) | -3.4 | -3.2 | -3.3 | -4.3 |
-| network 1 alone, wanted over image at twice its notch | extracted | 2.97 to 3.03 (project) | 3.019 | 3.015 | 3.023 | 3.018 |
-| open trim pins, worst distance from the rail (% of vdd) | extracted | at most 10 (project) | 1.18 | 0.21 | 6.22 | 1.81 |
-| code read with every trim pin open | extracted | 4 (project) | 4 | 4 | 4 | 4 |
-| largest pull current into a driver (uA) | extracted | at most 1 (project) | 0.40 | 0.35 | 0.47 | 0.23 |
+| network 1 alone, wanted over image at twice its notch | extracted | 2.97 to 3.03 (project) | 3.001 | 2.989 | 3.010 | 2.984 |
+| open control pins, worst distance from the rail (% of vdd) | extracted | at most 10 (project) | 1.76 | 0.54 | 7.48 | 4.12 |
+| code and band read with every control pin open | extracted | 4 and the first band (project) | 4, 1 | 4, 1 | 4, 1 | 4, 1 |
+| largest pull current into a driver (uA) | extracted | at most 1 (project) | 0.55 | 0.47 | 0.60 | 0.31 |
 | core current change, 1.08 to 1.32 V (%) | schematic | at most 3 (project) | 1.85 | 2.30 | 1.56 | 1.94 |
 | tail current change, 1.08 to 1.32 V (%) | schematic | at most 3 (project) | 1.20 | 1.40 | 1.05 | 1.31 |
 | tail reference start-up after a 1 us ramp (us) | schematic | at most 10 (project) | 1.49 | 3.57 | 0.57 | 1.60 |
-| core and tail overshoot after a 1 uA kick (%) | schematic | at most 10 (project) | 0 | 0 | 0.002 | 0 |
-| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0015 | 0.0030 | 0.0012 | 0.0012 |
-| model against transistors at 30 MHz, untrimmed (dB) | model, extracted | | 0.0015 | 0.0029 | 0.0014 | 0.0014 |
+| core and tail overshoot after a 1 uA kick (%) | schematic | at most 10 (project) | 0 | 0.0004 | 0 | 0 |
 
-| figure at tt or a crossing | netlist | limit | R4 |
-|---|---|---|---|
-| image rejection at 30 MHz, worst of 30 mismatch samples (dB) | extracted | at least 34 (target 58) | 58.1 (sample 22, code 4, also the untrimmed figure) |
-| input-referred noise at 30 MHz (nV/rtHz) | extracted | at most 30 | 16.2 |
-| supply current (mA) | extracted | at most 2.4 | 1.96 |
-| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 (project) | 4.28 |
-| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 (project) | 3.31 |
-| flatness at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | at most 3 (project) | 0.51 |
-| flatness at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | at most 3 (project) | 0.47 |
-| tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | schematic | at most 10 (project) | 2.98 |
-| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 | 0.0015 (61.4933 against 61.4948, code 4 for both) |
+| figure at tt or a crossing | netlist | limit | first band | second band |
+|---|---|---|---|---|
+| image rejection at the centre, worst of 30 mismatch samples (dB) | extracted | at least 34 | 58.0 (sample 22, code 4) | 56.3 (sample 13, code 4) |
+| input-referred noise at the centre (nV/rtHz) | extracted | at most 30 | 16.7 | 15.8 |
+| supply current (mA) | extracted | at most 2.4 | 1.96 | 1.96 |
+| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 (project) | 3.99 | 4.53 |
+| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 (project) | 2.37 | 2.55 |
+| flatness at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | at most 3 (project) | 0.44 | 0.65 |
+| flatness at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | at most 3 (project) | 0.74 | 0.28 |
+| tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | schematic | at most 10 (project) | 2.98 | |
 
-The band figure is the minimum over 41 points from 20 to 40 MHz. The order with the 34 MHz network
-in front costs about 1.1 dB of nominal band rejection against the release (61.6 dB in R3), and it buys
-mismatch margin: the worst of the 30 samples went from 54.5 dB in R3 to 58.1 dB.
-
-The worst mismatch sample (22) has an image leak of -64.4 dB and a converted image of -63.8 dB at
-30 MHz. Its converted image is -63.4 dB already at network 1's outputs, so network 1's arms set it
-and the later stages move it by under 1 dB. The irr bench prints these per-stage figures
+The band figure is the minimum over 41 points of each band. The worst first-band mismatch sample (22)
+has an image leak of -64.1 dB and a converted image of -63.9 dB at 30 MHz. The worst second-band sample
+(13) has -64.0 dB and -60.9 dB at 60 MHz, with -61.4 dB converted already at network 1's outputs, so
+network 1's arms set it in both bands. The irr benches print these per-stage figures
 (`converted_g1_db` to `converted_d4_db`) for every sample.
+
+Against R4 (the flat passband, before the second band) the first band lost about 0.2 dB of band
+rejection and 0.45 dB of gain at 30 MHz at tt, because the band switches load the gate nets. The
+first band's boost grew 7.75 % to keep the passband flat (`doc/design_notes.md`).
 
 ### Passband
 
@@ -133,7 +170,8 @@ against the next network, and each pair's degeneration carries the trimmed boost
 34 MHz network in front take is returned by the boost.
 
 Each block's tilt below is its gain at 20 MHz minus its gain at 40 MHz at code 4, from the stages bench
-in R4 (each pair loaded by the real next network, extracted array). A negative tilt rises across the
+in R4, before the band switches were added (R5's stages bench prints only the gains at 30 MHz, which
+are in its run folder) (each pair loaded by the real next network, extracted array). A negative tilt rises across the
 band. At fast_hot and slow_hot the trim chooses code 1, where the flatness is 0.48 and 0.54 dB; the
 figures at code 4 show how the boost and the networks pull against each other away from the code.
 
@@ -166,11 +204,12 @@ Per-stage gains at 30 MHz at code 4 from the same bench:
 Each fault is a patch in `tests/faults/` that signoff applies to a copy, and each begins by saying that
 it is a deliberate test bug.
 
-| fault | caught by | R4 |
+| fault | caught by | R4, R5 |
 |---|---|---|
 | `startup_injector_left_out.patch`, the bias core's start-up injector removed | start-up time row | fails at tt, slow_cold and slow_hot |
-| `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | band rejection row | 31.5, 35.0, 27.5 and 27.7 dB at tt, slow_cold, fast_hot and slow_hot |
+| `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | band rejection row | 27.4 to 35.1 dB at the four corners in R5 (31.5, 35.0, 27.5 and 27.7 dB at tt, slow_cold, fast_hot and slow_hot in R4) |
 | `qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input (layout script) | LVS in `signoff/ppf_array.toml` | fails |
+| `ip_arm_band_switch_shorted.patch`, network 1's ip arm drawn as its own cell with half A's top strap run on into half B's, so its band switch is shorted (layout script and schematic alike) | second band's rejection row | 21.44 to 21.45 dB at the four corners in R5 |
 
 At fast_hot the start-up fault does not show, because leakage of the PMOS mirror starts the core in
 2.1 us without its injector. The degeneration fault moves the model's figure with the transistors':
@@ -325,6 +364,8 @@ rejections at 30 MHz, trimmed and at code 4, their difference `error_db`, and th
 gain from both. The row `model` holds the error at tt to 3 dB; `model_corners` and
 `model_untrimmed` print it at every corner as stretch rows.
 
+The table is R4's first band; R5's figures are in the results tables above.
+
 | figure in R4, transistors / model | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
 | trim code | 4 / 4 | 5 / 5 | 1 / 1 | 1 / 1 |
@@ -414,19 +455,26 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Measured in R4 from the run folders' file times, one thread a run, with eight runs at once: one
-function transient (7.7 us of the whole macro at a 0.1 ns step, with the trim search before it)
-took 444 to 449 s a corner, one two-tone transient 150 to 173 s, one start-up bench (three
-transients) 58 to 70 s, one mismatch sample of the irr bench about 14 s, and the pins bench 8 s. The
-model bench took 20 s at tt and 28 to 54 s at the other corners, where it characterises the blocks
-twice. The whole `patpoly` run took 10.1 min of wall time on 8 cores (533 s of spec rows and 72 s of
-planted faults), and the array's own configuration about 15 s. The function transient sets the
-critical path on 8 cores. The run used 64.5 min of CPU, so about 33 min is expected on 2 cores.
+Measured in R5 from the run folders' file times, one thread a run, with eight runs at once. The
+function transient (6.4 us of the whole macro at a 0.2 ns step, with the trim search before it) took
+315 to 342 s a corner and the mode change (5.6 us at 0.2 ns, with both bands' trims) 240 to 285 s.
+One two-tone transient took 96 to 136 s in the first band and 80 to 126 s in the second, one start-up
+bench (three transients) 109 to 114 s, one mismatch sample of either irr bench 15 to 110 s, and the
+pins bench 14 to 18 s. The model benches took 28 to 124 s in the first band and 29 to 360 s in the
+second, where the corners other than tt characterise the blocks twice.
 
-CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 6a6c39d beside the
-work tree) passed in 9.6 min of wall time on 8 cores: pytest 6 s, `make layout` 9 s, `patpoly`
-500 s of spec rows and 57 s of planted faults, `ppf_array` about 20 s. It used 60 min of CPU. Both
-configurations ended SIGNOFF PASS, with the same figures as R4.
+The second band doubled the array's switches, and the first try of R5's benches (commit 8689b7b, with
+the function transient at 0.1 ns over 7.7 us, the mode change at 0.1 ns and the two-tone window at
+1.5 to 2.0 us) took 32 min on 8 cores with 208 min of CPU. The step and the settling were cut in
+4a528da, and at tt the figures moved by at most 0.03 dB of rejection and 0.011 dB of gain
+(function 61.2568 to 61.2556 dB, mode change 59.2488 to 59.2792 dB, IM3 -49.827 to -49.829 and
+-47.651 to -47.659 dBc).
+
+CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 4a528da beside the
+work tree) passed in 22.0 min of wall time on 8 cores: pytest 9 s, `make layout` about 10 s,
+`patpoly` 1111 s of spec rows and 182 s of planted faults, `ppf_array` about 20 s. It used 132 min of
+CPU, so about 66 min is expected on 2 cores. Both configurations ended SIGNOFF PASS. The commits after
+4a528da change the pair fit, its test and documents, and CI was not rerun on them.
 
 ## Documents
 

@@ -192,6 +192,11 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   second band held 0.8 to 1.1 % more than half of the first. Half A's fixed units now shrink and half
   B's grow by the same amount, so the first band keeps its capacitance and the second holds half of
   it within 0.2 % at three corners.
+- **The second band's pair fit found an unstable pole at slow_cold.** In the CI run of 4a528da the
+  model bench stopped in the second band at slow_cold: at code 5 the one-pole fit left more than
+  0.02 % unexplained, and the two-pole fit put its second pole in the right half-plane. The fit now
+  keeps the one-pole fit where the two-pole one is unstable and one pole explains the values within
+  1 %. On a8639bd the bench gives 0.0061 dB at slow_cold.
 - **TopMetal1 spines broke a spacing rule.** A capacitor's top plate can sit 0.035 um inside its MIM,
   so the half and out spines passing the units failed TM1.b until the gap was widened.
 
