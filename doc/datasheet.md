@@ -98,46 +98,75 @@ We use these definitions throughout:
   **Schematic** is a bench that holds no array. **Model** is the Python nodal model of the cascade.
 - Flatness is the wanted gain's maximum minus its minimum over the same 41 points, at the trimmed code.
 
-All figures in the table below come from run R4 (`signoff run` on both configurations in a fresh
-clone of commit dee00e2). Min and max are taken over the four corners and typ is tt, unless the
-conditions name one corner or crossing.
+All figures in the tables below come from run R5, the CI run (`signoff run` on both configurations)
+in a fresh clone of commit 4a528da. Min and max are taken over the four corners and typ is tt, unless
+the conditions name one corner or crossing.
+
+### First band, 20 to 40 MHz (band low)
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 5 | | | extracted |
-| image rejection 20 to 40 MHz, trimmed | band minimum | 60.5 | 60.5 | 60.6 | at least 40 (stretch 45) | dB | extracted |
-| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 60.0 | 60.5 | 60.6 | | dB | extracted |
-| image rejection at 30 MHz, trimmed | | 61.5 | 61.5 | 67.0 | | dB | extracted |
-| image rejection at 30 MHz, untrimmed | code 4 | 61.5 | 61.5 | 68.3 | | dB | extracted |
-| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples | 58.1 | | | at least 34 | dB | extracted |
-| image rejection at 30 MHz with mismatch, untrimmed | tt, the worst sample chose code 4, so the figure is the same | 58.1 | | | | dB | extracted |
-| function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 61.5 | 61.5 | 67.0 | at least 40 | dB | extracted |
-| function transient from power-up, untrimmed | as above, code switched to 4 | 61.5 | 61.5 | 68.2 | | dB | extracted |
-| wanted gain, trimmed | 30 MHz | 3.27 | 3.57 | 4.19 | 0 to 6 | dB | extracted |
-| wanted gain, untrimmed | 30 MHz, code 4 | 3.18 | 3.57 | 3.64 | | dB | extracted |
-| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 3.31 | | 4.28 | 0 to 6 | dB | extracted |
-| wanted gain flatness, trimmed | 20 to 40 MHz | 0.48 | 0.66 | 0.66 | at most 3 (project) | dB | extracted |
-| wanted gain flatness, untrimmed | 20 to 40 MHz, code 4 | 0.52 | 0.66 | 1.26 | | dB | extracted |
-| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.47 | | 0.51 | at most 3 (project) | dB | extracted |
-| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -53.2 | -49.5 | -41.7 | at most -35 | dBc | extracted |
-| input-referred noise | tt, 30 MHz, .noise | | 16.2 | | at most 30 | nV/rtHz | extracted |
-| supply current | tt, mean over the last 1 us of a transient from power-up | | 1.96 | | at most 2.4 | mA | extracted |
-| supply current after start-up | least of three start-up runs | 1.18 | 1.96 | 2.99 | at least 0.5 | mA | extracted |
-| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.96 | 1.38 | 1.77 | at most 10 | us | extracted |
+| trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 6 | | | extracted |
+| image rejection 20 to 40 MHz, trimmed | band minimum | 60.2 | 60.3 | 60.6 | at least 40 (stretch 45) | dB | extracted |
+| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 59.7 | 60.3 | 60.6 | | dB | extracted |
+| image rejection at 30 MHz, trimmed | | 61.2 | 61.3 | 62.2 | | dB | extracted |
+| image rejection at 30 MHz, untrimmed | code 4 | 61.3 | 61.3 | 68.7 | | dB | extracted |
+| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 58.0 | | | at least 34 | dB | extracted |
+| function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 61.1 | 61.3 | 62.1 | at least 40 | dB | extracted |
+| function transient from power-up, untrimmed | as above, code switched to 4 | 61.3 | 61.3 | 68.5 | | dB | extracted |
+| wanted gain, trimmed | 30 MHz | 2.68 | 3.12 | 3.81 | 0 to 6 | dB | extracted |
+| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.37 | | 3.99 | 0 to 6 | dB | extracted |
+| wanted gain flatness, trimmed | 20 to 40 MHz | 0.44 | 0.61 | 0.74 | at most 3 (project) | dB | extracted |
+| wanted gain flatness, untrimmed | 20 to 40 MHz, code 4 | 0.46 | 0.61 | 1.34 | | dB | extracted |
+| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.44 | | 0.74 | at most 3 (project) | dB | extracted |
+| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -53.4 | -49.8 | -41.3 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 30 MHz, .noise | | 16.7 | | at most 30 | nV/rtHz | extracted |
 | trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
-| trim loss | chosen code's band rejection below the best of all eight codes | 0.090 | 0.219 | 0.219 | at most 1 | dB | extracted |
-| trim span | each side of mid-code | 25.4 | 25.4 | 25.5 | at least 25 | % | extracted |
-| largest trim step | between adjacent codes | 7.48 | 7.48 | 7.48 | at most 8 | % | extracted |
+| trim loss | chosen code's band rejection below the best of all eight codes | 0.08 | 0.28 | 0.35 | at most 1 | dB | extracted |
+| trim span | each side of mid-code | 26.8 | 26.8 | 26.8 | at least 25 | % | extracted |
+| largest trim step | between adjacent codes | 7.83 | 7.84 | 7.85 | at most 8 | % | extracted |
+| model against transistors | rejection at 30 MHz, each after its own trim | 0.0013 | 0.0014 | 0.0019 | at most 3 at tt | dB | model, extracted |
+
+### Second band, 40 to 80 MHz (band high, project rows)
+
+| parameter | conditions | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| trim code chosen | trim at 44 and 76 MHz | 1 | 4 | 6 | | | extracted |
+| image rejection 40 to 80 MHz, trimmed | band minimum | 58.3 | 58.5 | 58.8 | at least 40 (stretch 45) | dB | extracted |
+| image rejection 40 to 80 MHz, untrimmed | band minimum, code 4 | 57.8 | 58.5 | 58.8 | | dB | extracted |
+| image rejection 40 to 80 MHz with the first band's code | the code of the first band's trim | 58.3 | 58.5 | 58.8 | | dB | extracted |
+| image rejection at 60 MHz, trimmed | | 59.1 | 59.3 | 60.1 | | dB | extracted |
+| image rejection at 60 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 56.3 | | | at least 34 | dB | extracted |
+| mode change | power-up in the first band, band and code switched, rejection at 60 MHz 1 us later | 59.0 | 59.3 | 60.1 | at least 40 | dB | extracted |
+| wanted gain, trimmed | 60 MHz | 2.58 | 3.48 | 4.48 | 0 to 6 | dB | extracted |
+| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.55 | | 4.53 | 0 to 6 | dB | extracted |
+| wanted gain flatness, trimmed | 40 to 80 MHz | 0.33 | 0.42 | 0.77 | at most 3 | dB | extracted |
+| wanted gain flatness, untrimmed | 40 to 80 MHz, code 4 | 0.42 | 0.42 | 0.88 | | dB | extracted |
+| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.28 | | 0.65 | at most 3 | dB | extracted |
+| two-tone IM3 | 56 and 64 MHz, 30 mV peak differential each | -51.2 | -47.7 | -40.9 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 60 MHz, .noise | | 15.8 | | at most 30 | nV/rtHz | extracted |
+| trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
+| trim loss | chosen code's band rejection below the best of all eight codes | 0.17 | 0.42 | 0.51 | at most 1 | dB | extracted |
+| trim span | each side of mid-code | 26.2 | 26.2 | 26.3 | at least 25 | % | extracted |
+| largest trim step | between adjacent codes | 7.77 | 7.77 | 7.79 | at most 8 | % | extracted |
+| model against transistors | rejection at 60 MHz, each after its own trim; slow_cold after the fit was mended (a8639bd) | 0.0036 | 0.0051 | 0.0061 | at most 3 at tt | dB | model, extracted |
+
+### Both bands
+
+| parameter | conditions | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| supply current | tt, mean over the last 1 us of a transient from power-up, either band | | 1.96 | | at most 2.4 | mA | extracted |
+| supply current after start-up | least of three start-up runs | 1.18 | 1.96 | 2.99 | at least 0.5 | mA | extracted |
+| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.96 | 1.37 | 1.77 | at most 10 | us | extracted |
 | headroom | smallest Vds - Vdsat of every tail, sink and pair device, inputs at vcm and 50 mV either side | 71 | 101 | 101 | at least 50 | mV | extracted |
 | vcm tracking | vcm minus the worst stage common mode | -4.3 | -3.4 | -3.2 | -10 to 10 | mV | extracted |
-| open trim pin | distance from its rail 7 us after a 1 us ramp, share of vdd | 0.21 | 1.18 | 6.22 | at most 10 (project) | % | extracted |
-| trim pull current | into a driver at the opposite rail | 0.19 | 0.40 | 0.47 | at most 1 (project) | uA | extracted |
+| open control pin | distance from its rail 7 us after a 1 us ramp, share of vdd | 0.00 | 1.76 | 7.48 | at most 10 (project) | % | extracted |
+| pull current | into a driver at the opposite rail | 0.19 | 0.55 | 0.60 | at most 1 (project) | uA | extracted |
 | bias core current change | vdd from 1.08 to 1.32 V | 1.56 | 1.85 | 2.30 | at most 3 | % | schematic |
 | tail current change | vdd from 1.08 to 1.32 V | 1.05 | 1.20 | 1.40 | at most 3 | % | schematic |
 | tail reference start-up | after a 1 us supply ramp | 0.57 | 1.49 | 3.57 | at most 10 | us | schematic |
 | tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V | | | 2.98 | at most 10 | us | schematic |
-| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0.002 | at most 10 | % | schematic |
-| model against transistors | rejection at 30 MHz, each after its own trim | 0.0012 | 0.0015 | 0.0030 | at most 3 at tt | dB | model, extracted |
+| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0.0004 | at most 10 | % | schematic |
 
 Notes:
 
@@ -147,13 +176,15 @@ Notes:
   already lies on the flat top of the cascade's band response there. The trim recentres the 30 MHz
   rejection, and it keeps the passband flat at fast_hot and slow_hot, where code 4 would leave 1.2 to
   1.3 dB of tilt.
-- The worst open pin is trim1 at fast_hot, lifted 6.2 % of vdd above vss by the gate tunnelling current
-  of the switches that it drives.
+- The worst open pin is trim1 at fast_hot, lifted 7.5 % of vdd above vss by the gate tunnelling current
+  of the switches that it drives. The band pin, which drives 32 band switches, has a shorter pull and
+  sits at 6.7 % there.
 
 ### Model against transistors
 
 The model solves the four-phase cascade by nodal analysis, with its parameters taken from block
-simulations at the same corner inside the model bench. The figures come from the model bench in R4.
+simulations at the same corner inside the model bench. The table below is the first band's from the model bench in R4. R5's
+errors in both bands are in the electrical characteristics.
 The transistor figures are the extracted netlist, as above. At every corner the model's trim chose
 the same code as the transistors' trim.
 
@@ -207,18 +238,18 @@ way for a die whose RC is below 0.756 of nominal. The kit's bcs passive corner i
 so it is still steered correctly.
 
 The relative RC below is the design value of RC against its value at the capacitance midway between
-codes 3 and 4, with a 7.5 % step. The measured span and step are in the electrical characteristics.
+codes 3 and 4, with a 7.8 % step in either band. The measured span and step are in the electrical characteristics.
 
-| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R4 at |
+| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R5 at, both bands |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 0 | none | 1.2625 | |
-| 1 | 0 | 0 | 1 | bit 0 | 1.1875 | fast_hot, slow_hot |
-| 2 | 0 | 1 | 0 | bit 1 | 1.1125 | |
-| 3 | 0 | 1 | 1 | bits 1, 0 | 1.0375 | |
-| 4 | 1 | 0 | 0 | bit 2 | 0.9625 | tt |
-| 5 | 1 | 0 | 1 | bits 2, 0 | 0.8875 | slow_cold |
-| 6 | 1 | 1 | 0 | bits 2, 1 | 0.8125 | |
-| 7 | 1 | 1 | 1 | bits 2, 1, 0 | 0.7375 | |
+| 0 | 0 | 0 | 0 | none | 1.273 | |
+| 1 | 0 | 0 | 1 | bit 0 | 1.195 | fast_hot, slow_hot |
+| 2 | 0 | 1 | 0 | bit 1 | 1.117 | |
+| 3 | 0 | 1 | 1 | bits 1, 0 | 1.039 | |
+| 4 | 1 | 0 | 0 | bit 2 | 0.961 | tt |
+| 5 | 1 | 0 | 1 | bits 2, 0 | 0.883 | |
+| 6 | 1 | 1 | 0 | bits 2, 1 | 0.805 | slow_cold |
+| 7 | 1 | 1 | 1 | bits 2, 1, 0 | 0.727 | |
 
 ## Application information
 
@@ -290,16 +321,16 @@ The macro has no logic, so there is no logic bench, flow or logic fault.
 
 ## Status
 
-In run R4 both `signoff/patpoly.toml` and `signoff/ppf_array.toml` ended SIGNOFF PASS. Every row of the
+In run R5 both `signoff/patpoly.toml` and `signoff/ppf_array.toml` ended SIGNOFF PASS. Every row of the
 specification is met at every corner where it applies, the stretch row of 45 dB included, and so are the
-project's own rows on flatness, headroom, bias and the open trim pins. `signoff/pending` lists two parts
-that are not built yet: the second IF band (40 to 80 MHz), which the specification names as later
-work, and the drawing of the rest of the macro (gm stages, followers, bias and top cell), without which
-patpoly has no GDS or LEF of its own.
+project's own rows: the second band's, flatness, headroom, bias and the open control pins.
+`signoff/pending` lists one part that is not built yet, the drawing of the rest of the macro (gm stages,
+followers, bias and top cell), without which patpoly has no GDS or LEF of its own.
 
-Three faults are planted as patches that signoff applies to a copy. A Q-pair degeneration resistor
-typed 13.7 um for 17.3 um fails the band row at every corner (27.5 to 35.0 dB), and it moves the model's
-rejection at 30 MHz from 61.5 to 40.3 dB along with the transistors'. The start-up injector removed
-fails the start-up row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts the
-core without its injector within the row's limit. A capacitor branch taken from the wrong phase in the
-layout script fails LVS.
+Four faults are planted as patches that signoff applies to a copy. A Q-pair degeneration resistor
+typed 13.7 um for 17.3 um fails the band row at every corner (27.4 to 35.1 dB in R5), and in R4 it moved
+the model's rejection at 30 MHz from 61.5 to 40.3 dB along with the transistors'. The start-up injector
+removed fails the start-up row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts
+the core without its injector within the row's limit. A capacitor branch taken from the wrong phase in
+the layout script fails LVS. Network 1's ip arm drawn with its band switch shorted fails the second
+band's rejection row at every corner (21.4 dB).
