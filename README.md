@@ -390,32 +390,22 @@ model bench runs as `model` and `model_band2`.
 ## Trim yield
 
 `make yield` (outside CI) measures the mismatch sigmas of arm R and arm C for each network and of pair
-gain from 30 mismatch samples of the block runs at tt, runs the transistors' 30 samples of the irr
-bench, and then puts 1000 model dies at each corner through the tester's trim, holding the code at
-the corner's supply and temperature. Its record is `runs/yield.md` (with `runs/yield.json`, which it
-also writes), made on commit d1f4b1a, whose circuit is R4's, with seed 1. Every die meets the 40 dB
-band row at every corner, trimmed and untrimmed.
+gain, in both bands, from 30 mismatch samples of the block runs at tt, runs the transistors' 30 samples
+of the irr and irr_band2 benches, and then puts 1000 model dies at each corner through the tester's
+trim in each band, holding the code at the corner's supply and temperature. Every die keeps its unit
+deviations in both bands, each scaled by the band's own sigma. Its record is `runs/yield.md` (with
+`runs/yield.json`), made on commit c8c9bf3 with seed 1 in 35 min, two simulations at a time beside
+`make crossings`. Every die meets the 40 dB band row at every corner in both bands, trimmed and
+untrimmed. The worst trimmed die gives 51.7 dB in the first band and 50.8 dB in the second, both at
+slow_cold, and `runs/yield.md` has each corner and band.
 
-| corner | yield trimmed | yield untrimmed | worst band, trimmed (dB) | worst band, untrimmed (dB) | most trials | codes chosen |
-|---|---|---|---|---|---|---|
-| tt | 100 % | 100 % | 52.5 | 52.0 | 3 | 3 on 46, 4 on 954 |
-| slow_cold | 100 % | 100 % | 52.2 | 54.1 | 3 | 5 on 63, 6 on 913, 7 on 24 |
-| fast_hot | 100 % | 100 % | 54.0 | 50.8 | 4 | 0 on 115, 1 on 885 |
-| slow_hot | 100 % | 100 % | 54.0 | 50.8 | 4 | 0 on 115, 1 on 885 |
-
-Network 1's resistors, at three times the area, show a sigma of 0.107 % against 0.161 to 0.166 % for
-the others. The pair gain's phase sigma is 1.07 mrad, where the release's pairs gave 0.08 mrad,
-because each pair's boost capacitors now set part of its phase. At tt the model's dies and the 30
-transistor samples have the same mean (60.8 dB) and sigma (1.5 dB) at 30 MHz, and 4.5 % of the dies
-fall at or below the transistors' worst sample (58.1 dB). With the mismatch confined to one stage at
-a time, stage 1 converts the most image in 66 % of the dies (90 % in the release order), and the
-worst die at tt gets its converted image (-60.2 dB) from stage 1.
-
-On a mismatched die the tester's choice is often not the best code: the trim loss exceeds 1 dB on
-18 to 35 % of the dies and reaches 3.5 dB, because the two trim frequencies do not see where the
-converted image sets the band minimum. The chosen code still gives at least 52.2 dB. The
-specification's trim-loss row is judged on the corner's own die without mismatch, where it is 0.09
-to 0.22 dB.
+At tt the model's dies give 60.8 dB mean and 1.5 dB sigma at 30 MHz against the transistors' 61.2
+and 1.6 dB, and 59.0 and 1.3 dB at 60 MHz against 59.7 and 1.6 dB. The second band's capacitor
+sigmas are about 1.5 times the first band's, since half of each bank stays on. On a mismatched die
+the tester's choice is often not the best code (the trim loss exceeds 1 dB on a quarter to two
+fifths of the dies in the first band), because the two trim frequencies do not see where the
+converted image sets the band minimum. The specification's trim-loss row is judged on the corner's
+own die without mismatch, where it is at most 0.51 dB in either band.
 
 ## Running it
 

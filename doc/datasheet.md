@@ -202,22 +202,21 @@ the same code as the transistors' trim.
 
 ### Trim yield on the model
 
-`make yield` puts 1000 model dies at each corner through the trim procedure, with the mismatch sigmas
-of arm R and C for each network and of pair gain taken from 30 mismatch samples of the block runs at
-tt. Its record is `runs/yield.md` (commit d1f4b1a, whose circuit is R4's, seed 1). The figures are
+`make yield` puts 1000 model dies at each corner through the trim procedure in each band, with the
+mismatch sigmas of arm R and C for each network and of pair gain taken from 30 mismatch samples of the
+block runs at tt in that band. Its record is `runs/yield.md` (commit c8c9bf3, seed 1). The figures are
 model figures.
 
-| corner | dies meeting the 40 dB band row, trimmed | untrimmed | worst band rejection, trimmed (dB) | untrimmed (dB) |
-|---|---|---|---|---|
-| tt | 100 % | 100 % | 52.5 | 52.0 |
-| slow_cold | 100 % | 100 % | 52.2 | 54.1 |
-| fast_hot | 100 % | 100 % | 54.0 | 50.8 |
-| slow_hot | 100 % | 100 % | 54.0 | 50.8 |
-
-At tt the model's dies give a mean of 60.8 dB and a sigma of 1.5 dB at 30 MHz, the same as the 30
-transistor samples. On a mismatched die the chosen code is often not the best one (the trim loss
-exceeds 1 dB on 18 to 35 % of the dies), because the trim frequencies do not see where the converted
-image sets the band minimum.
+| band | corner | dies meeting the 40 dB band row, trimmed | untrimmed | worst band rejection, trimmed (dB) | untrimmed (dB) |
+|---|---|---|---|---|---|
+| 20 to 40 MHz | tt | 100 % | 100 % | 53.2 | 51.6 |
+| 20 to 40 MHz | slow_cold | 100 % | 100 % | 51.7 | 54.1 |
+| 20 to 40 MHz | fast_hot | 100 % | 100 % | 52.1 | 50.4 |
+| 20 to 40 MHz | slow_hot | 100 % | 100 % | 52.1 | 50.4 |
+| 40 to 80 MHz | tt | 100 % | 100 % | 52.1 | 50.8 |
+| 40 to 80 MHz | slow_cold | 100 % | 100 % | 50.8 | 52.8 |
+| 40 to 80 MHz | fast_hot | 100 % | 100 % | 51.2 | 49.7 |
+| 40 to 80 MHz | slow_hot | 100 % | 100 % | 51.2 | 49.7 |
 
 ## Production trim
 
