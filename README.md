@@ -429,8 +429,8 @@ outside CI:
   one simulation at a time). The record was made on the release's order (16, 22, 34, 45 MHz from the
   input), before the order changed, so it names orders from that drawing.
 - `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
-  sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R4
-  and `LABEL="R4 on dee00e2, extracted array"`.
+  sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R5
+  (the CI run of 4a528da) and `LABEL="R5 on 4a528da, extracted array"`.
 
 The project needs these tools on the machine:
 

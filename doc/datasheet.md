@@ -274,8 +274,8 @@ codes 3 and 4, with a 7.8 % step in either band. The measured span and step are 
 
 ## Typical performance curves
 
-The plots are made from run R4 by `python3 -m patpoly.plots`, and each names its run in its
-upper right corner.
+The plots are made from run R5 (the CI run of 4a528da) and the yield record by `make plots`, and each
+names its run in its upper right corner.
 
 Image rejection from 20 to 40 MHz at each corner, at the trimmed code (solid) and at code 4 (dashed),
 against the 40 dB limit.
@@ -285,6 +285,12 @@ against the 40 dB limit.
 Wanted gain from the input pins to the loaded outputs over the band after trim, at each corner.
 
 ![wanted gain](plots/gain.png)
+
+The same two curves in the second band, 40 to 80 MHz, with its own codes.
+
+![image rejection, second band](plots/rejection_band2.png)
+
+![wanted gain, second band](plots/gain_band2.png)
 
 Rejection at 30 MHz at tt for the 30 transistor mismatch samples and for the model's 1000 dies, against
 the 34 dB limit.
