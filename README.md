@@ -219,7 +219,7 @@ dee00e2 with the patch applied).
 
 ### Crossings
 
-`make crossings` was run three times outside CI, and the records are in `runs/crossings/`.
+`make crossings` was run four times outside CI, and the records are in `runs/crossings/`.
 
 - After the bias repair, on the schematic array (commit 5a0fc7e, `5a0fc7e-dirty.md`): every row was
   met at the 26 crossings except the core overshoot at two cold crossings, where the tail reference
@@ -234,6 +234,15 @@ dee00e2 with the patch applied).
   Flatness is 0.41 to 0.66 dB trimmed and 0.52 to 1.28 dB untrimmed. The band rejection is at least
   60.5 dB trimmed and 58.2 dB untrimmed, IM3 at most -41.7 dBc, headroom at least 60 mV (ff, wcs,
   85 C, 1.08 V), and the core and tail currents move at most 2.4 % and 1.5 % from 1.08 to 1.32 V.
+
+- With the second band (`d96504c.md`, `make crossings CORES=6`): every row is met at every crossing
+  in both bands and no figure is off its design target. The run started on commit 90fa9ab and the
+  record is named by the commit at its end, d96504c; the commits between change only the model's pair
+  fit, the yield record and documents, none of which the crossing benches use. The trimmed gain at
+  30 MHz runs from 2.37 dB (ss, wcs, 85 C, 1.08 V) to 3.99 dB (ff, bcs, -40 C, 1.32 V), and at 60 MHz
+  from 2.55 to 4.53 dB at the same two crossings. Flatness is 0.44 to 0.74 dB in the first band and
+  0.26 to 0.77 dB in the second, band rejection at least 60.2 and 58.3 dB, and IM3 at most -41.3 and
+  -40.9 dBc (ss, wcs, -40 C, 1.08 V). It ran beside `make yield` and a CI run, in about 52 min.
 
 The boost follows the code, so the gain crossings keep their places: the highest is still ff, bcs,
 -40 C, 1.32 V, which `gain_fast_cold` and `flatness_fast_cold` hold in CI. At the two common-mode
