@@ -472,8 +472,13 @@ the function transient at 0.1 ns over 7.7 us, the mode change at 0.1 ns and the 
 CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 4a528da beside the
 work tree) passed in 22.0 min of wall time on 8 cores: pytest 9 s, `make layout` about 10 s,
 `patpoly` 1111 s of spec rows and 182 s of planted faults, `ppf_array` about 20 s. It used 132 min of
-CPU, so about 66 min is expected on 2 cores. Both configurations ended SIGNOFF PASS. The commits after
-4a528da change the pair fit, its test and documents, and CI was not rerun on them.
+CPU, so about 66 min is expected on 2 cores. Both configurations ended SIGNOFF PASS.
+
+CI was run once more, in a fresh clone of 5f98193 (after the pair fit's mend), with `make crossings`
+and `make yield` running beside it on the same 8 cores, so its 40.4 min of wall time is not a CI
+time. It was green, both configurations SIGNOFF PASS with 214 tests, and `model_band2_corners` had a
+figure at every corner (0.0036 to 0.0061 dB). The commits after 5f98193 change only records, curves
+and documents.
 
 ## Documents
 
