@@ -94,7 +94,7 @@ class Macro:
     def set_band(self, band):
         """Band pin and its complement, each at a rail. A band change takes effect with the next analysis."""
         self.band = band
-        self.spice.command(f"alter vband dc = {self.supply * band.pin}\nalter vbandn dc = {self.supply * (1 - band.pin)}")
+        self.spice.command(blocks.band_command(band, self.supply))
 
     def ac(self, freqs, sequence):
         phases = WANTED if sequence == "wanted" else IMAGE

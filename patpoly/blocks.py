@@ -309,19 +309,19 @@ def rational_fit(freqs, values, label):
         denominator = np.zeros(2)
         numerator[:order] = solution[1:order + 1] * scale / gain
         denominator[:order] = solution[order + 1:] * scale
-        stable = gain > 0 and denominator[0] > 0 and denominator[1] >= 0
-        fits.append((residual, stable, gain, numerator, denominator))
-        if residual <= SIMPLE_TOLERANCE and stable:
+        physical = gain > 0 and denominator[0] > 0 and denominator[1] >= 0
+        fits.append((residual, physical, gain, numerator, denominator))
+        if residual <= SIMPLE_TOLERANCE and physical:
             break
 
     # A second zero and pole can come out in the right half-plane where the data hardly need them
     # (the second band at slow_cold); the one-pole fit then stands if it explains the values.
-    stable = [fit for fit in fits if fit[1]]
-    if not stable:
+    usable = [fit for fit in fits if fit[1]]
+    if not usable:
         if not fits[-1][2] > 0:
             raise ValueError(f"{label} {values[0]:.4g} has no positive low-frequency value")
         raise ValueError(f"{label} {values[0]:.4g} gives poles outside the left half-plane")
-    residual, _, gain, numerator, denominator = stable[-1] if stable[-1][0] <= SIMPLE_TOLERANCE else min(stable, key=lambda fit: fit[0])
+    residual, _, gain, numerator, denominator = min(usable, key=lambda fit: fit[0])
     if residual > FIT_TOLERANCE:
         raise ValueError(f"{label} does not follow two zeros and two poles, the fit is {100 * residual:.2g} % off")
     return gain, numerator, denominator
