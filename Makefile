@@ -23,12 +23,15 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# the drawn RC array, whose PCells need a Python with the klayout module
+# the drawn leaves, whose PCells need a Python with the klayout module; each GDS is remade only when its script changes
 LAYOUT_PYTHON ?= $(firstword $(foreach python,$(PYTHON_EXE) $(PYTHON),$(shell $(python) -c 'import klayout.db' 2>/dev/null && echo $(python))))
+LEAVES := ppf_array ppf_gm ppf_bias ppf_follower
 .PHONY: layout layout-png
-layout:
+layout: $(LEAVES:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
-	$(LAYOUT_PYTHON) layout/ppf_array.py
+	$(LAYOUT_PYTHON) layout/$*.py
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/array_picture.py
