@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TT_BENCHES := irr noise im3 func trim model idd startup trimbank headroom stages network bias follower pins
+TT_BENCHES := irr noise im3 func trim model idd startup trimbank commonmode stages network bias follower pins supply
 
 .PHONY: all deps tt test pytest signoff plots clean
 
@@ -36,8 +36,15 @@ build/gds/%.gds: layout/%.py layout/drawing.py
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/array_picture.py
 
+# Every configuration runs at once, so the leaves' DRC, LVS and extraction stay off the models
+# configuration's critical path. Each log is printed whole when its run ends.
 signoff: layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs; runs=""; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	status=0; for run in $$runs; do \
+	  wait $${run%%:*} || status=1; echo "== signoff run signoff/$${run#*:}.toml"; cat build/logs/$${run#*:}.log; done; \
+	exit $$status
 
 # every block's shortest bench at each crossing, outside CI (CROSSINGS and BENCHES take names with commas)
 CORES ?= 2

@@ -35,55 +35,31 @@ clqn outqn 0 1p
 set num_threads=1
 
 * OPERATING POINT
+* Extracted devices are renumbered, so currents come from each block's own supply and from R_B's
+* drop: the stage's supply carries its four tails and the follower's its four sinks, and the core
+* current times R_B is v(xb.sb).
 op
-let tail_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
-let core_ua = 1e6*@n.xb.xm1.nsg13_lv_nmos[ids]
-let ref_ua = 1e6*@n.xb.xmr.nsg13_lv_nmos[ids]
-let sink_ua = 1e6*@n.xf.xmsip.nsg13_lv_nmos[ids]
+let tail_ua = -1e6*i(vstage)/4
+let core_rb_mv = 1e3*v(xb.sb)
+let sink_ua = -1e6*i(vfollower)/4
+let bias_ua = -1e6*i(vbias)
 let vbn_v = v(vbn)
 let vcm_v = v(vcm)
 let stage_cm = (v(dip) + v(din) + v(dqp) + v(dqn))/4
 let vcm_error_mv = 1000*(v(vcm) - stage_cm)
 let vdd_drop_mv = 1000*(v(vdds) - stage_cm)
 let ref_drain_error_mv = 1000*(v(xb.sref) - v(xb.sr1))
-let startup_off_na = 1e9*@n.xb.xms3.nsg13_lv_nmos[ids]
-print tail_ua core_ua ref_ua sink_ua vbn_v vcm_v vcm_error_mv vdd_drop_mv ref_drain_error_mv startup_off_na
+print tail_ua core_rb_mv sink_ua bias_ua vbn_v vcm_v vcm_error_mv vdd_drop_mv ref_drain_error_mv
 set tail_op = $&tail_ua
 
-* HEADROOM, INPUTS AT VCM AND 50 MV BELOW
-* Diode-connected devices are saturated by construction and the start-up devices are switches, so
-* neither is listed.
-* Each op makes a new plot, so the running minimum is kept in a variable.
-set floor = 1000
-foreach shift 0 -0.05
-  alter vshift dc=$shift
-  op
-  let lowest = 1e3
-  foreach device xg.xmi1 xg.xmi2 xg.xmq1 xg.xmq2 xg.xmti1 xg.xmti2 xg.xmtq1 xg.xmtq2 xf.xmfip xf.xmfin xf.xmfqp xf.xmfqn
-    let margin = 1e3 * @n.{$device}.nsg13_lv_nmos[vsat]
-    if margin < lowest
-      let lowest = margin
-    end
-  end
-  foreach device xf.xmsip xf.xmsin xf.xmsqp xf.xmsqn xb.xm2 xb.xmc2 xb.xmr xb.xmlb xb.xmon xb.xmp1 xb.xmp2 xb.xmt1 xb.xmt2
-    let margin = 1e3 * @n.{$device}.nsg13_lv_nmos[vsat]
-    if margin < lowest
-      let lowest = margin
-    end
-  end
-  foreach device xb.xm3 xb.xm5 xb.xm6 xb.xmot xb.xmoa xb.xmob xb.xmpu
-    let margin = 1e3 * @n.{$device}.nsg13_lv_pmos[vsat]
-    if margin < lowest
-      let lowest = margin
-    end
-  end
-  if lowest < $floor
-    set floor = $&lowest
-  end
-end
-let headroom_min_mv = $floor
-let tail_low_cm_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
-print headroom_min_mv tail_low_cm_ua
+* TAILS WITH THE INPUTS 50 MV LOW
+* A tail near the edge of saturation loses current once its drain falls, so this watches the
+* headroom that only the schematic's Vds - Vdsat gives.
+alter vshift dc=-0.05
+op
+let tail_low_cm_ua = -1e6*i(vstage)/4
+let tail_low_cm_pct = 100*(tail_low_cm_ua/$tail_op - 1)
+print tail_low_cm_ua tail_low_cm_pct
 alter vshift dc=0
 
 * VCM UNDER 1 UA LOAD
@@ -100,22 +76,22 @@ alter vbias dc=1.08
 alter vstage dc=1.08
 alter vfollower dc=1.08
 op
-let core_low_ua = 1e6*@n.xb.xm1.nsg13_lv_nmos[ids]
-let tail_low_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
-set core_low = $&core_low_ua
+let core_low_mv = 1e3*v(xb.sb)
+let tail_low_ua = -1e6*i(vstage)/4
+set core_low = $&core_low_mv
 set tail_low = $&tail_low_ua
 alter vbias dc=1.32
 alter vstage dc=1.32
 alter vfollower dc=1.32
 op
-let core_high_ua = 1e6*@n.xb.xm1.nsg13_lv_nmos[ids]
-let tail_high_ua = 1e6*@n.xg.xmti1.nsg13_lv_nmos[ids]
+let core_high_mv = 1e3*v(xb.sb)
+let tail_high_ua = -1e6*i(vstage)/4
 * A core that did not start reads near zero, and its percentage would mean nothing.
-if $core_low lt 1 or $tail_low lt 1
-  echo bias core or tail below 1 uA at 1.08 V
+if $core_low lt 10 or $tail_low lt 1
+  echo bias core or tail off at 1.08 V
   quit 1
 end
-let core_supply_pct = 100*abs(core_high_ua/$core_low - 1)
+let core_supply_pct = 100*abs(core_high_mv/$core_low - 1)
 let tail_supply_pct = 100*abs(tail_high_ua/$tail_low - 1)
 print core_supply_pct tail_supply_pct
 alter vbias dc=$vdd_nominal
@@ -123,9 +99,9 @@ alter vstage dc=$vdd_nominal
 alter vfollower dc=$vdd_nominal
 
 * START-UP, 1 US RAMP, SUPPLY STEP AND LOOP KICKS
-save @n.xb.xm1.nsg13_lv_nmos[ids] @n.xb.xm2.nsg13_lv_nmos[ids] @n.xg.xmti1.nsg13_lv_nmos[ids] i(vbias) v(vbn) v(vcm)
+save xb.sb i(vbias) i(vstage) v(vbn) v(vcm)
 tran 5n 40u uic
-let core = @n.xb.xm1.nsg13_lv_nmos[ids]
+let core = v(xb.sb)
 meas tran core_settled find core at=20u
 meas tran bias_idd_mean avg i(vbias) from=19u to=20u
 let target = 0.95*core_settled
@@ -135,10 +111,10 @@ let startup_1us_us = 1e6*(core_rise - 1e-6)
 if startup_1us_us lt 0
   let startup_1us_us = 0
 end
-let core_1us_ua = 1e6*core_settled
+let core_1us_mv = 1e3*core_settled
 
 * The tail reference loop starts after the core, so its own start is timed to 95 % of its operating point.
-let tail = @n.xg.xmti1.nsg13_lv_nmos[ids]
+let tail = -i(vstage)/4
 let tail_target = 0.95e-6*$tail_op
 meas tran tail_rise when tail=tail_target rise=1
 let tail_startup_us = 1e6*(tail_rise - 1e-6)
@@ -151,14 +127,13 @@ meas tran core_after_step find core at=25.9u
 let core_step_pct = 100*(core_after_step - core_before_step)/core_before_step
 
 * Each overshoot is taken beyond the final value, in the direction of the step.
-let core_m2 = @n.xb.xm2.nsg13_lv_nmos[ids]
-meas tran m2_before find core_m2 at=25.9u
-meas tran m2_high max core_m2 from=26u to=31.9u
-meas tran m2_low min core_m2 from=26u to=31.9u
-meas tran m2_final find core_m2 at=31.9u
-let core_kick_overshoot_pct = 100*(m2_high - m2_final)/abs(m2_final - m2_before)
-if m2_final lt m2_before
-  let core_kick_overshoot_pct = 100*(m2_final - m2_low)/abs(m2_final - m2_before)
+meas tran kick_before find core at=25.9u
+meas tran kick_high max core from=26u to=31.9u
+meas tran kick_low min core from=26u to=31.9u
+meas tran kick_final find core at=31.9u
+let core_kick_overshoot_pct = 100*(kick_high - kick_final)/abs(kick_final - kick_before)
+if kick_final lt kick_before
+  let core_kick_overshoot_pct = 100*(kick_final - kick_low)/abs(kick_final - kick_before)
 end
 
 * The tail kick takes 1 uA from I_ref, so the loop lowers the tails by about 5 %.
@@ -171,23 +146,23 @@ if tail_final lt tail_before
   let tail_kick_overshoot_pct = 100*(tail_final - tail_low)/abs(tail_final - tail_before)
 end
 let tail_kick_pct = 100*(tail_final - tail_before)/tail_before
-print core_1us_ua startup_1us_us tail_startup_us bias_idd_ua core_step_pct core_kick_overshoot_pct tail_kick_pct tail_kick_overshoot_pct
+print core_1us_mv startup_1us_us tail_startup_us bias_idd_ua core_step_pct core_kick_overshoot_pct tail_kick_pct tail_kick_overshoot_pct
 
 * START-UP, 1 MS RAMP
 alterparam tramp=1m
 reset
-save @n.xb.xm1.nsg13_lv_nmos[ids] i(vbias)
+save xb.sb i(vbias)
 tran 100n 1.02m uic
-let core = @n.xb.xm1.nsg13_lv_nmos[ids]
+let core = v(xb.sb)
 meas tran core_slow find core at=1.019m
 let target = 0.95*core_slow
 meas tran core_rise_slow when core=target cross=last
-let core_1ms_ua = 1e6*core_slow
+let core_1ms_mv = 1e3*core_slow
 let startup_1ms_us = 1e6*(core_rise_slow - 1e-3)
 if startup_1ms_us lt 0
   let startup_1ms_us = 0
 end
-print core_1ms_ua startup_1ms_us
+print core_1ms_mv startup_1ms_us
 .endc
 
 .end

@@ -1,8 +1,9 @@
 * ppf_follower driven from the loaded fourth stage
 
 vdd vdd 0 {vdd}
+vfollower vddf 0 {vdd}
 xbias vdd 0 vbn vcm ppf_bias
-xdut vdd 0 vbn inip inqp inin inqn outip outqp outin outqn ppf_follower
+xdut vddf 0 vbn inip inqp inin inqn outip outqp outin outqn ppf_follower
 
 * STAGE SOURCE
 * The fourth stage is modelled as its output common mode (vcm) behind its loaded 1.3 kohm.
@@ -26,21 +27,11 @@ clqn outqn 0 1p
 .control
 set num_threads=1
 op
-let sink_ip = @n.xdut.xmsip.nsg13_lv_nmos[vsat]
-let sink_in = @n.xdut.xmsin.nsg13_lv_nmos[vsat]
-let sink_qp = @n.xdut.xmsqp.nsg13_lv_nmos[vsat]
-let sink_qn = @n.xdut.xmsqn.nsg13_lv_nmos[vsat]
-let sink_headroom_min_mv = 1000*sink_ip
-foreach sink sink_in sink_qp sink_qn
-  if 1000*$sink lt sink_headroom_min_mv
-    let sink_headroom_min_mv = 1000*$sink
-  end
-end
-let follower_headroom_mv = 1000*@n.xdut.xmfip.nsg13_lv_nmos[vsat]
-let sink_ua = 1e6*@n.xdut.xmsip.nsg13_lv_nmos[ids]
+* The follower's own supply carries its four sinks, since extracted devices are renumbered.
+let sink_ua = -1e6*i(vfollower)/4
 let follower_vgs_mv = 1000*(v(inip) - v(outip))
 let output_cm = v(outip)
-print sink_headroom_min_mv follower_headroom_mv sink_ua follower_vgs_mv output_cm
+print sink_ua follower_vgs_mv output_cm
 
 ac dec 40 100k 10g
 let gain_i = db(v(outip) - v(outin))

@@ -1,4 +1,4 @@
-* patpoly operating point margins at vcm and 50 mV either side
+* patpoly Vds - Vdsat of every tail, sink, pair and bias device at vcm and 50 mV either side, schematic only
 .include receiver.sp
 
 vsupply vdd 0 dc {vdd}
@@ -6,7 +6,6 @@ vsupply vdd 0 dc {vdd}
 .control
 set num_threads=1
 let headroom_min_mv = 1e3
-let vcm_error_mv = 0
 foreach offset 0 -0.05 0.05
   alterparam cm_offset=$offset
   reset
@@ -44,18 +43,8 @@ foreach offset 0 -0.05 0.05
     end
   end
 
-* stage common modes against vcm
-  foreach stage 1 2 3 4
-    let error = 1e3 * (v(vcm) - (v(xdut.d{$stage}ip) + v(xdut.d{$stage}qp) + v(xdut.d{$stage}in) + v(xdut.d{$stage}qn)) / 4)
-    if abs(error) > abs(vcm_error_mv)
-      let vcm_error_mv = error
-    end
-  end
 end
 
-let vcm_v = v(vcm)
 print headroom_min_mv
-print vcm_error_mv
-print vcm_v
 .endc
 .end

@@ -20,20 +20,23 @@ cloadin outin 0 1p
 cloadqn outqn 0 1p
 
 * PULLS AGAINST A DRIVER
-* A second array has every control pin held at the rail opposite its pull, and its signal ports at
-* about the stage common mode.
-ehold hold 0 vdd 0 0.83
+* A second macro has every control pin held at the rail opposite its pull, so each driver carries
+* the pull and every gate on its pin (array, boost and band switches).
 vhard2 hard2 0 0
 vhard1 vdd hard1 0
 vhard0 vdd hard0 0
 vhardb vdd hardb 0
 vhardbn hardbn 0 0
-xhard vdd 0 hard2 hard1 hard0 hardb hardbn
-+ hold hold hold hold hold hold hold hold
-+ hold hold hold hold hold hold hold hold
-+ hold hold hold hold hold hold hold hold
-+ hold hold hold hold hold hold hold hold
-+ ppf_array
+xhard vdd 0 hinip hinin hinqp hinqn houtip houtin houtqp houtqn hard2 hard1 hard0 hvcm hardb hardbn patpoly
+ehcm hmixer 0 hvcm 0 1
+rhmixerip hmixer hinip 800
+rhmixerqp hmixer hinqp 800
+rhmixerin hmixer hinin 800
+rhmixerqn hmixer hinqn 800
+chloadip houtip 0 1p
+chloadqp houtqp 0 1p
+chloadin houtin 0 1p
+chloadqn houtqn 0 1p
 
 .control
 set num_threads=1

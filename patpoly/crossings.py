@@ -48,9 +48,9 @@ BENCHES = {
                   Column("band 2 flatness untrimmed (dB)", "flatness_band2_untrimmed")),
     "im3": (Column("im3 (dBc)", "im3"),),
     "im3_band2": (Column("band 2 im3 (dBc)", "im3_band2"),),
-    "headroom": (Column("headroom (mV)", "headroom"),
-                 Column("vcm error (mV)", "vcm_tracking")),
-    "bias": (Column("core (uA)", "bias_core"),
+    "headroom": (Column("headroom (mV)", "headroom"),),
+    "commonmode": (Column("vcm error (mV)", "vcm_tracking"),),
+    "bias": (Column("core R_B drop (mV)", "bias_core"),
              Column("tail (uA)", "bias_tail"),
              Column("bias vcm error (mV)", "bias_vcm_tracking"),
              Column("core overshoot (%)", "bias_settling"),
@@ -65,7 +65,13 @@ BENCHES = {
 # Benches left out at the common-mode crossings, and why
 NO_OFFSET = {
     "headroom": "the headroom deck sweeps cm_offset itself over 0 and +-50 mV, so a swept offset never reaches it",
+    "commonmode": "the common-mode deck sweeps cm_offset itself over 0 and +-50 mV, so a swept offset never reaches it",
     "bias": "the bias deck has no mixer, and signoff refuses an offset that a deck never uses",
+}
+
+# Benches run on the schematic, and why
+SCHEMATIC = {
+    "headroom": "Vds - Vdsat is a device quantity, and signoff renumbers extracted devices",
 }
 
 # CROSSINGS
@@ -205,18 +211,28 @@ def parse(log, values, where, placed=()):
 
 # RUNS
 
-def command(crossing, benches, cores):
+def groups(benches):
+    """Benches split into one run on the extracted cells and one on the schematic, by run name suffix."""
+    split = {"": [bench for bench in benches if bench not in SCHEMATIC],
+             "_schematic": [bench for bench in benches if bench in SCHEMATIC]}
+    return {suffix: chosen for suffix, chosen in split.items() if chosen}
+
+
+def command(crossing, benches, cores, suffix=""):
     at, _ = crossing.at()
     return (["signoff", "sim", CONFIG, *benches, "--corner", crossing.corner]
             + [argument for value in at for argument in ("--at", value)]
-            + ["--samples", "0", "-j", str(cores), "--out", str(BUILD / crossing.name)])
+            + ["--samples", "0", "-j", str(cores), "--out", str(BUILD / f"{crossing.name}{suffix}")]
+            + (["--schematic"] if suffix else []))
 
 
 def run(crossing, benches, cores):
-    line = command(crossing, benches, cores)
-    print(f"{crossing.name}: {' '.join(line)}", flush=True)
-    done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
-    (ROOT / BUILD / f"{crossing.name}.log").write_text(done.stdout + done.stderr + f"exit status {done.returncode}\n")
+    for suffix, chosen in groups(benches).items():
+        line = command(crossing, chosen, cores, suffix)
+        print(f"{crossing.name}: {' '.join(line)}", flush=True)
+        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+        log = ROOT / BUILD / f"{crossing.name}{suffix}.log"
+        log.write_text(done.stdout + done.stderr + f"exit status {done.returncode}\n")
 
 
 def run_all(crossings, benches, cores=CORES):
@@ -231,10 +247,17 @@ def run_all(crossings, benches, cores=CORES):
             future.result()
 
 
-def collect(crossing, rows):
-    """Results of one crossing's run. A run that left no readable output gives a failure on every row."""
-    log_path = ROOT / BUILD / f"{crossing.name}.log"
-    values_path = ROOT / BUILD / crossing.name / "spec" / "values.csv"
+def collect(crossing, benches):
+    """Results of one crossing's runs. A run that left no readable output gives a failure on each of its rows."""
+    results = {}
+    for suffix, chosen in groups(benches).items():
+        results.update(collect_run(f"{crossing.name}{suffix}", crossing, bench_rows(chosen)))
+    return results
+
+
+def collect_run(name, crossing, rows):
+    log_path = ROOT / BUILD / f"{name}.log"
+    values_path = ROOT / BUILD / name / "spec" / "values.csv"
     if not log_path.exists():
         return {row: Result("failed", reason="never run") for row in rows}
     log = log_path.read_text()
@@ -280,8 +303,11 @@ def record(crossings, benches, results, rows, invocation, commit):
              f"Date: {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC", "",
              f"Netlists: {', '.join(netlists) or 'none'}, as signoff labels a run that holds any schematic cell. "
              f"Simulated from their layout's extraction: {', '.join(sorted(drawn_cells(CONFIG))) or 'no cell'}.", "",
-             f"Each crossing is one run of `signoff sim {CONFIG} {' '.join(benches)} --corner CORNER --at ... "
-             "--samples 0`. The code is chosen at the crossing's process "
+             f"Each crossing is one run of `signoff sim {CONFIG} {' '.join(groups(benches).get('', []))} "
+             "--corner CORNER --at ... --samples 0`"
+             + "".join(f", and {bench} runs apart with --schematic, because {reason}"
+                       for bench, reason in SCHEMATIC.items() if bench in benches)
+             + ". The code is chosen at the crossing's process "
              "and passives, 27 C, 1.2 V and the nominal common mode, in each band at its own trim frequencies, then held. "
              f"Band 2 columns come from the {SECOND.low_hz / 1e6:.0f} to {SECOND.high_hz / 1e6:.0f} MHz benches. "
              "Every figure is judged by signoff "
@@ -359,7 +385,7 @@ def main(argv=None):
     for crossing in crossings:
         ran = crossing.benches(benches)
         try:
-            results[crossing.name] = collect(crossing, bench_rows(ran)) if ran else {}
+            results[crossing.name] = collect(crossing, ran) if ran else {}
         except ValueError as error:
             raise SystemExit(f"signoff output of {crossing.name} not understood: {error}")
         for bench in set(benches) - set(ran):
