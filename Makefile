@@ -29,6 +29,10 @@ LEAVES := ppf_array ppf_gm ppf_bias ppf_follower
 .PHONY: layout layout-png
 layout: $(LEAVES:%=build/gds/%.gds)
 
+# A planted fault names its leaf in REBUILD, so its patched script runs whatever time the copied GDS has.
+REBUILD ?=
+$(if $(REBUILD),$(shell rm -f $(REBUILD:%=build/gds/%.gds)))
+
 build/gds/%.gds: layout/%.py layout/drawing.py
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
 	$(LAYOUT_PYTHON) layout/$*.py
