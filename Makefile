@@ -38,7 +38,7 @@ build/gds/%.gds: layout/%.py layout/drawing.py
 	$(LAYOUT_PYTHON) layout/$*.py
 
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/array_picture.py
+	$(LAYOUT_PYTHON) layout/picture.py ppf_array ppf_gm
 
 # Every configuration runs at once, so the leaves' DRC, LVS and extraction stay off the models
 # configuration's critical path. Each log is printed whole when its run ends.

@@ -266,7 +266,7 @@ it, and their two 4 um switches sit under them on either side of one well tie, w
 strap down to the trim lines. The 8-finger band switch stands beside the last column with its drains
 on out. The supply and control lines (vdd, band, trim2, trim1, trim0) run the length of the array,
 and the five pin pulls stand upright at the left end. `make layout` writes `build/gds/ppf_array.gds`,
-and `layout/array_picture.py` made `doc/ppf_array.png`.
+and `layout/picture.py` made `doc/ppf_array.png`.
 
 ![ppf_array](doc/ppf_array.png)
 
