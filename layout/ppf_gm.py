@@ -27,8 +27,9 @@ RISER_END = BANK_TOP + 3.6  # bank risers hand over to the top cell here
 # tracks of I and Q couple a few fF, enough to unbalance the pairs by 0.02 dB, so every track
 # lies between vss shields.
 SOURCE_TRACKS = ["si2", "si1", "sq1", "sq2"]
-GATE_TRACKS = ["gip", "gqp", "gin", "gqn"]
-DRAIN_TRACKS = ["din", "dqn", "dip", "dqp"]
+# I on the outer tracks and Q on the inner ones, so a gradient up the tracks loads I and Q alike
+GATE_TRACKS = ["gip", "gqp", "gqn", "gin"]
+DRAIN_TRACKS = ["din", "dqn", "dqp", "dip"]
 SOURCE_Y = {net: BANK_TOP + 3.74 + TRACK_PITCH * index for index, net in enumerate(SOURCE_TRACKS)}
 SOURCE_SHIELDS = [y + TRACK_PITCH / 2 for y in SOURCE_Y.values()]  # the vss rail shields the lowest
 SOURCE_SPAN = (2.0, 121.0)
@@ -75,9 +76,11 @@ INPUT_FINGER = {"w": "5u", "l": "0.5u", "ng": "1"}
 INPUT_PITCH = 1.7
 INPUT_Y = BANK_TOP + 8.1  # bottom of the fingers' active
 INPUT_ROW_LEFT = WIDTH / 2 - 18.5 * INPUT_PITCH  # 37 slots: tie, dummy, 16, tie, 16, dummy, tie
-GATE_Y = {net: INPUT_Y + 6.5 + TRACK_PITCH * index for index, net in enumerate(GATE_TRACKS)}
-DRAIN_Y = {net: INPUT_Y + 11.3 + TRACK_PITCH * index for index, net in enumerate(DRAIN_TRACKS)}
-UPPER_SHIELDS = [INPUT_Y + 5.9 + TRACK_PITCH * index for index in range(9)]
+GATE_PITCH = 2.0  # the gates load the network outputs, so they keep further from their shields
+GATE_Y = {net: INPUT_Y + 6.9 + GATE_PITCH * index for index, net in enumerate(GATE_TRACKS)}
+GATE_TOP = GATE_Y[GATE_TRACKS[-1]] + GATE_PITCH / 2
+DRAIN_Y = {net: GATE_TOP + TRACK_PITCH * (index + 0.5) for index, net in enumerate(DRAIN_TRACKS)}
+UPPER_SHIELDS = [y - GATE_PITCH / 2 for y in GATE_Y.values()] + [y + TRACK_PITCH / 2 for y in (GATE_TOP - TRACK_PITCH / 2, *DRAIN_Y.values())]
 
 # TAIL ROW
 # Two-finger units of 9 um, ABCD DCBA, as device and drain, sharing vss strips between them.
@@ -101,23 +104,23 @@ TAIL_Y = BANK_TOP + 8.1
 # RESISTOR ROW
 # One rppd a column, w = 2 um, as name, length, net at the top end and net at the bottom end.
 RESISTORS = [
-    ("dummy", 16.1, "vss", "vss"),
-    ("xrli1", 16.1, "din", "vdd"),
-    ("xrlq1", 16.1, "dqn", "vdd"),
+    ("dummy", 16.64, "vss", "vss"),
+    ("xrli1", 16.64, "din", "vdd"),
+    ("xrlq1", 16.64, "dqn", "vdd"),
     ("xrsi", 17.3, "si1", "si2"),
     ("xrsq", 17.3, "sq1", "sq2"),
-    ("xrlq2", 16.1, "dqp", "vdd"),
-    ("xrli2", 16.1, "dip", "vdd"),
-    ("dummy", 16.1, "vss", "vss"),
+    ("xrlq2", 16.64, "dqp", "vdd"),
+    ("xrli2", 16.64, "dip", "vdd"),
+    ("dummy", 16.64, "vss", "vss"),
 ]
 RESISTOR_W = 2.0
 RESISTOR_PITCH = RESISTOR_W + 0.85
 RESISTOR_X = 98.5
-RESISTOR_TOP = BANK_TOP + 24.9  # top of every body, so the far ends keep clear of the tracks whatever the lengths
+RESISTOR_TOP = BANK_TOP + 28.1  # top of every body, so the far ends keep clear of the tracks whatever the lengths
 CONTACT = 0.28  # from a body's end to the centre of its contact strip
 
 # PORT STUBS
-STUBS = ["gip", "gqp", "gin", "gqn", "dip", "dqp", "din", "dqn"]
+STUBS = ["gip", "gqp", "gqn", "gin", "dip", "dqp", "dqn", "din"]
 STUB_X = [54.5 + 3.0 * index for index in range(len(STUBS))]
 
 # BANK

@@ -276,6 +276,54 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   lighter way to bring all eight nets to each quadrant. Bit units stay grouped per arm, because each
   bit's units share one node and interleaving them would need eight more routed nets a tile.
 
+## Leaf layouts
+
+- **Neighbouring I and Q tracks in the gm stage unbalanced the pairs.** The first passing ppf_gm
+  gave -0.019 dB between its I and Q pair gains on the extraction (the row allows 0.03 dB), because
+  adjacent tracks coupled one phase pair only (din to gqn 7.3 fF, si1 to sq1 14.3 fF, about 10 fF
+  between drain tracks). A vss shield now runs between every two tracks, which brought it to
+  +0.003 dB. Standard via pads on the 0.3 um shields came 0.2 um from the tracks (M2.b), so the
+  shields take their own vias with pads no taller than the shield.
+- **The shielded gate tracks cost 0.5 dB of gain, and 1.2 dB in the second band.** With the three
+  drawn leaves joined to the extracted array, slow_cold gave 2.16 dB at 30 MHz (2.68 in R5) and
+  1.42 dB at 60 MHz in the second band (2.57 in R5), under the 2.5 dB design target. The pair
+  gains themselves were a little higher than the schematic's (-1.54 against -1.61 dB at tt on the
+  stage's own bench), and every network lost about 0.18 dB. Each gate net carried 33 to 39 fF,
+  28 fF of it to the shields 0.25 um away along the 63 um input row, and a network output sees its
+  gate wiring in the denominator only. The gate tracks now sit on a 2 um pitch (20 to 29 fF), which
+  gave back 0.35 dB in the second band, and R_L went from 2.12 to 2.19 kohm (16.55 um) in the
+  stages and in the bias's replica for the rest.
+- **A gradient up the tracks loaded Q more than I.** With the tracks in the order ip, qp, in, qn,
+  each higher track's risers were longer, so the gate loads rose 33.3, 35.2, 37.0 and 38.8 fF and
+  Q carried 3.7 fF more than I at every network output. The I nets now take the outer tracks and the
+  Q nets the inner ones (gates and drains alike), so a linear gradient loads both the same: 48.3 fF
+  for each pair of gates, and the stage's own I over Q figure went to 0.0007 dB.
+- **A mistyped resistor shorted onto a drain track and Magic never finished.** Trying the
+  degeneration fault (13.7 um for 17.3 um) with the resistors aligned at their bottoms moved xrsq's
+  far end onto dip's drain track. signoff's extraction then ran for over 11 minutes at full load
+  with no time-out and was stopped by hand. Every body is now aligned at its top, so the far ends
+  stay above the tracks whatever the lengths.
+- **NMOS boost switches' gate risers made a notch.** A 0.16 um riser joined a contact pad and a via
+  pad 0.14 um apart (M1.b). The risers are 0.3 um wide.
+- **The bias mirror's PMOS were too far from a well tie.** Every point of a PMOS active must lie
+  within 20 um of a tie inside the NWell (LU.a), and ties at the row ends and middle left 26, then
+  14 errors. A tie now follows every second mirror unit.
+- **Device probes stop on an extracted leaf.** headroom, bias and follower read `@n...[vsat]` and
+  `[ids]`, which signoff's renumbered extraction does not have. The tail and sink currents now come
+  from each block's own supply, the core current from R_B's drop (`v(xb.sb)`, M2's current, so the
+  supply figure reads 1.40 % at tt where M1's drain current read 1.85 %), and Vds - Vdsat moved to
+  `signoff/patpoly_schematic.toml`. On the extraction, `tail_low_cm` watches the same margin as the
+  tails' current change with the input common mode 50 mV low (-1.70 % at tt).
+
+## Supply rejection
+
+The banks put each bit's capacitors between the pair sources and vdd, so a supply ripple reaches
+the sources as common mode. To see their share we ran `supply` at tt with 30 samples on a copy
+where the banks' vdd side was a quiet supply (commit c3dff24, schematic stages, extracted array).
+The worst sample went from 43.96 to 42.37 dB at 30 MHz and from 42.12 to 40.80 dB at 60 MHz, so
+the banks do not set the figure. The loads put the ripple straight onto every drain, and it reaches
+the differential output through the mismatch of the loads and the networks.
+
 ## Model
 
 - **Arms alone left the model 0.9 dB high.** The first model held each arm as R, C(code) with its
