@@ -291,7 +291,7 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   stage's own bench), and every network lost about 0.18 dB. Each gate net carried 33 to 39 fF,
   28 fF of it to the shields 0.25 um away along the 63 um input row, and a network output sees its
   gate wiring in the denominator only. The gate tracks now sit on a 2 um pitch (20 to 29 fF), which
-  gave back 0.35 dB in the second band, and R_L went from 2.12 to 2.19 kohm (16.55 um) in the
+  gave back 0.35 dB in the second band, and R_L went from 2.12 to 2.20 kohm (16.64 um) in the
   stages and in the bias's replica for the rest.
 - **A gradient up the tracks loaded Q more than I.** With the tracks in the order ip, qp, in, qn,
   each higher track's risers were longer, so the gate loads rose 33.3, 35.2, 37.0 and 38.8 fF and
