@@ -27,15 +27,21 @@ pytest: deps
 LAYOUT_PYTHON ?= $(firstword $(foreach python,$(PYTHON_EXE) $(PYTHON),$(shell $(python) -c 'import klayout.db' 2>/dev/null && echo $(python))))
 LEAVES := ppf_array ppf_gm ppf_bias ppf_follower
 .PHONY: layout layout-png
-layout: $(LEAVES:%=build/gds/%.gds)
+layout: $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/merged/%.spice)
 
 # A planted fault names its leaf in REBUILD, so its patched script runs whatever time the copied GDS has.
 REBUILD ?=
-$(if $(REBUILD),$(shell rm -f $(REBUILD:%=build/gds/%.gds)))
+$(if $(REBUILD),$(shell rm -f $(REBUILD:%=build/gds/%.gds) $(REBUILD:%=build/merged/%.spice)))
 
 build/gds/%.gds: layout/%.py layout/drawing.py
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
 	$(LAYOUT_PYTHON) layout/$*.py
+
+# signoff's own extraction of each leaf with its like parallel fingers as one instance, which
+# signoff/patpoly.toml simulates (about a third of the MOS instances, the same figures)
+build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
+	signoff extract signoff/$*.toml $* > build/extract.$*.log 2>&1 || { cat build/extract.$*.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py $*
 
 layout-png: layout
 	$(LAYOUT_PYTHON) layout/picture.py ppf_array ppf_gm

@@ -315,6 +315,19 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   `signoff/patpoly_schematic.toml`. On the extraction, `tail_low_cm` watches the same margin as the
   tails' current change with the input common mode 50 mV low (-1.70 % at tt).
 
+- **Magic's extraction made the transients 2.5 times slower.** Magic gives every finger its own
+  instance, so the four drawn stages held 736 MOS instances against 112 in their schematics, and the
+  whole macro 1,273 against 501 in R5. The function transient at tt took 797 s (315 s in R5) and the
+  mode change 709 s, which would have put CI near 38 minutes. Merging the fingers into one wide
+  device with ng was wrong by 9 % of the input pairs' gate capacitance (143.6 against 157.6 fF for
+  eight 5 um fingers at the operating point), because the kit's PSP model does not scale every
+  term by the finger count, and network 1's gain moved 0.11 dB. `layout/merge_fingers.py` therefore
+  writes each set of like fingers (same nets, w, l and junction geometry) as one instance with m,
+  which the kit's model multiplies in every term and whose mismatch it scales by the total area.
+  signoff/patpoly.toml simulates those netlists through each leaf's `extracted` key: 247 instances,
+  the stages bench equal within 3e-5 dB, and the function transient at tt 238 s with the same
+  61.4595 dB.
+
 ## Supply rejection
 
 The banks put each bit's capacitors between the pair sources and vdd, so a supply ripple reaches
