@@ -5,9 +5,9 @@ The plan was reviewed before design by reading and hand calculation, with no sim
 reading later added one case (R2-1). The first cut was then run at the crossings that CI leaves out,
 and its netlists were read again, which gave R3-1 to R3-5. The release was read as netlists, layout
 and curves, with AC runs at conditions that CI does not use, which gave R4-1 to R4-9. Running the
-main job in a fresh clone gave R5-9. The review of the plan for the rest of the macro (R5-1 to R5-8)
-belongs to the drawn leaves and top cell, and only the part of R5-8 that the second band needed is
-built here. Each row below gives the case that failed on the plan, how bad
+main job in a fresh clone gave R5-9. The review of the plan for the rest of the macro gave R5-1 to R5-8. The
+drawn leaves (gm stages, bias and followers) close all of them but R5-4 and R5-7, which belong to the
+top cell and stand as not built yet. Each row below gives the case that failed on the plan, how bad
 it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
 says so, and the part stands in ``signoff/pending``.
 
@@ -202,6 +202,67 @@ says so, and the part stands in ``signoff/pending``.
      - serious
      - Not built yet (the rest of the macro is not drawn).
      - Nothing yet.
+   * - R5-1
+     - The datasheet's curves were the release's (gain.png labelled R3 with its 6 dB fall), while the
+       datasheet said they came from R4.
+     - serious
+     - Every curve is remade by ``make plots`` from the CI run that the tables cite, after the last
+       circuit change, and labelled with that run.
+     - The label in the upper right corner of every plot in ``doc/plots/``, against the run named
+       above the tables.
+   * - R5-2
+     - The pins bench held a second array against drivers, so the boost and band switches' gates in
+       ppf_gm were not in the pull rows.
+     - minor
+     - The pins bench holds a whole second macro, every control pin at the rail opposite its pull.
+     - Rows ``pull_trim2`` to ``pull_trim0``, ``pull_band`` and ``pull_bandn`` on the whole macro at
+       every corner (trim2 at fast_hot rose from 0.47 to 0.54 uA).
+   * - R5-3
+     - The boost banks hold more MIM than the array and couple the supply into the pair sources, and
+       no supply rejection was given.
+     - minor
+     - A supply bench (differential output over a vdd ripple) at tt with 30 mismatch samples in both
+       bands, and each drawn block's area and MIM share in the README and datasheet. With the banks'
+       vdd side on a quiet supply the worst sample is lower, not higher, so the banks do not set the
+       figure (design notes).
+     - Stretch rows ``supply_rejection`` and ``supply_rejection_band2``.
+   * - R5-4
+     - The macro's own row would count the route capacitance twice if the benches included the route
+       loads beside its flat extraction.
+     - serious
+     - Not built yet (the top cell is not drawn).
+     - Nothing yet.
+   * - R5-5
+     - The headroom, bias and follower decks read device quantities, which an extracted leaf does not
+       have.
+     - serious
+     - Tail and sink currents come from each block's own supply, the core current from R_B's drop, and
+       Vds - Vdsat moved to ``signoff/patpoly_schematic.toml``. On the extraction ``tail_low_cm``
+       watches the same margin, and ``vcm_tracking`` has its own deck.
+     - Every bias, follower and common-mode row on the extracted leaves at every corner, ``headroom``
+       on the schematic at every corner.
+   * - R5-6
+     - The two circuit faults patched schematics whose cells are now drawn, so they would no longer
+       reach the simulation.
+     - serious
+     - Each patches the leaf's layout script and its schematic alike, so LVS still matches, and is
+       built with ``make layout REBUILD=CELL``, which redraws that leaf whatever its GDS's time.
+     - ``q_pair_degeneration_mistyped.patch`` on ``irr_band`` and ``startup_injector_left_out.patch``
+       on ``startup_time`` in CI, each with the drawn leaf. The new LVS fault
+       ``gm_q_drain_on_i.patch`` in ``signoff/ppf_gm.toml`` guards the gm layout.
+   * - R5-7
+     - The model read its wire loads from the schematic top, which the drawn top will not have.
+     - serious
+     - Not built yet (the top cell is not drawn, and the loads are still in ``cells/patpoly.spice``).
+     - Nothing yet.
+   * - R5-8
+     - The longer function transient and the serial configurations would have put CI over its budget.
+     - serious
+     - The second band's mode change runs as a bench of its own, every configuration runs at once in
+       ``make signoff``, and the benches simulate each leaf's extraction with like fingers as one
+       instance with m (``layout/merge_fingers.py``), which took the function transient at tt from 797
+       to 238 s with the same figure.
+     - CI's time in a fresh clone, with its parts, in the README.
    * - R5-9
      - ``make tt`` printed every row and then failed to find its results table, because signoff
        shortens the run folder's name once the bench list grows.

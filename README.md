@@ -35,9 +35,9 @@ switches, and the code moves R_S C_S by the arms' ratio in both bands.
 | cell | file | contents |
 |---|---|---|
 | ppf_array | `cells/ppf_array.spice`, drawn by `layout/ppf_array.py` | 4 networks x 4 arms, R = 6 kohm rppd (three times the area in network 1), each arm's MIM bank in two halves with three binary bits behind PMOS switches, half B behind a 32 um PMOS band switch, weak pulls on the five control pins |
-| ppf_gm | `cells/ppf_gm.spice` | one stage's I and Q pairs, 2.12 kohm loads, 2.3 kohm degeneration with its trimmed boost bank (ppf_boost, 1.52 pF at mid-code in the first band, 0.68 of it in the second), split 90 uA tails |
-| ppf_bias | `cells/ppf_bias.spice` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
-| ppf_follower | `cells/ppf_follower.spice` | four NMOS source followers with 80 uA sinks |
+| ppf_gm | `cells/ppf_gm.spice`, drawn by `layout/ppf_gm.py` | one stage's I and Q pairs, 2.20 kohm loads, 2.3 kohm degeneration with its trimmed boost bank (ppf_boost, 1.52 pF at mid-code in the first band, 0.68 of it in the second), split 90 uA tails |
+| ppf_bias | `cells/ppf_bias.spice`, drawn by `layout/ppf_bias.py` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
+| ppf_follower | `cells/ppf_follower.spice`, drawn by `layout/ppf_follower.py` | four NMOS source followers with 80 uA sinks |
 | patpoly | `cells/patpoly.spice` | top level, wiring and the estimated loads of the nets between the blocks |
 
 The bias core holds the pairs' gm: M1 runs at the pairs' current per square, and gm R_B is fixed by
@@ -422,8 +422,8 @@ Two commands do all the set-up and work on a fresh machine:
 
 - `make tt` runs the main job, the whole filter at the typical corner with the drawn array, and
   prints its results table.
-- `make test` runs the tests: pytest on the measurement, trim, runner and crossings code, then
-  `make layout` and `signoff run` on every configuration in `signoff/`.
+- `make test` runs the tests: pytest on the measurement, trim, runner, crossings and finger-merge
+  code, then `make layout` and `signoff run` on every configuration in `signoff/`, all at once.
 
 CI (`.ci/run`) prints `signoff/pending` and calls `make test`. Longer records are make targets
 outside CI:
@@ -444,10 +444,11 @@ outside CI:
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It judges every row of the specification over corners and
-  mismatch, and runs DRC, LVS and extraction of the drawn array. Its last line is the verdict, and
-  only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-  stands in `signoff/pending`.
-- ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, whose KLayout PCells draw the array.
+  mismatch, and runs DRC, LVS and extraction of the drawn leaves (`make layout` also calls its
+  `signoff extract` for the netlists that `layout/merge_fingers.py` writes). Its last line is the
+  verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+  that failed stands in `signoff/pending`.
+- ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, whose KLayout PCells draw the leaves.
 - Python 3.11 with numpy, pytest, matplotlib and the klayout module (`make` installs what is
   missing). The model solves its nodal equations with numpy's linear solver and imports nothing
   from scipy, so scipy is not installed.
