@@ -210,16 +210,35 @@ class Blocks:
         if freqs is None:
             freqs = [self.frequency]
         self.set_boost(code)
-        gate_drive = {f"vgate_{stage}{leg}": 0.5 * sign for stage in STAGES
-                      for positive, negative in PAIRS.values() for leg, sign in ((positive, 1), (negative, -1))}
-        gates, _ = self.devices.sweep(gate_drive, freqs)
-        drains, _ = self.devices.sweep({name.replace("vgate", "vdrain"): value for name, value in gate_drive.items()}, freqs)
         response = {}
-        for stage in STAGES:
-            for side, (positive, negative) in PAIRS.items():
+        # One pair at a time, the other held at zero, so each port's admittance holds its whole
+        # coupling to the other pair, whose cross terms stage_coupling adds.
+        for side, (positive, negative) in PAIRS.items():
+            gate_drive = {f"vgate_{stage}{leg}": 0.5 * sign for stage in STAGES for leg, sign in ((positive, 1), (negative, -1))}
+            gates, _ = self.devices.sweep(gate_drive, freqs)
+            drains, _ = self.devices.sweep({name.replace("vgate", "vdrain"): value for name, value in gate_drive.items()}, freqs)
+            for stage in STAGES:
                 response[stage, side] = (gates[f"vgate_{stage}{positive}"] / 0.5, gates[f"vdrain_{stage}{negative}"] / 0.5,
                                          drains[f"vgate_{stage}{negative}"] / 0.5, drains[f"vdrain_{stage}{positive}"] / 0.5)
         return response
+
+    def stage_coupling(self):
+        """Capacitance between each port of a stage's I pair and each port of its Q pair, by (stage, port, port).
+
+        Each port is driven alone in all four stages at once, at mid-scale code. The pairs share no
+        node, so what reaches the other pair's ports is the drawn wiring's coupling.
+        """
+        self.set_boost(UNTRIMMED)
+        omega = 2 * np.pi * self.frequency
+        ports = {side: [f"{kind}{leg}" for kind in ("gate", "drain") for leg in PAIRS[side]] for side in PAIRS}
+        coupling = {}
+        for driven in ports["i"]:
+            into, _ = self.devices.drive({f"v{driven[:-2]}_{stage}{driven[-2:]}": 1 for stage in STAGES}, self.frequency)
+            for stage in STAGES:
+                for other in ports["q"]:
+                    admittance = into[f"v{other[:-2]}_{stage}{other[-2:]}"]
+                    coupling[stage, f"{driven[0]}{driven[-2:]}", f"{other[0]}{other[-2:]}"] = -admittance.imag / omega
+        return coupling
 
     # FOLLOWERS
 
@@ -380,7 +399,7 @@ def characterise(blocks, vdd, temp, band=FIRST):
     return model.Macro(networks={stage: network_parameters(responses, stage, reference) for stage in STAGES},
                        pairs={key: pair_parameters(freqs, {code: runs[key] for code, runs in pairs.items()}, reference) for key in keys},
                        follower=follower_parameters(*blocks.follower_response(), reference),
-                       wires=wire_loads(), band=band)
+                       wires=wire_loads(), band=band, couplings=blocks.stage_coupling())
 
 
 # WIRE LOADS

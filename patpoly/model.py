@@ -81,6 +81,7 @@ class Macro:
     follower: Follower
     wires: dict                   # estimated wire load by net name (inip, g1ip, d1ip, ...)
     band: Band                    # pins set as in this band while the blocks were characterised
+    couplings: dict = field(default_factory=dict)  # drawn capacitance between the I and Q pairs' ports, by (stage, port, port)
 
     @property
     def reference_hz(self):
@@ -130,6 +131,8 @@ def _numbers(macro):
         yield f"follower {name}", np.asarray(value, dtype=complex)
     for net, value in macro.wires.items():
         yield f"wire {net}", np.asarray(value, dtype=complex)
+    for key, value in macro.couplings.items():
+        yield f"coupling {key}", np.asarray(value, dtype=complex)
 
 
 # MISMATCH
@@ -231,6 +234,11 @@ def admittance_matrix(macro, freqs, code):
         network_stamp(matrix, omega, macro.networks[stage], code, inputs, f"g{stage}")
         for side in PAIRS:
             pair_stamp(matrix, omega, macro.pairs[stage, side], code, side, f"g{stage}", f"d{stage}")
+    # Each port's own admittance already holds its coupling to the other pair, so only the cross terms go in.
+    for (stage, first, second), capacitance in macro.couplings.items():
+        a, b = NODE[f"{first[0]}{stage}", first[1:]], NODE[f"{second[0]}{stage}", second[1:]]
+        matrix[:, a, b] -= 1j * omega * capacitance
+        matrix[:, b, a] -= 1j * omega * capacitance
     follower_stamp(matrix, omega, macro.follower, freqs, macro.reference_hz)
     return matrix
 

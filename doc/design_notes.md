@@ -328,6 +328,16 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   the stages bench equal within 3e-5 dB, and the function transient at tt 238 s with the same
   61.4595 dB.
 
+- **The model chose another code in the second band at slow_cold.** With the drawn stages CI's
+  model rows read 0.10 dB at tt in the first band (0.0014 in R5) and 3.47 dB in the second band at
+  slow_cold, where the model took code 5 and the transistors code 6 (`model_band2_corners`, a stretch
+  row). The drawn stage couples its I and Q pairs' ports by 0.2 to 1.6 fF each (din to dqn 1.57 fF,
+  din to dqp 0.30 fF), a pattern that is not the same around the four phases, and the model held
+  each pair as a two-port of its own. The pairs are now characterised one at a time with the other
+  held at zero, and the cross capacitances between the two pairs' ports, measured at mid-scale code,
+  go into the nodal matrix as off-diagonal terms. The second band at slow_cold then read 0.0084 dB
+  with code 6 in both, and the first band at tt 0.065 dB.
+
 ## Supply rejection
 
 The banks put each bit's capacitors between the pair sources and vdd, so a supply ripple reaches
