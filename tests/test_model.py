@@ -117,6 +117,22 @@ def test_last_q_pair_crossed_swaps_the_sequences():
     assert rejection_db(crossed, [30e6])[0] < -40
 
 
+def test_stage_coupling_enters_as_cross_terms_only():
+    macro = ideal_macro()
+    coupled = replace(macro, couplings={(2, "gip", "dqn"): 1.5e-15})
+    difference = model.admittance_matrix(coupled, [30e6], 4) - model.admittance_matrix(macro, [30e6], 4)
+    first, second = model.NODE["g2", "ip"], model.NODE["d2", "qn"]
+    expected = np.zeros_like(difference)
+    expected[0, first, second] = expected[0, second, first] = -1j * 2 * np.pi * 30e6 * 1.5e-15
+    assert np.allclose(difference, expected, rtol=0, atol=1e-24)
+
+
+def test_coupling_from_one_phase_only_converts_the_image():
+    macro = ideal_macro()
+    coupled = replace(macro, couplings={(1, "gip", "gqp"): 20e-15})
+    assert rejection_db(coupled, [30e6])[0] < rejection_db(macro, [30e6])[0] - 3
+
+
 # MISMATCH
 
 def test_no_sigma_leaves_the_die_alone():
