@@ -32,6 +32,6 @@ rtrim0 pin0 trim0 1k
 
 * band pin and its complement
 bband pinband 0 v = {band}*v(vdd)
-bbandn pinbandn 0 v = {1-band}*v(vdd)
+bbandn pinbandn 0 v = (1 - {band})*v(vdd)  ; braces expand as text, so the difference needs its own parentheses
 rband pinband band 1k
 rbandn pinbandn bandn 1k

@@ -338,6 +338,16 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   go into the nodal matrix as off-diagonal terms. The second band at slow_cold then read 0.0084 dB
   with code 6 in both, and the first band at tt 0.065 dB.
 
+- **The receiver drove bandn to 1.0 V in the first band.** `benches/receiver.sp` wrote the complement
+  as `{1-band}*v(vdd)`, which ngspice expands as text into 1-0*v(vdd), the same trap as the old
+  complement trim pins. Since the second band (R5), the decks built on the receiver (stages, supply,
+  idd, start-up and the common-mode decks) held the first-band boost switches at 1.0 V on the gate
+  instead of vdd, so the stages bench gave 2.55 dB at code 4 at tt where the irr bench, which drives
+  its own pins, gave 3.57 dB, and a tilt of 2.42 dB against a flatness of 0.69 dB. It was found by
+  reading the two benches side by side. The difference now has its own parentheses, and the stages
+  bench gives 3.5733 dB. The benches that judge the locked rows (irr, noise, im3, func, trim, model)
+  drive their own pins and were not affected, and the DC rows do not see the boost switches.
+
 ## Supply rejection
 
 The banks put each bit's capacitors between the pair sources and vdd, so a supply ripple reaches
