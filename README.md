@@ -55,109 +55,119 @@ sources. The bits' first-band parts share one PMOS band switch a side at the vdd
 
 ## Results
 
-All figures below come from one run, **R5**: CI (`bash .ci/run` with `CI=true` and an empty HOME) in a
-fresh clone of commit 4a528da, which ran `make layout`, `signoff run signoff/patpoly.toml` and `signoff
-run signoff/ppf_array.toml`. In every bench of `signoff/patpoly.toml` the array is its capacitance-only
-extraction from the drawn layout (marked **extracted** below), joined to the schematic gm stages, bias
-and followers with the estimated top-level wire loads. Figures of benches that hold no array (bias)
-are **schematic**, and the model's are marked **model**. signoff labels every row of that configuration
-"on the schematic", because the run holds schematic cells, so the netlist column below is ours.
-Trimmed figures use the code that the trim procedure chose at the corner's process, 27 C and 1.2 V,
-each band its own. Untrimmed means code 4. The limits are the specification's, and the rows marked
-(project) are our own. Both configurations end **SIGNOFF PASS**: `patpoly` with 59 of 59 spec items and
-its three planted faults caught, `ppf_array` with DRC, LVS, extraction, its row and its fault. R5 was
-not run with `--release`, because `signoff/pending` lists the undrawn macro.
-
-One row that prints no limit is missing a figure: in R5 the second band's model bench stopped at
-slow_cold (a pair fit with an unstable second pole), so `model_band2_corners`, a stretch row, has no
-slow_cold figure. The fit was mended in a8639bd (`doc/design_notes.md`), after R5, and
-`signoff sim signoff/patpoly.toml model_band2 --corner slow_cold` on that commit then gave an error of
-0.0061 dB.
+All figures below come from one run, **R7**: CI (`bash .ci/run` with `CI=true` and an empty HOME) in a
+fresh clone of commit 5834b29, which ran `make layout` and `signoff run` on the six configurations
+at once. In every bench of `signoff/patpoly.toml` all four leaves (array, gm stages, bias and
+followers) are their capacitance-only extractions from the drawn layouts, joined by
+`cells/patpoly.spice` with the estimated wire loads between the blocks, and each extraction is
+signoff's own with its like parallel fingers written as one instance with m (`layout/merge_fingers.py`,
+equal within 3e-5 dB). These figures are marked **extracted** below. The model's are marked **model**,
+and the Vds - Vdsat row, which only a device gives, comes from `signoff/patpoly_schematic.toml` and
+is marked **schematic**. signoff labels every row "on the schematic" or "configured netlists" whatever
+the netlist, so the netlist column below is ours. Trimmed figures use the code that the trim
+procedure chose at the corner's process, 27 C and 1.2 V, each band its own. Untrimmed means code 4.
+The limits are the specification's, and the rows marked (project) are our own. Every configuration
+ends **SIGNOFF PASS**: `patpoly` with 59 of 59 spec items and its three planted faults caught,
+`patpoly_schematic` with its headroom row, and each leaf with DRC, LVS, extraction and its own row
+(`ppf_array` and `ppf_gm` with their LVS faults). R7 was not run with `--release`, because
+`signoff/pending` lists the top cell.
 
 ### First band, 20 to 40 MHz
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
 | trim code chosen | extracted | | 4 | 6 | 1 | 1 |
-| image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 60.3 | 60.2 | 60.6 | 60.5 |
-| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 60.3 | 60.6 | 59.7 | 59.7 |
-| image rejection at 30 MHz, trimmed (dB) | extracted | | 61.3 | 61.2 | 62.2 | 62.1 |
-| image rejection at 30 MHz, untrimmed (dB) | extracted | | 61.3 | 68.7 | 62.8 | 62.8 |
-| function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 61.3 | 61.1 | 62.1 | 62.1 |
-| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 61.3 | 68.5 | 62.8 | 62.7 |
-| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.12 | 2.68 | 3.81 | 3.26 |
-| wanted gain at 20 and 40 MHz, trimmed (dB) | extracted | | 3.71, 3.26 | 3.33, 2.61 | 4.25, 4.09 | 3.76, 3.46 |
-| wanted gain flatness 20 to 40 MHz, trimmed (dB) | extracted | at most 3 (project, target 1.5) | 0.61 | 0.74 | 0.44 | 0.52 |
-| wanted gain flatness 20 to 40 MHz, untrimmed (dB) | extracted | | 0.61 | 0.46 | 1.24 | 1.34 |
-| two-tone IM3, 28 and 32 MHz (dBc) | extracted | at most -35 | -49.8 | -41.3 | -53.4 | -53.4 |
+| image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 60.6 | 60.5 | 60.8 | 60.8 |
+| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 60.6 | 60.8 | 60.3 | 60.2 |
+| image rejection at 30 MHz, trimmed (dB) | extracted | | 61.5 | 61.4 | 62.3 | 62.3 |
+| image rejection at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.6 | 63.4 | 63.3 |
+| function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 61.5 | 61.3 | 62.3 | 62.3 |
+| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.4 | 63.3 | 63.3 |
+| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.57 | 3.12 | 4.27 | 3.70 |
+| wanted gain at 30 MHz, untrimmed (dB) | extracted | | 3.57 | 3.92 | 3.49 | 2.94 |
+| wanted gain at 20 and 40 MHz, trimmed (dB) | extracted | | 4.23, 3.68 | 3.84, 3.03 | 4.79, 4.51 | 4.29, 3.86 |
+| wanted gain flatness 20 to 40 MHz, trimmed (dB) | extracted | at most 3 (project, target 1.5) | 0.69 | 0.82 | 0.53 | 0.61 |
+| wanted gain flatness 20 to 40 MHz, untrimmed (dB) | extracted | | 0.69 | 0.41 | 1.37 | 1.49 |
+| two-tone IM3, 28 and 32 MHz (dBc) | extracted | at most -35 | -49.6 | -41.2 | -53.1 | -53.2 |
 | trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
-| trim loss against the best code (dB) | extracted | at most 1 | 0.28 | 0.35 | 0.08 | 0.08 |
+| trim loss against the best code (dB) | extracted | at most 1 | 0.26 | 0.28 | 0.08 | 0.08 |
 | trim span (%) | extracted | at least 25 | 26.8 | 26.8 | 26.8 | 26.8 |
 | largest trim step (%) | extracted | at most 8 | 7.84 | 7.83 | 7.85 | 7.85 |
-| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0014 | 0.0019 | 0.0013 | 0.0013 |
+| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.065 | 0.067 | 0.073 | 0.096 |
 
 ### Second band, 40 to 80 MHz (project rows)
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
 | trim code chosen at 44 and 76 MHz | extracted | | 4 | 6 | 1 | 1 |
-| image rejection 40 to 80 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 58.5 | 58.3 | 58.8 | 58.8 |
-| image rejection 40 to 80 MHz, untrimmed (dB) | extracted | | 58.5 | 58.8 | 57.8 | 57.8 |
-| image rejection 40 to 80 MHz with the first band's code (dB) | extracted | | 58.5 | 58.3 | 58.8 | 58.8 |
-| image rejection at 60 MHz, trimmed (dB) | extracted | | 59.3 | 59.1 | 60.1 | 60.0 |
-| image rejection at 60 MHz, untrimmed (dB) | extracted | | 59.3 | 64.8 | 60.1 | 60.1 |
-| mode change: first band from power-up, band and code switched, rejection at 60 MHz 1 us later (dB) | extracted | at least 40 | 59.3 | 59.0 | 60.1 | 60.1 |
-| wanted gain at 60 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.48 | 2.58 | 4.48 | 3.91 |
-| wanted gain at 40 and 80 MHz, trimmed (dB) | extracted | | 3.59, 3.86 | 2.91, 2.72 | 4.33, 5.07 | 3.85, 4.43 |
-| wanted gain flatness 40 to 80 MHz, trimmed (dB) | extracted | at most 3 (target 1.5) | 0.42 | 0.33 | 0.77 | 0.64 |
-| wanted gain flatness 40 to 80 MHz, untrimmed (dB) | extracted | | 0.42 | 0.88 | 0.67 | 0.77 |
-| two-tone IM3, 56 and 64 MHz (dBc) | extracted | at most -35 | -47.7 | -40.9 | -50.9 | -51.2 |
+| image rejection 40 to 80 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 58.9 | 58.7 | 59.2 | 59.2 |
+| image rejection 40 to 80 MHz, untrimmed (dB) | extracted | | 58.9 | 59.1 | 58.6 | 58.6 |
+| image rejection 40 to 80 MHz with the first band's code (dB) | extracted | | 58.9 | 58.7 | 59.2 | 59.2 |
+| image rejection at 60 MHz, trimmed (dB) | extracted | | 59.6 | 59.4 | 60.3 | 60.3 |
+| image rejection at 60 MHz, untrimmed (dB) | extracted | | 59.6 | 64.7 | 60.9 | 60.9 |
+| mode change: first band from power-up, band and code switched, rejection at 60 MHz 1 us later (dB) | extracted | at least 40 | 59.6 | 59.3 | 60.4 | 60.3 |
+| wanted gain at 60 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.51 | 2.51 | 4.49 | 3.90 |
+| wanted gain at 40 and 80 MHz, trimmed (dB) | extracted | | 3.79, 3.66 | 3.06, 2.40 | 4.54, 4.87 | 4.04, 4.19 |
+| wanted gain flatness 40 to 80 MHz, trimmed (dB) | extracted | at most 3 (target 1.5) | 0.29 | 0.66 | 0.44 | 0.32 |
+| wanted gain flatness 40 to 80 MHz, untrimmed (dB) | extracted | | 0.29 | 0.43 | 0.98 | 1.13 |
+| two-tone IM3, 56 and 64 MHz (dBc) | extracted | at most -35 | -47.9 | -41.2 | -51.2 | -51.5 |
 | trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
-| trim loss against the best code (dB) | extracted | at most 1 | 0.42 | 0.51 | 0.17 | 0.17 |
+| trim loss against the best code (dB) | extracted | at most 1 | 0.39 | 0.43 | 0.16 | 0.16 |
 | trim span (%) | extracted | at least 25 | 26.2 | 26.3 | 26.2 | 26.2 |
 | largest trim step (%) | extracted | at most 8 | 7.77 | 7.77 | 7.78 | 7.79 |
-| model against transistors at 60 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.0051 | none in R5, 0.0061 after the mend | 0.0043 | 0.0036 |
+| model against transistors at 60 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.024 | 0.0084 | 0.028 | 0.062 |
 
 In both bands the trim chose the same code at every corner, so one trim would serve both (the stretch
-row `irr_band2_first_code`). The mode change's first-band window gave 3.07 dB of gain at 30 MHz at tt.
+row `irr_band2_first_code`). The mode change's first-band window gave 3.52 dB of gain at 30 MHz at tt.
+The second band's gain target is met with little to spare at both ends (2.51 dB at slow_cold, 4.49 dB
+at fast_hot), because the loads were set to return what the drawn gate wiring took
+(`doc/design_notes.md`).
 
-### Both bands and the bias
+### Both bands, bias and supply
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| start-up time, worst of three runs (us) | extracted | at most 10 | 1.37 | 1.75 | 0.96 | 1.77 |
-| supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.82 |
-| smallest Vds - Vdsat, inputs at vcm and 50 mV either side (mV) | extracted | at least 50 (project) | 101 | 71 | 71 | 75 |
-| vcm minus the worst stage common mode (mV) | extracted | -10 to 10 (project) | -3.4 | -3.2 | -3.3 | -4.3 |
+| start-up time, worst of three runs (us) | extracted | at most 10 | 1.48 | 2.07 | 0.98 | 1.87 |
+| supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.83 |
+| smallest Vds - Vdsat, inputs at vcm and 50 mV either side (mV) | schematic | at least 50 (project) | 101 | 71 | 71 | 75 |
+| tail current change with the inputs 50 mV below vcm (%) | extracted | -3 to 3 (project) | -1.71 | -2.52 | -1.22 | -1.68 |
+| vcm minus the worst stage common mode (mV) | extracted | -10 to 10 (project) | -3.5 | -3.4 | -3.4 | -4.5 |
 | network 1 alone, wanted over image at twice its notch | extracted | 2.97 to 3.03 (project) | 3.001 | 2.989 | 3.010 | 2.984 |
-| open control pins, worst distance from the rail (% of vdd) | extracted | at most 10 (project) | 1.76 | 0.54 | 7.48 | 4.12 |
+| open control pins, worst distance from the rail (% of vdd) | extracted | at most 10 (project) | 1.65 | 0.65 | 7.04 | 3.49 |
 | code and band read with every control pin open | extracted | 4 and the first band (project) | 4, 1 | 4, 1 | 4, 1 | 4, 1 |
-| largest pull current into a driver (uA) | extracted | at most 1 (project) | 0.55 | 0.47 | 0.60 | 0.31 |
-| core current change, 1.08 to 1.32 V (%) | schematic | at most 3 (project) | 1.85 | 2.30 | 1.56 | 1.94 |
-| tail current change, 1.08 to 1.32 V (%) | schematic | at most 3 (project) | 1.20 | 1.40 | 1.05 | 1.31 |
-| tail reference start-up after a 1 us ramp (us) | schematic | at most 10 (project) | 1.49 | 3.57 | 0.57 | 1.60 |
-| core and tail overshoot after a 1 uA kick (%) | schematic | at most 10 (project) | 0 | 0.0004 | 0 | 0 |
+| largest pull current into a driver, whole macro (uA) | extracted | at most 1 (project) | 0.55 | 0.47 | 0.60 | 0.31 |
+| core current change, 1.08 to 1.32 V, from R_B's drop (%) | extracted | at most 3 (project) | 1.40 | 1.69 | 1.20 | 1.55 |
+| tail current change, 1.08 to 1.32 V (%) | extracted | at most 3 (project) | 1.20 | 1.40 | 1.05 | 1.31 |
+| tail reference start-up after a 1 us ramp (us) | extracted | at most 10 (project) | 1.46 | 3.59 | 0.55 | 1.59 |
+| core and tail overshoot after a 1 uA kick (%) | extracted | at most 10 (project) | 0, 0.001 | 0, 0.003 | 0, 0.004 | 0, 0.002 |
 
 | figure at tt or a crossing | netlist | limit | first band | second band |
 |---|---|---|---|---|
-| image rejection at the centre, worst of 30 mismatch samples (dB) | extracted | at least 34 | 58.0 (sample 22, code 4) | 56.3 (sample 13, code 4) |
-| input-referred noise at the centre (nV/rtHz) | extracted | at most 30 | 16.7 | 15.8 |
+| image rejection at the centre, worst of 30 mismatch samples (dB) | extracted | at least 34 | 57.4 (sample 9, code 4) | 56.1 (sample 9, code 4) |
+| supply rejection at the centre, 30 mismatch samples, code 4 (dB) | extracted | (project, printed) | 42.3 to 55.8 | 40.7 to 56.3 |
+| input-referred noise at the centre (nV/rtHz) | extracted | at most 30 | 16.3 | 15.9 |
 | supply current (mA) | extracted | at most 2.4 | 1.96 | 1.96 |
-| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 (project) | 3.99 | 4.53 |
-| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 (project) | 2.37 | 2.55 |
-| flatness at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | at most 3 (project) | 0.44 | 0.65 |
-| flatness at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | at most 3 (project) | 0.74 | 0.28 |
-| tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | schematic | at most 10 (project) | 2.98 | |
+| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 (project) | 4.46 | 4.56 |
+| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 (project) | 2.83 | 2.53 |
+| flatness at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | at most 3 (project) | 0.53 | 0.34 |
+| flatness at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | at most 3 (project) | 0.79 | 0.46 |
+| tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | extracted | at most 10 (project) | 3.00 | |
 
-The band figure is the minimum over 41 points of each band. The worst first-band mismatch sample (22)
-has an image leak of -64.1 dB and a converted image of -63.9 dB at 30 MHz. The worst second-band sample
-(13) has -64.0 dB and -60.9 dB at 60 MHz, with -61.4 dB converted already at network 1's outputs, so
-network 1's arms set it in both bands. The irr benches print these per-stage figures
-(`converted_g1_db` to `converted_d4_db`) for every sample.
+The band figure is the minimum over 41 points of each band. The worst first-band mismatch sample (9)
+has an image leak of -64.0 dB and a converted image of -62.8 dB at 30 MHz, -64.6 dB of it already at
+network 1's outputs and -62.9 dB after pair 1. The worst second-band sample (9) has -64.1 dB and
+-60.5 dB at 60 MHz, with -61.5 dB converted at network 1's outputs and -60.5 dB after pair 1. The irr
+benches print these per-stage figures (`converted_g1_db` to `converted_d4_db`) for every sample.
 
-Against R4 (the flat passband, before the second band) the first band lost about 0.2 dB of band
-rejection and 0.45 dB of gain at 30 MHz at tt, because the band switches load the gate nets. The
-first band's boost grew 7.75 % to keep the passband flat (`doc/design_notes.md`).
+The supply rejection is the vdd ripple over the worse of the I and Q differential outputs. Without
+mismatch the drawn macro gives 51.5 dB at 30 MHz and 54.4 dB at 60 MHz, because the drawn p and n
+sides are not alike, and mismatch moves it either way from there. The boost banks do not set it
+(`doc/design_notes.md`).
+
+Against R5 (the second band on schematic stages) the drawn stages load every network output with
+20 to 29 fF of gate wiring, which took 0.5 dB of gain at 30 MHz and 1.2 dB at 60 MHz at slow_cold
+before the gate tracks were spread and R_L went from 2.12 to 2.20 kohm. The worst mismatch sample
+moved from 58.0 to 57.4 dB in the first band and from 56.3 to 56.1 dB in the second.
 
 ### Passband
 
@@ -170,56 +180,72 @@ against the next network, and each pair's degeneration carries the trimmed boost
 34 MHz network in front take is returned by the boost.
 
 Each block's tilt below is its gain at 20 MHz minus its gain at 40 MHz at code 4, from the stages bench
-in R4, before the band switches were added (R5's stages bench prints only the gains at 30 MHz, which
-are in its run folder) (each pair loaded by the real next network, extracted array). A negative tilt rises across the
-band. At fast_hot and slow_hot the trim chooses code 1, where the flatness is 0.48 and 0.54 dB; the
-figures at code 4 show how the boost and the networks pull against each other away from the code.
+in R7 (each pair loaded by the real next network, all four leaves extracted). A negative tilt rises
+across the band. At fast_hot and slow_hot the trim chooses code 1, where the flatness is 0.53 and
+0.61 dB; the figures at code 4 show how the boost and the networks pull against each other away from
+the code.
 
 | block | tt (dB) | slow_cold (dB) | fast_hot (dB) | slow_hot (dB) |
 |---|---|---|---|---|
-| network 1, 34 MHz | 0.24 | 0.45 | 0.02 | 0.02 |
-| pair 1 | -0.07 | -0.51 | 0.37 | 0.40 |
-| network 2, 22 MHz | 0.64 | 0.80 | 0.43 | 0.43 |
-| pair 2 | -0.35 | -0.79 | 0.12 | 0.14 |
-| network 3, 16 MHz | 0.86 | 0.94 | 0.72 | 0.72 |
-| pair 3 | 0.26 | -0.04 | 0.49 | 0.51 |
-| network 4, 45 MHz | -0.03 | 0.17 | -0.21 | -0.22 |
-| pair 4, into the followers | -1.11 | -1.40 | -0.83 | -0.81 |
+| network 1, 34 MHz | 0.53 | 0.72 | 0.32 | 0.33 |
+| pair 1 | -0.33 | -0.73 | 0.14 | 0.16 |
+| network 2, 22 MHz | 0.82 | 0.96 | 0.64 | 0.65 |
+| pair 2 | -0.59 | -0.98 | -0.11 | -0.09 |
+| network 3, 16 MHz | 0.97 | 1.03 | 0.86 | 0.87 |
+| pair 3 | 0.02 | -0.27 | 0.32 | 0.34 |
+| network 4, 45 MHz | 0.34 | 0.55 | 0.14 | 0.15 |
+| pair 4, into the followers | -1.31 | -1.56 | -1.01 | -0.99 |
 | followers | 0.09 | 0.13 | 0.07 | 0.07 |
-| whole macro, code 4 | 0.55 | -0.23 | 1.19 | 1.26 |
+| whole macro, code 4 | 0.55 | -0.15 | 1.37 | 1.49 |
+
+At code 4 the whole macro's tilt at tt is 0.55 dB, close to its flatness of 0.69 dB, because the
+wanted gain dips in the middle of the band. The flatness rows take the maximum minus the minimum over
+its 41 points.
 
 Per-stage gains at 30 MHz at code 4 from the same bench:
 
 | stage | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| pair 1 (dB) | -1.94 | -1.93 | -1.87 | -1.97 |
-| pair 2 (dB) | -2.31 | -2.24 | -2.32 | -2.42 |
-| pair 3 (dB) | -0.77 | -0.85 | -0.65 | -0.74 |
-| pair 4 (dB) | 1.40 | 1.68 | 1.15 | 1.06 |
-| follower (dB) | -1.47 | -1.43 | -1.47 | -1.57 |
-| whole macro, untrimmed (dB) | 3.57 | 3.62 | 3.64 | 3.18 |
+| network 1 (dB) | 1.78 | 1.72 | 1.80 | 1.78 |
+| pair 1 (dB) | -1.50 | -1.38 | -1.51 | -1.61 |
+| network 2 (dB) | 1.80 | 1.66 | 1.92 | 1.90 |
+| pair 2 (dB) | -1.86 | -1.68 | -1.93 | -2.03 |
+| network 3 (dB) | 1.63 | 1.45 | 1.80 | 1.78 |
+| pair 3 (dB) | -0.44 | -0.40 | -0.40 | -0.49 |
+| network 4 (dB) | 1.72 | 1.70 | 1.68 | 1.67 |
+| pair 4 (dB) | 1.91 | 2.29 | 1.60 | 1.52 |
+| follower (dB) | -1.48 | -1.44 | -1.47 | -1.57 |
+| whole macro, untrimmed (dB) | 3.57 | 3.92 | 3.49 | 2.94 |
+
+The stages bench before R7 held the first-band boost switches at 1.0 V on the gate through a
+receiver bug (`doc/design_notes.md`), so its earlier per-stage figures are not comparable.
 
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy, and each begins by saying that
 it is a deliberate test bug.
 
-| fault | caught by | R4, R5 |
-|---|---|---|
-| `startup_injector_left_out.patch`, the bias core's start-up injector removed | start-up time row | fails at tt, slow_cold and slow_hot |
-| `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | band rejection row | 27.4 to 35.1 dB at the four corners in R5 (31.5, 35.0, 27.5 and 27.7 dB at tt, slow_cold, fast_hot and slow_hot in R4) |
-| `qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input (layout script) | LVS in `signoff/ppf_array.toml` | fails |
-| `ip_arm_band_switch_shorted.patch`, network 1's ip arm drawn as its own cell with half A's top strap run on into half B's, so its band switch is shorted (layout script and schematic alike) | second band's rejection row | 21.44 to 21.45 dB at the four corners in R5 |
+| fault | patches | caught by | R7 |
+|---|---|---|---|
+| `startup_injector_left_out.patch`, the bias core's start-up injector removed | `layout/ppf_bias.py` and `cells/ppf_bias.spice` | start-up time row | 1e6 us (never) at slow_cold, over 10 us at tt and slow_hot, 2.30 us at fast_hot |
+| `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | `layout/ppf_gm.py` and `cells/ppf_gm.spice` | band rejection row | 27.5 to 35.2 dB at the four corners |
+| `ip_arm_band_switch_shorted.patch`, network 1's ip arm drawn as its own cell with half A's top strap run on into half B's, so its band switch is shorted | `layout/ppf_array.py` and `cells/ppf_array.spice` | second band's rejection row | 21.43 to 21.45 dB at the four corners |
+| `qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input | `layout/ppf_array.py` | LVS in `signoff/ppf_array.toml` | fails |
+| `gm_q_drain_on_i.patch`, one of xmq1's input fingers with its drain strapped to din | `layout/ppf_gm.py` | LVS in `signoff/ppf_gm.toml` | fails (13 NMOS in the layout against 12) |
 
-At fast_hot the start-up fault does not show, because leakage of the PMOS mirror starts the core in
-2.1 us without its injector. The degeneration fault moves the model's figure with the transistors':
-at tt the model's rejection at 30 MHz falls from 61.49 to 40.30 dB and the transistors' from 61.49 to
-40.29 dB, both at code 6 (`signoff sim signoff/patpoly.toml model --corner tt` on a copy of commit
-dee00e2 with the patch applied).
+A fault that patches a drawn leaf is built with `make layout REBUILD=CELL`, which redraws that leaf
+and its merged netlist whatever the time of the GDS in signoff's copy, and nothing else. At fast_hot
+the start-up fault does not show, because leakage of the PMOS mirror starts the core without its
+injector. The degeneration fault moves the model's figure with the transistors': at tt the model's
+rejection at 30 MHz falls from 61.55 to 40.40 dB and the transistors' from 61.49 to 40.37 dB, both at
+code 6 (`signoff sim signoff/patpoly.toml model --corner tt` on a copy of commit 5834b29 with the
+patch applied and `make layout` run).
 
 ### Crossings
 
-`make crossings` was run four times outside CI, and the records are in `runs/crossings/`.
+`make crossings` was run four times outside CI, and the records are in `runs/crossings/`. All four
+predate the drawn gm stages, bias and followers, so they hold those blocks' schematics, and none has
+been run on the drawn leaves yet.
 
 - After the bias repair, on the schematic array (commit 5a0fc7e, `5a0fc7e-dirty.md`): every row was
   met at the 26 crossings except the core overshoot at two cold crossings, where the tail reference
@@ -290,6 +316,50 @@ extract as floating nets of a few fF and are not counted. The band line carries 
 fault (`tests/faults/qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input)
 is caught by LVS in `signoff/ppf_array.toml`.
 
+## Drawn leaves
+
+The gm stages, bias and followers are drawn like the array, each by its own script from the kit's
+PCells, and each has its own configuration of kind analog with DRC, LVS, capacitance extraction and
+one row on the block alone. All four leaves have their layout key in `signoff/patpoly.toml`, so every
+row there is simulated on the four extractions joined by `cells/patpoly.spice` and its estimated
+wire loads between the blocks.
+
+- `layout/ppf_gm.py` puts the two boost banks in the lower part of the stage, the I bank on the left
+  and its mirror image for Q on the right, with identical switch wiring. Above them sit the tail row
+  (two-finger units of 9 um, ABCD DCBA, with a dummy finger at each end), the input row (the four
+  input devices as 32 single 5 um fingers, ABCD DCBA four times, with dummies and ties) and the rppd
+  row (loads and degeneration between dummies). Every source, gate and drain track lies between vss
+  shields. The gate tracks are on a 2 um pitch, because their wiring loads the network outputs, and
+  the I nets take the outer tracks and the Q nets the inner ones, so a gradient up the tracks loads
+  I and Q alike. The eight signal ports are Metal3 stubs at the top edge, and the rails and control
+  lines run across the whole width on Metal2.
+- `layout/ppf_bias.py` draws the core common-centroid (`xmc2 xmc2 xm2 xm2 xm1 xm2 xm2 xmc2 xmc2` with
+  dummies), the four PMOS mirror devices interdigitated in two-finger units over four rows, and R_B
+  and the replica's resistors in rows with dummies. A well tie follows every second mirror unit. The
+  inner nets vn, vpb, sb, sref and sr1 are labelled, so benches reach them under a layout fault.
+- `layout/ppf_follower.py` puts each phase in a column, its follower above its sink, with half-width
+  dummies at both row ends, inputs at the top edge and 1 um outputs at the bottom edge.
+
+![ppf_gm](doc/ppf_gm.png)
+
+Each leaf passes DRC, LVS and extraction in its own configuration, and its own row there:
+
+| leaf | size (um) | area (mm2) | MIM (mm2) | share of the leaves' area | own row | R7, four corners |
+|---|---|---|---|---|---|---|
+| ppf_array | 568.7 x 164.2 | 0.0934 | 0.0142 | 60.0 % | network 1's wanted over image at twice its notch, 2.97 to 3.03 | 2.989 to 3.010 (three corners) |
+| ppf_gm, each of four | 130.0 x 96.5 | 0.0125 | 0.0057 | 8.1 % each, 32.2 % for four | I over Q pair gain at 30 MHz into the next network, -0.03 to 0.03 dB | 0.0006 to 0.0007 dB |
+| ppf_bias | 98.4 x 114.4 | 0.0113 | 0.00005 | 7.2 % | start-up from a held zero-current core, at most 10 us | 1.04 to 4.70 us |
+| ppf_follower | 37.5 x 24.0 | 0.0009 | | 0.6 % | gain at 60 MHz into 1 pF from 1.3 kohm, at least -2 dB | -1.84 to -1.56 dB |
+| all leaves | | 0.1557 | 0.0371 (24 %) | | | |
+
+The boost banks hold 0.0229 mm2 of MIM in the four stages against the array's 0.0142 mm2. The
+leaves alone come to 0.156 mm2, so the top cell's routing must fit in what is left of the 0.16 mm2
+design target, or the target is missed. The top cell and its LEF are not drawn yet
+(`signoff/pending`).
+
+The planted LVS fault of the gm stage, `tests/faults/gm_q_drain_on_i.patch` (one of xmq1's fingers
+with its drain strapped to din in the finger table), is caught by LVS in `signoff/ppf_gm.toml`.
+
 ## Ports
 
 | port | direction | description |
@@ -319,9 +389,11 @@ fast_hot --at temp=-40` on commit ec293fe, with the same pull devices), so a pin
 1 kohm moves by under a millivolt.
 
 The pins bench ramps the supply over 1 us with the five pins open, reads them 7 us after the ramp,
-and measures each pull against a driver in a second array. In R4 every open macro read code 4. The
-worst pin was trim1 at fast_hot, 6.2 % of vdd above vss, lifted by the gate tunnelling current of the
-switches it drives (the array's and the boost banks') and of its own pull. During the ramp the switch
+and measures each pull against a driver in a second whole macro, so the driver carries the gates of
+the boost and band switches in the gm stages as well as the array's. In R7 every open macro read code
+4 and the first band. The worst pin was trim1 at fast_hot, 7.0 % of vdd above vss, lifted by the gate
+tunnelling current of the switches it drives and of its own pull. The largest pull into a driver was
+0.60 uA, on band at fast_hot (trim2 rose from 0.47 to 0.53 uA there once the whole macro was held). During the ramp the switch
 gates couple trim1 and trim0 up to 0.6 to 0.7 of vdd at slow_hot, so an open macro reads a higher code
 until about 0.5 us after the ramp.
 
@@ -349,6 +421,8 @@ are the four input pins and the four phases at every network output and pair dra
   (which carries the off bits' loading), and the extracted coupling between the nets of a network;
 - every pair at each code as its transconductance G (1 + n1 s + n2 s^2) / (1 + d1 s + d2 s^2), R_L with
   the device output conductance, and input, Miller and output capacitance;
+- the drawn stage's capacitance between each port of its I pair and each port of its Q pair, as
+  cross terms of the matrix;
 - the followers as gain and pole into 1 pF, with their input admittance.
 
 Each arm's R and C and each pair's gain carry their own mismatch factor, and C follows the code.
@@ -358,8 +432,9 @@ its own ngspice process with its 32 ports held at the bias's vcm. At each code o
 port together (each net's admittance to ground) and four runs drive one input leg in all four
 networks at once (each arm's R and C). At code 4 four more runs drive the output legs (the coupling
 between nets). The gm stages and followers sit on ppf_bias in a second process, gates at vcm and
-drains held through 1 F. At each code two differential sweeps of five points from 20 to 60 MHz give
-every pair's admittances. The transconductance is fitted over the
+drains held through 1 F. At each code four differential sweeps of five points from 20 to 60 MHz,
+one pair at a time with the other held at zero, give every pair's admittances, and at code 4 eight
+single-port runs give the coupling between the two pairs' ports. The transconductance is fitted over the
 five points by least squares, with one zero and one pole where they leave less than 0.02 % of it
 unexplained and two of each otherwise, and a fit that leaves more than 1 % stops the bench. The
 pair's other terms are taken at 30 MHz at each code, because the boost moves the drain capacitance
@@ -373,18 +448,30 @@ rejections at 30 MHz, trimmed and at code 4, their difference `error_db`, and th
 gain from both. The row `model` holds the error at tt to 3 dB; `model_corners` and
 `model_untrimmed` print it at every corner as stretch rows.
 
-The table is R4's first band; R5's figures are in the results tables above.
+The table is R7's, transistors / model, first band at 30 MHz and second band at 60 MHz.
 
-| figure in R4, transistors / model | tt | slow_cold | fast_hot | slow_hot |
+| figure in R7 | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| trim code | 4 / 4 | 5 / 5 | 1 / 1 | 1 / 1 |
-| image rejection at 30 MHz, trimmed (dB) | 61.49 / 61.49 | 67.02 / 67.02 | 61.98 / 61.98 | 61.98 / 61.98 |
-| image rejection at 30 MHz, untrimmed (dB) | 61.49 / 61.49 | 68.26 / 68.26 | 62.81 / 62.81 | 62.81 / 62.81 |
-| image rejection 20 to 40 MHz, trimmed (dB) | 60.47 / 60.47 | 60.52 / 60.51 | 60.61 / 60.60 | 60.60 / 60.60 |
-| wanted gain at 30 MHz, trimmed (dB) | 3.57 / 3.58 | 3.27 / 3.27 | 4.19 / 4.21 | 3.72 / 3.73 |
-| flatness 20 to 40 MHz, trimmed (dB) | 0.66 / 0.70 | 0.50 / 0.54 | 0.48 / 0.51 | 0.54 / 0.57 |
-| largest gain difference over the band, trimmed (dB) | 0.050 | 0.047 | 0.048 | 0.045 |
-| error at 30 MHz, trimmed and untrimmed (dB) | 0.0015, 0.0015 | 0.0030, 0.0029 | 0.0012, 0.0014 | 0.0012, 0.0014 |
+| trim code, first band | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
+| image rejection at 30 MHz, trimmed (dB) | 61.49 / 61.55 | 61.40 / 61.47 | 62.34 / 62.42 | 62.30 / 62.40 |
+| image rejection at 30 MHz, untrimmed (dB) | 61.49 / 61.55 | 68.56 / 68.53 | 63.37 / 63.73 | 63.31 / 63.65 |
+| image rejection 20 to 40 MHz, trimmed (dB) | 60.60 / 60.71 | 60.47 / 60.59 | 60.80 / 60.93 | 60.77 / 60.93 |
+| wanted gain at 30 MHz, trimmed (dB) | 3.57 / 3.57 | 3.12 / 3.19 | 4.27 / 4.27 | 3.70 / 3.70 |
+| flatness 20 to 40 MHz, trimmed (dB) | 0.69 / 0.72 | 0.82 / 0.80 | 0.53 / 0.55 | 0.61 / 0.64 |
+| largest gain difference over the band, trimmed (dB) | 0.028 | 0.124 | 0.040 | 0.032 |
+| trim code, second band | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
+| image rejection at 60 MHz, trimmed (dB) | 59.57 / 59.60 | 59.39 / 59.40 | 60.32 / 60.34 | 60.30 / 60.36 |
+| image rejection 40 to 80 MHz, trimmed (dB) | 58.89 / 58.99 | 58.66 / 58.73 | 59.18 / 59.29 | 59.16 / 59.32 |
+| wanted gain at 60 MHz, trimmed (dB) | 3.50 / 3.50 | 2.51 / 2.53 | 4.49 / 4.44 | 3.90 / 3.84 |
+| error at the centre, first band, trimmed and untrimmed (dB) | 0.065, 0.065 | 0.067, 0.030 | 0.073, 0.359 | 0.096, 0.343 |
+| error at the centre, second band, trimmed and untrimmed (dB) | 0.024, 0.024 | 0.0084, 0.034 | 0.028, 0.291 | 0.062, 0.323 |
+
+With the drawn stages the error grew from about 0.002 dB (R5, schematic stages) to these figures.
+The stage's I and Q pairs couple through their shared wiring, and a model that held each pair alone
+picked code 5 against the transistors' 6 in the second band at slow_cold, 3.47 dB off at 60 MHz.
+The cross terms took that to 0.0084 dB with the same code. What is left is largest untrimmed at
+fast_hot and slow_hot (0.29 to 0.36 dB), where the rejection at code 4 is high and the capacitive
+coupling is taken at mid-scale code and the band's centre only.
 
 A first model without the coupling between nets was 0.9 dB high at tt, and a first pair fit with one
 pole could not follow the boost's phase lead (`doc/design_notes.md`). The model and the transistors
@@ -404,7 +491,8 @@ of the irr and irr_band2 benches, and then puts 1000 model dies at each corner t
 trim in each band, holding the code at the corner's supply and temperature. Every die keeps its unit
 deviations in both bands, each scaled by the band's own sigma. Its record is `runs/yield.md` (with
 `runs/yield.json`), made on commit c8c9bf3 with seed 1 in 35 min, two simulations at a time beside
-`make crossings`. Every die meets the 40 dB band row at every corner in both bands, trimmed and
+`make crossings`. That commit predates the drawn gm stages, bias and followers, so the record holds
+their schematics, and it has not been remade on the drawn leaves. Every die meets the 40 dB band row at every corner in both bands, trimmed and
 untrimmed. The worst trimmed die gives 51.7 dB in the first band and 50.8 dB in the second, both at
 slow_cold, and `runs/yield.md` has each corner and band.
 
@@ -438,8 +526,10 @@ outside CI:
   one simulation at a time). The record was made on the release's order (16, 22, 34, 45 MHz from the
   input), before the order changed, so it names orders from that drawing.
 - `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
-  sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R5
-  (the CI run of 4a528da) and `LABEL="R5 on 4a528da, extracted array"`.
+  sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R7
+  (the CI run of 5834b29) and `LABEL="R7 on 5834b29, extracted leaves"`. The model's dies in the
+  mismatch plot come from `runs/yield.json` (commit c8c9bf3, schematic stages).
+- `make layout-png` draws `doc/ppf_array.png` and `doc/ppf_gm.png` from the GDS files.
 
 The project needs these tools on the machine:
 
@@ -455,31 +545,26 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-Measured in R5 from the run folders' file times, one thread a run, with eight runs at once. The
+CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 5834b29, run R7)
+passed in 19.3 min of wall time on 8 cores. Its parts: pytest, `make layout` (four scripts, four
+`signoff extract` runs and the finger merge) and the package checks about 22 s together, then the six
+configurations at once. `patpoly` took 954 s of spec rows and 179 s of planted faults and set the
+time. The leaves' configurations ended within the first 70 s beside it (DRC 16 to 18 s, LVS and
+extraction 1 to 8 s each, their rows 2 to 24 s), and `patpoly_schematic` took 50 s. The spec rows used
+115 min of CPU, so about 60 min is expected on 2 cores.
+
+Measured in R7 from the run folders' file times, one thread a run, with eight runs at once: the
 function transient (6.4 us of the whole macro at a 0.2 ns step, with the trim search before it) took
-315 to 342 s a corner and the mode change (5.6 us at 0.2 ns, with both bands' trims) 240 to 285 s.
-One two-tone transient took 96 to 136 s in the first band and 80 to 126 s in the second, one start-up
-bench (three transients) 109 to 114 s, one mismatch sample of either irr bench 15 to 110 s, and the
-pins bench 14 to 18 s. The model benches took 28 to 124 s in the first band and 29 to 360 s in the
-second, where the corners other than tt characterise the blocks twice.
+281 to 313 s a corner and the mode change 226 to 265 s. One two-tone transient took 84 to 133 s in
+either band, one start-up bench (three transients) 97 to 103 s, one mismatch sample of either irr
+bench 12 to 100 s, the model benches 43 to 288 s in the first band and 39 to 178 s in the second, and
+the pins bench, with its second whole macro, 19 to 26 s.
 
-The second band doubled the array's switches, and the first try of R5's benches (commit 8689b7b, with
-the function transient at 0.1 ns over 7.7 us, the mode change at 0.1 ns and the two-tone window at
-1.5 to 2.0 us) took 32 min on 8 cores with 208 min of CPU. The step and the settling were cut in
-4a528da, and at tt the figures moved by at most 0.03 dB of rejection and 0.011 dB of gain
-(function 61.2568 to 61.2556 dB, mode change 59.2488 to 59.2792 dB, IM3 -49.827 to -49.829 and
--47.651 to -47.659 dBc).
-
-CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 4a528da beside the
-work tree) passed in 22.0 min of wall time on 8 cores: pytest 9 s, `make layout` about 10 s,
-`patpoly` 1111 s of spec rows and 182 s of planted faults, `ppf_array` about 20 s. It used 132 min of
-CPU, so about 66 min is expected on 2 cores. Both configurations ended SIGNOFF PASS.
-
-CI was run once more, in a fresh clone of 5f98193 (after the pair fit's mend), with `make crossings`
-and `make yield` running beside it on the same 8 cores, so its 40.4 min of wall time is not a CI
-time. It was green, both configurations SIGNOFF PASS with 214 tests, and `model_band2_corners` had a
-figure at every corner (0.0036 to 0.0061 dB). The commits after 5f98193 change only records, curves
-and documents.
+Magic extracts every finger as its own device, and the drawn leaves held 1,273 MOS instances against
+501 before them. Simulated as extracted, the function transient took 797 s at tt. The benches now
+simulate each leaf's extraction with its like fingers as one instance with m (247 instances), which
+gives the same figures (function 61.4595 dB at tt both ways, the stages bench within 3e-5 dB) and
+brought CI back under R5's 22.0 min.
 
 ## Documents
 

@@ -351,11 +351,13 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
 ## Supply rejection
 
 The banks put each bit's capacitors between the pair sources and vdd, so a supply ripple reaches
-the sources as common mode. To see their share we ran `supply` at tt with 30 samples on a copy
-where the banks' vdd side was a quiet supply (commit c3dff24, schematic stages, extracted array).
-The worst sample went from 43.96 to 42.37 dB at 30 MHz and from 42.12 to 40.80 dB at 60 MHz, so
-the banks do not set the figure. The loads put the ripple straight onto every drain, and it reaches
-the differential output through the mismatch of the loads and the networks.
+the sources as common mode. To see their share we ran `supply` at tt with 30 samples, all cells
+from their schematics (`--schematic`, commit 5834b29), once as drawn and once on a copy where the
+banks' vdd side was a quiet supply. The worst sample went from 44.6 to 42.1 dB at 30 MHz and from
+43.8 to 39.8 dB at 60 MHz, so the banks do not set the figure, and their common-mode path partly
+cancels the rest. The loads put the ripple straight onto every drain, and it reaches the
+differential output through the mismatch of the loads and the networks. A first try of the same
+comparison ran with the receiver's bandn at 1.0 V (the bug above) and gave the same conclusion.
 
 ## Model
 
