@@ -17,11 +17,11 @@ A second IF band, 40 to 80 MHz for the chip's 40 MHz channels, is selected by th
 every arm's capacitance behind band switches, moves the notches to 68, 44, 32 and 90 MHz and has its
 own trim code. Every row of the first band holds in the second at twice each frequency.
 
-Key figures (the specification's limits and the second band's project rows, all met in run R5):
+Key figures (the specification's limits and the second band's project rows, all met in run R7 on the drawn leaves):
 
 - Image rejection of at least 40 dB from 20 to 40 MHz after trim, at every corner, with the drawn array
 - Wanted gain of 0 to 6 dB at 30 MHz and two-tone IM3 of at most -35 dBc at every corner
-- Wanted gain flat within 0.66 dB from 20 to 40 MHz after trim at every corner
+- Wanted gain flat within 0.82 dB from 20 to 40 MHz after trim at every corner
 - Input-referred noise of at most 30 nV/rtHz at 30 MHz and supply current of at most 2.4 mA at tt
 - 3-bit RC trim shared by all 16 arms and 8 pairs, code found by the tester in at most four trials
 - Second band: the same rows at 60 MHz and over 40 to 80 MHz, with its own trim at 44 and 76 MHz
@@ -93,13 +93,14 @@ We use these definitions throughout:
   at 30 MHz unless a frequency is named.
 - Trimmed means the code that the trim procedure chose at the corner's process, 27 C and 1.2 V, held at
   the corner's own supply and temperature. Untrimmed means code 4.
-- Source says which netlist made the figure. **Extracted** is the capacitance-only extraction of the
-  drawn array joined to the schematic gm stages, bias and followers with estimated top-level wire loads.
-  **Schematic** is a bench that holds no array. **Model** is the Python nodal model of the cascade.
+- Source says which netlist made the figure. **Extracted** is the capacitance-only extraction of all
+  four drawn leaves (array, gm stages, bias and followers) joined by the top-level schematic with
+  estimated wire loads between the blocks. **Schematic** is the schematic configuration, for the one
+  row that reads a device quantity (Vds - Vdsat). **Model** is the Python nodal model of the cascade.
 - Flatness is the wanted gain's maximum minus its minimum over the same 41 points, at the trimmed code.
 
-All figures in the tables below come from run R5, the CI run (`signoff run` on both configurations)
-in a fresh clone of commit 4a528da. Min and max are taken over the four corners and typ is tt, unless
+All figures in the tables below come from run R7, the CI run (`signoff run` on all six
+configurations) in a fresh clone of commit 5834b29. Min and max are taken over the four corners and typ is tt, unless
 the conditions name one corner or crossing.
 
 ### First band, 20 to 40 MHz (band low)
@@ -107,49 +108,49 @@ the conditions name one corner or crossing.
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
 | trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 6 | | | extracted |
-| image rejection 20 to 40 MHz, trimmed | band minimum | 60.2 | 60.3 | 60.6 | at least 40 (stretch 45) | dB | extracted |
-| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 59.7 | 60.3 | 60.6 | | dB | extracted |
-| image rejection at 30 MHz, trimmed | | 61.2 | 61.3 | 62.2 | | dB | extracted |
-| image rejection at 30 MHz, untrimmed | code 4 | 61.3 | 61.3 | 68.7 | | dB | extracted |
-| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 58.0 | | | at least 34 | dB | extracted |
-| function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 61.1 | 61.3 | 62.1 | at least 40 | dB | extracted |
-| function transient from power-up, untrimmed | as above, code switched to 4 | 61.3 | 61.3 | 68.5 | | dB | extracted |
-| wanted gain, trimmed | 30 MHz | 2.68 | 3.12 | 3.81 | 0 to 6 | dB | extracted |
-| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.37 | | 3.99 | 0 to 6 | dB | extracted |
-| wanted gain flatness, trimmed | 20 to 40 MHz | 0.44 | 0.61 | 0.74 | at most 3 (project) | dB | extracted |
-| wanted gain flatness, untrimmed | 20 to 40 MHz, code 4 | 0.46 | 0.61 | 1.34 | | dB | extracted |
-| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.44 | | 0.74 | at most 3 (project) | dB | extracted |
-| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -53.4 | -49.8 | -41.3 | at most -35 | dBc | extracted |
-| input-referred noise | tt, 30 MHz, .noise | | 16.7 | | at most 30 | nV/rtHz | extracted |
+| image rejection 20 to 40 MHz, trimmed | band minimum | 60.5 | 60.6 | 60.8 | at least 40 (stretch 45) | dB | extracted |
+| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 60.2 | 60.6 | 60.8 | | dB | extracted |
+| image rejection at 30 MHz, trimmed | | 61.4 | 61.5 | 62.3 | | dB | extracted |
+| image rejection at 30 MHz, untrimmed | code 4 | 61.5 | 61.5 | 68.6 | | dB | extracted |
+| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 57.4 | | | at least 34 | dB | extracted |
+| function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 61.3 | 61.5 | 62.3 | at least 40 | dB | extracted |
+| function transient from power-up, untrimmed | as above, code switched to 4 | 61.5 | 61.5 | 68.4 | | dB | extracted |
+| wanted gain, trimmed | 30 MHz | 3.12 | 3.57 | 4.27 | 0 to 6 | dB | extracted |
+| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.83 | | 4.46 | 0 to 6 | dB | extracted |
+| wanted gain flatness, trimmed | 20 to 40 MHz | 0.53 | 0.69 | 0.82 | at most 3 (project) | dB | extracted |
+| wanted gain flatness, untrimmed | 20 to 40 MHz, code 4 | 0.41 | 0.69 | 1.49 | | dB | extracted |
+| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.53 | | 0.79 | at most 3 (project) | dB | extracted |
+| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -53.2 | -49.6 | -41.2 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 30 MHz, .noise | | 16.3 | | at most 30 | nV/rtHz | extracted |
 | trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
-| trim loss | chosen code's band rejection below the best of all eight codes | 0.08 | 0.28 | 0.35 | at most 1 | dB | extracted |
+| trim loss | chosen code's band rejection below the best of all eight codes | 0.08 | 0.26 | 0.28 | at most 1 | dB | extracted |
 | trim span | each side of mid-code | 26.8 | 26.8 | 26.8 | at least 25 | % | extracted |
 | largest trim step | between adjacent codes | 7.83 | 7.84 | 7.85 | at most 8 | % | extracted |
-| model against transistors | rejection at 30 MHz, each after its own trim | 0.0013 | 0.0014 | 0.0019 | at most 3 at tt | dB | model, extracted |
+| model against transistors | rejection at 30 MHz, each after its own trim | 0.065 | 0.065 | 0.096 | at most 3 at tt | dB | model, extracted |
 
 ### Second band, 40 to 80 MHz (band high, project rows)
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
 | trim code chosen | trim at 44 and 76 MHz | 1 | 4 | 6 | | | extracted |
-| image rejection 40 to 80 MHz, trimmed | band minimum | 58.3 | 58.5 | 58.8 | at least 40 (stretch 45) | dB | extracted |
-| image rejection 40 to 80 MHz, untrimmed | band minimum, code 4 | 57.8 | 58.5 | 58.8 | | dB | extracted |
-| image rejection 40 to 80 MHz with the first band's code | the code of the first band's trim | 58.3 | 58.5 | 58.8 | | dB | extracted |
-| image rejection at 60 MHz, trimmed | | 59.1 | 59.3 | 60.1 | | dB | extracted |
-| image rejection at 60 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 56.3 | | | at least 34 | dB | extracted |
-| mode change | power-up in the first band, band and code switched, rejection at 60 MHz 1 us later | 59.0 | 59.3 | 60.1 | at least 40 | dB | extracted |
-| wanted gain, trimmed | 60 MHz | 2.58 | 3.48 | 4.48 | 0 to 6 | dB | extracted |
-| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.55 | | 4.53 | 0 to 6 | dB | extracted |
-| wanted gain flatness, trimmed | 40 to 80 MHz | 0.33 | 0.42 | 0.77 | at most 3 | dB | extracted |
-| wanted gain flatness, untrimmed | 40 to 80 MHz, code 4 | 0.42 | 0.42 | 0.88 | | dB | extracted |
-| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.28 | | 0.65 | at most 3 | dB | extracted |
-| two-tone IM3 | 56 and 64 MHz, 30 mV peak differential each | -51.2 | -47.7 | -40.9 | at most -35 | dBc | extracted |
-| input-referred noise | tt, 60 MHz, .noise | | 15.8 | | at most 30 | nV/rtHz | extracted |
+| image rejection 40 to 80 MHz, trimmed | band minimum | 58.7 | 58.9 | 59.2 | at least 40 (stretch 45) | dB | extracted |
+| image rejection 40 to 80 MHz, untrimmed | band minimum, code 4 | 58.6 | 58.9 | 59.1 | | dB | extracted |
+| image rejection 40 to 80 MHz with the first band's code | the code of the first band's trim | 58.7 | 58.9 | 59.2 | | dB | extracted |
+| image rejection at 60 MHz, trimmed | | 59.4 | 59.6 | 60.3 | | dB | extracted |
+| image rejection at 60 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 56.1 | | | at least 34 | dB | extracted |
+| mode change | power-up in the first band, band and code switched, rejection at 60 MHz 1 us later | 59.3 | 59.6 | 60.4 | at least 40 | dB | extracted |
+| wanted gain, trimmed | 60 MHz | 2.51 | 3.50 | 4.49 | 0 to 6 | dB | extracted |
+| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.53 | | 4.56 | 0 to 6 | dB | extracted |
+| wanted gain flatness, trimmed | 40 to 80 MHz | 0.29 | 0.29 | 0.66 | at most 3 | dB | extracted |
+| wanted gain flatness, untrimmed | 40 to 80 MHz, code 4 | 0.29 | 0.29 | 1.13 | | dB | extracted |
+| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.34 | | 0.46 | at most 3 | dB | extracted |
+| two-tone IM3 | 56 and 64 MHz, 30 mV peak differential each | -51.5 | -47.9 | -41.2 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 60 MHz, .noise | | 15.9 | | at most 30 | nV/rtHz | extracted |
 | trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
-| trim loss | chosen code's band rejection below the best of all eight codes | 0.17 | 0.42 | 0.51 | at most 1 | dB | extracted |
+| trim loss | chosen code's band rejection below the best of all eight codes | 0.16 | 0.39 | 0.43 | at most 1 | dB | extracted |
 | trim span | each side of mid-code | 26.2 | 26.2 | 26.3 | at least 25 | % | extracted |
 | largest trim step | between adjacent codes | 7.77 | 7.77 | 7.79 | at most 8 | % | extracted |
-| model against transistors | rejection at 60 MHz, each after its own trim; slow_cold after the fit was mended (a8639bd) | 0.0036 | 0.0051 | 0.0061 | at most 3 at tt | dB | model, extracted |
+| model against transistors | rejection at 60 MHz, each after its own trim | 0.0084 | 0.024 | 0.062 | at most 3 at tt | dB | model, extracted |
 
 ### Both bands
 
@@ -157,16 +158,18 @@ the conditions name one corner or crossing.
 |---|---|---|---|---|---|---|---|
 | supply current | tt, mean over the last 1 us of a transient from power-up, either band | | 1.96 | | at most 2.4 | mA | extracted |
 | supply current after start-up | least of three start-up runs | 1.18 | 1.96 | 2.99 | at least 0.5 | mA | extracted |
-| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.96 | 1.37 | 1.77 | at most 10 | us | extracted |
-| headroom | smallest Vds - Vdsat of every tail, sink and pair device, inputs at vcm and 50 mV either side | 71 | 101 | 101 | at least 50 | mV | extracted |
-| vcm tracking | vcm minus the worst stage common mode | -4.3 | -3.4 | -3.2 | -10 to 10 | mV | extracted |
-| open control pin | distance from its rail 7 us after a 1 us ramp, share of vdd | 0.00 | 1.76 | 7.48 | at most 10 (project) | % | extracted |
-| pull current | into a driver at the opposite rail | 0.19 | 0.55 | 0.60 | at most 1 (project) | uA | extracted |
-| bias core current change | vdd from 1.08 to 1.32 V | 1.56 | 1.85 | 2.30 | at most 3 | % | schematic |
-| tail current change | vdd from 1.08 to 1.32 V | 1.05 | 1.20 | 1.40 | at most 3 | % | schematic |
-| tail reference start-up | after a 1 us supply ramp | 0.57 | 1.49 | 3.57 | at most 10 | us | schematic |
-| tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V | | | 2.98 | at most 10 | us | schematic |
-| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0.0004 | at most 10 | % | schematic |
+| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.98 | 1.48 | 2.06 | at most 10 | us | extracted |
+| headroom | smallest Vds - Vdsat of every tail, sink, pair and bias device, inputs at vcm and 50 mV either side | 71 | 101 | 101 | at least 50 | mV | schematic |
+| tail current with the inputs 50 mV low | change from the inputs at vcm, watching the same margin | -2.52 | -1.71 | -1.22 | -3 to 3 | % | extracted |
+| vcm tracking | vcm minus the worst stage common mode | -4.5 | -3.5 | -3.4 | -10 to 10 | mV | extracted |
+| open control pin | distance from its rail 7 us after a 1 us ramp, share of vdd | 0.02 | 1.65 | 7.04 | at most 10 (project) | % | extracted |
+| pull current | into a driver at the opposite rail, whole macro | 0.19 | 0.55 | 0.60 | at most 1 (project) | uA | extracted |
+| bias core current change | vdd from 1.08 to 1.32 V, from R_B's drop | 1.20 | 1.40 | 1.69 | at most 3 | % | extracted |
+| tail current change | vdd from 1.08 to 1.32 V | 1.05 | 1.20 | 1.40 | at most 3 | % | extracted |
+| tail reference start-up | after a 1 us supply ramp | 0.55 | 1.46 | 3.59 | at most 10 | us | extracted |
+| tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V | | | 3.00 | at most 10 | us | extracted |
+| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0.004 | at most 10 | % | extracted |
+| supply rejection | tt, vdd ripple over the worse differential output, 30 mismatch samples, code 4, 30 and 60 MHz | 40.7 | | 56.3 | printed (project) | dB | extracted |
 
 Notes:
 
@@ -176,36 +179,40 @@ Notes:
   already lies on the flat top of the cascade's band response there. The trim recentres the 30 MHz
   rejection, and it keeps the passband flat at fast_hot and slow_hot, where code 4 would leave 1.2 to
   1.3 dB of tilt.
-- The worst open pin is trim1 at fast_hot, lifted 7.5 % of vdd above vss by the gate tunnelling current
+- The worst open pin is trim1 at fast_hot, lifted 7.0 % of vdd above vss by the gate tunnelling current
   of the switches that it drives. The band pin, which drives 32 band switches, has a shorter pull and
-  sits at 6.7 % there.
+  sits at 6.2 % there.
+- The supply rejection is set by mismatch and by the drawn p and n sides, which are not alike (51.5 dB
+  at 30 MHz and 54.4 dB at 60 MHz without mismatch). Its worst samples are 42.3 dB at 30 MHz and
+  40.7 dB at 60 MHz.
 
 ### Model against transistors
 
 The model solves the four-phase cascade by nodal analysis, with its parameters taken from block
-simulations at the same corner inside the model bench. The table below is the first band's from the model bench in R4. R5's
-errors in both bands are in the electrical characteristics.
-The transistor figures are the extracted netlist, as above. At every corner the model's trim chose
-the same code as the transistors' trim.
+simulations at the same corner inside the model bench, the capacitance between the drawn stage's I
+and Q pairs included. The table is R7's model benches, transistors / model. The transistor figures
+are the extracted netlist, as above. At every corner the model's trim chose the same code as the
+transistors' trim in both bands.
 
 | parameter | tt | slow_cold | fast_hot | slow_hot | limit | unit |
 |---|---|---|---|---|---|---|
-| trim code, transistors and model | 4 | 5 | 1 | 1 | | |
-| image rejection at 30 MHz, trimmed, transistors / model | 61.49 / 61.49 | 67.02 / 67.02 | 61.98 / 61.98 | 61.98 / 61.98 | | dB |
-| image rejection at 30 MHz, untrimmed, transistors / model | 61.49 / 61.49 | 68.26 / 68.26 | 62.81 / 62.81 | 62.81 / 62.81 | | dB |
-| image rejection 20 to 40 MHz, trimmed, transistors / model | 60.47 / 60.47 | 60.52 / 60.51 | 60.61 / 60.60 | 60.60 / 60.60 | | dB |
-| wanted gain at 30 MHz, trimmed, transistors / model | 3.57 / 3.58 | 3.27 / 3.27 | 4.19 / 4.21 | 3.72 / 3.73 | | dB |
-| wanted gain at 30 MHz, untrimmed, transistors / model | 3.57 / 3.58 | 3.62 / 3.63 | 3.64 / 3.65 | 3.18 / 3.19 | | dB |
-| flatness 20 to 40 MHz, trimmed, transistors / model | 0.66 / 0.70 | 0.50 / 0.54 | 0.48 / 0.51 | 0.54 / 0.57 | | dB |
-| error at 30 MHz, trimmed | 0.0015 | 0.0030 | 0.0012 | 0.0012 | at most 3 at tt | dB |
-| error at 30 MHz, untrimmed | 0.0015 | 0.0029 | 0.0014 | 0.0014 | | dB |
+| trim code, both bands, transistors and model | 4 | 6 | 1 | 1 | | |
+| image rejection at 30 MHz, trimmed | 61.49 / 61.55 | 61.40 / 61.47 | 62.34 / 62.42 | 62.30 / 62.40 | | dB |
+| image rejection at 30 MHz, untrimmed | 61.49 / 61.55 | 68.56 / 68.53 | 63.37 / 63.73 | 63.31 / 63.65 | | dB |
+| wanted gain at 30 MHz, trimmed | 3.57 / 3.57 | 3.12 / 3.19 | 4.27 / 4.27 | 3.70 / 3.70 | | dB |
+| flatness 20 to 40 MHz, trimmed | 0.69 / 0.72 | 0.82 / 0.80 | 0.53 / 0.55 | 0.61 / 0.64 | | dB |
+| image rejection at 60 MHz, trimmed | 59.57 / 59.60 | 59.39 / 59.40 | 60.32 / 60.34 | 60.30 / 60.36 | | dB |
+| wanted gain at 60 MHz, trimmed | 3.50 / 3.50 | 2.51 / 2.53 | 4.49 / 4.44 | 3.90 / 3.84 | | dB |
+| error at 30 MHz, trimmed | 0.065 | 0.067 | 0.073 | 0.096 | at most 3 at tt | dB |
+| error at 30 MHz, untrimmed | 0.065 | 0.030 | 0.359 | 0.343 | | dB |
+| error at 60 MHz, trimmed | 0.024 | 0.0084 | 0.028 | 0.062 | at most 3 at tt (project) | dB |
 
 ### Trim yield on the model
 
 `make yield` puts 1000 model dies at each corner through the trim procedure in each band, with the
 mismatch sigmas of arm R and C for each network and of pair gain taken from 30 mismatch samples of the
 block runs at tt in that band. Its record is `runs/yield.md` (commit c8c9bf3, seed 1). The figures are
-model figures.
+model figures, made before the gm stages, bias and followers were drawn, and not remade since.
 
 | band | corner | dies meeting the 40 dB band row, trimmed | untrimmed | worst band rejection, trimmed (dB) | untrimmed (dB) |
 |---|---|---|---|---|---|
@@ -239,7 +246,7 @@ so it is still steered correctly.
 The relative RC below is the design value of RC against its value at the capacitance midway between
 codes 3 and 4, with a 7.8 % step in either band. The measured span and step are in the electrical characteristics.
 
-| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R5 at, both bands |
+| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R7 at, both bands |
 |---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0 | none | 1.273 | |
 | 1 | 0 | 0 | 1 | bit 0 | 1.195 | fast_hot, slow_hot |
@@ -266,7 +273,8 @@ codes 3 and 4, with a 7.8 % step in either band. The measured span and step are 
   high impedance and must not be loaded with more than 1 uA.
 - **Input common mode.** The mixer must hold its output common mode at vcm, because the first stage's
   pairs take their gate level from the input. The headroom row sweeps the inputs 50 mV either side of
-  vcm at every corner, and the crossings record d96504c (both bands) met every row that
+  vcm at every corner, and the crossings record d96504c (both bands, made before the gm stages, bias and
+  followers were drawn) met every row that
   it ran with the inputs at vcm +-50 mV at tt.
 - **Outputs.** Each follower output was simulated into 1 pF and no other load.
 - **Gain.** The gain limit applies at 30 MHz, and the flatness row over the whole band. The gain across
@@ -274,8 +282,9 @@ codes 3 and 4, with a 7.8 % step in either band. The measured span and step are 
 
 ## Typical performance curves
 
-The plots are made from run R5 (the CI run of 4a528da) and the yield record by `make plots`, and each
-names its run in its upper right corner.
+The plots are made from run R7 (the CI run of 5834b29, every leaf extracted) and the yield record by
+`make plots`, and each names its run in its upper right corner. The model's dies in the mismatch plot
+come from the yield record, which predates the drawn stages.
 
 Image rejection from 20 to 40 MHz at each corner, at the trimmed code (solid) and at code 4 (dashed),
 against the 40 dB limit.
@@ -307,18 +316,31 @@ Band rejection of every trim code at each corner, with the code chosen by the tr
 
 ## Layout
 
-Only the RC array (ppf_array) is drawn. `layout/ppf_array.py` places the four networks left to right
-in signal order, each as a cross-quad of four identical arms mirrored about both axes, with I arms on one
-diagonal and Q arms on the other. Each arm holds both halves of its bank and its band switch, drawn
-alike in every arm. Network 1's resistors have three times the area of the others. The array measures
-568.7 x 164.2 um (0.093 mm2), of which about 0.014 mm2 is MIM. In R5 it passed DRC, LVS and its own row
-in `signoff/ppf_array.toml`.
+The four leaf cells are drawn by their own scripts from the kit's PCells, and each passes DRC, LVS and
+capacitance extraction. The top cell that places them is not drawn yet, so the macro has no outline,
+pin places or LEF, and the nets between the blocks carry floorplan estimates.
+
+| cell | size (um) | area (mm2) | MIM (mm2) | share of the leaves |
+|---|---|---|---|---|
+| ppf_array | 568.7 x 164.2 | 0.0934 | 0.0142 | 60.0 % |
+| ppf_gm, four copies | 130.0 x 96.5 each | 0.0502 | 0.0229 | 32.2 % |
+| ppf_bias | 98.4 x 114.4 | 0.0113 | 0.00005 | 7.2 % |
+| ppf_follower | 37.5 x 24.0 | 0.0009 | | 0.6 % |
+| all leaves | | 0.1557 | 0.0371 | |
+
+The array places its four networks left to right in signal order, each as a cross-quad of four
+identical arms mirrored about both axes, with I arms on one diagonal and Q arms on the other. Each
+arm holds both halves of its bank and its band switch, drawn alike in every arm.
 
 ![ppf_array](ppf_array.png)
 
-The gm stages, bias and followers are schematic only. In every bench they are joined to the extracted
-array through estimated wire loads sized from the floorplan's route lengths and equal on the four phases.
-There is no drawn macro outline, pin placement or top-level routing yet, so no macro area is given.
+In each gm stage the four input devices are interdigitated finger by finger in one common-centroid
+row with dummies, the loads and degeneration resistors share one rppd row, the tails form a
+common-centroid row, and the I and Q boost banks are mirror images with identical switch wiring.
+Every track lies between vss shields, and the I nets take the outer tracks so that a gradient loads
+I and Q alike. The extracted stage's I and Q pair gains differ by less than 0.001 dB.
+
+![ppf_gm](ppf_gm.png)
 
 ## Logic
 
@@ -326,16 +348,19 @@ The macro has no logic, so there is no logic bench, flow or logic fault.
 
 ## Status
 
-In run R5 both `signoff/patpoly.toml` and `signoff/ppf_array.toml` ended SIGNOFF PASS. Every row of the
-specification is met at every corner where it applies, the stretch row of 45 dB included, and so are the
-project's own rows: the second band's, flatness, headroom, bias and the open control pins.
-`signoff/pending` lists one part that is not built yet, the drawing of the rest of the macro (gm stages,
-followers, bias and top cell), without which patpoly has no GDS or LEF of its own.
+In run R7 every configuration ended SIGNOFF PASS: `signoff/patpoly.toml` on the four extracted
+leaves, `signoff/patpoly_schematic.toml` for the headroom row, and each leaf's own configuration with
+DRC, LVS, extraction and its row. Every row of the specification is met at every corner where it
+applies, the stretch row of 45 dB included, and so are the project's own rows: the second band's,
+flatness, headroom, bias, the open control pins and the gain targets. `signoff/pending` lists one part
+that is not built yet, the top cell with its LEF and the route loads from its extraction, without
+which patpoly has no GDS or LEF of its own.
 
-Four faults are planted as patches that signoff applies to a copy. A Q-pair degeneration resistor
-typed 13.7 um for 17.3 um fails the band row at every corner (27.4 to 35.1 dB in R5), and in R4 it moved
-the model's rejection at 30 MHz from 61.5 to 40.3 dB along with the transistors'. The start-up injector
-removed fails the start-up row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts
-the core without its injector within the row's limit. A capacitor branch taken from the wrong phase in
-the layout script fails LVS. Network 1's ip arm drawn with its band switch shorted fails the second
-band's rejection row at every corner (21.4 dB).
+Five faults are planted as patches that signoff applies to a copy. A Q-pair degeneration resistor
+typed 13.7 um for 17.3 um in the gm stage's script and schematic alike fails the band row at every
+corner (27.5 to 35.2 dB) and moves the model's rejection at 30 MHz to 40.40 dB with the transistors'
+40.37 dB. The bias core's start-up injector left out of its script and schematic fails the start-up
+row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts the core without it
+within the row's limit. Network 1's ip arm drawn with its band switch shorted fails the second band's
+rejection row at every corner (21.4 dB). A capacitor branch taken from the wrong phase in the array's
+script and a Q input finger strapped to the I drain in the gm stage's script each fail LVS.
