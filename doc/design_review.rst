@@ -216,7 +216,7 @@ says so, and the part stands in ``signoff/pending``.
      - minor
      - The pins bench holds a whole second macro, every control pin at the rail opposite its pull.
      - Rows ``pull_trim2`` to ``pull_trim0``, ``pull_band`` and ``pull_bandn`` on the whole macro at
-       every corner (trim2 at fast_hot rose from 0.47 to 0.54 uA).
+       every corner (trim2 at fast_hot rose from 0.47 to 0.53 uA).
    * - R5-3
      - The boost banks hold more MIM than the array and couple the supply into the pair sources, and
        no supply rejection was given.
