@@ -54,6 +54,13 @@ def device_width(role, parameters):
     return FINGER_PITCH[role] * fingers(parameters) + 0.3
 
 
+def strap_strips(box, positions, drains, sources):
+    """Each contact strip on Metal1 over its span, drains on odd strips and sources on even ones."""
+    for index, x in enumerate(positions):
+        low, high = drains if index % 2 else sources
+        box("Metal1", x - STRIP_HALF, low, x + STRIP_HALF, high)
+
+
 def strips(role, parameters, left):
     """Centres of the contact strips, sources on even indices and drains on odd ones."""
     return [left + 0.15 + index * FINGER_PITCH[role] for index in range(fingers(parameters) + 1)]
@@ -95,20 +102,12 @@ def main():
         positions = strips(role, parameters, origin)
         if role == "follower":
             drawing.place(top, drawing.device("nmos", parameters), origin, FOLLOWER_V)
-            for index, x in enumerate(positions):
-                if index % 2:
-                    box("Metal1", x - STRIP_HALF, FOLLOWER_V + 5.0, x + STRIP_HALF, VDD_RAIL[0])
-                else:
-                    box("Metal1", x - STRIP_HALF, OUT_STRAP[1], x + STRIP_HALF, FOLLOWER_V)
+            strap_strips(box, positions, drains=(FOLLOWER_V + 5.0, VDD_RAIL[0]), sources=(OUT_STRAP[1], FOLLOWER_V))
             follower_gate(positions, centre)
             box("Metal1", centre - 0.15, FOLLOWER_V + 5.63, centre + 0.15, INPUT_VIA_V)
         else:
             drawing.place(top, drawing.device("nmos", parameters), origin, SINK_V)
-            for index, x in enumerate(positions):
-                if index % 2:
-                    box("Metal1", x - STRIP_HALF, SINK_V + 8.5, x + STRIP_HALF, OUT_STRAP[0])
-                else:
-                    box("Metal1", x - STRIP_HALF, VSS_RAIL[1], x + STRIP_HALF, SINK_V)
+            strap_strips(box, positions, drains=(SINK_V + 8.5, OUT_STRAP[0]), sources=(VSS_RAIL[1], SINK_V))
             drains = positions[1::2]
             sink_gate(positions, drains)
             for x in drains:
