@@ -553,6 +553,11 @@ time. The leaves' configurations ended within the first 70 s beside it (DRC 16 t
 extraction 1 to 8 s each, their rows 2 to 24 s), and `patpoly_schematic` took 50 s. The spec rows used
 115 min of CPU, so about 60 min is expected on 2 cores.
 
+CI was run once more in a fresh clone of 2b17a1c, after the documents and a tidier follower script
+whose GDS is byte for byte the same: green in 19.4 min, every configuration SIGNOFF PASS, and every
+figure of `signoff/patpoly.toml` equal to R7's. `make tt` in that clone with an empty HOME ended with
+its results table in 4.2 min.
+
 Measured in R7 from the run folders' file times, one thread a run, with eight runs at once: the
 function transient (6.4 us of the whole macro at a 0.2 ns step, with the trim search before it) took
 281 to 313 s a corner and the mode change 226 to 265 s. One two-tone transient took 84 to 133 s in
