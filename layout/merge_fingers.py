@@ -40,7 +40,7 @@ def merge(lines):
             drain, source = source, drain
             geometry = {"ad": geometry["as"], "as": geometry["ad"], "pd": geometry["ps"], "ps": geometry["pd"]}
         key = (model, drain, gate, source, body, parameters["w"], parameters["l"], parameters.get("pre_layout"),
-               *(round(geometry[name] * 1e18) for name in ("ad", "as", "pd", "ps")))
+               *(round(geometry[term] * 1e18) for term in ("ad", "as", "pd", "ps")))
         if key not in devices:
             devices[key] = {"name": name, "geometry": geometry, "count": 0}
             order.append(key)

@@ -230,14 +230,14 @@ class Blocks:
         """
         self.set_boost(UNTRIMMED)
         omega = 2 * np.pi * self.frequency
-        ports = {side: [f"{kind}{leg}" for kind in ("gate", "drain") for leg in PAIRS[side]] for side in PAIRS}
+        ports = {side: [(kind, leg) for kind in ("gate", "drain") for leg in PAIRS[side]] for side in PAIRS}
         coupling = {}
-        for driven in ports["i"]:
-            into, _ = self.devices.drive({f"v{driven[:-2]}_{stage}{driven[-2:]}": 1 for stage in STAGES}, self.frequency)
+        for kind, leg in ports["i"]:
+            into, _ = self.devices.drive({f"v{kind}_{stage}{leg}": 1 for stage in STAGES}, self.frequency)
             for stage in STAGES:
-                for other in ports["q"]:
-                    admittance = into[f"v{other[:-2]}_{stage}{other[-2:]}"]
-                    coupling[stage, f"{driven[0]}{driven[-2:]}", f"{other[0]}{other[-2:]}"] = -admittance.imag / omega
+                for other_kind, other_leg in ports["q"]:
+                    admittance = into[f"v{other_kind}_{stage}{other_leg}"]
+                    coupling[stage, f"{kind[0]}{leg}", f"{other_kind[0]}{other_leg}"] = -admittance.imag / omega
         return coupling
 
     # FOLLOWERS
