@@ -281,23 +281,25 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
 - **Neighbouring I and Q tracks in the gm stage unbalanced the pairs.** The first passing ppf_gm
   gave -0.019 dB between its I and Q pair gains on the extraction (the row allows 0.03 dB), because
   adjacent tracks coupled one phase pair only (din to gqn 7.3 fF, si1 to sq1 14.3 fF, about 10 fF
-  between drain tracks). A vss shield now runs between every two tracks, which brought it to
-  +0.003 dB. Standard via pads on the 0.3 um shields came 0.2 um from the tracks (M2.b), so the
+  between drain tracks; `signoff run signoff/ppf_gm.toml` on the first cut, before 1c4fbec). A vss
+  shield now runs between every two tracks, which brought it to +0.003 dB (1c4fbec). Standard via pads on the 0.3 um shields came 0.2 um from the tracks (M2.b), so the
   shields take their own vias with pads no taller than the shield.
 - **The shielded gate tracks cost 0.5 dB of gain, and 1.2 dB in the second band.** With the three
-  drawn leaves joined to the extracted array, slow_cold gave 2.16 dB at 30 MHz (2.68 in R5) and
-  1.42 dB at 60 MHz in the second band (2.57 in R5), under the 2.5 dB design target. The pair
+  drawn leaves joined to the extracted array (irr and irr_band2 at slow_cold on 1c4fbec), slow_cold
+  gave 2.16 dB at 30 MHz (2.68 in R5) and 1.42 dB at 60 MHz in the second band (2.57 in R5), under
+  the 2.5 dB design target. The pair
   gains themselves were a little higher than the schematic's (-1.54 against -1.61 dB at tt on the
   stage's own bench), and every network lost about 0.18 dB. Each gate net carried 33 to 39 fF,
   28 fF of it to the shields 0.25 um away along the 63 um input row, and a network output sees its
   gate wiring in the denominator only. The gate tracks now sit on a 2 um pitch (20 to 29 fF), which
   gave back 0.35 dB in the second band, and R_L went from 2.12 to 2.20 kohm (16.64 um) in the
-  stages and in the bias's replica for the rest.
+  stages and in the bias's replica for the rest (fa4085a: 2.51 dB at slow_cold and 4.49 dB at
+  fast_hot at 60 MHz, irr_band2 at one corner each).
 - **A gradient up the tracks loaded Q more than I.** With the tracks in the order ip, qp, in, qn,
-  each higher track's risers were longer, so the gate loads rose 33.3, 35.2, 37.0 and 38.8 fF and
-  Q carried 3.7 fF more than I at every network output. The I nets now take the outer tracks and the
+  each higher track's risers were longer, so the gate loads rose 33.3, 35.2, 37.0 and 38.8 fF (`signoff extract` on
+  1c4fbec) and Q carried 3.7 fF more than I at every network output. The I nets now take the outer tracks and the
   Q nets the inner ones (gates and drains alike), so a linear gradient loads both the same: 48.3 fF
-  for each pair of gates, and the stage's own I over Q figure went to 0.0007 dB.
+  for each pair of gates, and the stage's own I over Q figure went to 0.0007 dB (fa4085a).
 - **A mistyped resistor shorted onto a drain track and Magic never finished.** Trying the
   degeneration fault (13.7 um for 17.3 um) with the resistors aligned at their bottoms moved xrsq's
   far end onto dip's drain track. signoff's extraction then ran for over 11 minutes at full load
@@ -311,14 +313,14 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
 - **Device probes stop on an extracted leaf.** headroom, bias and follower read `@n...[vsat]` and
   `[ids]`, which signoff's renumbered extraction does not have. The tail and sink currents now come
   from each block's own supply, the core current from R_B's drop (`v(xb.sb)`, M2's current, so the
-  supply figure reads 1.40 % at tt where M1's drain current read 1.85 %), and Vds - Vdsat moved to
+  supply figure reads 1.40 % at tt on c3dff24 where M1's drain current read 1.85 % in R5), and Vds - Vdsat moved to
   `signoff/patpoly_schematic.toml`. On the extraction, `tail_low_cm` watches the same margin as the
-  tails' current change with the input common mode 50 mV low (-1.70 % at tt).
+  tails' current change with the input common mode 50 mV low (-1.70 % at tt on c3dff24).
 
 - **Magic's extraction made the transients 2.5 times slower.** Magic gives every finger its own
   instance, so the four drawn stages held 736 MOS instances against 112 in their schematics, and the
   whole macro 1,273 against 501 in R5. The function transient at tt took 797 s (315 s in R5) and the
-  mode change 709 s, which would have put CI near 38 minutes. Merging the fingers into one wide
+  mode change 709 s (`signoff sim` at tt on a1012a6), which would have put CI near 38 minutes. Merging the fingers into one wide
   device with ng was wrong by 9 % of the input pairs' gate capacitance (143.6 against 157.6 fF for
   eight 5 um fingers at the operating point), because the kit's PSP model does not scale every
   term by the finger count, and network 1's gain moved 0.11 dB. `layout/merge_fingers.py` therefore
@@ -326,26 +328,26 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   which the kit's model multiplies in every term and whose mismatch it scales by the total area.
   signoff/patpoly.toml simulates those netlists through each leaf's `extracted` key: 247 instances,
   the stages bench equal within 3e-5 dB, and the function transient at tt 238 s with the same
-  61.4595 dB.
+  61.4595 dB (both at tt on 38cb834).
 
 - **The model chose another code in the second band at slow_cold.** With the drawn stages CI's
-  model rows read 0.10 dB at tt in the first band (0.0014 in R5) and 3.47 dB in the second band at
+  model rows (R6, the CI run of ddd319a) read 0.10 dB at tt in the first band (0.0014 in R5) and 3.47 dB in the second band at
   slow_cold, where the model took code 5 and the transistors code 6 (`model_band2_corners`, a stretch
   row). The drawn stage couples its I and Q pairs' ports by 0.2 to 1.6 fF each (din to dqn 1.57 fF,
   din to dqp 0.30 fF), a pattern that is not the same around the four phases, and the model held
   each pair as a two-port of its own. The pairs are now characterised one at a time with the other
   held at zero, and the cross capacitances between the two pairs' ports, measured at mid-scale code,
   go into the nodal matrix as off-diagonal terms. The second band at slow_cold then read 0.0084 dB
-  with code 6 in both, and the first band at tt 0.065 dB.
+  with code 6 in both, and the first band at tt 0.065 dB (b0a258d, and the same in R7).
 
 - **The receiver drove bandn to 1.0 V in the first band.** `benches/receiver.sp` wrote the complement
   as `{1-band}*v(vdd)`, which ngspice expands as text into 1-0*v(vdd), the same trap as the old
   complement trim pins. Since the second band (R5), the decks built on the receiver (stages, supply,
   idd, start-up and the common-mode decks) held the first-band boost switches at 1.0 V on the gate
-  instead of vdd, so the stages bench gave 2.55 dB at code 4 at tt where the irr bench, which drives
+  instead of vdd, so the stages bench gave 2.55 dB at code 4 at tt in R6 where the irr bench, which drives
   its own pins, gave 3.57 dB, and a tilt of 2.42 dB against a flatness of 0.69 dB. It was found by
   reading the two benches side by side. The difference now has its own parentheses, and the stages
-  bench gives 3.5733 dB. The benches that judge the locked rows (irr, noise, im3, func, trim, model)
+  bench gives 3.5733 dB (5834b29, and R7). The benches that judge the locked rows (irr, noise, im3, func, trim, model)
   drive their own pins and were not affected, and the DC rows do not see the boost switches.
 
 ## Supply rejection
