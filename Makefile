@@ -27,7 +27,7 @@ pytest: deps
 LAYOUT_PYTHON ?= $(firstword $(foreach python,$(PYTHON_EXE) $(PYTHON),$(shell $(python) -c 'import klayout.db' 2>/dev/null && echo $(python))))
 LEAVES := ppf_array ppf_gm ppf_bias ppf_follower
 .PHONY: layout layout-png
-layout: $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/merged/%.spice)
+layout: $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/merged/%.spice) build/lef/patpoly.lef build/route_loads.spice
 
 # A planted fault names its leaf in REBUILD, so its patched script runs whatever time the copied GDS has.
 REBUILD ?=
@@ -37,14 +37,30 @@ build/gds/%.gds: layout/%.py layout/drawing.py
 	@test -n "$(LAYOUT_PYTHON)" || { echo "no Python with the klayout module"; exit 1; }
 	$(LAYOUT_PYTHON) layout/$*.py
 
+# the top cell places the drawn leaves, so it is redrawn whenever one of them is
+build/gds/patpoly.gds: $(LEAVES:%=build/gds/%.gds) layout/ppf_array.py
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/lef/patpoly.lef: build/gds/patpoly.gds layout/lef.tcl
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef.log 2>&1 || { cat build/lef.log; exit 1; }
+	test -s $@ || { cat build/lef.log; echo "Magic wrote no $@"; exit 1; }
+
+# the route loads between the blocks: the macro's extraction less the leaves' own
+build/extracted/patpoly.spice: build/gds/patpoly.gds signoff/patpoly_macro.toml $(wildcard cells/*.spice)
+	signoff extract signoff/patpoly_macro.toml patpoly > build/extract.patpoly.log 2>&1 || { cat build/extract.patpoly.log; exit 1; }
+
+build/route_loads.spice: build/extracted/patpoly.spice $(LEAVES:%=build/merged/%.spice) layout/route_loads.py
+	$(PYTHON) layout/route_loads.py > build/route_loads.log || { cat build/route_loads.log; exit 1; }
+
 # signoff's own extraction of each leaf with its like parallel fingers as one instance, which
 # signoff/patpoly.toml simulates (about a third of the MOS instances, the same figures)
 build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
 	signoff extract signoff/$*.toml $* > build/extract.$*.log 2>&1 || { cat build/extract.$*.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py $*
 
-layout-png: layout
-	$(LAYOUT_PYTHON) layout/picture.py ppf_array ppf_gm
+layout-png: deps layout
+	$(PYTHON) layout/picture.py ppf_array ppf_gm patpoly
 
 # Every configuration runs at once, so the leaves' DRC, LVS and extraction stay off the models
 # configuration's critical path. Each log is printed whole when its run ends.

@@ -59,7 +59,7 @@ BAND_GAP = 0.9  # between the last column's NWell and the band switch's
 HALF_STRAP = 2.0
 LINE_OVERHANG = 2.0  # inputs run from the left edge past the last resistor end, outputs from before it to the right edge
 EDGE_STRAPS = 10.0
-TILE_GAP = 3.0
+TILE_GAP = 27.0  # a channel for the gm stage's gate and drain straps, drawn by the top cell
 STRAP_PITCH = 1.2
 
 # NETS
