@@ -1,10 +1,19 @@
 patpoly control pins left open
 .include ../cells/patpoly.spice
+.include ../build/route_loads.spice
 
 vsupply vdd 0 dc 0 pwl(0 0 1u {vdd})
 
 * OPEN MACRO
 xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm band bandn patpoly
+* route loads from the macro's extraction, the internal nets reached by ngspice's hierarchical names
+xroutes 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm band bandn
++ xdut.g1ip xdut.g1qp xdut.g1in xdut.g1qn xdut.d1ip xdut.d1qp xdut.d1in xdut.d1qn
++ xdut.g2ip xdut.g2qp xdut.g2in xdut.g2qn xdut.d2ip xdut.d2qp xdut.d2in xdut.d2qn
++ xdut.g3ip xdut.g3qp xdut.g3in xdut.g3qn xdut.d3ip xdut.d3qp xdut.d3in xdut.d3qn
++ xdut.g4ip xdut.g4qp xdut.g4in xdut.g4qn xdut.vbn
++ xdut.d4ip xdut.d4qp xdut.d4in xdut.d4qn
++ patpoly_routes
 
 * mixer, 800 ohm a leg, common mode at vcm
 ecm mixer 0 vcm 0 1
@@ -28,6 +37,13 @@ vhard0 vdd hard0 0
 vhardb vdd hardb 0
 vhardbn hardbn 0 0
 xhard vdd 0 hinip hinin hinqp hinqn houtip houtin houtqp houtqn hard2 hard1 hard0 hvcm hardb hardbn patpoly
+xhardroutes 0 hinip hinin hinqp hinqn houtip houtin houtqp houtqn hard2 hard1 hard0 hvcm hardb hardbn
++ xhard.g1ip xhard.g1qp xhard.g1in xhard.g1qn xhard.d1ip xhard.d1qp xhard.d1in xhard.d1qn
++ xhard.g2ip xhard.g2qp xhard.g2in xhard.g2qn xhard.d2ip xhard.d2qp xhard.d2in xhard.d2qn
++ xhard.g3ip xhard.g3qp xhard.g3in xhard.g3qn xhard.d3ip xhard.d3qp xhard.d3in xhard.d3qn
++ xhard.g4ip xhard.g4qp xhard.g4in xhard.g4qn xhard.vbn
++ xhard.d4ip xhard.d4qp xhard.d4in xhard.d4qn
++ patpoly_routes
 ehcm hmixer 0 hvcm 0 1
 rhmixerip hmixer hinip 800
 rhmixerqp hmixer hinqp 800

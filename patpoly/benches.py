@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,9 +20,25 @@ CONTROL_PINS = ("trim2", "trim1", "trim0", "band", "bandn")
 
 OUTPUTS = [f"v(out{leg})" for leg in LEGS]
 PINS = [f"v(in{leg})" for leg in LEGS]
+MACRO_PINS = "inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm band bandn".split()
+ROUTES = ROOT / "build" / "route_loads.spice"
 
 
 # DECK
+
+def top_level(netlist):
+    """Includes and route instance for xdut, none when the netlist is the macro's own extraction, which holds its routes."""
+    if re.search(r"^\s*\.subckt\s+patpoly\s", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE):
+        return "", ""
+    if not ROUTES.exists():
+        raise FileNotFoundError(f"{ROUTES} is missing: run python3 layout/route_loads.py on the macro's extraction")
+    declaration = re.search(r"^\.subckt\s+patpoly_routes\s+(.*(?:\n\+.*)*)", ROUTES.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not declaration:
+        raise ValueError(f"no .subckt patpoly_routes in {ROUTES}")
+    nets = declaration[1].replace("\n+", " ").split()
+    nodes = ["0" if net == "vss" else net if net in MACRO_PINS else f"xdut.{net}" for net in nets]
+    return f'.include "{ROOT}/cells/patpoly.spice"\n.include "{ROUTES}"\n', f'xroutes {" ".join(nodes)} patpoly_routes\n'
+
 
 def deck_text(header, netlist, tones, cm_offset=0.0, band=FIRST):
     """The macro as the tester and the receiver see it. tones gives each leg's transient source, silent in AC."""
@@ -32,14 +49,14 @@ def deck_text(header, netlist, tones, cm_offset=0.0, band=FIRST):
     pins = "".join(f"vtrim{bit} pin{bit} 0 dc 0\nrtrim{bit} pin{bit} trim{bit} 1k\n" for bit in range(3))
     pins += (f"vband pinband 0 dc {{vdd*{band.pin}}}\nrband pinband band 1k\n"
              f"vbandn pinbandn 0 dc {{vdd*{1 - band.pin}}}\nrbandn pinbandn bandn 1k\n")
+    includes, routes = top_level(netlist)
     return f"""* patpoly bench
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/cells/patpoly.spice"
-.param cm_offset={cm_offset:.9g} tone_a=0 tone_b=0
+{includes}.param cm_offset={cm_offset:.9g} tone_a=0 tone_b=0
 
-xdut vdd 0 inip inin inqp inqn outip outin outqp outqn trim2 trim1 trim0 vcm band bandn patpoly
-vsupply vdd 0 dc {{vdd}}
+xdut vdd 0 {" ".join(MACRO_PINS)} patpoly
+{routes}vsupply vdd 0 dc {{vdd}}
 
 * MIXER
 ecm mixer_cm 0 vcm 0 1

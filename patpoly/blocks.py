@@ -404,22 +404,25 @@ def characterise(blocks, vdd, temp, band=FIRST):
 
 # WIRE LOADS
 
-WIRE = re.compile(r"^cw(\w+)\s+(\w+)\s+vss\s+([0-9.]+)([fp])\b", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12}
+ROUTE = re.compile(r"^croute_(\w+)\s+(\w+)\s+vss\s+(\d+(?:\.\d*)?(?:e[-+]?\d+)?)$", re.IGNORECASE)
 
 
-def wire_loads(path=ROOT / "cells/patpoly.spice"):
-    """Estimated wire capacitance of the nets between the blocks, read from the top level."""
+def wire_loads(path=ROOT / "build/route_loads.spice"):
+    """Route capacitance of the nets between the blocks, from the drawn macro's extraction (layout/route_loads.py)."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing: run python3 layout/route_loads.py on the macro's extraction")
     loads = {}
-    for line in Path(path).read_text().splitlines():
-        match = WIRE.match(line.strip())
-        if match:
-            name, net, value, unit = match.groups()
-            if name != net or net in loads:
-                raise ValueError(f"wire load line not understood: {line!r}")
-            loads[net] = float(value) * SCALE[unit.lower()]
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line or line.startswith(("*", "+")) or line.lower().startswith((".subckt", ".ends")):
+            continue
+        match = ROUTE.match(line)
+        if not match or match[1] != match[2] or match[2] in loads:
+            raise ValueError(f"route load line not understood: {line!r}")
+        loads[match[2]] = float(match[3])
     wanted = model.wire_nets()
     missing = [net for net in wanted if net not in loads]
     if missing:
-        raise ValueError(f"no wire load for {', '.join(missing)} in {path}")
+        raise ValueError(f"no route load for {', '.join(missing)} in {path}")
     return {net: loads[net] for net in wanted}

@@ -401,12 +401,18 @@ def test_phase_lead_cannot_be_fitted_to_a_pole():
         blocks.follower_parameters(1j * 1e-6, 0.84 + 0.01j, 30e6)
 
 
-def test_wire_loads_from_the_top_level(cases):
-    loads = blocks.wire_loads()
-    assert loads["inip"] == pytest.approx(8e-15)
-    assert loads["d1qn"] == pytest.approx(20e-15)
-    assert loads["d4in"] == pytest.approx(12e-15)
-    with pytest.raises(ValueError, match="no wire load for g2qp"):
+def test_wire_loads_from_the_route_loads(cases, tmp_path):
+    loads = blocks.wire_loads(cases / "model" / "routes.spice")
+    assert list(loads) == model.wire_nets()
+    assert loads["inip"] == pytest.approx(5.25e-15)
+    assert loads["d1qn"] == pytest.approx(10.5e-15)
+    assert loads["d3ip"] == pytest.approx(13.75e-15)
+    assert loads["d4in"] == pytest.approx(16.5e-15)
+    with pytest.raises(ValueError, match="no route load for g2qp"):
         blocks.wire_loads(cases / "model" / "wire_missing.spice")
-    with pytest.raises(ValueError, match="not understood"):
+    with pytest.raises(ValueError, match="not understood: 'croute_d2in d2qn"):
         blocks.wire_loads(cases / "model" / "wire_garbled.spice")
+    with pytest.raises(ValueError, match="not understood: 'croute_d3ip d3ip vss 1.375e-l4'"):
+        blocks.wire_loads(cases / "model" / "wire_garbled_value.spice")
+    with pytest.raises(FileNotFoundError, match="absent.spice"):
+        blocks.wire_loads(tmp_path / "absent.spice")

@@ -38,7 +38,7 @@ switches, and the code moves R_S C_S by the arms' ratio in both bands.
 | ppf_gm | `cells/ppf_gm.spice`, drawn by `layout/ppf_gm.py` | one stage's I and Q pairs, 2.20 kohm loads, 2.3 kohm degeneration with its trimmed boost bank (ppf_boost, 1.52 pF at mid-code in the first band, 0.68 of it in the second), split 90 uA tails |
 | ppf_bias | `cells/ppf_bias.spice`, drawn by `layout/ppf_bias.py` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
 | ppf_follower | `cells/ppf_follower.spice`, drawn by `layout/ppf_follower.py` | four NMOS source followers with 80 uA sinks |
-| patpoly | `cells/patpoly.spice` | top level, wiring and the estimated loads of the nets between the blocks |
+| patpoly | `cells/patpoly.spice` | top level, the five block instances and the nets between them |
 
 The bias core holds the pairs' gm: M1 runs at the pairs' current per square, and gm R_B is fixed by
 the beta multiplier, so each pair's loaded gain is a ratio of rppd resistors to first order. The
@@ -321,8 +321,8 @@ is caught by LVS in `signoff/ppf_array.toml`.
 The gm stages, bias and followers are drawn like the array, each by its own script from the kit's
 PCells, and each has its own configuration of kind analog with DRC, LVS, capacitance extraction and
 one row on the block alone. All four leaves have their layout key in `signoff/patpoly.toml`, so every
-row there is simulated on the four extractions joined by `cells/patpoly.spice` and its estimated
-wire loads between the blocks.
+row there is simulated on the four extractions joined by `cells/patpoly.spice`, with the route loads
+of `build/route_loads.spice` on the nets between the blocks (below).
 
 - `layout/ppf_gm.py` puts the two boost banks in the lower part of the stage, the I bank on the left
   and its mirror image for Q on the right, with identical switch wiring. Above them sit the tail row
@@ -359,6 +359,32 @@ design target, or the target is missed. The top cell and its LEF are not drawn y
 
 The planted LVS fault of the gm stage, `tests/faults/gm_q_drain_on_i.patch` (one of xmq1's fingers
 with its drain strapped to din in the finger table), is caught by LVS in `signoff/ppf_gm.toml`.
+
+### Route loads
+
+`cells/patpoly.spice` holds only the five block instances, because LVS of the drawn macro refuses
+ideal elements. The capacitance of the routes between the blocks comes from the macro's own flat
+extraction instead. `python3 layout/route_loads.py` reads `build/extracted/patpoly.spice`, the four
+leaves' extractions beside it and `cells/patpoly.spice`, and writes `build/route_loads.spice`. For
+every net of the top level other than vdd and vss, the route load is the net's total capacitance in
+the macro's extraction, whatever the other terminal, less the total of every leaf port on that net
+in the leaf's own extraction. A negative difference, where a top strap shields leaf wiring, is set to
+zero and printed with both figures. A net without capacitance in any of these extractions, a
+capacitor line that cannot be read or a missing file stops the script. It prints each net's three
+figures in fF, and `--extracted DIR` reads the extractions from another folder.
+
+The file holds one subcircuit, `patpoly_routes`, whose ports are vss and then every net, the macro's
+pins in their port order followed by the internal nets as they first appear in
+`cells/patpoly.spice`. Each net has one capacitor `croute_NET` to vss, written even when it is zero.
+The decks `benches/receiver.sp` and `benches/pins.sp` include it and place one instance beside every
+patpoly instance, with the pins on the bench's own nodes and the internal nets by their hierarchical
+names (`xdut.g1ip`). The command benches add the same instance unless `$SIGNOFF_NETLIST` defines
+patpoly itself, as the macro's own extraction does, since that already holds the routes. The model
+takes its wire loads from the same file. A missing file stops every one of them.
+
+R7 and every earlier run used floorplan estimates in `cells/patpoly.spice` instead: 8 fF on each
+input, 16 fF on each network output, 20 fF on the drains of pairs 1 to 3, 12 fF on those of pair 4
+and 80 fF on vbn, all to vss. The outputs, the control lines and vcm carried none.
 
 ## Ports
 
@@ -415,7 +441,8 @@ the crossings and the plots read.
 `patpoly/model.py` solves the four-phase cascade by nodal analysis at each frequency. Its 36 nodes
 are the four input pins and the four phases at every network output and pair drain. It holds:
 
-- the 800 ohm mixer legs and the estimated wire loads of `cells/patpoly.spice`;
+- the 800 ohm mixer legs and the route loads of `build/route_loads.spice` on the inputs, network
+  outputs and pair drains;
 - every arm as its R (with the small bridging capacitance that the rppd line shows) and its capacitor
   branch C(code) in series with the switch on-resistance, each net's capacitance to ground by code
   (which carries the off bits' loading), and the extracted coupling between the nets of a network;
