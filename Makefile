@@ -62,12 +62,15 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
 layout-png: deps layout
 	$(PYTHON) layout/picture.py ppf_array ppf_gm patpoly
 
+# SIGNOFF_FLAGS passes on --release for the release run.
+SIGNOFF_FLAGS ?=
+
 # Every configuration runs at once, so the leaves' DRC, LVS and extraction stay off the models
 # configuration's critical path. Each log is printed whole when its run ends.
 signoff: layout
 	@mkdir -p build/logs; runs=""; \
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	  signoff run $$config $(SIGNOFF_FLAGS) > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
 	status=0; for run in $$runs; do \
 	  wait $${run%%:*} || status=1; echo "== signoff run signoff/$${run#*:}.toml"; cat build/logs/$${run#*:}.log; done; \
 	exit $$status
