@@ -6,8 +6,8 @@ reading later added one case (R2-1). The first cut was then run at the crossings
 and its netlists were read again, which gave R3-1 to R3-5. The release was read as netlists, layout
 and curves, with AC runs at conditions that CI does not use, which gave R4-1 to R4-9. Running the
 main job in a fresh clone gave R5-9. The review of the plan for the rest of the macro gave R5-1 to R5-8. The
-drawn leaves (gm stages, bias and followers) close all of them but R5-4 and R5-7, which belong to the
-top cell and stand as not built yet. Each row below gives the case that failed on the plan, how bad
+drawn leaves (gm stages, bias and followers) close all of them but R5-4 and R5-7, and the drawn top
+cell closes those two and R4-9. The minor findings without a tag follow the table. Each row below gives the case that failed on the plan, how bad
 it was, what was changed, and the test or run that now covers it. A row whose cover is not built yet
 says so, and the part stands in ``signoff/pending``.
 
@@ -200,8 +200,13 @@ says so, and the part stands in ``signoff/pending``.
      - LVS of a drawn macro would refuse the estimated wire capacitors in ``cells/patpoly.spice``, and
        top-extracted loads would count the blocks' own wiring twice.
      - serious
-     - Not built yet (the rest of the macro is not drawn).
-     - Nothing yet.
+     - ``cells/patpoly.spice`` holds the five block instances and nothing else. The route loads come
+       from the drawn top: ``layout/route_loads.py`` takes each top-level net's capacitance in the
+       macro's flat extraction less that of the leaf ports on it in the leaves' own extractions,
+       clamps a negative difference at zero and reports it, and ``make layout`` writes the result to
+       ``build/route_loads.spice`` before any bench runs.
+     - LVS of the whole macro in ``signoff/patpoly_macro.toml``, and ``tests/test_routes.py`` (known
+       answer, two nets exchanged, a clamp, missing and garbled inputs).
    * - R5-1
      - The datasheet's curves were the release's (gain.png labelled R3 with its 6 dB fall), while the
        datasheet said they came from R4.
@@ -230,8 +235,11 @@ says so, and the part stands in ``signoff/pending``.
      - The macro's own row would count the route capacitance twice if the benches included the route
        loads beside its flat extraction.
      - serious
-     - Not built yet (the top cell is not drawn).
-     - Nothing yet.
+     - A bench includes the route loads only where ``$SIGNOFF_NETLIST`` does not define patpoly, and
+       stops where the file is missing. The macro's own configuration simulates its flat extraction
+       alone.
+     - Row ``irr_band_macro`` on the whole extraction at every corner, beside ``irr_band`` of
+       ``signoff/patpoly.toml`` (README), and ``tests/test_routes.py`` for both branches.
    * - R5-5
      - The headroom, bias and follower decks read device quantities, which an extracted leaf does not
        have.
@@ -253,8 +261,10 @@ says so, and the part stands in ``signoff/pending``.
    * - R5-7
      - The model read its wire loads from the schematic top, which the drawn top will not have.
      - serious
-     - Not built yet (the top cell is not drawn, and the loads are still in ``cells/patpoly.spice``).
-     - Nothing yet.
+     - The model reads its wire loads from ``build/route_loads.spice``, which lists every net that it
+       names, the input pins' straps included.
+     - Rows ``model`` and ``model_band2`` with the macro drawn, and the model's wire tests on
+       ``tests/cases/model/``.
    * - R5-8
      - The longer function transient and the serial configurations would have put CI over its budget.
      - serious

@@ -10,6 +10,7 @@ MARGIN = 1.0  # from the outermost block to the macro's edge
 # control lines on Metal2 across the whole stage, each as (bottom, top) at its edges.
 GM_STUB = 54.5
 GM_STUB_Y = 96.18
+GM_TOP = 96.48
 PITCH = 3.0
 GM_LINES = {
     "bandn": (57.5, 57.9), "band": (58.3, 58.7), "trim0": (59.1, 59.5), "trim1": (59.9, 60.3),
@@ -43,8 +44,9 @@ DROP = {"vcm": (1.0, 0.4), "vbn": (2.2, 0.4), "vss": (4.0, 2.0), "vdd": (6.6, 2.
 DROP_WIDTH = 14.0
 
 # BIAS PORTS
-# Full-width Metal2 tracks, as (bottom, top) in the bias
-BIAS_TRACKS = {"vss": (0.0, 1.0), "vbn": (1.4, 1.8), "vcm": (21.36, 21.76), "vdd": (113.43, 114.43)}
+# Full-width Metal2 tracks, labelled at the bias's edges, and their widths. Their places come from
+# the labels, because the bias's rows set its height and its tracks' heights.
+BIAS_TRACK_WIDTH = {"vss": 1.0, "vbn": 0.4, "vcm": 0.4, "vdd": 1.0}
 
 # FOLLOWERS
 # Turned a quarter left above the last stage, so their inputs face the drain straps and their
@@ -107,7 +109,21 @@ def array_lines(stage):
 
 def main():
     top = Top()
-    pins = array_pins(top.leaves["ppf_array"])
+    pins = labels(top.leaves["ppf_array"])
+    stage = labels(top.leaves["ppf_gm"])
+    for index, name in enumerate([f"g{leg}" for leg in LEGS] + [f"d{leg}" for leg in LEGS]):
+        if abs(stage[name][0] - GM_STUB - PITCH * index) > 0.01 or abs(stage[name][1] + 0.3 - GM_TOP) > 0.01:
+            raise SystemExit(f"the gm stage's port {name} is not where its straps land")
+    for name, (bottom, upper) in GM_LINES.items():
+        if abs(stage[name][1] - (bottom + upper) / 2) > 0.01:
+            raise SystemExit(f"the gm stage's line {name} is not where it is bridged")
+    gm_width = top.leaves["ppf_gm"].dbbox().width()
+    follower_depth = top.leaves["ppf_follower"].dbbox().height()  # across the followers once turned
+    bias = labels(top.leaves["ppf_bias"])
+    bias_box = top.leaves["ppf_bias"].dbbox()
+    bias_tracks = {net: (bias[net][1] - width / 2, bias[net][1] + width / 2) for net, width in BIAS_TRACK_WIDTH.items()}
+    if abs(bias_tracks["vdd"][1] - bias_box.top) > 0.01 or abs(bias_tracks["vss"][0] - bias_box.bottom) > 0.01:
+        raise SystemExit("the bias's vdd and vss tracks are not at its top and bottom edges")
     tiles = [(pins[f"in{stage}ip"][0] - 1.2, pins[f"out{stage}ip"][0] + 0.5) for stage in range(1, 5)]
     array_bottom, array_top = -82.1, 82.1
 
@@ -121,11 +137,11 @@ def main():
         channel[net] = (cursor - width, cursor)
         cursor -= width + LINE_SPACE
     bias_top = channel["vdd"][0] + 0.5
-    bias_y = bias_top - BIAS_TRACKS["vdd"][1]
+    bias_y = bias_top - bias_box.top
     gm_y = bias_y
     gm_x = [right + FIRST_STRAP - GM_STUB for _, right in tiles]
     bias_right = gm_x[0] - DROP_WIDTH
-    bias_x = bias_right - 98.44
+    bias_x = bias_right - bias_box.width()
     left_edge = bias_x - 3.0
     bottom_edge = bias_y - MARGIN
     top_edge = array_top + MARGIN
@@ -139,10 +155,10 @@ def main():
     # Rails and control lines bridge every gap between neighbouring stages.
     for left, right in zip(gm_x, gm_x[1:]):
         for bottom, upper in GM_LINES.values():
-            top.box("Metal2", left + 130.0, gm_y + bottom, right, gm_y + upper)
+            top.box("Metal2", left + gm_width, gm_y + bottom, right, gm_y + upper)
 
     # STAGE CHANNELS
-    gm_top = gm_y + 96.48
+    gm_top = gm_y + GM_TOP
     strap_bottom = gm_y + GM_STUB_Y
     for stage, (_, right) in enumerate(tiles, start=1):
         first = right + FIRST_STRAP
@@ -168,7 +184,7 @@ def main():
             for leg, x in drains.items():
                 top.horizontal("Metal3", drains["ip"] - STRAP_WIDTH / 2, next_left + 0.3, in_y[leg], LINE_WIDTH)
         else:
-            follower_x = gm_x[3] + 130.0 - 24.0
+            follower_x = gm_x[3] + gm_width - follower_depth
             follower_y = gm_top + FOLLOWER_GAP
             in_y = {leg: follower_y + FOLLOWER_INPUT + 7.0 * FOLLOWER_ORDER.index(leg) for leg in LEGS}
             drain_top = max(in_y.values()) + STRAP_WIDTH / 2
@@ -190,10 +206,10 @@ def main():
             top.via(x, 0, 2, 4)
 
     # FOLLOWERS
-    follower_x = gm_x[3] + 130.0 - 24.0
+    follower_x = gm_x[3] + gm_width - follower_depth
     follower_y = gm_top + FOLLOWER_GAP
-    top.place("ppf_follower", follower_x + 24.0, follower_y, db.DTrans.R90)
-    last_right = gm_x[3] + 130.0
+    top.place("ppf_follower", follower_x + follower_depth, follower_y, db.DTrans.R90)
+    last_right = gm_x[3] + gm_width
     for net, (across, below) in FOLLOWER_RAILS.items():
         x, y = follower_x + across, follower_y - below
         riser = last_right + RISER[net]
@@ -244,18 +260,18 @@ def main():
 
     # bias tracks into the drop
     for net in ("vss", "vbn", "vcm"):
-        bottom, upper = BIAS_TRACKS[net]
+        bottom, upper = bias_tracks[net]
         x, width = drop[net], DROP[net][1]
         top.box("Metal2", bias_right - 0.5, bias_y + bottom, x + width / 2, bias_y + upper)
     vss_x, vss_width = drop["vss"], DROP["vss"][1]
     top.vertical("Metal3", vss_x, bias_y, gm_y + GM_LINES["vss"][0], vss_width)
-    top.vias(vss_x - vss_width / 2, bias_y, vss_x + vss_width / 2, bias_y + 1.0, 2, 3)
-    vbn_y = bias_y + sum(BIAS_TRACKS["vbn"]) / 2
+    top.vias(vss_x - vss_width / 2, bias_y + bias_tracks["vss"][0], vss_x + vss_width / 2, bias_y + bias_tracks["vss"][1], 2, 3)
+    vbn_y = bias_y + bias["vbn"][1]
     top.vertical("Metal3", drop["vbn"], vbn_y, gm_y + GM_LINES["vbn"][1], 0.4)
     top.via(drop["vbn"], vbn_y, 2, 3)
     top.box("Metal2", drop["vbn"] - 0.2, gm_y + GM_LINES["vbn"][0], gm_x[0], gm_y + GM_LINES["vbn"][1])
     top.via(drop["vbn"], gm_y + sum(GM_LINES["vbn"]) / 2, 2, 3)
-    vcm_y = bias_y + sum(BIAS_TRACKS["vcm"]) / 2
+    vcm_y = bias_y + bias["vcm"][1]
     top.vertical("Metal3", drop["vcm"], bottom_edge, vcm_y, 0.4)
     top.via(drop["vcm"], vcm_y, 2, 3)
     top.label("Metal3", "vcm", drop["vcm"], bottom_edge + 0.3)
@@ -278,12 +294,12 @@ def main():
     top.drawing.write(top.cell)
 
 
-def array_pins(array):
-    layout = array.layout()
+def labels(cell):
+    layout = cell.layout()
     found = {}
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype == 25:
-            for shape in array.shapes(index).each():
+            for shape in cell.shapes(index).each():
                 if shape.is_text():
                     found[shape.text_string] = (shape.dtext.x, shape.dtext.y)
     return found

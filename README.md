@@ -296,7 +296,7 @@ and `layout/picture.py` made `doc/ppf_array.png`.
 
 ![ppf_array](doc/ppf_array.png)
 
-The array is 568.7 x 164.2 um (0.093 mm2), of which the MIM is 0.014 mm2. The extracted wiring
+The array is 640.7 x 164.2 um (0.105 mm2, 568.7 um long before the top cell widened its tile gaps), of which the MIM is 0.014 mm2. The extracted wiring
 capacitance (C only, device capacitors excluded) from `signoff extract signoff/ppf_array.toml
 ppf_array` and `$PYTHON_EXE layout/arm_capacitance.py` on commit 06c95b8:
 
@@ -344,21 +344,67 @@ of `build/route_loads.spice` on the nets between the blocks (below).
 
 Each leaf passes DRC, LVS and extraction in its own configuration, and its own row there:
 
-| leaf | size (um) | area (mm2) | MIM (mm2) | share of the leaves' area | own row | R7, four corners |
-|---|---|---|---|---|---|---|
-| ppf_array | 568.7 x 164.2 | 0.0934 | 0.0142 | 60.0 % | network 1's wanted over image at twice its notch, 2.97 to 3.03 | 2.989 to 3.010 (three corners) |
-| ppf_gm, each of four | 130.0 x 96.5 | 0.0125 | 0.0057 | 8.1 % each, 32.2 % for four | I over Q pair gain at 30 MHz into the next network, -0.03 to 0.03 dB | 0.0006 to 0.0007 dB |
-| ppf_bias | 98.4 x 114.4 | 0.0113 | 0.00005 | 7.2 % | start-up from a held zero-current core, at most 10 us | 1.04 to 4.70 us |
-| ppf_follower | 37.5 x 24.0 | 0.0009 | | 0.6 % | gain at 60 MHz into 1 pF from 1.3 kohm, at least -2 dB | -1.84 to -1.56 dB |
-| all leaves | | 0.1557 | 0.0371 (24 %) | | | |
-
-The boost banks hold 0.0229 mm2 of MIM in the four stages against the array's 0.0142 mm2. The
-leaves alone come to 0.156 mm2, so the top cell's routing must fit in what is left of the 0.16 mm2
-design target, or the target is missed. The top cell and its LEF are not drawn yet
-(`signoff/pending`).
+| leaf | size (um) | area (mm2) | MIM (mm2) | own row | R8, four corners |
+|---|---|---|---|---|---|
+| ppf_array | 640.7 x 164.2 | 0.1052 | 0.0142 | network 1's wanted over image at twice its notch, 2.97 to 3.03 | 2.984 to 3.010 |
+| ppf_gm, each of four | 130.0 x 96.5 | 0.0125 | 0.0057 | I over Q pair gain at 30 MHz into the next network, -0.03 to 0.03 dB | 0.0006 to 0.0007 dB |
+| ppf_bias | 98.4 x 114.4 | 0.0113 | 0.00005 | start-up from a held zero-current core, at most 10 us | 1.04 to 4.70 us |
+| ppf_follower | 37.5 x 24.0 | 0.0009 | | gain at 60 MHz into 1 pF from 1.3 kohm, at least -2 dB | -1.84 to -1.56 dB |
 
 The planted LVS fault of the gm stage, `tests/faults/gm_q_drain_on_i.patch` (one of xmq1's fingers
 with its drain strapped to din in the finger table), is caught by LVS in `signoff/ppf_gm.toml`.
+
+The array is 72 um longer than before the top cell, because the gaps between its tiles are now 27 um,
+room for each stage's straps.
+
+## Drawn macro
+
+`layout/patpoly.py` places the four leaves in one cell, `patpoly`, and draws every net between them.
+The array sits on top. Each gm stage sits under the gap behind its network's tile, so that its eight
+ports on its top edge meet eight straps coming straight down the gap: the gates from the tile's
+outputs and the drains up to the next tile's inputs, on Metal4 at the stage's 3 um pitch with a vss
+shield on each side of every strap. Every strap of a group spans the same height and every jog runs
+across its whole group, so the four phases of a net carry the same route whatever point they are
+tapped at (their extracted route loads agree within 0.11 fF). The bias stands at the left end of the
+stage row, upright like the stages, so its tail reference and replica face the same way as their
+tails. A channel over it carries vdd, the stages' vss and the five control lines from the macro's
+left edge to a drop beside the first stage, and the array's control straps come down into it. The
+array's own ground (pulls, dummies, shields) runs on a column of its own from the vss pin, apart
+from the pairs' ground. The rails and control lines bridge from stage to stage, and the followers,
+turned a quarter, stand beside the last stage with their inputs facing its drain straps.
+
+![patpoly](doc/patpoly.png)
+
+| pin | side | layer | place (um from the lower left corner) |
+|---|---|---|---|
+| inip, inqp, inin, inqn | top | Metal4, 0.6 um | x = 41.5, 43.5, 45.5, 47.5 |
+| outip, outqp, outin, outqn | right | Metal3, 1.0 um | y = 110.7, 117.7, 124.7, 131.7 |
+| vcm | bottom | Metal3, 0.4 um | x = 102.4 |
+| vdd | left | Metal2, 2.0 um | y = 115.9 |
+| vss | left | Metal2, 2.0 um | y = 118.5 |
+| trim2, trim1, trim0, band, bandn | left | Metal2, 0.4 um | y = 120.3, 121.3, 122.3, 123.3, 124.3 |
+
+The macro is 744.8 x 291.2 um, 0.2169 mm2, against a design target of 0.16 mm2, which it misses (the
+stretch row `macro_area` of `signoff/patpoly_macro.toml` prints it). The leaves alone already covered
+0.156 mm2 before the top cell, so the target needs smaller leaves (`doc/design_notes.md`).
+
+| part | area (mm2) | share of the macro | MIM (mm2) | share of the MIM |
+|---|---|---|---|---|
+| ppf_array | 0.1052 | 48.5 % | 0.0142 | 38.3 % |
+| ppf_gm, four stages | 0.0502 | 23.1 % | 0.0229 | 61.6 % |
+| ppf_bias | 0.0113 | 5.2 % | 0.00005 | 0.1 % |
+| ppf_follower | 0.0009 | 0.4 % | | |
+| routes and white space | 0.0494 | 22.8 % | | |
+| patpoly | 0.2169 | | 0.0371 (17.1 %) | |
+
+`make layout` writes `build/gds/patpoly.gds`, Magic's LEF of it in `build/lef/patpoly.lef` (every
+labelled port a pin on its metal with its direction and use, the rest obstruction, `layout/lef.tcl`),
+the macro's flat extraction and the route loads below. Neither the GDS nor the LEF is committed. The
+chip's netlist takes `cells/patpoly.v`, a Verilog port view whose ports follow `cells/patpoly.spice`
+(Icarus parses it in the tests). `signoff/patpoly_macro.toml` holds the whole macro: DRC, LVS of the
+flat layout against `cells/patpoly.spice` and the leaves' schematics, extraction, the LEF, and one row
+on the flat extraction at every corner, the band rejection after trim from the irr bench. Metal
+density fill is left to the chip.
 
 ### Route loads
 

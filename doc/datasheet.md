@@ -60,6 +60,25 @@ Key figures (the specification's limits and the second band's project rows, all 
 | band | input | band select, low for 20 to 40 MHz and high for 40 to 80 MHz | static CMOS; an open pin is pulled low |
 | bandn | input | complement of band, for the NMOS band switches at the pair sources | static CMOS; an open pin is pulled high |
 
+Every pin lies on the macro's edge. The capacitance is the pin net's wiring capacitance in the
+macro's flat extraction (`build/route_loads.log` of `make layout` on 330caff, the release's commit),
+without the devices on it: the MIM of the first network on each input, and the switch gates on the
+trim and band pins, come on top.
+
+| pin | side | layer and width | place (um from the lower left corner) | wiring capacitance (fF) |
+|---|---|---|---|---|
+| inip, inqp, inin, inqn | top | Metal4, 0.6 um | x = 41.5, 43.5, 45.5, 47.5 | 79.2, 79.0, 79.2, 79.3 |
+| outip, outqp, outin, outqn | right | Metal3, 1.0 um | y = 110.7, 117.7, 124.7, 131.7 | 6.4, 6.3, 6.3, 6.4 |
+| vcm | bottom | Metal3, 0.4 um | x = 102.4 | 37.8 |
+| vdd | left | Metal2, 2.0 um | y = 115.9 | supply |
+| vss | left | Metal2, 2.0 um | y = 118.5 | supply |
+| trim2, trim1, trim0 | left | Metal2, 0.4 um | y = 120.3, 121.3, 122.3 | 499, 486, 405 |
+| band, bandn | left | Metal2, 0.4 um | y = 123.3, 124.3 | 493, 157 |
+
+The LEF (Magic's, from the GDS) gives each pin on its metal with its direction, the inputs and
+outputs as analog, the trim and band pins as signal, vdd as power and vss as ground, and the rest of
+the macro as obstruction. `cells/patpoly.v` is the Verilog port view for the chip's netlist.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit | note |
@@ -316,21 +335,29 @@ Band rejection of every trim code at each corner, with the code chosen by the tr
 
 ## Layout
 
-The four leaf cells are drawn by their own scripts from the kit's PCells, and each passes DRC, LVS and
-capacitance extraction. The top cell that places them is not drawn yet, so the macro has no outline,
-pin places or LEF, and the nets between the blocks carry floorplan estimates.
+The macro is 744.8 x 291.2 um (0.2169 mm2, against a design target of 0.16 mm2, which it misses).
+The array lies along the top with its four networks left to right in signal order. Each gm stage sits
+under the gap behind its network, where its gate and drain straps come straight down between vss
+shields, the bias stands at the left end of the stage row, and the followers beside the last stage.
+Inputs enter at the top edge, outputs leave at the right edge, vcm at the bottom edge, and the
+supplies and control pins at the left edge. Metal density fill is left to the chip.
 
-| cell | size (um) | area (mm2) | MIM (mm2) | share of the leaves |
-|---|---|---|---|---|
-| ppf_array | 568.7 x 164.2 | 0.0934 | 0.0142 | 60.0 % |
-| ppf_gm, four copies | 130.0 x 96.5 each | 0.0502 | 0.0229 | 32.2 % |
-| ppf_bias | 98.4 x 114.4 | 0.0113 | 0.00005 | 7.2 % |
-| ppf_follower | 37.5 x 24.0 | 0.0009 | | 0.6 % |
-| all leaves | | 0.1557 | 0.0371 | |
+![patpoly](patpoly.png)
 
-The array places its four networks left to right in signal order, each as a cross-quad of four
-identical arms mirrored about both axes, with I arms on one diagonal and Q arms on the other. Each
-arm holds both halves of its bank and its band switch, drawn alike in every arm.
+| part | size (um) | area (mm2) | share of the macro | MIM (mm2) | share of the MIM |
+|---|---|---|---|---|---|
+| ppf_array | 640.7 x 164.2 | 0.1052 | 48.5 % | 0.0142 | 38.3 % |
+| ppf_gm, four copies | 130.0 x 96.5 each | 0.0502 | 23.1 % | 0.0229 | 61.6 % |
+| ppf_bias | 98.4 x 114.4 | 0.0113 | 5.2 % | 0.00005 | 0.1 % |
+| ppf_follower | 37.5 x 24.0 | 0.0009 | 0.4 % | | |
+| routes and white space | | 0.0494 | 22.8 % | | |
+| patpoly | 744.8 x 291.2 | 0.2169 | | 0.0371 | 17.1 % of the macro |
+
+Each leaf is drawn by its own script from the kit's PCells and passes DRC, LVS and capacitance
+extraction on its own, and the whole macro passes them again as one cell. The array places its four
+networks as cross-quads of four identical arms mirrored about both axes, with I arms on one diagonal
+and Q arms on the other. Each arm holds both halves of its bank and its band switch, drawn alike in
+every arm.
 
 ![ppf_array](ppf_array.png)
 
@@ -338,7 +365,7 @@ In each gm stage the four input devices are interdigitated finger by finger in o
 row with dummies, the loads and degeneration resistors share one rppd row, the tails form a
 common-centroid row, and the I and Q boost banks are mirror images with identical switch wiring.
 Every track lies between vss shields, and the I nets take the outer tracks so that a gradient loads
-I and Q alike. The extracted stage's I and Q pair gains differ by less than 0.001 dB.
+I and Q alike.
 
 ![ppf_gm](ppf_gm.png)
 

@@ -350,6 +350,68 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   bench gives 3.5733 dB (5834b29, and R7). The benches that judge the locked rows (irr, noise, im3, func, trim, model)
   drive their own pins and were not affected, and the DC rows do not see the boost switches.
 
+## Top cell
+
+`layout/patpoly.py` places the four leaves and draws the routes between them. The array sits on top,
+each gm stage under the gap behind its network's tile, the bias at the left end of the stage row and
+the followers turned a quarter beside the last stage. Figures here come from `make layout` on 330caff
+(`build/route_loads.log`, the same in the release clone) unless a run is named.
+
+- **The tiles' 3 um gaps had no room for a stage's straps.** A network's outputs leave its tile at the
+  right edge half way up the array, two above the resistor row and two below it, and the next tile's
+  inputs start 3 um further on. A gm stage has its eight ports together on its top edge at a 3 um
+  pitch, so the eight straps and the nine vss shields between and beside them need about 24 um from
+  the middle of the array down to the stage. The gap between tiles is now 27 um (`TILE_GAP` in
+  `layout/ppf_array.py`), which adds 72 um to the array and nothing else to its circuit.
+- **Equal routes on the four phases.** The output lines' order (ip, qp above the row, qn, in below it)
+  and the next tile's input order (ip, qp, in, qn) are not the stage's port order (ip, qp, qn, in).
+  Rather than crossing straps, every strap of a group spans the same height, from the stage up to the
+  highest line of its group, and every jog from a line runs across all four straps of its group, so
+  each net has the same Metal3 and Metal4 length and the same vss neighbours wherever it is tapped.
+  The route loads of a group agree within 0.11 fF (table below).
+- **Route loads against the floorplan estimates.** No net is off its estimate by more than a factor of
+  two. The drains and vbn carry less than estimated because the straps run on Metal4, 1.1 um from
+  their shields, where the estimate assumed Metal2 at about 0.2 fF/um, and vbn's route between the
+  stages is the short bridges only (its run through each stage belongs to the stage's extraction).
+  The inputs carry more, because their straps run 52 um from the top edge to the first tile between
+  vss straps.
+
+| nets | floorplan estimate (fF) | route from the extraction (fF) |
+|---|---|---|
+| inip to inqn | 8 | 10.99 to 11.09 |
+| g1ip to g1qn | 16 | 16.43 to 16.54 |
+| g2 to g4, four phases each | 16 | 15.50 to 15.71 |
+| d1 to d3, four phases each | 20 | 11.18 to 11.29 |
+| d4ip to d4qn | 12 | 6.59 to 6.80 |
+| vbn | 80 | 42.30 |
+| vcm | none | 2.23 |
+| outip to outqn | none | 0.35 to 0.38 |
+
+- **A stale leaf extraction inflated four route loads.** The first route-load run read a macro drawn
+  with the widened array against the array's extraction from before the change, so the longer trim
+  and band lines counted as route: 71.1 fF on trim2 against 48.0 fF with the matching extraction, and
+  23 to 24 fF too much on trim1, trim0 and band. `build/route_loads.spice` now depends on every
+  leaf's extraction, which depends on its GDS, so make remakes them together.
+- **The start-up fault's shorter bias broke the top cell.** The first release run stopped on
+  `startup_injector_left_out.patch`: without its injector the bias is 0.8 um shorter and its vcm
+  track sits 1.6 um lower, while the top script had the bias's track heights typed in, so the
+  channel's vdd line missed the bias's rail and the vcm strap missed its track, and the macro's LVS
+  in the fault's build failed (release run on 330caff). The script now takes the bias's tracks and
+  size from its labels and bounding box, checks the gm stage's ports and lines against where it
+  lands on them, and stops where they differ. The unpatched macro's GDS is the same as before.
+- **Magic's first LEF had no directions.** `port makeall` makes every label a pin of class default,
+  and the LEF gave no DIRECTION or USE. `layout/lef.tcl` now sets the inputs and outputs as analog,
+  the trim and band pins as signal, vdd as power and vss as ground.
+- **The macro misses its area target.** The macro is 744.8 x 291.2 um, 0.2169 mm2 against the
+  0.16 mm2 design target. The leaves take 0.1675 mm2 of it (the array 0.1052 with its wider gaps,
+  the four stages 0.0502, the bias 0.0113, the followers 0.0009), and routes and white space the
+  other 0.0494 mm2. Most of that is the last stage's 78 um past the array's end, where its gate straps
+  come down beside the array, and the 18 um by which the bias stands above the stages, which sets the
+  channel's height over the whole stage row. The bias is kept upright so that its tail reference and
+  replica face the same way as the stages' tails, and the leaves alone already cover 0.156 mm2 as
+  drawn before this cell, so the target needs smaller leaves (the boost banks and the array's arms
+  hold most of their white space). The stretch row `macro_area` prints the miss.
+
 ## Supply rejection
 
 The banks put each bit's capacitors between the pair sources and vdd, so a supply ripple reaches
