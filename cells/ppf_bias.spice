@@ -37,14 +37,14 @@ xcc gr sref cap_cmim w=7u l=7u  ; Miller capacitor across xmr
 xrf gr vbn vss rppd w=1u l=40u b=0  ; keeps the tails' 8 pF out of the loop
 
 * VCM REPLICA
-xrl1a vdd rl1a vss rppd w=2u l=16.64u b=0  ; four load segments a side, quarter current
-xrl1b rl1a rl1b vss rppd w=2u l=16.64u b=0
-xrl1c rl1b rl1c vss rppd w=2u l=16.64u b=0
-xrl1d rl1c vcm vss rppd w=2u l=16.64u b=0
-xrl2a vdd rl2a vss rppd w=2u l=16.64u b=0
-xrl2b rl2a rl2b vss rppd w=2u l=16.64u b=0
-xrl2c rl2b rl2c vss rppd w=2u l=16.64u b=0
-xrl2d rl2c vcm vss rppd w=2u l=16.64u b=0
+xrl1a vdd rl1a vss rppd w=2u l=16.60u b=0  ; four load segments a side, quarter current
+xrl1b rl1a rl1b vss rppd w=2u l=16.60u b=0
+xrl1c rl1b rl1c vss rppd w=2u l=16.60u b=0
+xrl1d rl1c vcm vss rppd w=2u l=16.60u b=0
+xrl2a vdd rl2a vss rppd w=2u l=16.60u b=0
+xrl2b rl2a rl2b vss rppd w=2u l=16.60u b=0
+xrl2c rl2b rl2c vss rppd w=2u l=16.60u b=0
+xrl2d rl2c vcm vss rppd w=2u l=16.60u b=0
 xmp1 vcm vcm sr1 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  ; gate at its own drain, as in a stage fed by the one before
 xmp2 vcm vcm sr2 vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xrsa sr1 rsa vss rppd w=2u l=17.3u b=0  ; degeneration, four segments

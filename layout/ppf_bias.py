@@ -37,7 +37,7 @@ NMOS_ROW = [
 ]
 
 # Each load side is a serpentine of four segments, mirrored about the row's middle.
-RL = (2, 16.64)
+RL = (2, 16.60)
 RS = (2, 17.3)
 RB = (2, 22)
 RESISTOR_ROW = [

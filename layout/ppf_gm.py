@@ -104,14 +104,14 @@ TAIL_Y = BANK_TOP + 8.1
 # RESISTOR ROW
 # One rppd a column, w = 2 um, as name, length, net at the top end and net at the bottom end.
 RESISTORS = [
-    ("dummy", 16.64, "vss", "vss"),
-    ("xrli1", 16.64, "din", "vdd"),
-    ("xrlq1", 16.64, "dqn", "vdd"),
+    ("dummy", 16.60, "vss", "vss"),
+    ("xrli1", 16.60, "din", "vdd"),
+    ("xrlq1", 16.60, "dqn", "vdd"),
     ("xrsi", 17.3, "si1", "si2"),
     ("xrsq", 17.3, "sq1", "sq2"),
-    ("xrlq2", 16.64, "dqp", "vdd"),
-    ("xrli2", 16.64, "dip", "vdd"),
-    ("dummy", 16.64, "vss", "vss"),
+    ("xrlq2", 16.60, "dqp", "vdd"),
+    ("xrli2", 16.60, "dip", "vdd"),
+    ("dummy", 16.60, "vss", "vss"),
 ]
 RESISTOR_W = 2.0
 RESISTOR_PITCH = RESISTOR_W + 0.85

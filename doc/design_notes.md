@@ -402,6 +402,13 @@ the followers turned a quarter beside the last stage. Figures here come from `ma
 - **Magic's first LEF had no directions.** `port makeall` makes every label a pin of class default,
   and the LEF gave no DIRECTION or USE. `layout/lef.tcl` now sets the inputs and outputs as analog,
   the trim and band pins as signal, vdd as power and vss as ground.
+- **The lighter drain routes lifted the second band's gain past its target.** The drawn drains carry
+  11 fF against the 20 fF estimated, so the first release run (on 330caff) gave 4.54 dB at 60 MHz at
+  fast_hot against the 4.5 dB design target, with 2.57 dB at slow_cold. The spread over the corners,
+  1.97 dB, leaves 0.03 dB of the 2 dB window, and the gain moves about 0.22 dB for 1 % of R_L at both
+  ends (16.50 um gave 4.35 and 2.38 dB, irr_band2 at one corner each). The loads, and the replica's
+  with them, went from 16.64 to 16.60 um (0.24 % less), which gives 4.49 dB at fast_hot and 2.52 dB
+  at slow_cold (irr_band2 on the commit after d0405f6, one corner each).
 - **The macro misses its area target.** The macro is 744.8 x 291.2 um, 0.2169 mm2 against the
   0.16 mm2 design target. The leaves take 0.1675 mm2 of it (the array 0.1052 with its wider gaps,
   the four stages 0.0502, the bias 0.0113, the followers 0.0009), and routes and white space the
