@@ -38,7 +38,7 @@ switches, and the code moves R_S C_S by the arms' ratio in both bands.
 | ppf_gm | `cells/ppf_gm.spice`, drawn by `layout/ppf_gm.py` | one stage's I and Q pairs, 2.20 kohm loads, 2.3 kohm degeneration with its trimmed boost bank (ppf_boost, 1.52 pF at mid-code in the first band, 0.68 of it in the second), split 90 uA tails |
 | ppf_bias | `cells/ppf_bias.spice`, drawn by `layout/ppf_bias.py` | cascoded beta-multiplier core with start-up, tail reference held at the tails' drain voltage by a small loop (vbn), vcm replica half-circuit |
 | ppf_follower | `cells/ppf_follower.spice`, drawn by `layout/ppf_follower.py` | four NMOS source followers with 80 uA sinks |
-| patpoly | `cells/patpoly.spice` | top level, the five block instances and the nets between them |
+| patpoly | `cells/patpoly.spice`, drawn by `layout/patpoly.py` | top level, the five block instances and the nets between them; `cells/patpoly.v` is its Verilog port view |
 
 The bias core holds the pairs' gm: M1 runs at the pairs' current per square, and gm R_B is fixed by
 the beta multiplier, so each pair's loaded gain is a ratio of rppd resistors to first order. The
@@ -55,119 +55,129 @@ sources. The bits' first-band parts share one PMOS band switch a side at the vdd
 
 ## Results
 
-All figures below come from one run, **R7**: CI (`bash .ci/run` with `CI=true` and an empty HOME) in a
-fresh clone of commit 5834b29, which ran `make layout` and `signoff run` on the six configurations
-at once. In every bench of `signoff/patpoly.toml` all four leaves (array, gm stages, bias and
-followers) are their capacitance-only extractions from the drawn layouts, joined by
-`cells/patpoly.spice` with the estimated wire loads between the blocks, and each extraction is
-signoff's own with its like parallel fingers written as one instance with m (`layout/merge_fingers.py`,
-equal within 3e-5 dB). These figures are marked **extracted** below. The model's are marked **model**,
-and the Vds - Vdsat row, which only a device gives, comes from `signoff/patpoly_schematic.toml` and
-is marked **schematic**. signoff labels every row "on the schematic" or "configured netlists" whatever
-the netlist, so the netlist column below is ours. Trimmed figures use the code that the trim
-procedure chose at the corner's process, 27 C and 1.2 V, each band its own. Untrimmed means code 4.
-The limits are the specification's, and the rows marked (project) are our own. Every configuration
-ends **SIGNOFF PASS**: `patpoly` with 59 of 59 spec items and its three planted faults caught,
-`patpoly_schematic` with its headroom row, and each leaf with DRC, LVS, extraction and its own row
-(`ppf_array` and `ppf_gm` with their LVS faults). R7 was not run with `--release`, because
-`signoff/pending` lists the top cell.
+All figures below come from one run, **R8**, the release run: `make layout signoff
+SIGNOFF_FLAGS=--release` with an empty HOME in a fresh clone of commit 51ecb68, which ran `signoff run
+--release` on the seven configurations at once. In every bench of `signoff/patpoly.toml` all four
+leaves (array, gm stages, bias and followers) are their capacitance-only extractions from the drawn
+layouts, each signoff's own with its like parallel fingers written as one instance with m
+(`layout/merge_fingers.py`), joined by `cells/patpoly.spice` with the route loads that the drawn top
+cell's extraction gives the nets between the blocks. These figures are marked **extracted** below.
+The row of `signoff/patpoly_macro.toml` simulates the whole macro's flat extraction as Magic gives it,
+every route and the coupling between them included, and is marked **macro**. The model's figures are
+marked **model**, and the Vds - Vdsat row, which only a device gives, comes from
+`signoff/patpoly_schematic.toml` and is marked **schematic**. signoff labels every row "on the
+schematic" or "configured netlists" whatever the netlist, so the netlist column below is ours.
+Trimmed figures use the code that the trim procedure chose at the corner's process, 27 C and 1.2 V,
+each band its own. Untrimmed means code 4. The limits are the specification's, and the rows marked
+(project) are our own. Every configuration ends **SIGNOFF PASS** under `--release`: `patpoly` with 59
+of 59 spec items and its three planted faults caught, `patpoly_macro` with DRC, LVS, extraction, the
+LEF and its row (its stretch row on the area is missed, below), `patpoly_schematic` with its headroom
+row, and each leaf with DRC, LVS, extraction and its own row (`ppf_array` and `ppf_gm` with their LVS
+faults). `signoff/pending` lists nothing.
 
 ### First band, 20 to 40 MHz
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| trim code chosen | extracted | | 4 | 6 | 1 | 1 |
+| trim code chosen | extracted |  | 4 | 6 | 1 | 1 |
 | image rejection 20 to 40 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 60.6 | 60.5 | 60.8 | 60.8 |
-| image rejection 20 to 40 MHz, untrimmed (dB) | extracted | | 60.6 | 60.8 | 60.3 | 60.2 |
-| image rejection at 30 MHz, trimmed (dB) | extracted | | 61.5 | 61.4 | 62.3 | 62.3 |
-| image rejection at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.6 | 63.4 | 63.3 |
+| image rejection 20 to 40 MHz, untrimmed (dB) | extracted |  | 60.6 | 60.7 | 60.2 | 60.2 |
+| image rejection 20 to 40 MHz, whole macro's flat extraction, trimmed (dB) | macro | at least 40 | 60.6 | 60.4 | 60.8 | 60.7 |
+| image rejection at 30 MHz, trimmed (dB) | extracted |  | 61.5 | 61.4 | 62.3 | 62.3 |
+| image rejection at 30 MHz, untrimmed (dB) | extracted |  | 61.5 | 68.6 | 63.4 | 63.3 |
 | function transient from power-up at 30 MHz, trimmed (dB) | extracted | at least 40 | 61.5 | 61.3 | 62.3 | 62.3 |
-| function transient from power-up at 30 MHz, untrimmed (dB) | extracted | | 61.5 | 68.4 | 63.3 | 63.3 |
-| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.57 | 3.12 | 4.27 | 3.70 |
-| wanted gain at 30 MHz, untrimmed (dB) | extracted | | 3.57 | 3.92 | 3.49 | 2.94 |
-| wanted gain at 20 and 40 MHz, trimmed (dB) | extracted | | 4.23, 3.68 | 3.84, 3.03 | 4.79, 4.51 | 4.29, 3.86 |
-| wanted gain flatness 20 to 40 MHz, trimmed (dB) | extracted | at most 3 (project, target 1.5) | 0.69 | 0.82 | 0.53 | 0.61 |
-| wanted gain flatness 20 to 40 MHz, untrimmed (dB) | extracted | | 0.69 | 0.41 | 1.37 | 1.49 |
-| two-tone IM3, 28 and 32 MHz (dBc) | extracted | at most -35 | -49.6 | -41.2 | -53.1 | -53.2 |
+| function transient from power-up at 30 MHz, untrimmed (dB) | extracted |  | 61.5 | 68.5 | 63.3 | 63.2 |
+| wanted gain at 30 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.54 | 3.09 | 4.24 | 3.66 |
+| wanted gain at 30 MHz, untrimmed (dB) | extracted |  | 3.54 | 3.89 | 3.46 | 2.90 |
+| wanted gain at 20 and 40 MHz, trimmed (dB) | extracted |  | 4.19, 3.65 | 3.80, 3.01 | 4.75, 4.48 | 4.25, 3.83 |
+| wanted gain flatness 20 to 40 MHz, trimmed (dB) | extracted | at most 3 (project, target 1.5) | 0.68 | 0.81 | 0.51 | 0.60 |
+| wanted gain flatness 20 to 40 MHz, untrimmed (dB) | extracted |  | 0.68 | 0.42 | 1.35 | 1.47 |
+| two-tone IM3, 28 and 32 MHz (dBc) | extracted | at most -35 | -49.6 | -41.2 | -53.1 | -53.3 |
 | trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
 | trim loss against the best code (dB) | extracted | at most 1 | 0.26 | 0.28 | 0.08 | 0.08 |
 | trim span (%) | extracted | at least 25 | 26.8 | 26.8 | 26.8 | 26.8 |
-| largest trim step (%) | extracted | at most 8 | 7.84 | 7.83 | 7.85 | 7.85 |
-| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.065 | 0.067 | 0.073 | 0.096 |
+| largest trim step (%) | extracted | at most 8 | 7.84 | 7.83 | 7.85 | 7.84 |
+| model against transistors at 30 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.066 | 0.082 | 0.074 | 0.097 |
 
 ### Second band, 40 to 80 MHz (project rows)
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| trim code chosen at 44 and 76 MHz | extracted | | 4 | 6 | 1 | 1 |
+| trim code chosen at 44 and 76 MHz | extracted |  | 4 | 6 | 1 | 1 |
 | image rejection 40 to 80 MHz, trimmed (dB) | extracted | at least 40 (stretch 45) | 58.9 | 58.7 | 59.2 | 59.2 |
-| image rejection 40 to 80 MHz, untrimmed (dB) | extracted | | 58.9 | 59.1 | 58.6 | 58.6 |
-| image rejection 40 to 80 MHz with the first band's code (dB) | extracted | | 58.9 | 58.7 | 59.2 | 59.2 |
-| image rejection at 60 MHz, trimmed (dB) | extracted | | 59.6 | 59.4 | 60.3 | 60.3 |
-| image rejection at 60 MHz, untrimmed (dB) | extracted | | 59.6 | 64.7 | 60.9 | 60.9 |
+| image rejection 40 to 80 MHz, untrimmed (dB) | extracted |  | 58.9 | 59.1 | 58.6 | 58.6 |
+| image rejection 40 to 80 MHz with the first band's code (dB) | extracted |  | 58.9 | 58.7 | 59.2 | 59.2 |
+| image rejection at 60 MHz, trimmed (dB) | extracted |  | 59.6 | 59.4 | 60.3 | 60.3 |
+| image rejection at 60 MHz, untrimmed (dB) | extracted |  | 59.6 | 64.7 | 60.9 | 60.8 |
 | mode change: first band from power-up, band and code switched, rejection at 60 MHz 1 us later (dB) | extracted | at least 40 | 59.6 | 59.3 | 60.4 | 60.3 |
-| wanted gain at 60 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.51 | 2.51 | 4.49 | 3.90 |
-| wanted gain at 40 and 80 MHz, trimmed (dB) | extracted | | 3.79, 3.66 | 3.06, 2.40 | 4.54, 4.87 | 4.04, 4.19 |
-| wanted gain flatness 40 to 80 MHz, trimmed (dB) | extracted | at most 3 (target 1.5) | 0.29 | 0.66 | 0.44 | 0.32 |
-| wanted gain flatness 40 to 80 MHz, untrimmed (dB) | extracted | | 0.29 | 0.43 | 0.98 | 1.13 |
-| two-tone IM3, 56 and 64 MHz (dBc) | extracted | at most -35 | -47.9 | -41.2 | -51.2 | -51.5 |
+| wanted gain at 60 MHz, trimmed (dB) | extracted | 0 to 6 (target 2.5 to 4.5) | 3.51 | 2.52 | 4.49 | 3.90 |
+| wanted gain at 40 and 80 MHz, trimmed (dB) | extracted |  | 3.77, 3.69 | 3.04, 2.44 | 4.52, 4.89 | 4.02, 4.21 |
+| wanted gain flatness 40 to 80 MHz, trimmed (dB) | extracted | at most 3 (target 1.5) | 0.27 | 0.60 | 0.47 | 0.35 |
+| wanted gain flatness 40 to 80 MHz, untrimmed (dB) | extracted |  | 0.27 | 0.47 | 0.94 | 1.08 |
+| two-tone IM3, 56 and 64 MHz (dBc) | extracted | at most -35 | -47.9 | -41.1 | -51.2 | -51.5 |
 | trim trials | extracted | at most 4 | 3 | 3 | 4 | 4 |
-| trim loss against the best code (dB) | extracted | at most 1 | 0.39 | 0.43 | 0.16 | 0.16 |
-| trim span (%) | extracted | at least 25 | 26.2 | 26.3 | 26.2 | 26.2 |
+| trim loss against the best code (dB) | extracted | at most 1 | 0.39 | 0.47 | 0.16 | 0.16 |
+| trim span (%) | extracted | at least 25 | 26.2 | 26.3 | 26.1 | 26.2 |
 | largest trim step (%) | extracted | at most 8 | 7.77 | 7.77 | 7.78 | 7.79 |
-| model against transistors at 60 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.024 | 0.0084 | 0.028 | 0.062 |
+| model against transistors at 60 MHz, trimmed (dB) | model, extracted | at most 3 at tt | 0.026 | 0.0089 | 0.047 | 0.064 |
 
 In both bands the trim chose the same code at every corner, so one trim would serve both (the stretch
-row `irr_band2_first_code`). The mode change's first-band window gave 3.52 dB of gain at 30 MHz at tt.
-The second band's gain target is met with little to spare at both ends (2.51 dB at slow_cold, 4.49 dB
-at fast_hot), because the loads were set to return what the drawn gate wiring took
+row `irr_band2_first_code`). The mode change's first-band window gave 3.49 dB of gain at 30 MHz at tt.
+The second band's gain target is met with little to spare at both ends (2.52 dB at slow_cold,
+4.49 dB at fast_hot), because its spread over the corners is 1.97 dB against the 2 dB window, and
+the loads were set to 16.60 um to centre it once the drawn routes replaced the estimates
 (`doc/design_notes.md`).
 
 ### Both bands, bias and supply
 
 | figure | netlist | limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| start-up time, worst of three runs (us) | extracted | at most 10 | 1.48 | 2.07 | 0.98 | 1.87 |
-| supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.83 |
+| start-up time, worst of three runs (us) | extracted | at most 10 | 1.47 | 2.05 | 0.98 | 1.87 |
+| supply current after start-up, least of three runs (mA) | extracted | at least 0.5 | 1.96 | 1.18 | 2.99 | 2.82 |
 | smallest Vds - Vdsat, inputs at vcm and 50 mV either side (mV) | schematic | at least 50 (project) | 101 | 71 | 71 | 75 |
-| tail current change with the inputs 50 mV below vcm (%) | extracted | -3 to 3 (project) | -1.71 | -2.52 | -1.22 | -1.68 |
+| tail current change with the inputs 50 mV below vcm (%) | extracted | -3 to 3 (project) | -1.71 | -2.51 | -1.22 | -1.68 |
 | vcm minus the worst stage common mode (mV) | extracted | -10 to 10 (project) | -3.5 | -3.4 | -3.4 | -4.5 |
 | network 1 alone, wanted over image at twice its notch | extracted | 2.97 to 3.03 (project) | 3.001 | 2.989 | 3.010 | 2.984 |
-| open control pins, worst distance from the rail (% of vdd) | extracted | at most 10 (project) | 1.65 | 0.65 | 7.04 | 3.49 |
+| open control pins, worst distance from the rail (% of vdd) | extracted | at most 10 (project) | 1.80 | 0.85 | 7.19 | 3.92 |
 | code and band read with every control pin open | extracted | 4 and the first band (project) | 4, 1 | 4, 1 | 4, 1 | 4, 1 |
 | largest pull current into a driver, whole macro (uA) | extracted | at most 1 (project) | 0.55 | 0.47 | 0.60 | 0.31 |
 | core current change, 1.08 to 1.32 V, from R_B's drop (%) | extracted | at most 3 (project) | 1.40 | 1.69 | 1.20 | 1.55 |
 | tail current change, 1.08 to 1.32 V (%) | extracted | at most 3 (project) | 1.20 | 1.40 | 1.05 | 1.31 |
 | tail reference start-up after a 1 us ramp (us) | extracted | at most 10 (project) | 1.46 | 3.59 | 0.55 | 1.59 |
-| core and tail overshoot after a 1 uA kick (%) | extracted | at most 10 (project) | 0, 0.001 | 0, 0.003 | 0, 0.004 | 0, 0.002 |
+| core and tail overshoot after a 1 uA kick (%) | extracted | at most 10 (project) | 0, 0.001 | 0, 0.003 | 0, 0.002 | 0, 0.002 |
 
 | figure at tt or a crossing | netlist | limit | first band | second band |
 |---|---|---|---|---|
-| image rejection at the centre, worst of 30 mismatch samples (dB) | extracted | at least 34 | 57.4 (sample 9, code 4) | 56.1 (sample 9, code 4) |
-| supply rejection at the centre, 30 mismatch samples, code 4 (dB) | extracted | (project, printed) | 42.3 to 55.8 | 40.7 to 56.3 |
-| input-referred noise at the centre (nV/rtHz) | extracted | at most 30 | 16.3 | 15.9 |
+| image rejection at the centre, worst of 30 mismatch samples (dB) | extracted | at least 34 | 56.8 (sample 20, code 4) | 56.3 (sample 20, code 4) |
+| wanted gain at the centre over the 30 mismatch samples, trimmed (dB) | extracted | (printed) | 3.00 to 3.99 | 2.92 to 4.26 |
+| supply rejection at the centre, 30 mismatch samples, code 4 (dB) | extracted | (project, printed) | 43.1 to 57.0 | 43.0 to 54.3 |
+| input-referred noise at the centre (nV/rtHz) | extracted | at most 30 | 16.4 | 15.8 |
 | supply current (mA) | extracted | at most 2.4 | 1.96 | 1.96 |
-| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 (project) | 4.46 | 4.56 |
-| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 (project) | 2.83 | 2.53 |
-| flatness at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | at most 3 (project) | 0.53 | 0.34 |
-| flatness at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | at most 3 (project) | 0.79 | 0.46 |
+| wanted gain at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | 0 to 6 (project) | 4.42 | 4.56 |
+| wanted gain at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | 0 to 6 (project) | 2.80 | 2.54 |
+| flatness at ff, bcs, -40 C, 1.32 V, trimmed (dB) | extracted | at most 3 (project) | 0.52 | 0.37 |
+| flatness at ss, wcs, 85 C, 1.08 V, trimmed (dB) | extracted | at most 3 (project) | 0.77 | 0.43 |
 | tail reference start-up at ss, bcs, -40 C, 1.08 V (us) | extracted | at most 10 (project) | 3.00 | |
 
-The band figure is the minimum over 41 points of each band. The worst first-band mismatch sample (9)
-has an image leak of -64.0 dB and a converted image of -62.8 dB at 30 MHz, -64.6 dB of it already at
-network 1's outputs and -62.9 dB after pair 1. The worst second-band sample (9) has -64.1 dB and
--60.5 dB at 60 MHz, with -61.5 dB converted at network 1's outputs and -60.5 dB after pair 1. The irr
+The band figure is the minimum over 41 points of each band. The worst first-band mismatch sample (20)
+has an image leak of -64.1 dB and a converted image of -61.6 dB at 30 MHz, -63.1 dB of it already at
+network 1's outputs and -61.7 dB after pair 1. The worst second-band sample (20) has -64.1 dB and
+-60.9 dB at 60 MHz, with -62.4 dB converted at network 1's outputs and -61.1 dB after pair 1. The irr
 benches print these per-stage figures (`converted_g1_db` to `converted_d4_db`) for every sample.
+The mismatch samples chose code 3 or 4 in both bands.
 
 The supply rejection is the vdd ripple over the worse of the I and Q differential outputs. Without
-mismatch the drawn macro gives 51.5 dB at 30 MHz and 54.4 dB at 60 MHz, because the drawn p and n
-sides are not alike, and mismatch moves it either way from there. The boost banks do not set it
+mismatch the drawn leaves gave 51.5 dB at 30 MHz and 54.4 dB at 60 MHz in R7, because the drawn p
+and n sides are not alike, and mismatch moves it either way from there. The boost banks do not set it
 (`doc/design_notes.md`).
 
-Against R5 (the second band on schematic stages) the drawn stages load every network output with
-20 to 29 fF of gate wiring, which took 0.5 dB of gain at 30 MHz and 1.2 dB at 60 MHz at slow_cold
-before the gate tracks were spread and R_L went from 2.12 to 2.20 kohm. The worst mismatch sample
-moved from 58.0 to 57.4 dB in the first band and from 56.3 to 56.1 dB in the second.
+The drawn top changed little against R7, whose nets between the blocks carried floorplan estimates:
+the band rejection is the same within 0.01 dB at every corner, and the gain is 0.03 to 0.04 dB lower
+in the first band and up to 0.01 dB higher in the second, once the loads went from 16.64 to 16.60 um.
+The whole macro's own extraction gives the same band rejection as the extracted leaves with route
+loads within 0.06 dB at every corner (60.4 to 60.8 dB), so the coupling between routes that the
+route loads leave out costs next to nothing. The worst mismatch sample moved from 57.4 to 56.8 dB in
+the first band and rose from 56.1 to 56.3 dB in the second.
 
 ### Passband
 
@@ -180,25 +190,25 @@ against the next network, and each pair's degeneration carries the trimmed boost
 34 MHz network in front take is returned by the boost.
 
 Each block's tilt below is its gain at 20 MHz minus its gain at 40 MHz at code 4, from the stages bench
-in R7 (each pair loaded by the real next network, all four leaves extracted). A negative tilt rises
-across the band. At fast_hot and slow_hot the trim chooses code 1, where the flatness is 0.53 and
-0.61 dB; the figures at code 4 show how the boost and the networks pull against each other away from
+in R8 (each pair loaded by the real next network, all four leaves extracted). A negative tilt rises
+across the band. At fast_hot and slow_hot the trim chooses code 1, where the flatness is 0.51 and
+0.60 dB; the figures at code 4 show how the boost and the networks pull against each other away from
 the code.
 
 | block | tt (dB) | slow_cold (dB) | fast_hot (dB) | slow_hot (dB) |
 |---|---|---|---|---|
 | network 1, 34 MHz | 0.53 | 0.72 | 0.32 | 0.33 |
-| pair 1 | -0.33 | -0.73 | 0.14 | 0.16 |
+| pair 1 | -0.33 | -0.74 | 0.13 | 0.15 |
 | network 2, 22 MHz | 0.82 | 0.96 | 0.64 | 0.65 |
 | pair 2 | -0.59 | -0.98 | -0.11 | -0.09 |
 | network 3, 16 MHz | 0.97 | 1.03 | 0.86 | 0.87 |
-| pair 3 | 0.02 | -0.27 | 0.32 | 0.34 |
-| network 4, 45 MHz | 0.34 | 0.55 | 0.14 | 0.15 |
-| pair 4, into the followers | -1.31 | -1.56 | -1.01 | -0.99 |
+| pair 3 | 0.02 | -0.28 | 0.31 | 0.34 |
+| network 4, 45 MHz | 0.34 | 0.55 | 0.14 | 0.14 |
+| pair 4, into the followers | -1.31 | -1.57 | -1.01 | -0.99 |
 | followers | 0.09 | 0.13 | 0.07 | 0.07 |
-| whole macro, code 4 | 0.55 | -0.15 | 1.37 | 1.49 |
+| whole macro, code 4 | 0.53 | -0.16 | 1.35 | 1.47 |
 
-At code 4 the whole macro's tilt at tt is 0.55 dB, close to its flatness of 0.69 dB, because the
+At code 4 the whole macro's tilt at tt is 0.54 dB, close to its flatness of 0.68 dB, because the
 wanted gain dips in the middle of the band. The flatness rows take the maximum minus the minimum over
 its 41 points.
 
@@ -207,15 +217,15 @@ Per-stage gains at 30 MHz at code 4 from the same bench:
 | stage | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
 | network 1 (dB) | 1.78 | 1.72 | 1.80 | 1.78 |
-| pair 1 (dB) | -1.50 | -1.38 | -1.51 | -1.61 |
-| network 2 (dB) | 1.80 | 1.66 | 1.92 | 1.90 |
-| pair 2 (dB) | -1.86 | -1.68 | -1.93 | -2.03 |
-| network 3 (dB) | 1.63 | 1.45 | 1.80 | 1.78 |
-| pair 3 (dB) | -0.44 | -0.40 | -0.40 | -0.49 |
-| network 4 (dB) | 1.72 | 1.70 | 1.68 | 1.67 |
-| pair 4 (dB) | 1.91 | 2.29 | 1.60 | 1.52 |
+| pair 1 (dB) | -1.51 | -1.39 | -1.52 | -1.62 |
+| network 2 (dB) | 1.81 | 1.66 | 1.92 | 1.90 |
+| pair 2 (dB) | -1.87 | -1.69 | -1.94 | -2.04 |
+| network 3 (dB) | 1.64 | 1.46 | 1.81 | 1.78 |
+| pair 3 (dB) | -0.45 | -0.41 | -0.40 | -0.50 |
+| network 4 (dB) | 1.73 | 1.71 | 1.69 | 1.68 |
+| pair 4 (dB) | 1.89 | 2.27 | 1.59 | 1.50 |
 | follower (dB) | -1.48 | -1.44 | -1.47 | -1.57 |
-| whole macro, untrimmed (dB) | 3.57 | 3.92 | 3.49 | 2.94 |
+| whole macro, untrimmed (dB) | 3.54 | 3.89 | 3.46 | 2.90 |
 
 The stages bench before R7 held the first-band boost switches at 1.0 V on the gate through a
 receiver bug (`doc/design_notes.md`), so its earlier per-stage figures are not comparable.
@@ -225,16 +235,18 @@ receiver bug (`doc/design_notes.md`), so its earlier per-stage figures are not c
 Each fault is a patch in `tests/faults/` that signoff applies to a copy, and each begins by saying that
 it is a deliberate test bug.
 
-| fault | patches | caught by | R7 |
+| fault | patches | caught by | R8 |
 |---|---|---|---|
-| `startup_injector_left_out.patch`, the bias core's start-up injector removed | `layout/ppf_bias.py` and `cells/ppf_bias.spice` | start-up time row | 1e6 us (never) at slow_cold, over 10 us at tt and slow_hot, 2.30 us at fast_hot |
+| `startup_injector_left_out.patch`, the bias core's start-up injector removed | `layout/ppf_bias.py` and `cells/ppf_bias.spice` | start-up time row | 1e6 us (never) at slow_cold, 43.5 us at tt, 15.9 us at slow_hot, 2.30 us at fast_hot |
 | `q_pair_degeneration_mistyped.patch`, the Q pairs' degeneration typed 13.7 um for 17.3 um | `layout/ppf_gm.py` and `cells/ppf_gm.spice` | band rejection row | 27.5 to 35.2 dB at the four corners |
 | `ip_arm_band_switch_shorted.patch`, network 1's ip arm drawn as its own cell with half A's top strap run on into half B's, so its band switch is shorted | `layout/ppf_array.py` and `cells/ppf_array.spice` | second band's rejection row | 21.43 to 21.45 dB at the four corners |
 | `qn_capacitor_from_in.patch`, the qn arms' capacitors strapped to the in input | `layout/ppf_array.py` | LVS in `signoff/ppf_array.toml` | fails |
 | `gm_q_drain_on_i.patch`, one of xmq1's input fingers with its drain strapped to din | `layout/ppf_gm.py` | LVS in `signoff/ppf_gm.toml` | fails (13 NMOS in the layout against 12) |
 
 A fault that patches a drawn leaf is built with `make layout REBUILD=CELL`, which redraws that leaf
-and its merged netlist whatever the time of the GDS in signoff's copy, and nothing else. At fast_hot
+and its merged netlist whatever the time of the GDS in signoff's copy, and then what depends on the
+leaf: the top cell, its LEF, its extraction and the route loads (about 15 s), since the benches read
+the route loads. The other leaves are not redrawn. At fast_hot
 the start-up fault does not show, because leakage of the PMOS mirror starts the core without its
 injector. The degeneration fault moves the model's figure with the transistors': at tt the model's
 rejection at 30 MHz falls from 61.55 to 40.40 dB and the transistors' from 61.49 to 40.37 dB, both at
@@ -462,8 +474,8 @@ fast_hot --at temp=-40` on commit ec293fe, with the same pull devices), so a pin
 
 The pins bench ramps the supply over 1 us with the five pins open, reads them 7 us after the ramp,
 and measures each pull against a driver in a second whole macro, so the driver carries the gates of
-the boost and band switches in the gm stages as well as the array's. In R7 every open macro read code
-4 and the first band. The worst pin was trim1 at fast_hot, 7.0 % of vdd above vss, lifted by the gate
+the boost and band switches in the gm stages as well as the array's. In R8 every open macro read code
+4 and the first band. The worst pin was trim1 at fast_hot, 7.2 % of vdd above vss, lifted by the gate
 tunnelling current of the switches it drives and of its own pull. The largest pull into a driver was
 0.60 uA, on band at fast_hot (trim2 rose from 0.47 to 0.53 uA there once the whole macro was held). During the ramp the switch
 gates couple trim1 and trim0 up to 0.6 to 0.7 of vdd at slow_hot, so an open macro reads a higher code
@@ -521,29 +533,29 @@ rejections at 30 MHz, trimmed and at code 4, their difference `error_db`, and th
 gain from both. The row `model` holds the error at tt to 3 dB; `model_corners` and
 `model_untrimmed` print it at every corner as stretch rows.
 
-The table is R7's, transistors / model, first band at 30 MHz and second band at 60 MHz.
+The table is R8's, transistors / model, first band at 30 MHz and second band at 60 MHz.
 
-| figure in R7 | tt | slow_cold | fast_hot | slow_hot |
+| figure in R8 | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
 | trim code, first band | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
-| image rejection at 30 MHz, trimmed (dB) | 61.49 / 61.55 | 61.40 / 61.47 | 62.34 / 62.42 | 62.30 / 62.40 |
-| image rejection at 30 MHz, untrimmed (dB) | 61.49 / 61.55 | 68.56 / 68.53 | 63.37 / 63.73 | 63.31 / 63.65 |
-| image rejection 20 to 40 MHz, trimmed (dB) | 60.60 / 60.71 | 60.47 / 60.59 | 60.80 / 60.93 | 60.77 / 60.93 |
-| wanted gain at 30 MHz, trimmed (dB) | 3.57 / 3.57 | 3.12 / 3.19 | 4.27 / 4.27 | 3.70 / 3.70 |
-| flatness 20 to 40 MHz, trimmed (dB) | 0.69 / 0.72 | 0.82 / 0.80 | 0.53 / 0.55 | 0.61 / 0.64 |
-| largest gain difference over the band, trimmed (dB) | 0.028 | 0.124 | 0.040 | 0.032 |
+| image rejection at 30 MHz, trimmed (dB) | 61.49 / 61.55 | 61.41 / 61.49 | 62.35 / 62.42 | 62.31 / 62.40 |
+| image rejection at 30 MHz, untrimmed (dB) | 61.49 / 61.55 | 68.59 / 68.56 | 63.35 / 63.71 | 63.29 / 63.64 |
+| image rejection 20 to 40 MHz, trimmed (dB) | 60.60 / 60.71 | 60.47 / 60.60 | 60.80 / 60.93 | 60.77 / 60.93 |
+| wanted gain at 30 MHz, trimmed (dB) | 3.54 / 3.54 | 3.09 / 3.16 | 4.24 / 4.24 | 3.66 / 3.66 |
+| flatness 20 to 40 MHz, trimmed (dB) | 0.68 / 0.71 | 0.81 / 0.78 | 0.51 / 0.54 | 0.60 / 0.63 |
+| largest gain difference over the band, trimmed (dB) | 0.028 | 0.124 | 0.040 | 0.033 |
 | trim code, second band | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
-| image rejection at 60 MHz, trimmed (dB) | 59.57 / 59.60 | 59.39 / 59.40 | 60.32 / 60.34 | 60.30 / 60.36 |
-| image rejection 40 to 80 MHz, trimmed (dB) | 58.89 / 58.99 | 58.66 / 58.73 | 59.18 / 59.29 | 59.16 / 59.32 |
-| wanted gain at 60 MHz, trimmed (dB) | 3.50 / 3.50 | 2.51 / 2.53 | 4.49 / 4.44 | 3.90 / 3.84 |
-| error at the centre, first band, trimmed and untrimmed (dB) | 0.065, 0.065 | 0.067, 0.030 | 0.073, 0.359 | 0.096, 0.343 |
-| error at the centre, second band, trimmed and untrimmed (dB) | 0.024, 0.024 | 0.0084, 0.034 | 0.028, 0.291 | 0.062, 0.323 |
+| image rejection at 60 MHz, trimmed (dB) | 59.58 / 59.60 | 59.39 / 59.40 | 60.32 / 60.37 | 60.31 / 60.37 |
+| image rejection 40 to 80 MHz, trimmed (dB) | 58.89 / 58.99 | 58.66 / 58.72 | 59.17 / 59.32 | 59.16 / 59.32 |
+| wanted gain at 60 MHz, trimmed (dB) | 3.51 / 3.51 | 2.52 / 2.54 | 4.49 / 4.44 | 3.90 / 3.84 |
+| error at the centre, first band, trimmed and untrimmed (dB) | 0.066, 0.066 | 0.082, 0.031 | 0.074, 0.363 | 0.097, 0.347 |
+| error at the centre, second band, trimmed and untrimmed (dB) | 0.026, 0.026 | 0.0089, 0.034 | 0.047, 0.296 | 0.064, 0.328 |
 
 With the drawn stages the error grew from about 0.002 dB (R5, schematic stages) to these figures.
 The stage's I and Q pairs couple through their shared wiring, and a model that held each pair alone
 picked code 5 against the transistors' 6 in the second band at slow_cold, 3.47 dB off at 60 MHz.
 The cross terms took that to 0.0084 dB with the same code. What is left is largest untrimmed at
-fast_hot and slow_hot (0.29 to 0.36 dB), where the rejection at code 4 is high and the capacitive
+fast_hot and slow_hot (0.30 to 0.36 dB in R8), where the rejection at code 4 is high and the capacitive
 coupling is taken at mid-scale code and the band's centre only.
 
 A first model without the coupling between nets was 0.9 dB high at tt, and a first pair fit with one
@@ -581,10 +593,15 @@ own die without mismatch, where it is at most 0.51 dB in either band.
 
 Two commands do all the set-up and work on a fresh machine:
 
-- `make tt` runs the main job, the whole filter at the typical corner with the drawn array, and
-  prints its results table.
-- `make test` runs the tests: pytest on the measurement, trim, runner, crossings and finger-merge
-  code, then `make layout` and `signoff run` on every configuration in `signoff/`, all at once.
+- `make tt` runs the main job, the whole filter at the typical corner on the drawn leaves with the
+  route loads of the drawn top, and prints its results table.
+- `make test` runs the tests: pytest on the measurement, trim, runner, crossings, finger-merge,
+  route-load and port-view code, then `make layout` and `signoff run` on every configuration in
+  `signoff/`, all at once.
+
+`make layout` draws the four leaves and the top cell, merges the leaves' fingers, writes Magic's LEF,
+extracts the whole macro and writes the route loads, each only when its sources changed.
+`make signoff SIGNOFF_FLAGS=--release` makes the release run.
 
 CI (`.ci/run`) prints `signoff/pending` and calls `make test`. Longer records are make targets
 outside CI:
@@ -602,16 +619,20 @@ outside CI:
   sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R7
   (the CI run of 5834b29) and `LABEL="R7 on 5834b29, extracted leaves"`. The model's dies in the
   mismatch plot come from `runs/yield.json` (commit c8c9bf3, schematic stages).
-- `make layout-png` draws `doc/ppf_array.png` and `doc/ppf_gm.png` from the GDS files.
+- `make layout-png` draws `doc/ppf_array.png`, `doc/ppf_gm.png` and `doc/patpoly.png` (with each
+  block named) from the GDS files.
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. It judges every row of the specification over corners and
-  mismatch, and runs DRC, LVS and extraction of the drawn leaves (`make layout` also calls its
-  `signoff extract` for the netlists that `layout/merge_fingers.py` writes). Its last line is the
+  mismatch, and runs DRC, LVS and extraction of the drawn leaves and of the whole macro, and checks
+  its LEF (`make layout` also calls its `signoff extract` for the netlists that
+  `layout/merge_fingers.py` and `layout/route_loads.py` read). Its last line is the
   verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
   that failed stands in `signoff/pending`.
 - ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`, whose KLayout PCells draw the leaves.
+- Magic with the kit's magicrc, which writes the macro's LEF, and Icarus Verilog (`iverilog`), which
+  parses the port view in the tests (`.ci/run` installs it from Debian's packages where it is missing).
 - Python 3.11 with numpy, pytest, matplotlib and the klayout module (`make` installs what is
   missing). The model solves its nodal equations with numpy's linear solver and imports nothing
   from scipy, so scipy is not installed.

@@ -17,16 +17,20 @@ A second IF band, 40 to 80 MHz for the chip's 40 MHz channels, is selected by th
 every arm's capacitance behind band switches, moves the notches to 68, 44, 32 and 90 MHz and has its
 own trim code. Every row of the first band holds in the second at twice each frequency.
 
-Key figures (the specification's limits and the second band's project rows, all met in run R7 on the drawn leaves):
+Key figures, each the worst of the four sign-off corners in the release run R8 beside its limit:
 
-- Image rejection of at least 40 dB from 20 to 40 MHz after trim, at every corner, with the drawn array
-- Wanted gain of 0 to 6 dB at 30 MHz and two-tone IM3 of at most -35 dBc at every corner
-- Wanted gain flat within 0.82 dB from 20 to 40 MHz after trim at every corner
-- Input-referred noise of at most 30 nV/rtHz at 30 MHz and supply current of at most 2.4 mA at tt
-- 3-bit RC trim shared by all 16 arms and 8 pairs, code found by the tester in at most four trials
-- Second band: the same rows at 60 MHz and over 40 to 80 MHz, with its own trim at 44 and 76 MHz
-- 800 ohm source per input leg, 1 pF load per output, control pins pulled to code 4 and the first band
-  when left open
+- Image rejection 60.5 dB from 20 to 40 MHz after trim (at least 40 dB), 60.4 dB on the whole drawn
+  macro's own extraction, and 56.8 dB at 30 MHz on the worst of 30 mismatch samples (at least 34 dB)
+- Wanted gain 3.09 to 4.24 dB at 30 MHz (0 to 6 dB), flat within 0.81 dB from 20 to 40 MHz after trim
+  (at most 3 dB)
+- Two-tone IM3 -41.2 dBc (at most -35 dBc), input-referred noise 16.4 nV/rtHz at tt (at most 30)
+- Supply current 1.96 mA at tt (at most 2.4 mA)
+- 3-bit RC trim shared by all 16 arms and 8 pairs, code found by the tester in at most four trials,
+  0.28 dB at most from the best code (at most 1 dB)
+- Second band: 58.7 dB from 40 to 80 MHz after trim, 2.52 to 4.49 dB of gain at 60 MHz, flat within
+  0.60 dB, with its own trim at 44 and 76 MHz
+- 744.8 x 291.2 um hard macro with its LEF, 800 ohm source per input leg, 1 pF load per output,
+  control pins pulled to code 4 and the first band when left open
 
 ## Block diagram
 
@@ -113,82 +117,84 @@ We use these definitions throughout:
 - Trimmed means the code that the trim procedure chose at the corner's process, 27 C and 1.2 V, held at
   the corner's own supply and temperature. Untrimmed means code 4.
 - Source says which netlist made the figure. **Extracted** is the capacitance-only extraction of all
-  four drawn leaves (array, gm stages, bias and followers) joined by the top-level schematic with
-  estimated wire loads between the blocks. **Schematic** is the schematic configuration, for the one
+  four drawn leaves (array, gm stages, bias and followers) joined by the top-level schematic, with the
+  route loads between the blocks taken from the drawn macro's extraction. **Macro** is the whole
+  drawn macro's flat extraction, every route and its coupling included. **Schematic** is the schematic configuration, for the one
   row that reads a device quantity (Vds - Vdsat). **Model** is the Python nodal model of the cascade.
 - Flatness is the wanted gain's maximum minus its minimum over the same 41 points, at the trimmed code.
 
-All figures in the tables below come from run R7, the CI run (`signoff run` on all six
-configurations) in a fresh clone of commit 5834b29. Min and max are taken over the four corners and typ is tt, unless
+All figures in the tables below come from run R8, the release run (`signoff run --release` on all
+seven configurations) in a fresh clone of commit 51ecb68. Min and max are taken over the four corners and typ is tt, unless
 the conditions name one corner or crossing.
 
 ### First band, 20 to 40 MHz (band low)
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 6 | | | extracted |
+| trim code chosen | corner's process, 27 C, 1.2 V | 1 | 4 | 6 |  |  | extracted |
 | image rejection 20 to 40 MHz, trimmed | band minimum | 60.5 | 60.6 | 60.8 | at least 40 (stretch 45) | dB | extracted |
-| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 60.2 | 60.6 | 60.8 | | dB | extracted |
-| image rejection at 30 MHz, trimmed | | 61.4 | 61.5 | 62.3 | | dB | extracted |
-| image rejection at 30 MHz, untrimmed | code 4 | 61.5 | 61.5 | 68.6 | | dB | extracted |
-| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 57.4 | | | at least 34 | dB | extracted |
+| image rejection 20 to 40 MHz, trimmed, whole macro | band minimum, the macro's flat extraction | 60.4 | 60.6 | 60.8 | at least 40 | dB | macro |
+| image rejection 20 to 40 MHz, untrimmed | band minimum, code 4 | 60.2 | 60.6 | 60.7 |  | dB | extracted |
+| image rejection at 30 MHz, trimmed |  | 61.4 | 61.5 | 62.3 |  | dB | extracted |
+| image rejection at 30 MHz, untrimmed | code 4 | 61.5 | 61.5 | 68.6 |  | dB | extracted |
+| image rejection at 30 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 56.8 |  |  | at least 34 | dB | extracted |
 | function transient from power-up, trimmed | rejection at 30 MHz, 30 mV tones | 61.3 | 61.5 | 62.3 | at least 40 | dB | extracted |
-| function transient from power-up, untrimmed | as above, code switched to 4 | 61.5 | 61.5 | 68.4 | | dB | extracted |
-| wanted gain, trimmed | 30 MHz | 3.12 | 3.57 | 4.27 | 0 to 6 | dB | extracted |
-| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.83 | | 4.46 | 0 to 6 | dB | extracted |
-| wanted gain flatness, trimmed | 20 to 40 MHz | 0.53 | 0.69 | 0.82 | at most 3 (project) | dB | extracted |
-| wanted gain flatness, untrimmed | 20 to 40 MHz, code 4 | 0.41 | 0.69 | 1.49 | | dB | extracted |
-| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.53 | | 0.79 | at most 3 (project) | dB | extracted |
-| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -53.2 | -49.6 | -41.2 | at most -35 | dBc | extracted |
-| input-referred noise | tt, 30 MHz, .noise | | 16.3 | | at most 30 | nV/rtHz | extracted |
-| trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
+| function transient from power-up, untrimmed | as above, code switched to 4 | 61.5 | 61.5 | 68.5 |  | dB | extracted |
+| wanted gain, trimmed | 30 MHz | 3.09 | 3.54 | 4.24 | 0 to 6 | dB | extracted |
+| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.80 |  | 4.42 | 0 to 6 | dB | extracted |
+| wanted gain flatness, trimmed | 20 to 40 MHz | 0.51 | 0.68 | 0.81 | at most 3 (project) | dB | extracted |
+| wanted gain flatness, untrimmed | 20 to 40 MHz, code 4 | 0.42 | 0.68 | 1.47 |  | dB | extracted |
+| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.52 |  | 0.77 | at most 3 (project) | dB | extracted |
+| two-tone IM3 | 28 and 32 MHz, 30 mV peak differential each | -53.3 | -49.6 | -41.2 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 30 MHz, .noise |  | 16.4 |  | at most 30 | nV/rtHz | extracted |
+| trim trials |  | 3 | 3 | 4 | at most 4 |  | extracted |
 | trim loss | chosen code's band rejection below the best of all eight codes | 0.08 | 0.26 | 0.28 | at most 1 | dB | extracted |
 | trim span | each side of mid-code | 26.8 | 26.8 | 26.8 | at least 25 | % | extracted |
 | largest trim step | between adjacent codes | 7.83 | 7.84 | 7.85 | at most 8 | % | extracted |
-| model against transistors | rejection at 30 MHz, each after its own trim | 0.065 | 0.065 | 0.096 | at most 3 at tt | dB | model, extracted |
+| model against transistors | rejection at 30 MHz, each after its own trim | 0.066 | 0.066 | 0.097 | at most 3 at tt | dB | model, extracted |
 
 ### Second band, 40 to 80 MHz (band high, project rows)
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| trim code chosen | trim at 44 and 76 MHz | 1 | 4 | 6 | | | extracted |
+| trim code chosen | trim at 44 and 76 MHz | 1 | 4 | 6 |  |  | extracted |
 | image rejection 40 to 80 MHz, trimmed | band minimum | 58.7 | 58.9 | 59.2 | at least 40 (stretch 45) | dB | extracted |
-| image rejection 40 to 80 MHz, untrimmed | band minimum, code 4 | 58.6 | 58.9 | 59.1 | | dB | extracted |
-| image rejection 40 to 80 MHz with the first band's code | the code of the first band's trim | 58.7 | 58.9 | 59.2 | | dB | extracted |
-| image rejection at 60 MHz, trimmed | | 59.4 | 59.6 | 60.3 | | dB | extracted |
-| image rejection at 60 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 56.1 | | | at least 34 | dB | extracted |
+| image rejection 40 to 80 MHz, untrimmed | band minimum, code 4 | 58.6 | 58.9 | 59.1 |  | dB | extracted |
+| image rejection 40 to 80 MHz with the first band's code | the code of the first band's trim | 58.7 | 58.9 | 59.2 |  | dB | extracted |
+| image rejection at 60 MHz, trimmed |  | 59.4 | 59.6 | 60.3 |  | dB | extracted |
+| image rejection at 60 MHz with mismatch, trimmed | tt, worst of 30 fixed-seed samples (code 4) | 56.3 |  |  | at least 34 | dB | extracted |
 | mode change | power-up in the first band, band and code switched, rejection at 60 MHz 1 us later | 59.3 | 59.6 | 60.4 | at least 40 | dB | extracted |
-| wanted gain, trimmed | 60 MHz | 2.51 | 3.50 | 4.49 | 0 to 6 | dB | extracted |
-| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.53 | | 4.56 | 0 to 6 | dB | extracted |
-| wanted gain flatness, trimmed | 40 to 80 MHz | 0.29 | 0.29 | 0.66 | at most 3 | dB | extracted |
-| wanted gain flatness, untrimmed | 40 to 80 MHz, code 4 | 0.29 | 0.29 | 1.13 | | dB | extracted |
-| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.34 | | 0.46 | at most 3 | dB | extracted |
-| two-tone IM3 | 56 and 64 MHz, 30 mV peak differential each | -51.5 | -47.9 | -41.2 | at most -35 | dBc | extracted |
-| input-referred noise | tt, 60 MHz, .noise | | 15.9 | | at most 30 | nV/rtHz | extracted |
-| trim trials | | 3 | 3 | 4 | at most 4 | | extracted |
-| trim loss | chosen code's band rejection below the best of all eight codes | 0.16 | 0.39 | 0.43 | at most 1 | dB | extracted |
-| trim span | each side of mid-code | 26.2 | 26.2 | 26.3 | at least 25 | % | extracted |
+| wanted gain, trimmed | 60 MHz | 2.52 | 3.51 | 4.49 | 0 to 6 | dB | extracted |
+| wanted gain at the crossings, trimmed | ss, wcs, 85 C, 1.08 V and ff, bcs, -40 C, 1.32 V | 2.54 |  | 4.56 | 0 to 6 | dB | extracted |
+| wanted gain flatness, trimmed | 40 to 80 MHz | 0.27 | 0.27 | 0.60 | at most 3 | dB | extracted |
+| wanted gain flatness, untrimmed | 40 to 80 MHz, code 4 | 0.27 | 0.27 | 1.08 |  | dB | extracted |
+| wanted gain flatness at the crossings, trimmed | as the gain crossings | 0.37 |  | 0.43 | at most 3 | dB | extracted |
+| two-tone IM3 | 56 and 64 MHz, 30 mV peak differential each | -51.5 | -47.9 | -41.1 | at most -35 | dBc | extracted |
+| input-referred noise | tt, 60 MHz, .noise |  | 15.8 |  | at most 30 | nV/rtHz | extracted |
+| trim trials |  | 3 | 3 | 4 | at most 4 |  | extracted |
+| trim loss | chosen code's band rejection below the best of all eight codes | 0.16 | 0.39 | 0.47 | at most 1 | dB | extracted |
+| trim span | each side of mid-code | 26.1 | 26.2 | 26.3 | at least 25 | % | extracted |
 | largest trim step | between adjacent codes | 7.77 | 7.77 | 7.79 | at most 8 | % | extracted |
-| model against transistors | rejection at 60 MHz, each after its own trim | 0.0084 | 0.024 | 0.062 | at most 3 at tt | dB | model, extracted |
+| model against transistors | rejection at 60 MHz, each after its own trim | 0.0089 | 0.026 | 0.064 | at most 3 at tt | dB | model, extracted |
 
 ### Both bands
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| supply current | tt, mean over the last 1 us of a transient from power-up, either band | | 1.96 | | at most 2.4 | mA | extracted |
+| supply current | tt, mean over the last 1 us of a transient from power-up, either band |  | 1.96 |  | at most 2.4 | mA | extracted |
 | supply current after start-up | least of three start-up runs | 1.18 | 1.96 | 2.99 | at least 0.5 | mA | extracted |
-| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.98 | 1.48 | 2.06 | at most 10 | us | extracted |
+| start-up time | worst of a 1 us ramp, a 1 ms ramp and a release from the zero-current state | 0.98 | 1.47 | 2.05 | at most 10 | us | extracted |
 | headroom | smallest Vds - Vdsat of every tail, sink, pair and bias device, inputs at vcm and 50 mV either side | 71 | 101 | 101 | at least 50 | mV | schematic |
-| tail current with the inputs 50 mV low | change from the inputs at vcm, watching the same margin | -2.52 | -1.71 | -1.22 | -3 to 3 | % | extracted |
+| tail current with the inputs 50 mV low | change from the inputs at vcm, watching the same margin | -2.51 | -1.71 | -1.22 | -3 to 3 | % | extracted |
 | vcm tracking | vcm minus the worst stage common mode | -4.5 | -3.5 | -3.4 | -10 to 10 | mV | extracted |
-| open control pin | distance from its rail 7 us after a 1 us ramp, share of vdd | 0.02 | 1.65 | 7.04 | at most 10 (project) | % | extracted |
+| open control pin | distance from its rail 7 us after a 1 us ramp, share of vdd | 0.03 | 1.80 | 7.19 | at most 10 (project) | % | extracted |
 | pull current | into a driver at the opposite rail, whole macro | 0.19 | 0.55 | 0.60 | at most 1 (project) | uA | extracted |
 | bias core current change | vdd from 1.08 to 1.32 V, from R_B's drop | 1.20 | 1.40 | 1.69 | at most 3 | % | extracted |
 | tail current change | vdd from 1.08 to 1.32 V | 1.05 | 1.20 | 1.40 | at most 3 | % | extracted |
 | tail reference start-up | after a 1 us supply ramp | 0.55 | 1.46 | 3.59 | at most 10 | us | extracted |
-| tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V | | | 3.00 | at most 10 | us | extracted |
-| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0.004 | at most 10 | % | extracted |
-| supply rejection | tt, vdd ripple over the worse differential output, 30 mismatch samples, code 4, 30 and 60 MHz | 40.7 | | 56.3 | printed (project) | dB | extracted |
+| tail reference start-up at a crossing | ss, bcs, -40 C, 1.08 V |  |  | 3.00 | at most 10 | us | extracted |
+| core and tail overshoot | after a 1 uA kick into each loop | 0 | 0 | 0.003 | at most 10 | % | extracted |
+| supply rejection | tt, vdd ripple over the worse differential output, 30 mismatch samples, code 4, 30 and 60 MHz | 43.0 |  | 57.0 | printed (project) | dB | extracted |
 
 Notes:
 
@@ -198,33 +204,36 @@ Notes:
   already lies on the flat top of the cascade's band response there. The trim recentres the 30 MHz
   rejection, and it keeps the passband flat at fast_hot and slow_hot, where code 4 would leave 1.2 to
   1.3 dB of tilt.
-- The worst open pin is trim1 at fast_hot, lifted 7.0 % of vdd above vss by the gate tunnelling current
+- The worst open pin is trim1 at fast_hot, lifted 7.2 % of vdd above vss by the gate tunnelling current
   of the switches that it drives. The band pin, which drives 32 band switches, has a shorter pull and
-  sits at 6.2 % there.
+  sits at 6.3 % there.
 - The supply rejection is set by mismatch and by the drawn p and n sides, which are not alike (51.5 dB
-  at 30 MHz and 54.4 dB at 60 MHz without mismatch). Its worst samples are 42.3 dB at 30 MHz and
-  40.7 dB at 60 MHz.
+  at 30 MHz and 54.4 dB at 60 MHz without mismatch in R7). Its worst samples in R8 are 43.1 dB at
+  30 MHz and 43.0 dB at 60 MHz.
 
 ### Model against transistors
 
 The model solves the four-phase cascade by nodal analysis, with its parameters taken from block
 simulations at the same corner inside the model bench, the capacitance between the drawn stage's I
-and Q pairs included. The table is R7's model benches, transistors / model. The transistor figures
+and Q pairs included. The table is R8's model benches, transistors / model. The transistor figures
 are the extracted netlist, as above. At every corner the model's trim chose the same code as the
 transistors' trim in both bands.
 
-| parameter | tt | slow_cold | fast_hot | slow_hot | limit | unit |
-|---|---|---|---|---|---|---|
-| trim code, both bands, transistors and model | 4 | 6 | 1 | 1 | | |
-| image rejection at 30 MHz, trimmed | 61.49 / 61.55 | 61.40 / 61.47 | 62.34 / 62.42 | 62.30 / 62.40 | | dB |
-| image rejection at 30 MHz, untrimmed | 61.49 / 61.55 | 68.56 / 68.53 | 63.37 / 63.73 | 63.31 / 63.65 | | dB |
-| wanted gain at 30 MHz, trimmed | 3.57 / 3.57 | 3.12 / 3.19 | 4.27 / 4.27 | 3.70 / 3.70 | | dB |
-| flatness 20 to 40 MHz, trimmed | 0.69 / 0.72 | 0.82 / 0.80 | 0.53 / 0.55 | 0.61 / 0.64 | | dB |
-| image rejection at 60 MHz, trimmed | 59.57 / 59.60 | 59.39 / 59.40 | 60.32 / 60.34 | 60.30 / 60.36 | | dB |
-| wanted gain at 60 MHz, trimmed | 3.50 / 3.50 | 2.51 / 2.53 | 4.49 / 4.44 | 3.90 / 3.84 | | dB |
-| error at 30 MHz, trimmed | 0.065 | 0.067 | 0.073 | 0.096 | at most 3 at tt | dB |
-| error at 30 MHz, untrimmed | 0.065 | 0.030 | 0.359 | 0.343 | | dB |
-| error at 60 MHz, trimmed | 0.024 | 0.0084 | 0.028 | 0.062 | at most 3 at tt (project) | dB |
+| figure, transistors / model | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| trim code, first band | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
+| image rejection at 30 MHz, trimmed (dB) | 61.49 / 61.55 | 61.41 / 61.49 | 62.35 / 62.42 | 62.31 / 62.40 |
+| image rejection at 30 MHz, untrimmed (dB) | 61.49 / 61.55 | 68.59 / 68.56 | 63.35 / 63.71 | 63.29 / 63.64 |
+| image rejection 20 to 40 MHz, trimmed (dB) | 60.60 / 60.71 | 60.47 / 60.60 | 60.80 / 60.93 | 60.77 / 60.93 |
+| wanted gain at 30 MHz, trimmed (dB) | 3.54 / 3.54 | 3.09 / 3.16 | 4.24 / 4.24 | 3.66 / 3.66 |
+| flatness 20 to 40 MHz, trimmed (dB) | 0.68 / 0.71 | 0.81 / 0.78 | 0.51 / 0.54 | 0.60 / 0.63 |
+| largest gain difference over the band, trimmed (dB) | 0.028 | 0.124 | 0.040 | 0.033 |
+| trim code, second band | 4 / 4 | 6 / 6 | 1 / 1 | 1 / 1 |
+| image rejection at 60 MHz, trimmed (dB) | 59.58 / 59.60 | 59.39 / 59.40 | 60.32 / 60.37 | 60.31 / 60.37 |
+| image rejection 40 to 80 MHz, trimmed (dB) | 58.89 / 58.99 | 58.66 / 58.72 | 59.17 / 59.32 | 59.16 / 59.32 |
+| wanted gain at 60 MHz, trimmed (dB) | 3.51 / 3.51 | 2.52 / 2.54 | 4.49 / 4.44 | 3.90 / 3.84 |
+| error at the centre, first band, trimmed and untrimmed (dB) | 0.066, 0.066 | 0.082, 0.031 | 0.074, 0.363 | 0.097, 0.347 |
+| error at the centre, second band, trimmed and untrimmed (dB) | 0.026, 0.026 | 0.0089, 0.034 | 0.047, 0.296 | 0.064, 0.328 |
 
 ### Trim yield on the model
 
@@ -265,7 +274,7 @@ so it is still steered correctly.
 The relative RC below is the design value of RC against its value at the capacitance midway between
 codes 3 and 4, with a 7.8 % step in either band. The measured span and step are in the electrical characteristics.
 
-| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R7 at, both bands |
+| code | trim2 | trim1 | trim0 | capacitor bits removed | relative RC | chosen in R8 at, both bands |
 |---|---|---|---|---|---|---|
 | 0 | 0 | 0 | 0 | none | 1.273 | |
 | 1 | 0 | 0 | 1 | bit 0 | 1.195 | fast_hot, slow_hot |
@@ -375,18 +384,19 @@ The macro has no logic, so there is no logic bench, flow or logic fault.
 
 ## Status
 
-In run R7 every configuration ended SIGNOFF PASS: `signoff/patpoly.toml` on the four extracted
-leaves, `signoff/patpoly_schematic.toml` for the headroom row, and each leaf's own configuration with
-DRC, LVS, extraction and its row. Every row of the specification is met at every corner where it
-applies, the stretch row of 45 dB included, and so are the project's own rows: the second band's,
-flatness, headroom, bias, the open control pins and the gain targets. `signoff/pending` lists one part
-that is not built yet, the top cell with its LEF and the route loads from its extraction, without
-which patpoly has no GDS or LEF of its own.
+In the release run R8 every configuration ended SIGNOFF PASS under `--release`: `signoff/patpoly.toml`
+on the four extracted leaves with the route loads of the drawn top, `signoff/patpoly_macro.toml` on
+the whole drawn macro (DRC, LVS, extraction, LEF and its band rejection row),
+`signoff/patpoly_schematic.toml` for the headroom row, and each leaf's own configuration with DRC,
+LVS, extraction and its row. Every row of the specification is met at every corner where it applies,
+the stretch row of 45 dB included, and so are the project's own rows: the second band's, flatness,
+headroom, bias, the open control pins and the gain targets. The macro's area misses its 0.16 mm2
+design target (0.2169 mm2), which its stretch row prints. `signoff/pending` lists nothing.
 
 Five faults are planted as patches that signoff applies to a copy. A Q-pair degeneration resistor
 typed 13.7 um for 17.3 um in the gm stage's script and schematic alike fails the band row at every
-corner (27.5 to 35.2 dB) and moves the model's rejection at 30 MHz to 40.40 dB with the transistors'
-40.37 dB. The bias core's start-up injector left out of its script and schematic fails the start-up
+corner (27.5 to 35.2 dB) and moved the model's rejection at 30 MHz to 40.40 dB with the transistors'
+40.37 dB (at tt on R7's circuit). The bias core's start-up injector left out of its script and schematic fails the start-up
 row at tt, slow_cold and slow_hot, but not at fast_hot, where leakage starts the core without it
 within the row's limit. Network 1's ip arm drawn with its band switch shorted fails the second band's
 rejection row at every corner (21.4 dB). A capacitor branch taken from the wrong phase in the array's

@@ -408,7 +408,7 @@ the followers turned a quarter beside the last stage. Figures here come from `ma
   1.97 dB, leaves 0.03 dB of the 2 dB window, and the gain moves about 0.22 dB for 1 % of R_L at both
   ends (16.50 um gave 4.35 and 2.38 dB, irr_band2 at one corner each). The loads, and the replica's
   with them, went from 16.64 to 16.60 um (0.24 % less), which gives 4.49 dB at fast_hot and 2.52 dB
-  at slow_cold (irr_band2 on the commit after d0405f6, one corner each).
+  at slow_cold (irr_band2 at one corner each on 51ecb68).
 - **The macro misses its area target.** The macro is 744.8 x 291.2 um, 0.2169 mm2 against the
   0.16 mm2 design target. The leaves take 0.1675 mm2 of it (the array 0.1052 with its wider gaps,
   the four stages 0.0502, the bias 0.0113, the followers 0.0009), and routes and white space the
