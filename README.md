@@ -575,19 +575,19 @@ gain, in both bands, from 30 mismatch samples of the block runs at tt, runs the 
 of the irr and irr_band2 benches, and then puts 1000 model dies at each corner through the tester's
 trim in each band, holding the code at the corner's supply and temperature. Every die keeps its unit
 deviations in both bands, each scaled by the band's own sigma. Its record is `runs/yield.md` (with
-`runs/yield.json`), made on commit c8c9bf3 with seed 1 in 35 min, two simulations at a time beside
-`make crossings`. That commit predates the drawn gm stages, bias and followers, so the record holds
-their schematics, and it has not been remade on the drawn leaves. Every die meets the 40 dB band row at every corner in both bands, trimmed and
-untrimmed. The worst trimmed die gives 51.7 dB in the first band and 50.8 dB in the second, both at
-slow_cold, and `runs/yield.md` has each corner and band.
+`runs/yield.json`), made on commit 51ecb68, R8's circuit with the drawn leaves and the route loads of
+the drawn top, with seed 1 in 51 min, two simulations at a time beside `make crossings` and the
+release run. Every die meets the 40 dB band row at every corner in both bands, trimmed and untrimmed.
+The worst trimmed die gives 52.2 dB in the first band and 51.5 dB in the second, both at slow_cold,
+and `runs/yield.md` has each corner and band.
 
-At tt the model's dies give 60.8 dB mean and 1.5 dB sigma at 30 MHz against the transistors' 61.2
-and 1.6 dB, and 59.0 and 1.3 dB at 60 MHz against 59.7 and 1.6 dB. The second band's capacitor
+At tt the model's dies give 60.9 dB mean and 1.5 dB sigma at 30 MHz against the transistors' 60.9
+and 1.7 dB, and 59.2 and 1.3 dB at 60 MHz against 59.9 and 1.9 dB. The second band's capacitor
 sigmas are about 1.5 times the first band's, since half of each bank stays on. On a mismatched die
 the tester's choice is often not the best code (the trim loss exceeds 1 dB on a quarter to two
 fifths of the dies in the first band), because the two trim frequencies do not see where the
 converted image sets the band minimum. The specification's trim-loss row is judged on the corner's
-own die without mismatch, where it is at most 0.51 dB in either band.
+own die without mismatch, where it is at most 0.47 dB in either band (R8).
 
 ## Running it
 
@@ -610,15 +610,15 @@ outside CI:
   temperature and supply and at the input common mode 50 mV either side of vcm, and writes
   `runs/crossings/COMMIT.md` (`CORES=N` runs N at once).
 - `make yield` runs the model's 1000 dies at each corner and writes `runs/yield.md` and
-  `runs/yield.json` (12 min for the recorded run, two simulations at a time).
+  `runs/yield.json` (51 min for the recorded run, two simulations at a time beside other runs).
 - `make order` puts the model's dies at tt through every order of the four networks, with one, two and
   four times the resistor area in the first network, and writes `runs/notch_order.md` (about 17 min,
   one simulation at a time). The record was made on the release's order (16, 22, 34, 45 MHz from the
   input), before the order changed, so it names orders from that drawing.
 - `make plots RUN=FOLDER LABEL=NAME` draws the datasheet's curves in `doc/plots/` from a finished
-  sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R7
-  (the CI run of 5834b29) and `LABEL="R7 on 5834b29, extracted leaves"`. The model's dies in the
-  mismatch plot come from `runs/yield.json` (commit c8c9bf3, schematic stages).
+  sign-off run folder and `runs/yield.json`. The committed plots were made with the run folder of R8
+  (the release run of 51ecb68) and `LABEL="R8 on 51ecb68, drawn macro"`. The model's dies in the
+  mismatch plot come from `runs/yield.json` (commit 51ecb68, the same circuit).
 - `make layout-png` draws `doc/ppf_array.png`, `doc/ppf_gm.png` and `doc/patpoly.png` (with each
   block named) from the GDS files.
 

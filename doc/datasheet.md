@@ -239,19 +239,19 @@ transistors' trim in both bands.
 
 `make yield` puts 1000 model dies at each corner through the trim procedure in each band, with the
 mismatch sigmas of arm R and C for each network and of pair gain taken from 30 mismatch samples of the
-block runs at tt in that band. Its record is `runs/yield.md` (commit c8c9bf3, seed 1). The figures are
-model figures, made before the gm stages, bias and followers were drawn, and not remade since.
+block runs at tt in that band. Its record is `runs/yield.md` (commit 51ecb68, R8's circuit, seed 1).
+The figures are model figures.
 
 | band | corner | dies meeting the 40 dB band row, trimmed | untrimmed | worst band rejection, trimmed (dB) | untrimmed (dB) |
 |---|---|---|---|---|---|
-| 20 to 40 MHz | tt | 100 % | 100 % | 53.2 | 51.6 |
-| 20 to 40 MHz | slow_cold | 100 % | 100 % | 51.7 | 54.1 |
-| 20 to 40 MHz | fast_hot | 100 % | 100 % | 52.1 | 50.4 |
-| 20 to 40 MHz | slow_hot | 100 % | 100 % | 52.1 | 50.4 |
-| 40 to 80 MHz | tt | 100 % | 100 % | 52.1 | 50.8 |
-| 40 to 80 MHz | slow_cold | 100 % | 100 % | 50.8 | 52.8 |
-| 40 to 80 MHz | fast_hot | 100 % | 100 % | 51.2 | 49.7 |
-| 40 to 80 MHz | slow_hot | 100 % | 100 % | 51.2 | 49.7 |
+| 20 to 40 MHz | tt | 100 % | 100 % | 52.8 | 52.1 |
+| 20 to 40 MHz | slow_cold | 100 % | 100 % | 52.2 | 54.4 |
+| 20 to 40 MHz | fast_hot | 100 % | 100 % | 52.6 | 51.0 |
+| 20 to 40 MHz | slow_hot | 100 % | 100 % | 52.6 | 51.0 |
+| 40 to 80 MHz | tt | 100 % | 100 % | 52.0 | 51.5 |
+| 40 to 80 MHz | slow_cold | 100 % | 100 % | 51.5 | 53.5 |
+| 40 to 80 MHz | fast_hot | 100 % | 100 % | 51.9 | 50.4 |
+| 40 to 80 MHz | slow_hot | 100 % | 100 % | 51.9 | 50.4 |
 
 ## Production trim
 
@@ -310,9 +310,9 @@ codes 3 and 4, with a 7.8 % step in either band. The measured span and step are 
 
 ## Typical performance curves
 
-The plots are made from run R7 (the CI run of 5834b29, every leaf extracted) and the yield record by
-`make plots`, and each names its run in its upper right corner. The model's dies in the mismatch plot
-come from the yield record, which predates the drawn stages.
+The plots are made from run R8 (the release run of 51ecb68, every leaf extracted with the route loads
+of the drawn top) and the yield record of the same commit by `make plots`, and each names its run in
+its upper right corner.
 
 Image rejection from 20 to 40 MHz at each corner, at the trimmed code (solid) and at code 4 (dashed),
 against the 40 dB limit.
