@@ -279,3 +279,32 @@ says so, and the part stands in ``signoff/pending``.
      - minor
      - The main job gives its run the folder ``build/tt`` and prints the table from there.
      - ``make tt`` in a fresh clone of 6a6c39d, which ended with the results table and exit 0.
+
+Minor findings without a tag
+----------------------------
+
+The review of the flat passband and the plan for the drawn macro, and the review of the drawn leaves,
+each closed with findings too small for a row. Those that belong to the top cell are listed here
+with what was done.
+
+- The array's layout fault would not apply once the array was redrawn, and a fault built with
+  ``make layout`` rebuilt the whole macro in every copy. The fault was regenerated with the second
+  band, and ``make layout REBUILD=CELL`` redraws the patched leaf and only what depends on it (the
+  top cell, its LEF, its extraction and the route loads). All three faults of
+  ``signoff/patpoly.toml`` were caught in the release run R8.
+- The route loads turn coupling between nets into capacitance to ground. The macro's own row sees
+  the coupling: ``irr_band_macro`` gave 60.4 to 60.8 dB in R8, within 0.06 dB of ``irr_band`` at
+  every corner.
+- A route load can come out negative where a top strap shields leaf wiring. ``layout/route_loads.py``
+  clamps it at zero and prints it; no net was clamped in R8's ``make layout``.
+- ``signoff/ppf_array.toml`` had three corners. It and ``signoff/patpoly_macro.toml`` now hold all
+  four.
+- Four devices interdigitated finger by finger share no diffusion, so their drain junctions and gate
+  wiring exceed the schematic's areas. The extraction carries them and LVS does not compare them. No
+  change.
+- The leaves alone covered 0.156 mm2 against the macro's 0.16 mm2 design target. The drawn macro is
+  0.2169 mm2, reported with each block's share in the README and the datasheet, and the stretch row
+  ``macro_area`` prints the miss. Reaching the target needs smaller leaves (design notes).
+- The datasheet's key figures gave limits where a reader wants what the macro achieves. Each key
+  figure now leads with R8's worst corner beside its limit.
+- The clamp on vbn behind its 10 kohm filter belongs to the power-down mode, which is not built yet.

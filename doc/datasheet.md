@@ -65,7 +65,7 @@ Key figures, each the worst of the four sign-off corners in the release run R8 b
 | bandn | input | complement of band, for the NMOS band switches at the pair sources | static CMOS; an open pin is pulled high |
 
 Every pin lies on the macro's edge. The capacitance is the pin net's wiring capacitance in the
-macro's flat extraction (`build/route_loads.log` of `make layout` on 330caff, the release's commit),
+macro's flat extraction (`build/route_loads.log` of `make layout` in R8's clone of 51ecb68),
 without the devices on it: the MIM of the first network on each input, and the switch gates on the
 trim and band pins, come on top.
 

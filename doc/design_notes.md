@@ -354,8 +354,9 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
 
 `layout/patpoly.py` places the four leaves and draws the routes between them. The array sits on top,
 each gm stage under the gap behind its network's tile, the bias at the left end of the stage row and
-the followers turned a quarter beside the last stage. Figures here come from `make layout` on 330caff
-(`build/route_loads.log`, the same in the release clone) unless a run is named.
+the followers turned a quarter beside the last stage. Figures here come from `build/route_loads.log`
+of `make layout` on 330caff, which is the same on 51ecb68 in the release run R8's clone, unless a run
+is named.
 
 - **The tiles' 3 um gaps had no room for a stage's straps.** A network's outputs leave its tile at the
   right edge half way up the array, two above the resistor row and two below it, and the next tile's
