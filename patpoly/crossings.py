@@ -151,7 +151,8 @@ def limit_text(row):
 
 # SIGNOFF OUTPUT
 
-VERDICT = re.compile(r"row (?P<row>\w+), (?P<status>met|missed|measured) on the (?P<netlist>\w+): "
+# signoff before 1.6c named the netlist in each verdict; since then only values.csv does
+VERDICT = re.compile(r"row (?P<row>\w+), (?P<status>met|missed|measured)(?: on the (?P<netlist>\w+))?: "
                      r"(?P<value>\S+)(?: (?P<unit>\S+))? \((?P<limit>[^()]*)\) at (?P<where>.+)")
 NOT_MEASURED = re.compile(r"row (?P<row>\w+), not measured: (?P<reason>.+)")
 
@@ -184,7 +185,7 @@ def parse(log, values, where, placed=()):
             if match["row"] in placed:
                 continue
             raise ValueError(f"row {match['row']} was run at {match['where']!r}, not at {where!r}")
-        results[match["row"]] = Result(match["status"], float(match["value"]), match["netlist"])
+        results[match["row"]] = Result(match["status"], float(match["value"]), match["netlist"] or "")
 
     reader = csv.DictReader(values.splitlines())
     if set(reader.fieldnames or ()) != {"row", "where", "value", "unit", "netlist"}:
@@ -202,6 +203,9 @@ def parse(log, values, where, placed=()):
         if abs(value - result.value) > 1e-6 * max(abs(value), 1.0):
             raise ValueError(f"values.csv gives {entry['row']} = {value}, the verdict {result.value}")
         result.value = value
+        if result.netlist and result.netlist != entry["netlist"]:
+            raise ValueError(f"values.csv gives {entry['row']} on the {entry['netlist']}, the verdict on the {result.netlist}")
+        result.netlist = entry["netlist"]
     measured = {entry["row"] for entry in table}
     for name, result in results.items():
         if result.status != "failed" and name not in measured:

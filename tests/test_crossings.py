@@ -21,6 +21,23 @@ def test_verdicts_and_values(run):
     assert results["im3"].status == "failed" and "python3 exited with 1" in results["im3"].reason
 
 
+def test_verdicts_without_their_netlist(cases):
+    """signoff 1.6c prints no netlist in its verdicts, so it comes from values.csv."""
+    folder = cases / "crossings"
+    log, values = (folder / "sim_plain.log").read_text(), (folder / "values.csv").read_text()
+    results = crossings.parse(log, values, WHERE)
+    assert results["gain"].status == "missed" and results["gain"].value == pytest.approx(7.3662881)
+    assert results["headroom"].netlist == "schematic"
+    with pytest.raises(ValueError, match="not at"):
+        crossings.parse(log, values.replace("gain,ff_bcs temp=-40.0", "gain,ff_bcs temp=85.0"), WHERE)
+
+
+def test_verdict_and_values_must_name_one_netlist(run):
+    log, values = run
+    with pytest.raises(ValueError, match="on the layout"):
+        crossings.parse(log, values.replace("62.458034,dB,schematic", "62.458034,dB,layout"), WHERE)
+
+
 def test_crossing_names_and_places():
     known = crossings.all_crossings()
     assert len(known) == 26

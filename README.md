@@ -255,9 +255,9 @@ patch applied and `make layout` run).
 
 ### Crossings
 
-`make crossings` was run four times outside CI, and the records are in `runs/crossings/`. All four
-predate the drawn gm stages, bias and followers, so they hold those blocks' schematics, and none has
-been run on the drawn leaves yet.
+`make crossings` was run five times outside CI, and the records are in `runs/crossings/`. The first
+four predate the drawn gm stages, bias and followers, so they hold those blocks' schematics. The fifth
+is R8's circuit with every leaf drawn and the route loads of the drawn top.
 
 - After the bias repair, on the schematic array (commit 5a0fc7e, `5a0fc7e-dirty.md`): every row was
   met at the 26 crossings except the core overshoot at two cold crossings, where the tail reference
@@ -281,6 +281,19 @@ been run on the drawn leaves yet.
   from 2.55 to 4.53 dB at the same two crossings. Flatness is 0.44 to 0.74 dB in the first band and
   0.26 to 0.77 dB in the second, band rejection at least 60.2 and 58.3 dB, and IM3 at most -41.3 and
   -40.9 dBc (ss, wcs, -40 C, 1.08 V). It ran beside `make yield` and a CI run, in about 52 min.
+
+- On the drawn macro (`51ecb68.md`, `make crossings CORES=3` on R8's commit 51ecb68, beside the
+  release run and `make yield`, in 102 min): every row is met at every crossing in both bands and no
+  figure is off its design target. The trimmed gain at 30 MHz runs from 2.80 dB (ss, wcs, 85 C,
+  1.08 V) to 4.42 dB (ff, bcs, -40 C, 1.32 V), and at 60 MHz from 2.52 dB (ss, wcs, -40 C, 1.08 V) to
+  4.56 dB (ff, bcs, -40 C, 1.32 V). Flatness is 0.51 to 0.81 dB in the first band and 0.23 to
+  0.60 dB in the second, band rejection at least 60.5 and 58.7 dB, IM3 at most -41.2 and -41.1 dBc
+  (ss, wcs, -40 C, 1.08 V), headroom at least 60 mV (ff, wcs, 85 C, 1.08 V), and the core and tail
+  currents move at most 1.8 % and 1.5 % from 1.08 to 1.32 V. signoff 1.6c no longer names the
+  netlist in its verdict lines, which stopped the record's tabulation after the runs had ended; the
+  parser now takes the netlist from values.csv, and the record was tabulated from the same runs by
+  `python3 -m patpoly.crossings --collect`, so its commit reads 51ecb68-dirty (that parser and the
+  new yield record).
 
 The boost follows the code, so the gain crossings keep their places: the highest is still ff, bcs,
 -40 C, 1.32 V, which `gain_fast_cold` and `flatness_fast_cold` hold in CI. At the two common-mode

@@ -301,9 +301,8 @@ codes 3 and 4, with a 7.8 % step in either band. The measured span and step are 
   high impedance and must not be loaded with more than 1 uA.
 - **Input common mode.** The mixer must hold its output common mode at vcm, because the first stage's
   pairs take their gate level from the input. The headroom row sweeps the inputs 50 mV either side of
-  vcm at every corner, and the crossings record d96504c (both bands, made before the gm stages, bias and
-  followers were drawn) met every row that
-  it ran with the inputs at vcm +-50 mV at tt.
+  vcm at every corner, and the crossings record 51ecb68 (both bands, on the drawn macro) met every row
+  that it ran with the inputs at vcm +-50 mV at tt.
 - **Outputs.** Each follower output was simulated into 1 pF and no other load.
 - **Gain.** The gain limit applies at 30 MHz, and the flatness row over the whole band. The gain across
   the band is shown in the curves below.

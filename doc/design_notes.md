@@ -472,6 +472,12 @@ comparison ran with the receiver's bandn at 1.0 V (the bug above) and gave the s
   `destroy all` removes vectors made in the analysis plot, `echo` drops commas, and vectors made with
   `let` belong to the current plot and are lost at the next analysis unless kept in a variable.
 
+- **signoff 1.6c dropped the netlist from its verdict lines.** `make crossings` on 51ecb68 ran every
+  crossing and then stopped on its first log, since its parser wanted "met on the schematic:" where
+  signoff now prints "met:". The parser takes the netlist from values.csv when the verdict leaves it
+  out (both forms are in `tests/test_crossings.py`), and the record was tabulated again from the same
+  runs with `--collect`.
+
 ## Procedure limits
 
 - **Trim direction fails below 0.756 of nominal RC.** rho(22 MHz) has its predicted sign only for RC
