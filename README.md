@@ -652,18 +652,15 @@ The project needs these tools on the machine:
 
 ## CPU time
 
-CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 5834b29, run R7)
-passed in 19.3 min of wall time on 8 cores. Its parts: pytest, `make layout` (four scripts, four
-`signoff extract` runs and the finger merge) and the package checks about 22 s together, then the six
-configurations at once. `patpoly` took 954 s of spec rows and 179 s of planted faults and set the
-time. The leaves' configurations ended within the first 70 s beside it (DRC 16 to 18 s, LVS and
-extraction 1 to 8 s each, their rows 2 to 24 s), and `patpoly_schematic` took 50 s. The spec rows used
-115 min of CPU, so about 60 min is expected on 2 cores.
-
-CI was run once more in a fresh clone of 2b17a1c, after the documents and a tidier follower script
-whose GDS is byte for byte the same: green in 19.4 min, every configuration SIGNOFF PASS, and every
-figure of `signoff/patpoly.toml` equal to R7's. `make tt` in that clone with an empty HOME ended with
-its results table in 4.2 min.
+CI (`bash .ci/run` with `CI=true` and an empty HOME, in a fresh clone of commit 56633ca) passed in
+21.2 min of wall time on 8 cores, with 137 min of CPU, every configuration SIGNOFF PASS and every figure
+equal to R8's. Its parts: the package checks, pytest (240 tests, 13 s) and `make layout` (five scripts,
+five `signoff extract` runs, the finger merge, Magic's LEF and the route loads) took 43 s together,
+then the seven configurations ran at once. `patpoly` took 1036 s of spec rows and 192 s of planted
+faults and set the time. `patpoly_macro` ended after 6.2 min (DRC 47 s, LVS 28 s, extraction 26 s,
+LEF 4 s and its four irr runs on the flat extraction 370 s), the leaves' configurations within the
+first 70 s (DRC 25 to 34 s) and `patpoly_schematic` after 66 s. About 70 min is expected on 2 cores.
+`make tt` in the same clone with an empty HOME ended with its results table in 4.3 min.
 
 Measured in R7 from the run folders' file times, one thread a run, with eight runs at once: the
 function transient (6.4 us of the whole macro at a 0.2 ns step, with the trim search before it) took
