@@ -19,7 +19,7 @@ KNOWN_FF = {"inp": 2.0, "inn": 2.5, "outp": 1.0, "outn": 0.0, "g1p": 7.0, "g1n":
 def extracted(cases, tmp_path, **replaced):
     """The case's extractions in a folder of their own, with some files replaced by variants or left out."""
     folder = tmp_path / "extracted"
-    shutil.copytree(cases / "routes" / "extracted", folder)
+    shutil.copytree(cases / "routes" / "cells", folder)
     for cell, variant in replaced.items():
         if variant is None:
             (folder / f"{cell}.spice").unlink()
