@@ -19,7 +19,7 @@ KNOWN_FF = {"inp": 2.0, "inn": 2.5, "outp": 1.0, "outn": 0.0, "g1p": 7.0, "g1n":
 def extracted(cases, tmp_path, **replaced):
     """The case's extractions in a folder of their own, with some files replaced by variants or left out."""
     folder = tmp_path / "extracted"
-    shutil.copytree(cases / "routes" / "cells", folder)
+    shutil.copytree(cases / "routes" / "netlists", folder)
     for cell, variant in replaced.items():
         if variant is None:
             (folder / f"{cell}.spice").unlink()
@@ -153,7 +153,7 @@ def test_the_decks_bind_the_routes_in_their_port_order():
 def test_command_bench_carries_the_route_loads(cases, monkeypatch):
     routes = cases / "model" / "routes.spice"
     monkeypatch.setattr(benches, "ROUTES", routes)
-    deck = benches.deck_text("header.lib", cases / "routes" / "extracted" / "ppf_gm.spice", {})
+    deck = benches.deck_text("header.lib", cases / "routes" / "netlists" / "ppf_gm.spice", {})
     assert f'.include "{ROOT}/cells/patpoly.spice"' in deck and f'.include "{routes}"' in deck
     nets = route_loads.Top(route_loads.TOP).nets()
     expected = ["0"] + [net if net in benches.MACRO_PINS else f"xdut.{net}" for net in nets] + ["patpoly_routes"]
@@ -163,11 +163,11 @@ def test_command_bench_carries_the_route_loads(cases, monkeypatch):
 
 def test_command_bench_on_the_macro_extraction_has_no_route_loads(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(benches, "ROUTES", tmp_path / "absent.spice")
-    deck = benches.deck_text("header.lib", cases / "routes" / "extracted" / "patpoly.spice", {})
+    deck = benches.deck_text("header.lib", cases / "routes" / "netlists" / "patpoly.spice", {})
     assert "cells/patpoly.spice" not in deck and "patpoly_routes" not in deck and "xroutes" not in deck
 
 
 def test_command_bench_without_route_loads_fails(cases, tmp_path, monkeypatch):
     monkeypatch.setattr(benches, "ROUTES", tmp_path / "absent.spice")
     with pytest.raises(FileNotFoundError, match="absent.spice"):
-        benches.deck_text("header.lib", cases / "routes" / "extracted" / "ppf_gm.spice", {})
+        benches.deck_text("header.lib", cases / "routes" / "netlists" / "ppf_gm.spice", {})
