@@ -110,12 +110,12 @@ def array_lines(stage):
 def main():
     top = Top()
     pins = labels(top.leaves["ppf_array"])
-    stage = labels(top.leaves["ppf_gm"])
+    gm_ports = labels(top.leaves["ppf_gm"])
     for index, name in enumerate([f"g{leg}" for leg in LEGS] + [f"d{leg}" for leg in LEGS]):
-        if abs(stage[name][0] - GM_STUB - PITCH * index) > 0.01 or abs(stage[name][1] + 0.3 - GM_TOP) > 0.01:
+        if abs(gm_ports[name][0] - GM_STUB - PITCH * index) > 0.01 or abs(gm_ports[name][1] + 0.3 - GM_TOP) > 0.01:
             raise SystemExit(f"the gm stage's port {name} is not where its straps land")
     for name, (bottom, upper) in GM_LINES.items():
-        if abs(stage[name][1] - (bottom + upper) / 2) > 0.01:
+        if abs(gm_ports[name][1] - (bottom + upper) / 2) > 0.01:
             raise SystemExit(f"the gm stage's line {name} is not where it is bridged")
     gm_width = top.leaves["ppf_gm"].dbbox().width()
     follower_depth = top.leaves["ppf_follower"].dbbox().height()  # across the followers once turned
@@ -125,7 +125,8 @@ def main():
     if abs(bias_tracks["vdd"][1] - bias_box.top) > 0.01 or abs(bias_tracks["vss"][0] - bias_box.bottom) > 0.01:
         raise SystemExit("the bias's vdd and vss tracks are not at its top and bottom edges")
     tiles = [(pins[f"in{stage}ip"][0] - 1.2, pins[f"out{stage}ip"][0] + 0.5) for stage in range(1, 5)]
-    array_bottom, array_top = -82.1, 82.1
+    array_box = top.leaves["ppf_array"].dbbox()
+    array_bottom, array_top = array_box.bottom, array_box.top
 
     # FLOOR PLAN
     # The array sits with its origin at (0, 0). Under it run the channel, then the bias and the
@@ -160,6 +161,9 @@ def main():
     # STAGE CHANNELS
     gm_top = gm_y + GM_TOP
     strap_bottom = gm_y + GM_STUB_Y
+    follower_x = gm_x[3] + gm_width - follower_depth
+    follower_y = gm_top + FOLLOWER_GAP
+    follower_pins = {leg: follower_y + FOLLOWER_INPUT + 7.0 * index for index, leg in enumerate(FOLLOWER_ORDER)}  # inputs and outputs alike
     for stage, (_, right) in enumerate(tiles, start=1):
         first = right + FIRST_STRAP
         gates = {leg: first + PITCH * index for index, leg in enumerate(LEGS)}
@@ -181,12 +185,10 @@ def main():
             inputs = array_lines(stage)
             in_y = {leg: -inputs[ARRAY_IN.index(leg)] for leg in LEGS}
             drain_top = -inputs[0] + STRAP_WIDTH / 2
-            for leg, x in drains.items():
+            for leg in LEGS:
                 top.horizontal("Metal3", drains["ip"] - STRAP_WIDTH / 2, next_left + 0.3, in_y[leg], LINE_WIDTH)
         else:
-            follower_x = gm_x[3] + gm_width - follower_depth
-            follower_y = gm_top + FOLLOWER_GAP
-            in_y = {leg: follower_y + FOLLOWER_INPUT + 7.0 * FOLLOWER_ORDER.index(leg) for leg in LEGS}
+            in_y = follower_pins
             drain_top = max(in_y.values()) + STRAP_WIDTH / 2
             for leg in LEGS:
                 top.horizontal("Metal3", drains["ip"] - STRAP_WIDTH / 2, follower_x + 0.5, in_y[leg], LINE_WIDTH)
@@ -206,8 +208,6 @@ def main():
             top.via(x, 0, 2, 4)
 
     # FOLLOWERS
-    follower_x = gm_x[3] + gm_width - follower_depth
-    follower_y = gm_top + FOLLOWER_GAP
     top.place("ppf_follower", follower_x + follower_depth, follower_y, db.DTrans.R90)
     last_right = gm_x[3] + gm_width
     for net, (across, below) in FOLLOWER_RAILS.items():
@@ -225,8 +225,7 @@ def main():
         top.via(riser, y, 2, 3)
         top.via(riser, gm_y + (bottom + upper) / 2, 2, 3)
     right_edge = last_right + max(RISER.values()) + 0.3 + MARGIN
-    for leg in FOLLOWER_ORDER:
-        y = follower_y + FOLLOWER_INPUT + 7.0 * FOLLOWER_ORDER.index(leg)
+    for leg, y in follower_pins.items():
         top.horizontal("Metal3", follower_x + 23.5, right_edge, y, 1.0)
         top.label("Metal3", f"out{leg}", right_edge - 0.3, y)
 
@@ -236,8 +235,6 @@ def main():
         bottom, upper = channel[net]
         top.box("Metal2", left_edge, bottom, drop[net] + DROP[net][1] / 2, upper)
         top.label("Metal2", net, left_edge + 0.3, (bottom + upper) / 2)
-    for net in CHANNEL_LINES:
-        bottom, upper = channel[net]
         x, width = drop[net], DROP[net][1]
         line_bottom, line_top = GM_LINES[net]
         top.vertical("Metal3", x, gm_y + line_bottom, upper, width)
