@@ -308,3 +308,5 @@ with what was done.
 - The datasheet's key figures gave limits where a reader wants what the macro achieves. Each key
   figure now leads with R8's worst corner beside its limit.
 - The clamp on vbn behind its 10 kohm filter belongs to the power-down mode, which is not built yet.
+- The README gave a trim pin's 0.69 uA, from an earlier commit, as the largest pull current at ff,
+  1.32 V and -40 C. The band pin takes the most there; the figure was withdrawn and none replaces it.

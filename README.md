@@ -480,10 +480,12 @@ Each control pin has an always-on pull in ppf_array towards its level at code 4 
 trim2 and bandn are pulled up by a 0.15/16 um PMOS, trim1 and trim0 down by a 0.15/60 um NMOS, and
 band down by a 0.15/44 um NMOS, shorter because the band line carries the gates of 32 band switches. An open pin therefore settles at its
 rail after power-up instead of leaving half-on switches, which cost about 5 dB for one MSB alone, and
-an undriven macro runs at code 4. The pulls conduct most at ff, 1.32 V and -40 C, where a pull
-carried 0.69 uA into a driver at the opposite rail (`signoff sim signoff/patpoly.toml pins --corner
-fast_hot --at temp=-40` on commit ec293fe, with the same pull devices), so a pin driven through
-1 kohm moves by under a millivolt.
+an undriven macro runs at code 4. The pulls conduct most at ff, 1.32 V and -40 C, outside the
+sign-off corners. There the band pin, with its shorter pull, takes the most current from its driver,
+within the datasheet's 1 uA drive condition, so a pin driven through 1 kohm moves by under a
+millivolt. That comes from a DC operating point of the whole macro's flat extraction with every pin
+driven to the rail opposite its pull, made outside the project's benches; the pins bench has not
+been run at that condition, so no figure is given.
 
 The pins bench ramps the supply over 1 us with the five pins open, reads them 7 us after the ramp,
 and measures each pull against a driver in a second whole macro, so the driver carries the gates of
