@@ -220,8 +220,8 @@ xarm4qn in4qn in4ip out4qn trim2 trim1 trim0 band vdd vss ppf_arm4
 * PIN PULLS
 * An open pin rests at its level for code 4. Long devices conduct most at ff, 1.32 V and -40 C
 * (about 1.5 times fast_hot), so the pulls are sized there to stay within the 1 uA that a driver
-* must sink or source; band's shorter pull takes the most. At fast_hot gate tunnelling, the pull's
-* own and that of the switches on the pin, lifts an open low pin off vss (README, Open control pins).
+* must sink or source. At fast_hot gate tunnelling, the pull's own and that of the switches on the
+* pin, lifts an open low pin off vss (README, Open control pins).
 xpull2 trim2 vss vdd vdd sg13_lv_pmos w=0.15u l=16u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; up, trim2 is high at code 4
 xpull1 trim1 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u  ; down, trim1 and trim0 are low at code 4
 xpull0 trim0 vdd vss vss sg13_lv_nmos w=0.15u l=60u ng=1 as=0.1p ad=0.1p ps=1.34u pd=1.34u

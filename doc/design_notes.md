@@ -227,7 +227,7 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
 - **fast_hot is not where the pulls conduct most.** The long pull devices carry about 1.5 times more
   at ff, -40 C, 1.32 V than at fast_hot, and a 0.15/10 um PMOS reached 1.06 uA there. The pulls are
   sized at that crossing (0.15/16 um PMOS, 0.15/60 um NMOS, 0.15/44 um NMOS on band) to stay within
-  the 1 uA that a driver must sink or source; band, with its shorter pull, takes the most.
+  the 1 uA that a driver must sink or source.
 - **Pins pulled low sit 43 to 54 mV above vss at fast_hot.** A pull alone with its drain open sits at
   43 mV, so most of it is the NMOS pull's own gate tunnelling current.
 - **The ramp couples the low pins up.** During a 1 us supply ramp the switch gates lift trim1 and trim0
