@@ -410,7 +410,10 @@ def draw_pulls(drawing, top, right):
     # WELL AND TIES
     # The well is wide enough for the kit to generate buried layer under it, so the tap sits at
     # least 1.3 um inside every well edge, where the generated layer covers the tap's own.
+    # The substrate tie runs the NMOS columns' whole height, since the kit's latch-up rule (LU.b)
+    # wants every part of an N+ active outside a well within 20 um of one.
     tie = columns[0] + 2.0
+    tie_length = max(NMOS_LENGTH.values()) + DIFFUSION_ENDS
     well_left = min(x for x, (_, pulled_up) in zip(columns, PULL_COLUMNS) if pulled_up) - 0.8
     well_top = PMOS_BOTTOM + PMOS_LENGTH + DIFFUSION_ENDS + 0.4
     tie_v = (PMOS_BOTTOM + well_top) / 2
@@ -418,7 +421,7 @@ def draw_pulls(drawing, top, right):
     drawing.place(top, drawing.device("ntap1", {"w": "1u", "l": "1u"}), tie - 0.5, tie_v - 0.5)
     box("Metal1", tie - 0.15, -SUPPLY_V["vdd"] - 0.15, tie + 0.15, tie_v)
     drawing.via(top, tie, -SUPPLY_V["vdd"], 1, 2)
-    drawing.place(top, drawing.device("ptap1", {"w": "1u", "l": "1u"}), tie - 0.5, NMOS_BOTTOM)
+    drawing.place(top, drawing.device("ptap1", {"w": "1u", "l": f"{tie_length:g}u"}), tie - 0.5, NMOS_BOTTOM)
     box("Metal1", tie - 0.15, -0.15, tie + 0.15, NMOS_BOTTOM + 0.5)
     drawing.via(top, tie, 0, 1, 2)
     return right - PULLS_WIDTH

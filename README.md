@@ -316,8 +316,8 @@ so the two nets never cross. The seven bit columns each hold a half A unit with 
 it, and their two 4 um switches sit under them on either side of one well tie, with the same gate
 strap down to the trim lines. The 8-finger band switch stands beside the last column with its drains
 on out. The supply and control lines (vdd, band, trim2, trim1, trim0) run the length of the array,
-and the five pin pulls stand upright at the left end. `make layout` writes `build/gds/ppf_array.gds`,
-and `layout/picture.py` made `doc/ppf_array.png`.
+and the five pin pulls stand upright at the left end, beside a substrate tie as tall as they are.
+`make layout` writes `build/gds/ppf_array.gds`, and `layout/picture.py` made `doc/ppf_array.png`.
 
 ![ppf_array](doc/ppf_array.png)
 

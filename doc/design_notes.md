@@ -276,6 +276,11 @@ signoff/patpoly.toml irr_band2` (or `irr`) at one corner, run on the tree of the
   needs the same neighbour on every side of every unit (a dummy or shield between units) and a
   lighter way to bring all eight nets to each quadrant. Bit units stay grouped per arm, because each
   bit's units share one node and interleaving them would need eight more routed nets a tile.
+- **Pull NMOS beyond the latch-up distance.** The array's one substrate tie beside its pulls was a
+  1 um square at their foot, so the upper 24 to 40 um of the three NMOS pulls' 45.7 and 61.7 um
+  actives lay more than 20 um from a tie, against the kit's LU.b rule. The kit's own deck flags an
+  active only when no part of it is within reach, so signoff's DRC passed it. The tie now runs the
+  pulls' whole height, 1.4 to 7.4 um from their actives.
 
 ## Leaf layouts
 
